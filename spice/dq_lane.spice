@@ -1,0 +1,46 @@
+* ============================================================================
+* dq_lane.spice : one DQ path and the strobe path
+* ============================================================================
+* Included by the benches; not a signoff cell, so the blocks stay leaves.
+
+.subckt dq_lane dq dqs_t dqs_c ibias_dq ibias_dqs en rst half
++ tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 d0 d1 d2 d3 d4
++ gate_en div_rst c0 c1 c2 f0 f1 f2 f3
++ q0 q1 q2 q3 q4 q5 q6 q7 wclk clk clkb vdd_dq vdd_dqs vss
+
+* ----------------------------------------------------------------------------
+* Pads
+* ----------------------------------------------------------------------------
+XPAD_DQ   dq    vdd_dq  vss dq_pad
+XPAD_DQST dqs_t vdd_dqs vss dq_pad
+XPAD_DQSC dqs_c vdd_dqs vss dq_pad
+
+* ----------------------------------------------------------------------------
+* Data path
+* ----------------------------------------------------------------------------
+XRX  dq rx_out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5
++    ibias_dq vdd_dq vss dq_rx
+XDSK rx_out sd d0 d1 d2 d3 d4 vdd_dq vss dq_deskew
+XSMP sd clk clkb qe qo vdd_dq vss dq_sampler
+XDES qe qo clk clkb wclk q0 q1 q2 q3 q4 q5 q6 q7 vdd_dq vss dq_deser
+
+* ----------------------------------------------------------------------------
+* Strobe path
+* ----------------------------------------------------------------------------
+XSRX  dqs_t dqs_c en ibias_dqs srx_out srx_outb vdd_dqs vss dqs_rx
+XGATE srx_out srx_outb gate_en gated gatedb vdd_dqs vss dqs_gate
+XDLY  gated gatedb c0 c1 c2 f0 f1 f2 f3 half clk clkb vdd_dqs vss dqs_delay
+XDIV  clk div_rst wclk vdd_dqs vss dqs_div
+
+* ----------------------------------------------------------------------------
+* Wire loads between blocks
+* ----------------------------------------------------------------------------
+Cw_rx_out   rx_out   vss 4f     $ wire est. 40 um
+Cw_sd       sd       vss 3f     $ wire est. 30 um
+Cw_qe       qe       vss 5f     $ wire est. 50 um
+Cw_qo       qo       vss 5f     $ wire est. 50 um
+Cw_srx_out  srx_out  vss 3f     $ wire est. 30 um
+Cw_srx_outb srx_outb vss 3f     $ wire est. 30 um
+Cw_gated    gated    vss 6f     $ wire est. 60 um
+Cw_gatedb   gatedb   vss 6f     $ wire est. 60 um
+.ends dq_lane
