@@ -94,6 +94,9 @@ class Corner:
                     continue
                 body.append(f".include {ROOT / target}")
                 continue
+            if re.match(r"^\s*\.param\s", line, re.I):
+                for key, value in params.items():
+                    line = re.sub(rf"\b{key}\s*=\s*[^\s]+", f"{key}={value:.12g}", line)
             body.append(line)
         text = [lines[0], f".include {self.header}", f".include {self.netlist}"] + body
         (folder / "run.sp").write_text("\n".join(text) + "\n")
@@ -121,6 +124,10 @@ class Corner:
         return figures(text)
 
 
+def progress(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+
+
 def tool(name, *args):
     path = BIN / name
     if not path.is_file():
@@ -131,12 +138,12 @@ def tool(name, *args):
     return figures(status.stdout)
 
 
-def frame(folder, seeds, words):
+def frame(folder, seeds, words, static=12):
     folder.mkdir(parents=True, exist_ok=True)
     found = tool("prbs_frame", "--ui-ps", UI_PS, "--edge-ps", EDGE_PS, "--swing", SWING,
-                 "--static-pre", 12, "--static-post", 12, "--toggle-pre", 4, "--toggle-post", 4,
+                 "--static-pre", static, "--static-post", static, "--toggle-pre", 4, "--toggle-post", 4,
                  "--words", words, "--seed", seeds[0], "--seed-a", seeds[1], "--seed-b", seeds[2],
-                 "--start-ps", 2000, "--out-dir", folder)
+                 "--start-ps", 1000, "--out-dir", folder)
     for key in ("bits", "burst_start_s", "first_toggle_s", "frame_end_s"):
         need(found, key, "prbs_frame")
     found["files"] = [folder / "frame.spice", folder / "bits.txt"]
@@ -242,7 +249,9 @@ def main():
                     "t_stop": train["frame_end_s"], "dsk_code": 0}
 
     # Trip points and the difference signal
+    progress("trip tables")
     rising, falling = trip_tables(corner)
+    progress("difference signal")
     mid = 20
     _, window = difference_window(corner, train, dict(train_params, tr_code=mid, tf_code=mid),
                                   corner.dir / "peaks")
@@ -263,6 +272,7 @@ def main():
                trip_r_mv=rising[tr_code], trip_f_mv=falling[tf_code])
 
     # DQ path delay and eye centre at the sampler input
+    progress(f"trip codes {tr_code} and {tf_code}, DQ path")
     found, _ = difference_window(corner, train, dict(train_params, tr_code=tr_code, tf_code=tf_code),
                                  corner.dir / "eye")
     eye = tool("eye_width", "--wave", corner.dir / "eye" / "rx.txt", "--signal", "v(sd)",
@@ -275,10 +285,11 @@ def main():
     out.update(dq_path_ps=first_edge * 1e12, rx_eye_width_ui=need(eye, "eye_width_ui", "eye_width"))
 
     # Deskew and strobe delay tables
+    progress("deskew and strobe tables")
     deskew_ps = deskew_table(corner)
-    strobe_frame = frame(corner.dir / "strobe_frame", TRAIN_SEEDS, 1)
+    strobe_frame = frame(corner.dir / "strobe_frame", TRAIN_SEEDS, 1, static=4)
     strobe_params = {"swing": SWING, "half_mode": 0,
-                     "t_open": strobe_frame["first_toggle_s"] - GATE_LEAD_CYCLES * cycle_s,
+                     "t_open": strobe_frame["first_toggle_s"] - 2 * cycle_s,
                      "t_stop": strobe_frame["first_toggle_s"] + 5 * cycle_s + 3e-9}
     strobe_ps, points = strobe_table(corner, strobe_frame, strobe_params)
     coarse, fine, dsk_code, slip, residual = choose_strobe(strobe_ps, deskew_ps, centre)
@@ -290,7 +301,8 @@ def main():
                strobe_error_ps=residual)
 
     # Whole lane on unseen neighbour seeds
-    lane = frame(corner.dir / "lane", LANE_SEEDS, WORDS)
+    progress(f"lane, coarse {coarse} fine {fine} deskew {dsk_code} slip {slip}")
+    lane = frame(corner.dir / "lane_frame", LANE_SEEDS, WORDS)
     t_open = lane["first_toggle_s"] - GATE_LEAD_CYCLES * cycle_s
     last_toggle = lane["first_toggle_s"] + (4 + WORDS * 8 + 4) * cycle_s
     t_close = last_toggle + GATE_TRAIL_CYCLES * cycle_s

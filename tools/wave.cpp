@@ -88,11 +88,13 @@ Wave read_wave(const std::string& path)
     if (wave.rows() < 2)
         throw std::runtime_error(path + ": fewer than two rows");
 
-    // time order
+    // ngspice repeats a time point at breakpoints, so only a step back fails
     const auto& time = wave.time();
     for (std::size_t i = 1; i < time.size(); ++i)
-        if (!(time[i] > time[i - 1]))
-            throw std::runtime_error(path + ": time does not increase after row " + std::to_string(i));
+        if (!(time[i] >= time[i - 1]))
+            throw std::runtime_error(path + ": time goes back after row " + std::to_string(i));
+    if (!(time.back() > time.front()))
+        throw std::runtime_error(path + ": time does not advance");
     return wave;
 }
 

@@ -1,13 +1,13 @@
 * ============================================================================
-* dqs_delay.spice : stand-in, code-weighted transmission-line delay
+* dqs_delay.spice : stand-in, code-weighted RC delay
 * ============================================================================
-* The delay follows the parameters coarse and fine, set by the bench, since a
-* line's delay can't follow a node voltage.
+* The delay follows the parameters crs_code and fin_code, set by the bench,
+* since a resistor can't follow a node voltage. 0.69 RC is the 50% delay.
 .subckt dqs_delay in inb c0 c1 c2 f0 f1 f2 f3 half clk clkb vdd vss
-T1 in vss m1 vss Z0=1k TD={100p + coarse*120p + fine*10p}
-R1 m1 vss 1k
-T2 inb vss m2 vss Z0=1k TD={100p + coarse*120p + fine*10p}
-R2 m2 vss 1k
+R1 in m1 {(100 + crs_code*120 + fin_code*10)*14.49}
+C1 m1 vss 100f
+R2 inb m2 {(100 + crs_code*120 + fin_code*10)*14.49}
+C2 m2 vss 100f
 B1 o1 vss V = v(vdd)*(v(m1)>0.5*v(vdd))
 B2 o2 vss V = v(vdd)*(v(m2)>0.5*v(vdd))
 R3 o1 clk 300

@@ -70,8 +70,9 @@ the vectors on the wrdata line does not matter.
 A file is refused when it is missing, when a named column is absent, when a
 field is not a finite number, when a row has fewer or more fields than the
 header, when the first line holds numbers instead of names, when fewer than
-two rows remain, when time does not strictly increase, or when the last row
-has no line end. The last rule catches a file cut inside its final number,
+two rows remain, when time steps back, or when the last row has no line end.
+Two rows at the same time are read, because ngspice repeats a time point at
+breakpoints. The last rule catches a file cut inside its final number,
 which would otherwise still parse as a full row.
 
 Values between rows are interpolated linearly. A rising crossing lies
@@ -224,8 +225,9 @@ frame.spice. The run takes about 6 s. The checks are summarised below.
        window between rows, the sign of an absorbing source, an ngspice
        file, seven refused inputs
    * - All readers
-     - garbled field, short row, single row, repeated time, missing
-       header, missing file, file cut inside a number
+     - garbled field, short row, single row, time stepping back, missing
+       header, missing file, file cut inside a number; a repeated time and
+       a subnormal value are read
 
 7 Problems met
 ==============
@@ -241,3 +243,10 @@ frame.spice. The run takes about 6 s. The checks are summarised below.
 2. A waveform file cut inside its last number still gave a row of the full
    width, so the reader accepted it. The reader now refuses a last row that
    has no line end, since ngspice ends every row with one.
+3. The first lane files held a value of 1.8e-308, which strtod reads with
+   ERANGE for underflow, and two rows at the same time at an XSPICE
+   breakpoint. The reader refused both. It now refuses only an overflow and
+   a time that steps back, and tests read both cases.
+4. The first difference-window run reported an empty window where the burst
+   starts with a one, since the line then never holds low before the first
+   edge. That interval is now skipped when it is empty.

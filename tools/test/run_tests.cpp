@@ -552,10 +552,14 @@ void test_energy()
 
 void test_broken_files()
 {
-    for (std::string name : {"garbled", "short_row", "one_row", "time_repeated", "no_header", "missing"}) {
+    for (std::string name : {"garbled", "short_row", "one_row", "time_backwards", "no_header", "missing"}) {
         std::string arguments = "--wave " + cases + "/" + name + ".txt --supply 'i(vdd):1.8:1' --from-s 0 --to-s 1e-9 --bits 1";
         expect_failure("energy refuses " + name + ".txt", run("energy", arguments));
     }
+
+    expect("energy reads a repeated time point",
+           run("energy", "--wave " + cases + "/time_repeated.txt --supply 'i(vdd):1.8:1' --from-s 0 --to-s 3e-9 --bits 3"),
+           {{"energy_pj_per_bit", 1.8}}, 1e-9);
 
     // cut inside the last field, so every row still has four numbers
     std::string text = read_text(cases + "/ngspice_wrdata.txt");

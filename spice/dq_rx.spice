@@ -1,0 +1,147 @@
+* ============================================================================
+* dq_rx.spice : RC-delay data receiver with trimmed hysteresis
+* ============================================================================
+
+.subckt dq_rx pad out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5
++ ibias vdd vss
+
+* ----------------------------------------------------------------------------
+* RC delay network
+* ----------------------------------------------------------------------------
+* tau is 0.22 ns at tt (0.16 ns at ff, 0.29 ns at ss) and doubles with half.
+XR_DLY       pad   dly   vss   sky130_fd_pr__res_high_po w=0.69 l=3 ; 1.9 kohm with the head
+XC_DLY       dly   vss   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, plus about 10 fF of XMP_INN gate
+XMN_HALF     dly   half  dly2  vss   sky130_fd_pr__nfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; about 0.1 kohm on, small beside R_DLY
+XC_HALF      dly2  vss   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; equal to C_DLY
+XMN_HALFOFF  dly2  halfb vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; keeps the idle capacitor discharged
+XMP_HALFI    halfb half  vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_HALFI    halfb half  vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+
+* ----------------------------------------------------------------------------
+* Bias mirror and enable
+* ----------------------------------------------------------------------------
+* en low parks pb at vdd, so every mirror in the tree is off, and holds the
+* ibias pin at vss so that the external sink draws nothing from vdd.
+XMP_BIAS     pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=4 mult=4   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; mirror unit, 5 uA a finger
+XMN_BEN      pb    en    ibias vss   sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; drop under 20 mV
+XMP_BOFF     pb    en    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; minimum, pulls pb to vdd while off
+XMN_BCLAMP   ibias enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; sinks 20 uA at under 0.1 V
+XMP_ENI      enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_ENI      enb   en    vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+
+* ----------------------------------------------------------------------------
+* Degenerated PMOS input pair
+* ----------------------------------------------------------------------------
+* Wells of the input devices are tied to their sources, which lowers Vsg so
+* that the tails stay saturated with the pad at 0.44 V at ss.
+XMP_TAILP    s1    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=60 mult=60 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 265 uA, same unit as XMP_BIAS
+XMP_TAILN    s2    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=60 mult=60 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 265 uA, same unit as XMP_BIAS
+XMP_INP      o     pad   s1    s1    sky130_fd_pr__pfet_01v8 W=40   L=0.25 nf=8               ad=5.8   as=7.25  pd=42.32 ps=52.9  ; W*L = 10 um^2 for offset, wide for headroom
+XMP_INN      d2    dly   s2    s2    sky130_fd_pr__pfet_01v8 W=40   L=0.25 nf=8               ad=5.8   as=7.25  pd=42.32 ps=52.9  ; W*L = 10 um^2 for offset, wide for headroom
+XR_DEG       s1    s2    vss   sky130_fd_pr__res_high_po w=0.69 l=2.85 ; 1.9 kohm sets 2.9 mV a step and the linear range
+XMN_LDN      d2    d2    vss   vss   sky130_fd_pr__nfet_01v8 W=12   L=0.25 nf=4               ad=1.74  as=2.61  pd=13.16 ps=19.74 ; Vgs near 0.8 V keeps XMP_INN saturated
+XMN_LDP      o     d2    vss   vss   sky130_fd_pr__nfet_01v8 W=12.2 L=0.25 nf=4               ad=1.769 as=2.653 pd=13.36 ps=20.04 ; XMN_LDN plus 2%, cancels the Vds offset of o
+* The pad side carries the fast edge, so o is the high-gain node.  C_NEUT
+* feeds the pad edge into the mirror to cancel the Cgd kick of XMP_INP on o.
+XC_NEUT      pad   d2    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 27 fF, somewhat above Cgd of XMP_INP
+
+* ----------------------------------------------------------------------------
+* Decision and output
+* ----------------------------------------------------------------------------
+* st is the comparator state.  hold (rst high or en low) forces it low.
+XMP_RSTI     rstb  rst   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
+XMN_RSTI     rstb  rst   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; not timing critical
+XMP_HOLDA    hold  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
+XMP_HOLDB    hold  en    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
+XMN_HOLDA    hold  rstb  hn    vss   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
+XMN_HOLDB    hn    en    vss   vss   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
+XMN_OFF      o     enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; parks o while off
+XMP_NORH     sp    hold  vdd   vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; series pair, twice the inverter width
+XMP_NORO     st    o     sp    vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; series pair, twice the inverter width
+XMN_NORO     st    o     vss   vss   sky130_fd_pr__nfet_01v8 W=4    L=0.15 nf=1               ad=1.16  as=1.16  pd=8.58  ps=8.58  ; threshold near the middle of the o swing
+XMN_NORH     st    hold  vss   vss   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; holds st low, no speed need
+XMP_INV2     sb    st    vdd   vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; drives DRV and two steering gates
+XMN_INV2     sb    st    vss   vss   sky130_fd_pr__nfet_01v8 W=3    L=0.15 nf=1               ad=0.87  as=0.87  pd=6.58  ps=6.58  ; drives DRV and two steering gates
+XMP_DRV      out   sb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; dq_deskew input and wire
+XMN_DRV      out   sb    vss   vss   sky130_fd_pr__nfet_01v8 W=3    L=0.15 nf=1               ad=0.87  as=0.87  pd=6.58  ps=6.58  ; dq_deskew input and wire
+Cw_out       out   vss   8f ; wire est. 50 um
+
+* ----------------------------------------------------------------------------
+* Rising trip DAC
+* ----------------------------------------------------------------------------
+* Units are copies of XMP_BIAS, so the step follows the pair current.  The
+* LSB is two units in series (0.45 of a unit, stable within 2% over corners).
+* While st is low the DAC current enters o and raises the rising trip.
+XMP_RU0A     ru0a  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
+XMP_RU0B     ru0   pb    ru0a  vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
+XMP_RS0      ru0   tr0b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; minimum
+XMP_RU1      ru1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; one unit of XMP_BIAS
+XMP_RS1      ru1   tr1b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1               ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_RU2      ru2   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=2 mult=2   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 2 units of XMP_BIAS
+XMP_RS2      ru2   tr2b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=2 mult=2   ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_RU3      ru3   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=4 mult=4   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 4 units of XMP_BIAS
+XMP_RS3      ru3   tr3b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=4 mult=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_RU4      ru4   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=8 mult=8   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 8 units of XMP_BIAS
+XMP_RS4      ru4   tr4b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=8 mult=8   ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_RU5      ru5   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=16 mult=16 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 16 units of XMP_BIAS
+XMP_RS5      ru5   tr5b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=16 mult=16 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_RI0      tr0b  tr0   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_RI0      tr0b  tr0   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_RI1      tr1b  tr1   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_RI1      tr1b  tr1   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_RI2      tr2b  tr2   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_RI2      tr2b  tr2   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_RI3      tr3b  tr3   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_RI3      tr3b  tr3   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_RI4      tr4b  tr4   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_RI4      tr4b  tr4   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_RI5      tr5b  tr5   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_RI5      tr5b  tr5   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+Cw_tr0       tr0   vss   20f ; wire est. 150 um
+Cw_tr1       tr1   vss   20f ; wire est. 150 um
+Cw_tr2       tr2   vss   20f ; wire est. 150 um
+Cw_tr3       tr3   vss   20f ; wire est. 150 um
+Cw_tr4       tr4   vss   20f ; wire est. 150 um
+Cw_tr5       tr5   vss   20f ; wire est. 150 um
+XMP_RON      o     st    nr    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
+XMP_RDUMP    vss   sb    nr    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
+
+* ----------------------------------------------------------------------------
+* Falling trip DAC
+* ----------------------------------------------------------------------------
+* While st is high the DAC current enters d2 and sets the falling trip.
+XMP_FU0A     fu0a  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
+XMP_FU0B     fu0   pb    fu0a  vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
+XMP_FS0      fu0   tf0b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; minimum
+XMP_FU1      fu1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; one unit of XMP_BIAS
+XMP_FS1      fu1   tf1b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1               ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_FU2      fu2   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=2 mult=2   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 2 units of XMP_BIAS
+XMP_FS2      fu2   tf2b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=2 mult=2   ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_FU3      fu3   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=4 mult=4   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 4 units of XMP_BIAS
+XMP_FS3      fu3   tf3b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=4 mult=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_FU4      fu4   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=8 mult=8   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 8 units of XMP_BIAS
+XMP_FS4      fu4   tf4b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=8 mult=8   ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_FU5      fu5   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=16 mult=16 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 16 units of XMP_BIAS
+XMP_FS5      fu5   tf5b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1  m=16 mult=16 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
+XMP_FI0      tf0b  tf0   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_FI0      tf0b  tf0   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_FI1      tf1b  tf1   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_FI1      tf1b  tf1   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_FI2      tf2b  tf2   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_FI2      tf2b  tf2   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_FI3      tf3b  tf3   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_FI3      tf3b  tf3   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_FI4      tf4b  tf4   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_FI4      tf4b  tf4   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+XMP_FI5      tf5b  tf5   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
+XMN_FI5      tf5b  tf5   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
+Cw_tf0       tf0   vss   20f ; wire est. 150 um
+Cw_tf1       tf1   vss   20f ; wire est. 150 um
+Cw_tf2       tf2   vss   20f ; wire est. 150 um
+Cw_tf3       tf3   vss   20f ; wire est. 150 um
+Cw_tf4       tf4   vss   20f ; wire est. 150 um
+Cw_tf5       tf5   vss   20f ; wire est. 150 um
+XMP_FON      d2    sb    nf    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
+XMP_FDUMP    vss   st    nf    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
+
+.ends dq_rx
