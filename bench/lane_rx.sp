@@ -58,8 +58,6 @@ V_CLKB clkb 0 {vdd}
 X_RX  far_v rx_out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 ibias vdd_dq 0 dq_rx
 X_DSK rx_out sd d0 d1 d2 d3 d4 vdd_dq 0 dq_deskew
 X_SMP sd clk clkb qe qo vdd_dq 0 dq_sampler
-Cw_rx_out rx_out 0 4f   $ wire est. 40 um
-Cw_sd     sd     0 3f   $ wire est. 30 um
 C_QE      qe     0 10f  $ dq_deser input
 C_QO      qo     0 10f
 

@@ -32,15 +32,5 @@ XGATE srx_out srx_outb gate_en gated gatedb vdd_dqs vss dqs_gate
 XDLY  gated gatedb c0 c1 c2 f0 f1 f2 f3 half clk clkb vdd_dqs vss dqs_delay
 XDIV  clk div_rst wclk vdd_dqs vss dqs_div
 
-* ----------------------------------------------------------------------------
-* Wire loads between blocks
-* ----------------------------------------------------------------------------
-Cw_rx_out   rx_out   vss 4f     $ wire est. 40 um
-Cw_sd       sd       vss 3f     $ wire est. 30 um
-Cw_qe       qe       vss 5f     $ wire est. 50 um
-Cw_qo       qo       vss 5f     $ wire est. 50 um
-Cw_srx_out  srx_out  vss 3f     $ wire est. 30 um
-Cw_srx_outb srx_outb vss 3f     $ wire est. 30 um
-Cw_gated    gated    vss 6f     $ wire est. 60 um
-Cw_gatedb   gatedb   vss 6f     $ wire est. 60 um
+* Each block carries the wire load of its own outputs.
 .ends dq_lane
