@@ -191,22 +191,18 @@ def deskew_table(corner):
 
 
 def strobe_table(corner, strobe, params):
-    """Strobe delay from the driver to clk: coarse sweep at fine 0 and 15, fine sweep at coarse 0."""
+    """Strobe delay from the driver to clk at every coarse tap with fine 0, and
+    at fine 15 on one tap; the fine steps in between are taken as linear."""
     points = {}
-    wanted = [(c, 0) for c in range(8)] + [(c, 15) for c in range(8)] + [(0, f) for f in range(1, 15)]
-    for coarse, fine in wanted:
+    for coarse, fine in [(c, 0) for c in range(8)] + [(0, 15)]:
         folder = corner.dir / "strobe" / f"c{coarse}_f{fine}"
         deck = corner.deck("lane_strobe.sp", folder, dict(params, crs_code=coarse, fin_code=fine),
                            keep=strobe["files"])
         found = corner.ngspice(deck)
         points[(coarse, fine)] = need(found, "strobe_delay_ps", "strobe")
-    base_span = points[(0, 15)] - points[(0, 0)]
-    table = {}
-    for coarse in range(8):
-        span = points[(coarse, 15)] - points[(coarse, 0)]
-        for fine in range(16):
-            share = (points[(0, fine)] - points[(0, 0)]) / base_span if fine not in (0, 15) else fine / 15
-            table[(coarse, fine)] = points[(coarse, 0)] + share * span
+    fine_step = (points[(0, 15)] - points[(0, 0)]) / 15
+    table = {(coarse, fine): points[(coarse, 0)] + fine * fine_step
+             for coarse in range(8) for fine in range(16)}
     return table, points
 
 
@@ -293,7 +289,7 @@ def main():
                      "t_stop": strobe_frame["first_toggle_s"] + 5 * cycle_s + 3e-9}
     strobe_ps, points = strobe_table(corner, strobe_frame, strobe_params)
     coarse, fine, dsk_code, slip, residual = choose_strobe(strobe_ps, deskew_ps, centre)
-    out.update(dqs_delay_span_ps=points[(7, 15)] - points[(0, 0)],
+    out.update(dqs_delay_span_ps=strobe_ps[(7, 15)] - strobe_ps[(0, 0)],
                dqs_coarse_step_ps=(points[(7, 0)] - points[(0, 0)]) / 7,
                dqs_fine_range_ps=points[(0, 15)] - points[(0, 0)],
                deskew_range_ps=deskew_ps[-1] - deskew_ps[0],

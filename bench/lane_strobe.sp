@@ -6,8 +6,6 @@ abidqs lane: strobe path delay from the memory driver to clk, one code
 .include spice/dqs_gate.spice
 .include spice/dqs_delay.spice
 .include spice/dqs_div.spice
-.include spice/dq_sampler.spice
-.include spice/dq_deser.spice
 .include channel/trace.spice
 .include codes.spice
 .include frame.spice
@@ -44,16 +42,14 @@ X_SRX  far_t far_c en ibias srx_out srx_outb vdd_dqs 0 dqs_rx
 X_GATE srx_out srx_outb gate_en gated gatedb vdd_dqs 0 dqs_gate
 X_DLY  gated gatedb c0 c1 c2 f0 f1 f2 f3 half clk clkb vdd_dqs 0 dqs_delay
 X_DIV  clk div_rst wclk vdd_dqs 0 dqs_div
-X_SMP  sd_low clk clkb qe qo vdd_dqs 0 dq_sampler
-X_DES  qe qo clk clkb wclk q0 q1 q2 q3 q4 q5 q6 q7 vdd_dqs 0 dq_deser
-V_SD   sd_low 0 0
-Cw_clk  clk  0 150f          $ seven lanes' sampler and deserialiser clocks, 1 mm of wire
-Cw_clkb clkb 0 150f
-Cw_wclk wclk 0 100f          $ seven deserialisers and the byte logic
+* This lane's sampler and deserialiser are lumped here to keep the table short
+C_CLK   clk  0 190f          $ eight lanes' sampler and deserialiser clocks, 1 mm of wire
+C_CLKB  clkb 0 190f
+C_WCLK  wclk 0 110f          $ eight deserialisers and the byte logic
 
-.meas tran t_drv when v(src_t)={swing/2} rise=3
-.meas tran t_clk when v(clk)={vdd/2} rise=3
-.meas tran t_clkb when v(clkb)={vdd/2} fall=3
+.meas tran t_drv when v(src_t)={swing/2} rise=4
+.meas tran t_clk when v(clk)={vdd/2} rise=4
+.meas tran t_clkb when v(clkb)={vdd/2} fall=4
 .meas tran strobe_delay_ps param='(t_clk-t_drv)*1e12'
 .meas tran strobe_skew_ps param='(t_clkb-t_clk)*1e12'
 
