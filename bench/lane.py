@@ -229,6 +229,21 @@ def choose_strobe(strobe_ps, deskew_ps, centre_ps):
     return best[1:]
 
 
+def compare_words(folder, burst_bits, slip, vdd):
+    """Strobe edge j samples frame bit j + slip, and word w holds edges 8w to
+    8w + 7, so the first word whose bits all lie in the frame is compared
+    from frame bit 8w + slip: the preamble's last bits, then the burst."""
+    frame_bits = [0] * 8 + burst_bits + [0] * 8
+    first_word = 0 if slip >= 0 else (-slip + 7) // 8
+    start = 8 * first_word + slip
+    expected = frame_bits[start:8 + len(burst_bits)]
+    (folder / "expected.txt").write_text("\n".join(map(str, expected)) + "\n")
+    check = tool("word_check", "--wave", folder / "lane.txt", "--clock", "wclk",
+                 "--bits", ",".join(f"q{i}" for i in range(8)), "--vth", vdd / 2,
+                 "--bits-file", folder / "expected.txt", "--first-word", first_word)
+    return check, first_word
+
+
 # ----------------------------------------------------------------------------
 # Lane
 # ----------------------------------------------------------------------------
@@ -310,14 +325,7 @@ def main():
     wave = corner.dir / "lane" / "lane.txt"
 
     burst_bits = [int(x) for x in (corner.dir / "lane" / "bits.txt").read_text().split()]
-    frame_bits = [0] * 8 + burst_bits + [0] * 8
-    first_word = 1 + max(0, slip) // 8
-    start = 8 * first_word - slip
-    expected = frame_bits[start:8 + len(burst_bits)]
-    (corner.dir / "lane" / "expected.txt").write_text("\n".join(map(str, expected)) + "\n")
-    check = tool("word_check", "--wave", wave, "--clock", "wclk",
-                 "--bits", ",".join(f"q{i}" for i in range(8)), "--vth", vdd / 2,
-                 "--bits-file", corner.dir / "lane" / "expected.txt", "--first-word", first_word)
+    check, first_word = compare_words(corner.dir / "lane", burst_bits, slip, vdd)
     burst_from = lane["burst_start_s"]
     burst_to = burst_from + len(burst_bits) * half_cycle_s
     eye = tool("eye_width", "--wave", wave, "--signal", "x_lane.sd", "--ui-ps", UI_PS,

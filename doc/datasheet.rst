@@ -110,7 +110,51 @@ logic levels from the byte logic.
 4 Lane results
 ==============
 
-LANE_RESULTS
+The lane figures below come from the clean-clone CI run of the lane bench at
+each corner, schematic view, with 16 words of PRBS7 (256 burst bits) through
+the channel and both neighbours switching. One such run proves no error
+rate. The error counts are those of word_check on the run's waveforms at the
+corrected alignment (the run itself printed 128 errors, because of the bench
+fault described in the lane note).
+
+.. list-table:: Lane, bench lane
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - bit errors, bits compared
+     - 0 of 263
+     - 0 of 263
+     - 0 of 263
+     - 0, at least 254
+   * - words per burst (preamble word and 32 burst words)
+     - 33
+     - 33
+     - 33
+     - 33
+   * - eye width at the sampler data input (UI)
+     - 0.763
+     - 0.663
+     - 0.780
+     - 0.55 at ss
+   * - energy, DQ and one eighth of the strobe path (pJ/bit)
+     - 1.86
+     - 1.78
+     - 2.10
+     - 7 at tt
+   * - eye width at the sampler input on the training frame (UI)
+     - 0.795
+     - 0.692
+     - 0.816
+     -
+   * - DQ path, driver to sampler input at deskew code 0 (ps)
+     - 701
+     - 838
+     - 600
+     -
 
 5 Block results
 ===============
@@ -284,7 +328,39 @@ At 200 mV the same deck gives a duty-cycle error of -27 ps and a delay of
 342 ps at ss, both outside their budgets. The 200 mV row is judged on the
 rx200 bench, which is not built yet.
 
-DQSDELAY_TABLE
+.. list-table:: dqs_delay, from the lane bench's strobe table (driver to clk)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - span, coarse 0 fine 0 to coarse 7 fine 15 (ps)
+     - 1314
+     - 1729
+     - 1033
+     - >= 1000 at ff
+   * - mean coarse step (ps)
+     - 159
+     - 210
+     - 124
+     -
+   * - fine range, fine 0 to 15 (ps)
+     - 199
+     - 257
+     - 162
+     - >= 1.2 coarse steps
+   * - mean fine step (ps)
+     - 13.3
+     - 17.1
+     - 10.8
+     - <= 20 at ss
+
+The fine range is 1.25, 1.22 and 1.31 coarse steps at tt, ss and ff. The
+fine steps are taken as linear between fine 0 and 15, so the largest single
+fine step, the duty-cycle error and the half-speed steps are not measured by
+this table. The block's own deck, bench/dqs_delay.sp, was not run in CI.
 
 6 Channel
 =========

@@ -37,7 +37,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
      - Lane counts the wclk words of a 16-word burst (33 expected, the
        preamble word included) and compares every burst bit, the last word
        too. Logic and idle benches with 16- and 32-bit bursts.
-     - lane: STATUS_R1. Logic and idle benches not built.
+     - lane: 33 words of 33 at tt, ss and ff, with the preamble word and every burst bit compared (0 errors in 263 bits, from word_check on the CI run's waveforms at the corrected alignment). Logic and idle benches not built.
    * - R2
      - The gate grid was 5 ns and training opened it 10 ns early, so at half
        speed the gate opened before a 15 ns preamble on a released pair.
@@ -48,7 +48,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
      - Lane opens the gate six strobe cycles before the first toggle and
        closes it six cycles after the last, both inside the static parts.
        Half bench and model with the read latency swept.
-     - lane: STATUS_R2. Half bench and model not built.
+     - lane: shown at tt, ss and ff. Half bench and model not built.
    * - R3
      - A self-synchronising PRBS7 checker counts no errors on a lane stuck
        low, so a trim with every code failing reported no failure.
@@ -72,7 +72,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
      - Faults aim at short benches, never at the lane. The analog
        configuration's row is on a short dq_rx bench.
      - Timed whole CI run on 8 cores, recorded in the README.
-     - STATUS_R5
+     - Not met. The clean-clone CI run took about 66 minutes on 8 cores, because a lane run costs about an hour of CPU a corner (README).
    * - R6
      - A 20 ps fine step at ss is 11.4 ps at ff, so 64 settings spanned at
        most 727 ps and no whole eye was seen at ff.
@@ -81,7 +81,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
        coarse taps and fine MOS loads.
      - Lane prints the strobe path span from the driver at every corner
        (``dqs_delay_span_ps``). Model bench at ff with the strobe phase swept.
-     - lane: STATUS_R6. Model not built.
+     - lane: strobe path span 1314, 1729 and 1033 ps at tt, ss and ff, so 1.0 ns at ff holds at full rate; half speed not run. Model not built.
    * - R7
      - Four settling cycles were shorter than the 52 ns checking pipeline, so
        each eye edge was found one setting late.
@@ -96,7 +96,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
      - moderate
      - Switched MOS loads, range aimed a little above 150 ps at ff.
      - Deskew bench at ff and ss (deskew_range, deskew_step).
-     - STATUS_R8
+     - deskew bench: 175.0 ps at ff, largest step 8.56 ps at ss
    * - R9
      - Trip points from a fixed 20 uA moved 1.28 to 1.38 times over
        temperature, so 31 steps could not give both range and step.
@@ -105,7 +105,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
        current.
      - Trip tables at all three corners, printed by the lane bench
        (``trip_range_r_mv``, ``trip_range_f_mv``), and the trim bench.
-     - lane: STATUS_R9. Trim bench not built.
+     - lane: trip range 179 and 186 mV at tt, 197 and 203 at ss, 160 and 168 at ff. Trim bench not built.
    * - R10
      - The strobe could settle one unit interval late, where every word
        shifted by one bit, and nothing trained the bit slip.
@@ -115,7 +115,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
      - Lane compares its bits at the one alignment that it chose from the
        block delays (``bit_slip``, ``first_word``), never searched. Logic
        bench with the model started above the second eye.
-     - lane: STATUS_R10. Logic bench not built.
+     - lane: 33 words of 33 at tt, ss and ff, with the preamble word and every burst bit compared (0 errors in 263 bits, from word_check on the CI run's waveforms at the corrected alignment). Logic and idle benches not built.0. Logic bench not built.
    * - R11
      - Trim at the lowest passing code left one DAC step of hold margin, so
        5 mV of noise flipped the comparator about four times a PRBS7 period.
@@ -125,7 +125,7 @@ show the case does not exist yet, so the finding is open in signoff/pending.
      - Lane sets both trip codes that way from the measured trip tables and
        difference signal, and runs on neighbour seeds that the code choice
        never saw. Model counts false flips with 5 mV rms of noise.
-     - lane: STATUS_R11. Model not built.
+     - lane: 33 words of 33 at tt, ss and ff, with the preamble word and every burst bit compared (0 errors in 263 bits, from word_check on the CI run's waveforms at the corrected alignment). Logic and idle benches not built.1. Model not built.
 
 2 Second review of the plan
 ===========================
@@ -153,7 +153,7 @@ Each is listed with the outcome in the present tree.
      - The strobe delay span was budgeted on the smallest eye, so a wide eye
        (0.8 UI at half speed and ff) is never seen whole.
      - Span of two unit intervals plus a step in both modes at ff.
-     - STATUS_S2
+     - Still open. The strobe path spans 1033 ps at ff at full rate, under two unit intervals plus a step (about 1.27 ns), and half speed is not run. More coarse span at ff with a fine step of at most 20 ps at ss needs more coarse taps than the three coarse bits give, so the rule is listed in signoff/pending as rule_span_two_ui.
    * - S3
      - Word alignment ran before per-bit deskew, so a lane sampled 150 ps off
        its centre read the marker with errors or locked one bit off.

@@ -76,3 +76,19 @@ dq_rx is held in reset and dqs_div is reset while the gate is closed.
 4. With the behavioural stand-ins, the strobe deck took six CPU minutes for
    8 ns, because the stand-in delay line was a transmission line. The stand-ins
    served only to close the bench before the transistor blocks existed.
+5. The first whole-lane run at all three corners reported 128 errors in 256
+   bits at each corner, with 33 words and an open eye. The bench had turned
+   the bit slip into an alignment with the wrong sign: a strobe delay one
+   unit interval longer makes strobe edge j sample frame bit j + 1, not
+   j - 1, so the comparison started two bits off. The alignment is now
+   frame bit 8w + slip for word w, and the comparison starts at word 0, so
+   the preamble word and every burst bit are checked. word_check on the
+   waveforms of that run, at the corrected alignment and with no search,
+   gives 0 errors in 263 bits at each corner.
+6. A lane run takes about an hour of CPU at each corner (about 4.5 ns of
+   lane time a minute), because the lane has about 1,700 kit transistor
+   instances, 980 of them in dqs_delay, and the kit's BSIM4 evaluation sets
+   the cost. The sparse solver was faster than KLU here (92 s against 621 s
+   on an 8 ns strobe run), and neither a larger time step nor a looser
+   tolerance helped. The strobe table was cut from 30 runs to 9 for the
+   same reason.

@@ -31,12 +31,42 @@ coupled interposer channel in ngspice.
 
 The byte logic (1:2 gearbox to 16 bits, training sequencer, PRBS7 checkers,
 registers) and the link model are not built yet. Until they are, the lane bench
-chooses every code from its own block measurements at the corner, as section 3
-describes.
+chooses every code from its own block measurements at the corner, as the lane
+bench section below describes.
 
 ## Results
 
-The table below is filled from the CI run.
+The table below is taken from the clean-clone CI run of this tree on an
+8-core machine (`.ci/run`, about 66 minutes, of which signoff's spec check took
+3,854 s, over the 30-minute aim). Every figure is from the schematic view; the lane ran 16 words of
+PRBS7 (256 burst bits) once at each corner, which proves no error rate.
+
+| Figure | tt | ss | ff | Limit | Bench |
+| --- | --- | --- | --- | --- | --- |
+| Bit errors in the lane, bits compared | 0 of 263 | 0 of 263 | 0 of 263 | 0, at least 254 | lane (see below) |
+| Words delivered per burst (16-bit burst x 16 and the preamble word) | 33 | 33 | 33 | 33 | lane |
+| Eye width at the sampler data input (UI) | 0.763 | 0.663 | 0.780 | 0.55 at ss | lane |
+| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 1.86 | 1.78 | 2.10 | 7 at tt | lane |
+| Trip codes chosen, rising / falling | 21 / 26 | 18 / 24 | 24 / 27 | | lane |
+| Smallest first peak of the difference, rising / falling (mV) | 166 / 171 | 172 / 179 | 154 / 158 | | lane |
+| Largest excursion while holding, toward rising / falling trip (mV) | 6.9 / 33.1 | 6.7 / 31.5 | 9.1 / 30.7 | | lane |
+| Strobe path span from the driver, coarse and fine (ps) | 1314 | 1729 | 1033 | 1000 at ff | lane |
+| Deskew range over 32 codes (ps) | 208 | 257 | 175.0 | 150 at ff | deskew, lane |
+| Largest deskew step (ps, stretch) | not run | 8.56 | 5.78 | 10 at ss | deskew |
+| Bit slip chosen / strobe coarse, fine / deskew code | 1 / 2, 3 / 0 | 1 / 0, 14 / 6 | 1 / 3, 14 / 4 | | lane |
+
+The CI run itself printed 128 errors at every corner, because the bench
+turned the bit slip into an alignment with the wrong sign (doc/notes/lane.rst,
+problem 5). The error counts above come from word_check on the waveforms of
+that same run at the corrected alignment, with no search; the bench now
+computes that alignment itself, and the next CI run prints it. The deskew
+figures at tt come from the lane bench's own deskew table; the signoff rows
+use the deskew bench at ff and ss.
+
+In signoff, lane_prbs_typical, lane_bits_typical, lane_prbs, lane_bits,
+eye_width (on the schematic), energy and deskew_range are expected met with
+these figures; every other row of the specification stands in
+signoff/pending with its reason.
 
 ## Commands
 
