@@ -6,26 +6,34 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all tools check test lane signoff plots clean
+.PHONY: all tools model rtl check test lane signoff crossed plots clean
 
-all: tools
+all: tools model rtl
 
 tools:
 	$(MAKE) -C tools
 
-# Unit tests of the measurement code and the channel
-check: tools
+model:
+	$(MAKE) -C model
+
+rtl:
+	$(MAKE) -C rtl programs
+
+# Unit tests of the measurement code, the link model, the byte logic and the channel
+check: tools model
 	$(MAKE) -C tools test
+	$(MAKE) -C model test
+	$(MAKE) -C rtl lint test
 	bash tests/test_channel.sh
 
 # Everything that CI runs
 test: check signoff
 
 # Lane bench at one corner, on the schematic
-lane: tools
+lane: all
 	signoff sim signoff/abidqs.toml lane --corner $(CORNER)
 
-signoff: tools
+signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -159,10 +159,12 @@ Xin7 q7 vdd_load vss dq_deser_bench_in
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.tran 10p 78n
+.option method=gear
+.tran 5p 78n 0 5p
 
 .control
 run
+rusage time
 let vh = v(vdd_deser)[0] / 2
 
 * ----------------------------------------------------------------------------
@@ -235,11 +237,13 @@ while k le 10
   if k le wclk_rises
     let ts = wrise[k - 1] + 2.5e-9
     let bad = 0
+    set bits = ""
     let i = 0
     while i lt 8
       let qv = -1
       meas tran qv find v(q$&i) at=$&ts > /dev/null
       let got = qv gt vh
+      set bits = "$bits $&got"
       if k le 5
         let want = sent[(k - 1) * 8 + i]
       else
@@ -250,6 +254,7 @@ while k le 10
       end
       let i = i + 1
     end
+    echo "word $&k q0 to q7 $bits"
     let words = words + 1
     let word_errors = word_errors + bad
   end
@@ -257,9 +262,15 @@ while k le 10
 end
 let word_errors = word_errors + 10 - words
 
-* Every q edge after the first strobe edge must fall within 1.5 ns after the
-* last wclk rise; earlier edges are the flops settling from power-up.
+* ----------------------------------------------------------------------------
+* Hand-over to the byte logic
+* ----------------------------------------------------------------------------
+* Every q edge after the first strobe edge is timed against the wclk falls
+* on either side of it.  q_settle_ps is its age after the last wclk rise.
 let q_settle_ps = 0
+let q_setup_fall_ps = 1e6
+let q_hold_fall_ps = 1e6
+let q_edges = 0
 let i = 0
 while i lt 8
   let c = 1
@@ -270,6 +281,7 @@ while i lt 8
     if tq lt 0
       let more = 0
     else
+      let q_edges = q_edges + 1
       let last = -1
       let k = 0
       while k lt wclk_rises
@@ -285,6 +297,23 @@ while i lt 8
       if age gt q_settle_ps
         let q_settle_ps = age
       end
+      let tf = -1
+      meas tran tf when v(wclk)=vh fall=1 td=$&tq > /dev/null
+      if tf gt 0
+        let su = (tf - tq) * 1e12
+        if su lt q_setup_fall_ps
+          let q_setup_fall_ps = su
+        end
+      end
+      let from = tq - 4.9e-9
+      let tp = -1
+      meas tran tp when v(wclk)=vh fall=1 td=$&from > /dev/null
+      if tp gt 0 and tp lt tq
+        let ho = (tq - tp) * 1e12
+        if ho lt q_hold_fall_ps
+          let q_hold_fall_ps = ho
+        end
+      end
       let c = c + 1
     end
   end
@@ -292,37 +321,32 @@ while i lt 8
 end
 
 * ----------------------------------------------------------------------------
-* Register margins
+* Chain margins
 * ----------------------------------------------------------------------------
-* Setup is taken from the master's inverted node (m2) settling to the
-* clock's 50% rise, so the flop's own setup path is inside it.  Hold is taken
-* from the clock's 50% rise to the next crossing of D.
-set flops = ( xe1 xe3 xe5 xe7 xo2 xo4 xo6 xe2 xe4 xe6 xe8 xo1 xo3 xo5 xo7 xl0 xl1 xl2 xl3 xl4 xl5 xl6 xl7 )
-set dnets = ( qe xdes.t6 xdes.t4 xdes.t2 xdes.t7 xdes.t5 xdes.t3 xdes.ea1 xdes.ea2 xdes.ea3 xdes.ea4 qo xdes.ob1 xdes.ob2 xdes.ob3 xdes.t0 xdes.t1 xdes.t2 xdes.t3 xdes.t4 xdes.t5 xdes.t6 xdes.t7 )
-set clocks = ( xdes.cb xdes.cb xdes.cb xdes.cb xdes.cb xdes.cb xdes.cb xdes.ck xdes.ck xdes.ck xdes.ck xdes.ck xdes.ck xdes.ck xdes.ck xdes.lk xdes.lk xdes.lk xdes.lk xdes.lk xdes.lk xdes.lk xdes.lk )
-let setup_margin_ps = 1e6
-let hold_margin_ps = 1e6
-let setup_load_ps = 1e6
-let hold_load_ps = 1e6
+* A chain register takes its input when its master phase (high, or low for
+* the odd latch) falls.  Setup is taken from the settling of the inner node
+* (the output of a flop's master, or of the latch) to that fall, so the register's own setup
+* path is inside it.  Hold is taken from the fall to the next crossing of d.
+set regs = ( xe1 xe2 xe3 xe4 xo1 xo2 xo3 xo4 )
+set inner = ( xdes.xe1.m xdes.xe2.m xdes.xe3.m xdes.xe4.m xdes.o1q xdes.xo2.m xdes.xo3.m xdes.xo4.m )
+set dnets = ( xdes.qen xdes.e1q xdes.e2q xdes.e3q qo xdes.o1q xdes.o2q xdes.o3q )
+set phases = ( xdes.high xdes.high xdes.high xdes.high xdes.low xdes.high xdes.high xdes.high )
+let setup_chain_ps = 1e6
+let hold_chain_ps = 1e6
 let f = 1
-while f le 23
-  if f le 15
-    let period = 1.25e-9
-  else
-    let period = 5e-9
-  end
+while f le 8
   let fs = 1e6
   let fh = 1e6
   let c = 1
   let more = 1
   while more
     let tm = -1
-    meas tran tm when v(xdes.$flops[$&f].m2)=vh cross=$&c > /dev/null
+    meas tran tm when v($inner[$&f])=vh cross=$&c td=6n > /dev/null
     if tm lt 0
       let more = 0
     else
       let te = -1
-      meas tran te when v($clocks[$&f])=vh rise=1 td=$&tm > /dev/null
+      meas tran te when v($phases[$&f])=vh fall=1 td=$&tm > /dev/null
       if te gt 0
         let s = (te - tm) * 1e12
         if s lt fs
@@ -336,13 +360,13 @@ while f le 23
   let more = 1
   while more
     let tdat = -1
-    meas tran tdat when v($dnets[$&f])=vh cross=$&c > /dev/null
+    meas tran tdat when v($dnets[$&f])=vh cross=$&c td=6n > /dev/null
     if tdat lt 0
       let more = 0
     else
-      let from = tdat - period
+      let from = tdat - 1.25e-9
       let tp = -1
-      meas tran tp when v($clocks[$&f])=vh rise=1 td=$&from > /dev/null
+      meas tran tp when v($phases[$&f])=vh fall=1 td=$&from > /dev/null
       if tp gt 0 and tp lt tdat
         let h = (tdat - tp) * 1e12
         if h lt fh
@@ -352,20 +376,122 @@ while f le 23
       let c = c + 1
     end
   end
-  echo "$flops[$&f] setup $&fs ps hold $&fh ps"
-  if fs lt setup_margin_ps
-    let setup_margin_ps = fs
+  echo "$regs[$&f] setup $&fs ps hold $&fh ps"
+  if fs lt setup_chain_ps
+    let setup_chain_ps = fs
   end
-  if fh lt hold_margin_ps
-    let hold_margin_ps = fh
-  end
-  if f gt 15 and fs lt setup_load_ps
-    let setup_load_ps = fs
-  end
-  if f gt 15 and fh lt hold_load_ps
-    let hold_load_ps = fh
+  if fh lt hold_chain_ps
+    let hold_chain_ps = fh
   end
   let f = f + 1
+end
+
+* ----------------------------------------------------------------------------
+* Word latch margins
+* ----------------------------------------------------------------------------
+* Setup runs from the last crossing of d to the opening of the pulse (load
+* rising), which is stricter than to its close.  A crossing inside the pulse
+* counts as negative setup.  Hold runs from the close (load falling) to the
+* next crossing of d.  The write margin runs from the latch's output (q)
+* settling to the close, so it shows that the pulse is wide enough.
+set lnets = ( xdes.e4q xdes.o4q xdes.e3q xdes.o3q xdes.e2q xdes.o2q xdes.e1q xdes.o1q )
+let setup_word_ps = 1e6
+let hold_word_ps = 1e6
+let write_word_ps = 1e6
+let pulse_width_max_ps = 0
+let pulse_width_min_ps = 1e6
+let k = 1
+while k le wclk_rises
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(xdes.load)=vh rise=$&k > /dev/null
+  meas tran tf when v(xdes.load)=vh fall=$&k > /dev/null
+  if tr gt 0 and tf gt tr
+    let pw = (tf - tr) * 1e12
+    if pw gt pulse_width_max_ps
+      let pulse_width_max_ps = pw
+    end
+    if pw lt pulse_width_min_ps
+      let pulse_width_min_ps = pw
+    end
+  end
+  let k = k + 1
+end
+let f = 1
+while f le 8
+  let ls = 1e6
+  let lh = 1e6
+  let lw = 1e6
+  let c = 1
+  let more = 1
+  while more
+    let tdat = -1
+    meas tran tdat when v($lnets[$&f])=vh cross=$&c td=6n > /dev/null
+    if tdat lt 0
+      let more = 0
+    else
+      let tf = -1
+      meas tran tf when v(xdes.load)=vh fall=1 td=$&tdat > /dev/null
+      if tf gt 0
+        let from = tf - 1e-9
+        let tr = -1
+        meas tran tr when v(xdes.load)=vh rise=1 td=$&from > /dev/null
+        let s = (tr - tdat) * 1e12
+        if s lt ls
+          let ls = s
+        end
+      end
+      let from = tdat - 4.9e-9
+      let tp = -1
+      meas tran tp when v(xdes.load)=vh fall=1 td=$&from > /dev/null
+      if tp gt 0 and tp lt tdat
+        let h = (tdat - tp) * 1e12
+        if h lt lh
+          let lh = h
+        end
+      end
+      let c = c + 1
+    end
+  end
+  let c = 1
+  let more = 1
+  while more
+    let ty = -1
+    let i = f - 1
+    meas tran ty when v(q$&i)=vh cross=$&c td=6n > /dev/null
+    if ty lt 0
+      let more = 0
+    else
+      let tf = -1
+      meas tran tf when v(xdes.load)=vh fall=1 td=$&ty > /dev/null
+      if tf gt 0
+        let w = (tf - ty) * 1e12
+        if w lt lw
+          let lw = w
+        end
+      end
+      let c = c + 1
+    end
+  end
+  echo "word latch $&f setup $&ls ps hold $&lh ps write $&lw ps"
+  if ls lt setup_word_ps
+    let setup_word_ps = ls
+  end
+  if lh lt hold_word_ps
+    let hold_word_ps = lh
+  end
+  if lw lt write_word_ps
+    let write_word_ps = lw
+  end
+  let f = f + 1
+end
+let setup_margin_ps = setup_chain_ps
+if setup_word_ps lt setup_margin_ps
+  let setup_margin_ps = setup_word_ps
+end
+let hold_margin_ps = hold_chain_ps
+if hold_word_ps lt hold_margin_ps
+  let hold_margin_ps = hold_word_ps
 end
 
 * ----------------------------------------------------------------------------
@@ -377,13 +503,23 @@ echo "wclk_delay_min_ps = $&wclk_delay_min_ps"
 echo "wclk_delay_max_ps = $&wclk_delay_max_ps"
 echo "words = $&words"
 echo "word_errors = $&word_errors"
+echo "q_edges = $&q_edges"
 echo "q_settle_ps = $&q_settle_ps"
+echo "q_setup_fall_ps = $&q_setup_fall_ps"
+echo "q_hold_fall_ps = $&q_hold_fall_ps"
+echo "setup_chain_ps = $&setup_chain_ps"
+echo "hold_chain_ps = $&hold_chain_ps"
+echo "setup_word_ps = $&setup_word_ps"
+echo "hold_word_ps = $&hold_word_ps"
+echo "write_word_ps = $&write_word_ps"
+echo "pulse_width_min_ps = $&pulse_width_min_ps"
+echo "pulse_width_max_ps = $&pulse_width_max_ps"
 echo "setup_margin_ps = $&setup_margin_ps"
 echo "hold_margin_ps = $&hold_margin_ps"
-echo "setup_load_ps = $&setup_load_ps"
-echo "hold_load_ps = $&hold_load_ps"
 echo "power_mw = $&power_mw"
 echo "energy_pj_bit = $&energy_pj_bit"
 echo "div_power_mw = $&div_power_mw"
+rusage time
+quit
 .endc
 .end

@@ -55,6 +55,9 @@ Vd4 d4 0 0
 * Device under test, loaded by the sampler with its strobe parked low
 * ----------------------------------------------------------------------------
 XDUT in out d0 d1 d2 d3 d4 vdd vss dq_deskew
+* energy=0 skips the PRBS7 energy run when only the delay table is wanted
+.param energy=1
+.csparam energy={energy}
 Vclk  clk_src  0 0
 Vclkb clkb_src 0 {vdd}
 Rclk  clk_src  clk  100
@@ -133,12 +136,16 @@ end
 * ----------------------------------------------------------------------------
 * Energy, PRBS7 at 1.6 Gb/s and code 31, over one whole period
 * ----------------------------------------------------------------------------
-alter @vstep[pulse] = [ 0 0 0 60e-12 60e-12 1e-9 10e-9 ]
-alter eprbs gain = $&vsup
-tran 4p 82n
-meas tran iavg avg i(vdd) from=1.5n to=80.875n
-set iv = $&iavg
-setplot const
+if energy = 1
+  alter @vstep[pulse] = [ 0 0 0 60e-12 60e-12 1e-9 10e-9 ]
+  alter eprbs gain = $&vsup
+  tran 4p 82n
+  meas tran iavg avg i(vdd) from=1.5n to=80.875n
+  set iv = $&iavg
+  setplot const
+  let energy_pj_bit = -($iv)*vsup/1.6e9*1e12
+  echo "energy_pj_bit = $&energy_pj_bit"
+end
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -148,13 +155,11 @@ let step_ps = step
 let monotonic = mono
 let min_delay_ps = first
 let skew_ps = skew_max
-let energy_pj_bit = -($iv)*vsup/1.6e9*1e12
 echo "range_ps = $&range_ps"
 echo "step_ps = $&step_ps"
 echo "monotonic = $&monotonic"
 echo "min_delay_ps = $&min_delay_ps"
 echo "skew_ps = $&skew_ps"
-echo "energy_pj_bit = $&energy_pj_bit"
 .endc
 
 .end

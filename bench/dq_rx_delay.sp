@@ -7,7 +7,8 @@ dq_rx delay, difference peaks and static power
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------
-* Code 21 puts the trips at 60 and 65 mV at tt, 75 mV at ss, 50 and 60 mV at ff.
+* Code 21, a third of the range, puts the trips at 77 and 79 mV at tt, 95 and
+* 90 mV at ss, 64 and 72 mV at ff.
 .param code_r=21 code_f=21
 .param swing=0.4 edge=133p
 .csparam vhalf={vdd/2}
@@ -156,5 +157,6 @@ while mode < 2
   destroy
   let mode = mode + 1
 end
+quit
 .endc
 .end

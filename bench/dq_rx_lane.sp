@@ -11,7 +11,7 @@ dq_rx on the interposer trace with both neighbours switching
 * The codes are set by hand between the hold-side excursion and the first
 * peak that this deck prints.  sample is the time from a bit's launch to the
 * check of out (trace delay, half a unit interval and the receiver).
-.param code_r=26 code_f=26
+.param code_r=21 code_f=21
 .param swing=0.4
 .param sample=0.85n
 .csparam vhalf={vdd/2}
@@ -190,6 +190,7 @@ Cload  out    0  10f
 set noaskquit
 tran 2p 86n
 linearize
+meas tran i_data avg i(Vdd) from=5.2n to=84.575n
 let diff = v(pad) - v(x1.dly)
 
 * victim bits
@@ -257,11 +258,14 @@ let hold_max_mv = hold_max*1000
 let bits_checked = 126
 let delay_min_ps = delay_min*1e12
 let delay_max_ps = delay_max*1e12
+let energy_pj_bit = -i_data*2*$&vhalf*ui*1e12
 echo "first_peak_mv = $&first_peak_mv"
 echo "hold_max_mv = $&hold_max_mv"
 echo "bits_checked = $&bits_checked"
 echo "bit_errors = $&errors"
 echo "delay_min_ps = $&delay_min_ps"
 echo "delay_max_ps = $&delay_max_ps"
+echo "energy_pj_bit = $&energy_pj_bit"
+quit
 .endc
 .end

@@ -59,7 +59,14 @@ Rtf5   tf5_src tf5 200
 * trip.  dly is therefore forced from the bench (the RC is bypassed), both
 * inputs move about cm, and each trip is taken from a DC sweep that follows
 * the present state up to the fold where out flips.
-Vdiff  diff   0  0
+* Vscan runs 10 coarse points from start to open, then fine points of step
+* volts each.  This keeps the grid at 0.1 mV near the trip for a sixth of the
+* points of a uniform sweep.
+Vscan  scan   0  0
+Vstart start  0  -0.4
+Vopen  open   0  -0.4
+Vstep  step   0  0.1m
+Bdiff  diff   0  V = v(scan) < 10 ? v(start) + 0.1*v(scan)*(v(open) - v(start)) : v(open) + (v(scan) - 10)*v(step)
 Vcm    cmn    0  {cm}
 Epad   padsrc cmn diff 0 0.5
 Rpad   padsrc pad 40
@@ -80,12 +87,16 @@ set noaskquit
 * One pair of codes
 * ----------------------------------------------------------------------------
 if sweep = 0
-  dc Vdiff -0.4 0.4 0.25m
+  dc Vscan 0 8010 1
   let vd = v(pad) - v(x1.dly)
   meas dc trip_r_v find vd when v(out)=$&vhalf rise=1
   let trip_r_mv = trip_r_v*1000
   echo "trip_r_mv = $&trip_r_mv"
-  dc Vdiff 0.4 -0.4 -0.25m
+  destroy
+  alter vstart dc = 0.4
+  alter vopen dc = 0.4
+  alter vstep dc = -0.1m
+  dc Vscan 0 8010 1
   let vd = v(pad) - v(x1.dly)
   meas dc trip_f_v find vd when v(out)=$&vhalf fall=1
   let trip_f_mv = -trip_f_v*1000
@@ -96,11 +107,16 @@ end
 * ----------------------------------------------------------------------------
 * All codes
 * ----------------------------------------------------------------------------
-* The rising side runs with tf at 0 and the falling side with tr at 0, so
-* each sweep starts where only one state is stable.  Each sweep stops 40 mV
-* plus 5 mV a code past zero, which covers every corner with margin.
+* The rising side runs with tf at 0 and the falling side with tr at 0, so a
+* sweep that starts 20 mV on the far side of zero has one stable state.  The
+* fine window opens 2 mV below the trip of the code before and spans 16 mV.
+* A fold in the coarse points or beyond the window repeats the code with a
+* full fine sweep, and the count of repeats is printed as retries.
 let table_r = vector(64)
 let table_f = vector(64)
+let open_r = -0.01
+let open_f = 0.01
+let retries = 0
 let k = 0
 while k < 64
   let bit = 0
@@ -112,11 +128,26 @@ while k < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  let stop = 0.04 + 0.005*k
-  dc Vdiff -0.05 $&stop 0.25m
+  alter vstart dc = -0.02
+  alter vopen dc = $&open_r
+  alter vstep dc = 0.1m
+  dc Vscan 0 170 1
   let vd = v(pad) - v(x1.dly)
+  let trip_r_v = 1
+  let at_r = -1
   meas dc trip_r_v find vd when v(out)=$&vhalf rise=1
+  meas dc at_r find v(diff) when v(out)=$&vhalf rise=1
+  if at_r < open_r
+    destroy
+    let retries = retries + 1
+    alter vopen dc = -0.02
+    dc Vscan 0 4510 1
+    let vd = v(pad) - v(x1.dly)
+    meas dc trip_r_v find vd when v(out)=$&vhalf rise=1
+    meas dc at_r find v(diff) when v(out)=$&vhalf rise=1
+  end
   let table_r[k] = trip_r_v*1000
+  let open_r = at_r - 0.002
   destroy
 
   let bit = 0
@@ -128,11 +159,26 @@ while k < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  let stop = -0.04 - 0.005*k
-  dc Vdiff 0.05 $&stop -0.25m
+  alter vstart dc = 0.02
+  alter vopen dc = $&open_f
+  alter vstep dc = -0.1m
+  dc Vscan 0 170 1
   let vd = v(pad) - v(x1.dly)
+  let trip_f_v = -1
+  let at_f = 1
   meas dc trip_f_v find vd when v(out)=$&vhalf fall=1
+  meas dc at_f find v(diff) when v(out)=$&vhalf fall=1
+  if at_f > open_f
+    destroy
+    let retries = retries + 1
+    alter vopen dc = 0.02
+    dc Vscan 0 4510 1
+    let vd = v(pad) - v(x1.dly)
+    meas dc trip_f_v find vd when v(out)=$&vhalf fall=1
+    meas dc at_f find v(diff) when v(out)=$&vhalf fall=1
+  end
   let table_f[k] = -trip_f_v*1000
+  let open_f = at_f + 0.002
   destroy
 
   let value = table_r[k]
@@ -142,7 +188,9 @@ while k < 64
   let k = k + 1
 end
 
-* summary
+* ----------------------------------------------------------------------------
+* Summary
+* ----------------------------------------------------------------------------
 let step_max_mv = 0
 let step_min_mv = 1000
 let k = 0
@@ -169,5 +217,7 @@ echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "range_r_mv = $&range_r_mv"
 echo "range_f_mv = $&range_f_mv"
+echo "retries = $&retries"
+quit
 .endc
 .end

@@ -56,6 +56,11 @@ XDUT d clk clkb qe qo vdd vss dq_sampler
 Cdeser_qe qe 0 10f
 Cdeser_qo qo 0 10f
 
+* full=0 takes setup, hold and clock-to-q of the even flop alone, for the link
+* model's table. The two flops are equal, so their figures are too.
+.param full=1
+.csparam full={full}
+
 .control
 op
 let vsup = v(vdd)
@@ -83,6 +88,7 @@ let flip_hold_max = -1
 * 1.1 times the reference clock-to-q, modes 3 and 4 for a correct capture
 * alone. Setup and hold are read at the d pin against the strobe pin.
 foreach flop 0 1
+ if $flop = 0 | full = 1
   if $flop = 0
     let tc = 3.5e-9
     set ck = clk
@@ -107,6 +113,7 @@ foreach flop 0 1
     let vb = vsup*(1 - b)
     let tcq_ref = 1
     foreach mode 0 1 2 3 4
+     if $mode lt 3 | full = 1
       if $mode = 0
         let lo = 290e-12
         let hi = 300e-12
@@ -212,13 +219,16 @@ foreach flop 0 1
           let flip_hold_max = actual
         end
       end
+     end
     end
   end
+ end
 end
 
 * ----------------------------------------------------------------------------
 * Power, PRBS7 at 1.6 Gb/s over one whole period
 * ----------------------------------------------------------------------------
+if full = 1
 alter @vdata[pulse] = [ 0 0 0 60e-12 60e-12 1e-9 10e-9 ]
 alter eprbs gain = $&vsup
 tran 4p 82n
@@ -257,14 +267,11 @@ set iv = $&iavg
 set errv = $&errors
 set chkv = $&checked
 setplot const
+end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let power_mw = -($iv)*vsup*1e3
-let energy_pj_bit = power_mw/1.6
-let prbs_errors = $errv
-let prbs_checked = $chkv
 let tcq_ps = tcq_max*1e12
 let tcq_min_ps = tcq_min*1e12
 let tcq_rise_ps = tcq_rise*1e12
@@ -272,9 +279,6 @@ let tcq_fall_ps = tcq_fall*1e12
 let setup_ps = setup_max*1e12
 let hold_ps = hold_max*1e12
 let window_ps = setup_ps + hold_ps
-let flip_setup_ps = flip_setup_max*1e12
-let flip_hold_ps = flip_hold_max*1e12
-let flip_window_ps = flip_setup_ps + flip_hold_ps
 echo "tcq_ps = $&tcq_ps"
 echo "tcq_min_ps = $&tcq_min_ps"
 echo "tcq_rise_ps = $&tcq_rise_ps"
@@ -282,13 +286,24 @@ echo "tcq_fall_ps = $&tcq_fall_ps"
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "window_ps = $&window_ps"
-echo "flip_setup_ps = $&flip_setup_ps"
-echo "flip_hold_ps = $&flip_hold_ps"
-echo "flip_window_ps = $&flip_window_ps"
-echo "prbs_errors = $&prbs_errors"
-echo "prbs_checked = $&prbs_checked"
-echo "power_mw = $&power_mw"
-echo "energy_pj_bit = $&energy_pj_bit"
+if full = 1
+  let flip_setup_ps = flip_setup_max*1e12
+  let flip_hold_ps = flip_hold_max*1e12
+  let flip_window_ps = flip_setup_ps + flip_hold_ps
+  let power_mw = -($iv)*vsup*1e3
+  let energy_pj_bit = power_mw/1.6
+  let prbs_errors = $errv
+  let prbs_checked = $chkv
+  echo "flip_setup_ps = $&flip_setup_ps"
+  echo "flip_hold_ps = $&flip_hold_ps"
+  echo "flip_window_ps = $&flip_window_ps"
+  echo "prbs_errors = $&prbs_errors"
+  echo "prbs_checked = $&prbs_checked"
+  echo "power_mw = $&power_mw"
+  echo "energy_pj_bit = $&energy_pj_bit"
+end
+rusage time
+quit
 .endc
 
 .end

@@ -2,231 +2,311 @@
 # ============================================================================
 # lane.py : lane bench, block measurements then the transistor lane
 # ============================================================================
-"""Runs as the signoff command bench `lane` at one corner.
+"""usage: lane.py {model,lane,rx200,half,idle}
 
-The blocks are measured first at the corner (trip points against code, the
-difference signal on the training pattern, the DQ path delay, the deskew and
-strobe delay tables), the codes are chosen from those figures, and then the
-whole lane runs PRBS7 on neighbour seeds that the code search never saw.
+Runs as a signoff command bench at one corner. The blocks are measured first
+at the corner, loaded as the lane loads them (trip points against code, the
+difference signal and the DQ path on the training pattern with the sampler
+clocked, the deskew table, the strobe path with the lane's clock loads and
+the delay line's code table), the link model's tables are written from them,
+and the codes are chosen. `model` stops there. The others go on to the whole
+transistor lane on neighbour seeds that the code choice never saw: `lane` at
+400 mV and 1.6 Gb/s, `rx200` at 200 mV, `half` at 0.8 Gb/s in half-speed
+mode, and `idle` from idle through exit to a first burst.
 """
 
 import math
-import os
-import re
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-BIN = ROOT / "build" / "bin"
+
+from spicerun import BIN, BenchError, Corner, figures, need, progress, report, tool
 
 # ----------------------------------------------------------------------------
-# Frame and seeds
+# Frame, seeds and code ranges
 # ----------------------------------------------------------------------------
-UI_PS = 625.0
 EDGE_PS = 80.0
-SWING = 0.4
 WORDS = 16
 TRAIN_WORDS = 8
 TRAIN_SEEDS = (0x5A, 0x13, 0x6C)
 LANE_SEEDS = (0x7F, 0x29, 0x44)
 GATE_LEAD_CYCLES = 6
 GATE_TRAIL_CYCLES = 6
+SCAN_CODE = 16
+TRIP_CODES = 64
 DESKEW_CODES = 32
-TRIM_SHARE = 1.0 / 3.0
+COARSE_CODES = 16
+FINE_CODES = 16
+# Skews of the eight lanes of the byte on the model, lane 0 the transistor lane
+LANE_SKEWS_PS = (0, 40, -30, 150, 20, -60, 90, 10)
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+# Idle exit: en rises this long before the static preamble starts (L - 5
+# cycles after the read request, whose frame starts L cycles after it), and
+# a short first burst follows
+IDLE_EXIT_S = 50e-9
+IDLE_WORDS = 2
 
+# Receiver delay table: the delay from the trip crossing to dq_rx out is
+# fitted as a + b ln(overdrive) on each side of the DQ path run, and written
+# at these overdrives
+RX_OVERDRIVE_MV = (5.0, 10.0, 20.0, 30.0, 40.0, 60.0, 80.0, 100.0, 130.0, 160.0, 200.0, 260.0, 330.0)
 
-class BenchError(Exception):
-    pass
+# Pulse responses: one bit on each line in turn, each given this long to die
+PULSE_WINDOW_S = 15e-9
+PULSE_START_S = 1e-9
 
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    return found
-
-
-def need(found, name, where):
-    if name not in found or not math.isfinite(found[name]):
-        raise BenchError(f"{where}: no figure {name}")
-    return found[name]
-
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-class Corner:
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"environment: {missing} is not set; run through signoff")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"missing {path}")
-        self.cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", self.netlist.read_text(), re.I | re.M))
-        self.cpu_s = 0.0
-
-    def deck(self, template, folder, params, keep=()):
-        """Copy a deck into its own folder with the corner header and cells."""
-        folder.mkdir(parents=True, exist_ok=True)
-        lines = (ROOT / "bench" / template).read_text().splitlines()
-        body = []
-        for line in lines[1:]:
-            match = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
-            if match:
-                target = match.group(1).strip("\"'")
-                if target in ("codes.spice", "frame.spice"):
-                    body.append(line)
-                    continue
-                name = Path(target).stem
-                if target.startswith("spice/") and name in self.cells:
-                    continue
-                body.append(f".include {ROOT / target}")
-                continue
-            if re.match(r"^\s*\.param\s", line, re.I):
-                for key, value in params.items():
-                    line = re.sub(rf"\b{key}\s*=\s*[^\s]+", f"{key}={value:.12g}", line)
-            body.append(line)
-        text = [lines[0], f".include {self.header}", f".include {self.netlist}"] + body
-        (folder / "run.sp").write_text("\n".join(text) + "\n")
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        with open(folder / "codes.spice", "w") as out:
-            out.write("* written by bench/lane.py\n")
-            for key, value in params.items():
-                out.write(f".param {key}={value:.12g}\n")
-        for source in keep:
-            shutil.copy(source, folder / Path(source).name)
-        return folder / "run.sp"
-
-    def ngspice(self, deck):
-        folder = deck.parent
-        start = os.times()
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        end = os.times()
-        self.cpu_s += (end.children_user - start.children_user) + (end.children_system - start.children_system)
-        text = (folder / "run.log").read_text(errors="replace")
-        if status.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M) or "simulation(s) aborted" in text:
-            tail = "\n".join(text.splitlines()[-15:])
-            raise BenchError(f"ngspice failed in {folder}:\n{tail}")
-        return figures(text)
+# Strobe table sweep: a static gap in which the codes change, then two
+# strobe cycles, of which the second is timed.
+SWEEP_GAP_S = 1.0e-9
+SWEEP_CYCLES = 2
 
 
-def progress(text):
-    print(f"lane: {text}", file=sys.stderr, flush=True)
+class Link:
+    """Rate, swing and mode of one bench."""
+
+    def __init__(self, ui_ps=625.0, swing=0.4, half=0):
+        self.ui_ps = ui_ps
+        self.swing = swing
+        self.half = half
+        self.cycle_s = 2 * ui_ps * 1e-12
+        # the scan code follows the swing, a quarter of the range at 400 mV
+        self.scan_code = int(round(SCAN_CODE * swing / 0.4))
+
+    def params(self, **more):
+        return dict({"swing": self.swing, "ui": self.ui_ps * 1e-12, "half_mode": self.half}, **more)
 
 
-def tool(name, *args):
-    path = BIN / name
-    if not path.is_file():
-        raise BenchError(f"missing {path}; build with make")
-    status = subprocess.run([str(path), *map(str, args)], capture_output=True, text=True)
-    if status.returncode != 0:
-        raise BenchError(f"{name} failed: {status.stderr.strip()}")
-    return figures(status.stdout)
+def bit(code, index):
+    return (int(code) >> index) & 1
 
 
-def frame(folder, seeds, words, static=12):
+def frame(link, folder, seeds, words, static=12, start_ps=1000):
     folder.mkdir(parents=True, exist_ok=True)
-    found = tool("prbs_frame", "--ui-ps", UI_PS, "--edge-ps", EDGE_PS, "--swing", SWING,
+    found = tool("prbs_frame", "--ui-ps", link.ui_ps, "--edge-ps", EDGE_PS, "--swing", link.swing,
                  "--static-pre", static, "--static-post", static, "--toggle-pre", 4, "--toggle-post", 4,
                  "--words", words, "--seed", seeds[0], "--seed-a", seeds[1], "--seed-b", seeds[2],
-                 "--start-ps", 1000, "--out-dir", folder)
+                 "--start-ps", start_ps, "--out-dir", folder)
     for key in ("bits", "burst_start_s", "first_toggle_s", "frame_end_s"):
         need(found, key, "prbs_frame")
     found["files"] = [folder / "frame.spice", folder / "bits.txt"]
     return found
 
 
-def code_bits(value, width):
-    return max(0, min((1 << width) - 1, int(value)))
-
-
 # ----------------------------------------------------------------------------
-# Block measurements
+# DQ side
 # ----------------------------------------------------------------------------
 def trip_tables(corner):
     deck = corner.deck("dq_rx_trip.sp", corner.dir / "trip", {"sweep": 1})
     found = corner.ngspice(deck)
-    rising = [need(found, f"trip_r_mv_{code}", "trip") for code in range(64)]
-    falling = [need(found, f"trip_f_mv_{code}", "trip") for code in range(64)]
+    rising = [need(found, f"trip_r_mv_{code}", "trip") for code in range(TRIP_CODES)]
+    falling = [need(found, f"trip_f_mv_{code}", "trip") for code in range(TRIP_CODES)]
     return rising, falling
 
 
-def difference_window(corner, train, params, folder):
+def dq_path(corner, train, params, folder):
     deck = corner.deck("lane_rx.sp", folder, params, keep=train["files"])
     found = corner.ngspice(deck)
-    window = tool("diff_window", "--wave", folder / "rx.txt", "--pad", "v(far_v)",
-                  "--dly", "v(x_rx.dly)", "--bits-file", folder / "bits.txt",
-                  "--ui-ps", UI_PS, "--swing", SWING, "--burst-start-s", train["burst_start_s"],
-                  "--edge-ps", EDGE_PS)
-    return found, window
+    return found, folder / "rx.txt"
 
 
-def choose_trip(table, hold_mv, peak_mv):
-    """Lower edge of the passing window plus a third of the window."""
-    passing = [code for code, trip in enumerate(table) if hold_mv < trip < peak_mv]
-    if not passing:
-        return None, None, None
-    low, high = passing[0], passing[-1]
-    return low + int(round((high - low) * TRIM_SHARE)), low, high
+def difference(link, train, wave, folder, *extra):
+    return tool("diff_window", "--wave", wave, "--pad", "v(far_v)", "--dly", "v(x_rx.dly)",
+                "--bits-file", folder / "bits.txt", "--ui-ps", link.ui_ps, "--swing", link.swing,
+                "--burst-start-s", train["burst_start_s"], "--edge-ps", EDGE_PS, *extra)
 
 
 def deskew_table(corner):
-    deck = corner.deck("dq_deskew.sp", corner.dir / "deskew", {})
+    """Rising and falling delay of every code."""
+    deck = corner.deck("dq_deskew.sp", corner.dir / "deskew", {"energy": 0})
     found = corner.ngspice(deck)
-    return [need(found, f"delay_ps_{code}", "deskew") for code in range(DESKEW_CODES)]
+    return [(need(found, f"rise_ps_{code}", "deskew"), need(found, f"fall_ps_{code}", "deskew"))
+            for code in range(DESKEW_CODES)]
 
 
-def strobe_table(corner, strobe, params):
-    """Strobe delay from the driver to clk at every coarse tap with fine 0, and
-    at fine 15 on one tap; the fine steps in between are taken as linear."""
-    points = {}
-    for coarse, fine in [(c, 0) for c in range(8)] + [(0, 15)]:
-        folder = corner.dir / "strobe" / f"c{coarse}_f{fine}"
-        deck = corner.deck("lane_strobe.sp", folder, dict(params, crs_code=coarse, fin_code=fine),
-                           keep=strobe["files"])
-        found = corner.ngspice(deck)
-        points[(coarse, fine)] = need(found, "strobe_delay_ps", "strobe")
-    fine_step = (points[(0, 15)] - points[(0, 0)]) / 15
-    table = {(coarse, fine): points[(coarse, 0)] + fine * fine_step
-             for coarse in range(8) for fine in range(16)}
-    return table, points
+# ----------------------------------------------------------------------------
+# Strobe side
+# ----------------------------------------------------------------------------
+def strobe_front(corner, link):
+    """Driver to clk and clkb at coarse 0 and fine 0, with the lane's loads."""
+    strobe = frame(link, corner.dir / "strobe_frame", TRAIN_SEEDS, 1, static=4)
+    run_params = link.params(crs_code=0, fin_code=0,
+                             t_open=strobe["first_toggle_s"] - 2 * link.cycle_s,
+                             t_stop=strobe["first_toggle_s"] + 16 * link.cycle_s)
+    deck = corner.deck("lane_strobe.sp", corner.dir / "strobe", run_params, keep=strobe["files"])
+    found = corner.ngspice(deck)
+    return (need(found, "strobe_delay_ps", "strobe"), need(found, "strobe_delay_b_ps", "strobe"),
+            need(found, "strobe_spread_ps", "strobe"))
 
 
-def choose_strobe(strobe_ps, deskew_ps, centre_ps):
-    """Smallest bit slip whose target the line reaches, then the closest code pair."""
-    lowest = min(strobe_ps.values())
-    highest = max(strobe_ps.values())
-    deskew_base = deskew_ps[0]
-    slip = math.ceil((lowest - centre_ps) / UI_PS)
-    best = None
-    while centre_ps + slip * UI_PS <= highest + (deskew_ps[-1] - deskew_base):
-        target = centre_ps + slip * UI_PS
-        for (coarse, fine), delay in strobe_ps.items():
-            for code, added in enumerate(deskew_ps):
-                error = abs(delay - (target + added - deskew_base))
-                rank = (error, abs(code - DESKEW_CODES // 4))
-                if best is None or rank < best[0]:
-                    best = (rank, coarse, fine, code, slip, delay - (target + added - deskew_base))
-        if best is not None and best[0][0] < 30:
-            break
-        slip += 1
-    if best is None:
-        raise BenchError("strobe delay line reaches no eye centre")
-    return best[1:]
+def sweep_source(name, times, levels, vdd, edge_s=100e-12):
+    points = [f"0 {levels[0] * vdd:.4g}"]
+    for when, before, after in zip(times, levels, levels[1:]):
+        if before != after:
+            points.append(f"{when:.6e} {before * vdd:.4g} {when + edge_s:.6e} {after * vdd:.4g}")
+    return f"V_{name.upper()} {name} 0 PWL({' '.join(points)})\n"
+
+
+def strobe_sweep(link, codes, lengths, vdd):
+    """Strobe bursts with the codes changed in the gaps, and a .meas pair a
+    code. Each slot lasts long enough for its last pulse to leave the line
+    before the next codes arrive, because a pulse caught inside the line by a
+    code change is mangled."""
+    cycle_s = link.cycle_s
+    edge_s = 60e-12 / 0.6
+    level_in, level_inb = ["0 0"], [f"0 {vdd:.4g}"]
+    text = ["* written by bench/lane.py\n"]
+    starts = [sum(lengths[:slot]) for slot in range(len(codes))]
+    for start in starts:
+        for cycle in range(SWEEP_CYCLES):
+            rise = start + SWEEP_GAP_S + cycle * cycle_s
+            fall = rise + cycle_s / 2
+            level_in.append(f"{rise:.6e} 0 {rise + edge_s:.6e} {vdd:.4g} {fall:.6e} {vdd:.4g} {fall + edge_s:.6e} 0")
+            level_inb.append(f"{rise:.6e} {vdd:.4g} {rise + edge_s:.6e} 0 {fall:.6e} 0 {fall + edge_s:.6e} {vdd:.4g}")
+    text.append(f"V_IN  in_src  0 PWL({' '.join(level_in)})\n")
+    text.append(f"V_INB inb_src 0 PWL({' '.join(level_inb)})\n")
+    changes = [start + SWEEP_GAP_S / 2 for start in starts[1:]]
+    for index in range(4):
+        text.append(sweep_source(f"c{index}", changes, [bit(c, index) for c, _ in codes], vdd))
+        text.append(sweep_source(f"f{index}", changes, [bit(f, index) for _, f in codes], vdd))
+    for slot in range(len(codes)):
+        edge = slot * SWEEP_CYCLES + SWEEP_CYCLES
+        text.append(f".meas tran dr_{slot} trig v(in_src) val={{vdd/2}} rise={edge} "
+                    f"targ v(clk) val={{vdd/2}} rise={edge}\n")
+        text.append(f".meas tran df_{slot} trig v(in_src) val={{vdd/2}} fall={edge} "
+                    f"targ v(clkb) val={{vdd/2}} rise={edge}\n")
+    return "".join(text), sum(lengths)
+
+
+def strobe_table(corner, link):
+    """Driver to sampler clock at every code: the front at coarse 0 fine 0
+    with the lane's loads, plus the delay line's own steps from a code sweep
+    of dqs_delay alone. Every fine code is measured. The coarse sections are
+    binary-weighted and follow one another, so each coarse bit is measured
+    alone and a coarse code's step is the sum of its bits' steps. Coarse 15
+    is measured too, and its difference from the sum is printed."""
+    front_r, front_f, spread = strobe_front(corner, link)
+    weights = [1, 2, 4, 8]
+    codes = ([(0, fine) for fine in range(FINE_CODES)] + [(w, 0) for w in weights]
+             + [(COARSE_CODES - 1, 0)])
+
+    # A bound on each code's delay through the line, from the front's delay
+    # and a coarse step and a fine step well above those of the slow corner,
+    # both doubled in half-speed mode
+    front = (front_r + front_f) / 2 * 1e-12
+    steps = 2 if link.half else 1
+    lengths = [SWEEP_GAP_S + SWEEP_CYCLES * link.cycle_s + 1.3 * front + steps * (coarse * 0.25e-9 + fine * 0.03e-9)
+               for coarse, fine in codes]
+    sweep, t_stop = strobe_sweep(link, codes, lengths, corner.vdd)
+    deck = corner.deck("lane_dqs_table.sp", corner.dir / "strobe_table", link.params(t_stop=t_stop),
+                       extra={"sweep.spice": sweep})
+    found = corner.ngspice(deck)
+    line_r, line_f = {}, {}
+    for slot, code in enumerate(codes):
+        rise = need(found, f"dr_{slot}", "strobe table") * 1e12
+        fall = need(found, f"df_{slot}", "strobe table") * 1e12
+        if not 0 < rise < 10000 or not 0 < fall < 10000:
+            raise BenchError(f"strobe table: code {code} delay {rise:.1f} / {fall:.1f} ps, a pulse was lost")
+        line_r[code], line_f[code] = rise, fall
+
+    def summed(line, coarse, fine):
+        base = line[(0, 0)]
+        return sum(line[(w, 0)] - base for w in weights if coarse & w) + line[(0, fine)] - base
+
+    def from_driver(front_edge, line):
+        return {(coarse, fine): front_edge + summed(line, coarse, fine)
+                for coarse in range(COARSE_CODES) for fine in range(FINE_CODES)}
+
+    clk, clkb = from_driver(front_r, line_r), from_driver(front_f, line_f)
+    table = {code: (clk[code] + clkb[code]) / 2 for code in clk}
+    line = {code: (line_r[code] + line_f[code]) / 2 for code in line_r}
+    top_c, top_f = COARSE_CODES - 1, FINE_CODES - 1
+    summary = {"strobe_front_ps": front * 1e12, "strobe_duty_offset_ps": front_f - front_r,
+               "strobe_front_spread_ps": spread,
+               "dqs_coarse_step_ps": summed(line, 1, 0), "dqs_coarse_range_ps": line[(top_c, 0)] - line[(0, 0)],
+               "dqs_fine_step_max_ps": max(line[(0, f + 1)] - line[(0, f)] for f in range(top_f)),
+               "dqs_fine_range_ps": line[(0, top_f)] - line[(0, 0)],
+               "dqs_sum_error_coarse_ps": summed(line, top_c, 0) - (line[(top_c, 0)] - line[(0, 0)]),
+               "dqs_delay_span_ps": table[(top_c, top_f)] - table[(0, 0)]}
+    return table, (clk, clkb), summary
+
+
+# ----------------------------------------------------------------------------
+# Model tables
+# ----------------------------------------------------------------------------
+def sampler_window(corner):
+    """Setup and hold of a captured zero and a captured one, even flop."""
+    deck = corner.deck("dq_sampler.sp", corner.dir / "sampler", {"full": 0})
+    found = corner.ngspice(deck)
+    return [(need(found, f"setup_ps_0{value}", "sampler"), need(found, f"hold_ps_0{value}", "sampler"))
+            for value in (0, 1)]
+
+
+def write_table(folder, name, corner, columns, rows):
+    with open(folder / f"{name}.txt", "w") as out:
+        out.write(f"# table {name} corner {corner} columns {' '.join(columns)}\n")
+        for row in rows:
+            out.write(" ".join(f"{value:.6f}" if isinstance(value, float) else str(value) for value in row) + "\n")
+
+
+def read_columns(path):
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path}: garbled waveform")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def pulse_tables(corner, link, folder):
+    """Pulse responses at the victim's pad and difference, one bit of the
+    swing on the victim and on each neighbour in turn, written from the
+    driver's edge start at the simulator's fixed output step."""
+    starts = [PULSE_START_S + k * PULSE_WINDOW_S for k in range(3)]
+    params = link.params(edge_ps=EDGE_PS, t_v=starts[0], t_a=starts[1], t_b=starts[2],
+                         t_stop=starts[2] + PULSE_WINDOW_S, tr_code=link.scan_code, tf_code=link.scan_code)
+    deck = corner.deck("model_pulse.sp", corner.dir / "pulse", params)
+    corner.ngspice(deck)
+    wave = read_columns(corner.dir / "pulse" / "pulse.txt")
+    time, pad, dly = wave["time"], wave["v(far_v)"], wave["v(x_rx.dly)"]
+    step = time[1] - time[0]
+    for name, start in zip(("pulse_victim", "pulse_neighbour_a", "pulse_neighbour_b"), starts):
+        first = int(round((start - time[0]) / step))
+        count = int(round(PULSE_WINDOW_S / step))
+        if first + count > len(time):
+            raise BenchError("pulse run ended early")
+        rows = [(float(k * step * 1e12), pad[first + k] * 1e3, (pad[first + k] - dly[first + k]) * 1e3)
+                for k in range(count)]
+        write_table(folder, name, corner.name, ["time_ps", "pad_mv", "difference_mv"], rows)
+
+
+def model_tables(corner, link, folder, trips, rx_delay, deskew, strobe_edges, sampler):
+    """The corner's table set for the link model. The strobe table counts
+    from the strobe's arrival at its pad, which the model takes as the data
+    pulse's own arrival, so the driver-to-clk delays are moved by it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pulse_tables(corner, link, folder)
+    rising, falling = trips
+    write_table(folder, "trip", corner.name, ["code", "rise_mv", "fall_mv"],
+                [(code, rising[code], falling[code]) for code in range(TRIP_CODES)])
+    write_table(folder, "receiver_delay", corner.name, ["overdrive_mv", "rise_ps", "fall_ps"], rx_delay)
+    write_table(folder, "deskew", corner.name, ["code", "rise_ps", "fall_ps"],
+                [(code, rise, fall) for code, (rise, fall) in enumerate(deskew)])
+    write_table(folder, "sampler", corner.name, ["data", "setup_ps", "hold_ps"],
+                [(0, sampler[0][0], sampler[0][1]), (1, sampler[1][0], sampler[1][1])])
+    clk, clkb = strobe_edges
+    ramp_half = EDGE_PS / 0.6 / 2
+
+    def strobe(arrival):
+        write_table(folder, "strobe", corner.name, ["coarse", "fine", "clk_ps", "clkb_ps"],
+                    [(coarse, fine, clk[(coarse, fine)] + ramp_half - arrival,
+                      clkb[(coarse, fine)] + ramp_half - arrival)
+                     for coarse in range(COARSE_CODES) for fine in range(FINE_CODES)])
+
+    # the model reads the arrival from the pulse tables, with any strobe table
+    strobe(0.0)
+    arrival = need(tool("link_model", "--tables", folder, "--corner", corner.name), "arrival_ps", "link_model")
+    strobe(arrival)
+    return arrival
 
 
 def compare_words(folder, burst_bits, slip, vdd):
@@ -245,114 +325,191 @@ def compare_words(folder, burst_bits, slip, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Lane
+# Block measurements and codes
 # ----------------------------------------------------------------------------
-def main():
-    corner = Corner()
+def measure(corner, link, out):
+    """Block tables at the corner and the link model's tables."""
     vdd = corner.vdd
-    out = {}
 
-    train = frame(corner.dir / "train", TRAIN_SEEDS, TRAIN_WORDS)
-    half_cycle_s = UI_PS * 1e-12
-    cycle_s = 2 * half_cycle_s
-    train_params = {"swing": SWING, "t_burst": train["burst_start_s"],
-                    "t_open": train["first_toggle_s"] - GATE_LEAD_CYCLES * cycle_s,
-                    "t_stop": train["frame_end_s"], "dsk_code": 0}
-
-    # Trip points and the difference signal
+    # Trip tables
     progress("trip tables")
     rising, falling = trip_tables(corner)
-    progress("difference signal")
-    mid = 20
-    _, window = difference_window(corner, train, dict(train_params, tr_code=mid, tf_code=mid),
-                                  corner.dir / "peaks")
-    peak_r = need(window, "first_peak_r_mv", "diff_window")
-    peak_f = need(window, "first_peak_f_mv", "diff_window")
-    hold_r = need(window, "hold_r_mv", "diff_window")
-    hold_f = need(window, "hold_f_mv", "diff_window")
-    tr_code, tr_low, tr_high = choose_trip(rising, hold_r, peak_r)
-    tf_code, tf_low, tf_high = choose_trip(falling, hold_f, peak_f)
-    out.update(first_peak_r_mv=peak_r, first_peak_f_mv=peak_f, hold_r_mv=hold_r, hold_f_mv=hold_f,
-               trip_range_r_mv=rising[63] - rising[0], trip_range_f_mv=falling[63] - falling[0])
-    if tr_code is None or tf_code is None:
-        out["trim_failed"] = 1
-        report(out)
-        return 0
-    out.update(tr_code=tr_code, tf_code=tf_code, tr_window_low=tr_low, tr_window_high=tr_high,
-               tf_window_low=tf_low, tf_window_high=tf_high,
-               trip_r_mv=rising[tr_code], trip_f_mv=falling[tf_code])
+    out.update(trip_top_r_mv=rising[-1], trip_top_f_mv=falling[-1],
+               trip_step_max_mv=max(max(b - a for a, b in zip(rising, rising[1:])),
+                                    max(b - a for a, b in zip(falling, falling[1:]))))
 
-    # DQ path delay and eye centre at the sampler input
-    progress(f"trip codes {tr_code} and {tf_code}, DQ path")
-    found, _ = difference_window(corner, train, dict(train_params, tr_code=tr_code, tf_code=tf_code),
-                                 corner.dir / "eye")
-    eye = tool("eye_width", "--wave", corner.dir / "eye" / "rx.txt", "--signal", "v(sd)",
-               "--ui-ps", UI_PS, "--vth", vdd / 2, "--from-s", train["burst_start_s"],
-               "--to-s", train["burst_start_s"] + train["bits"] * half_cycle_s + 1e-9)
-    first_edge = need(found, "t_sd_first", "eye") - train["burst_start_s"] - EDGE_PS / 0.6 / 2 * 1e-12
-    phase = need(eye, "eye_centre_ps", "eye_width")
-    rough = first_edge * 1e12 + UI_PS / 2
-    centre = phase + UI_PS * round((rough - phase) / UI_PS)
-    out.update(dq_path_ps=first_edge * 1e12, rx_eye_width_ui=need(eye, "eye_width_ui", "eye_width"))
+    # Difference signal and DQ path at the scan code
+    progress("difference signal and DQ path")
+    train = frame(link, corner.dir / "train", TRAIN_SEEDS, TRAIN_WORDS)
+    train_params = link.params(t_burst=train["burst_start_s"],
+                               t_open=train["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s,
+                               t_clk=train["first_toggle_s"], t_stop=train["frame_end_s"], dsk_code=0,
+                               tr_code=link.scan_code, tf_code=link.scan_code)
+    folder = corner.dir / "dq"
+    found, wave = dq_path(corner, train, train_params, folder)
+    scan = f"{rising[link.scan_code]},{falling[link.scan_code]}"
+    window = difference(link, train, wave, folder, "--trips-mv", scan, "--retrim-mv", scan,
+                        "--out", "v(rx_out)", "--out-vth", vdd / 2)
+    out.update({name: need(window, name, "diff_window")
+                for name in ("first_peak_r_mv", "first_peak_f_mv", "hold_r_mv", "hold_f_mv",
+                             "rx_delay_r_ps", "rx_delay_f_ps")})
+
+    # Receiver delay against overdrive, fitted on each side
+    fit = [need(window, f"rx_delay_fit_{name}", "diff_window") for name in ("r_ps", "r_ps_per_ln", "f_ps", "f_ps_per_ln")]
+    rx_delay = [(over, fit[0] + fit[1] * math.log(over), fit[2] + fit[3] * math.log(over))
+                for over in RX_OVERDRIVE_MV]
+    out.update(rx_delay_fit_r_ps_per_ln=fit[1], rx_delay_fit_f_ps_per_ln=fit[3])
 
     # Deskew and strobe delay tables
     progress("deskew and strobe tables")
-    deskew_ps = deskew_table(corner)
-    strobe_frame = frame(corner.dir / "strobe_frame", TRAIN_SEEDS, 1, static=4)
-    strobe_params = {"swing": SWING, "half_mode": 0,
-                     "t_open": strobe_frame["first_toggle_s"] - 2 * cycle_s,
-                     "t_stop": strobe_frame["first_toggle_s"] + 5 * cycle_s + 3e-9}
-    strobe_ps, points = strobe_table(corner, strobe_frame, strobe_params)
-    coarse, fine, dsk_code, slip, residual = choose_strobe(strobe_ps, deskew_ps, centre)
-    out.update(dqs_delay_span_ps=strobe_ps[(7, 15)] - strobe_ps[(0, 0)],
-               dqs_coarse_step_ps=(points[(7, 0)] - points[(0, 0)]) / 7,
-               dqs_fine_range_ps=points[(0, 15)] - points[(0, 0)],
-               deskew_range_ps=deskew_ps[-1] - deskew_ps[0],
-               strobe_coarse=coarse, strobe_fine=fine, deskew_code=dsk_code, bit_slip=slip,
-               strobe_error_ps=residual)
+    deskew_edges = deskew_table(corner)
+    out["deskew_range_ps"] = sum(deskew_edges[-1]) / 2 - sum(deskew_edges[0]) / 2
+    _, strobe_edges, summary = strobe_table(corner, link)
+    out.update(summary)
 
-    # Whole lane on unseen neighbour seeds
-    progress(f"lane, coarse {coarse} fine {fine} deskew {dsk_code} slip {slip}")
-    lane = frame(corner.dir / "lane_frame", LANE_SEEDS, WORDS)
-    t_open = lane["first_toggle_s"] - GATE_LEAD_CYCLES * cycle_s
-    last_toggle = lane["first_toggle_s"] + (4 + WORDS * 8 + 4) * cycle_s
-    t_close = last_toggle + GATE_TRAIL_CYCLES * cycle_s
-    params = {"swing": SWING, "tr_code": tr_code, "tf_code": tf_code, "dsk_code": dsk_code,
-              "crs_code": coarse, "fin_code": fine, "t_open": t_open, "t_close": t_close,
-              "t_stop": lane["frame_end_s"] + 2e-9}
+    # Sampler and the model's table set
+    progress("model tables")
+    sampler = sampler_window(corner)
+    tables = corner.dir / "tables"
+    out["model_arrival_ps"] = model_tables(corner, link, tables, (rising, falling), rx_delay, deskew_edges,
+                                           strobe_edges, sampler)
+    return tables
+
+
+# ----------------------------------------------------------------------------
+# Training on the link model
+# ----------------------------------------------------------------------------
+def train_byte(corner, link, tables, out, latency=24, tag=""):
+    """Byte training from reset by the Verilated logic on the link model, at a
+    read latency and with the lanes skewed. Lane 0 has no skew, and its codes
+    and alignment are the ones the transistor lane runs with."""
+    progress(f"training at latency {latency}")
+    status = subprocess.run([str(BIN.parent / "tb" / "byte_train"), "--tables", str(tables), "--corner", corner.name,
+                             "--latency", str(latency), "--ui-ps", str(link.ui_ps),
+                             "--skews", ",".join(str(skew) for skew in LANE_SKEWS_PS), "--report-lane", "0"],
+                            capture_output=True, text=True)
+    found = figures(status.stdout)
+    (corner.dir / f"byte_train{tag}.log").write_text(status.stdout + status.stderr)
+    out[f"train_done{tag}"] = found.get("train_done", 0)
+    out[f"training_us{tag}"] = need(found, "training_us", "byte_train")
+    if status.returncode != 0 or found.get("train_done") != 1:
+        out[f"train_fail{tag}"] = 1
+        raise BenchError(f"byte training failed at latency {latency}: {status.stderr.strip()}"
+                         f" (status {found.get('status')}, lanes {found.get('lane_fail')})")
+    out[f"margin_ui{tag}"] = need(found, "margin_ui", "byte_train")
+    codes = {"tr_code": need(found, "tr_0", "byte_train"), "tf_code": need(found, "tf_0", "byte_train"),
+             "dsk_code": need(found, "dsk_0", "byte_train"), "crs_code": need(found, "crs", "byte_train"),
+             "fin_code": need(found, "fin", "byte_train"), "slip": need(found, "ui_slip", "byte_train")}
+    return {key: int(value) for key, value in codes.items()}
+
+
+def model_read(corner, link, tables, codes, out):
+    """The model's own read of the lane's pattern at the trained codes."""
+    model = tool("link_model", "--tables", tables, "--corner", corner.name, "--ui-ps", link.ui_ps,
+                 "--bits", WORDS * 16, "--seed", LANE_SEEDS[0], "--seed-a", LANE_SEEDS[1], "--seed-b", LANE_SEEDS[2],
+                 "--trip-rise", codes["tr_code"], "--trip-fall", codes["tf_code"], "--deskew", codes["dsk_code"],
+                 "--coarse", codes["crs_code"], "--fine", codes["fin_code"], "--slip", codes["slip"])
+    out.update(model_errors=need(model, "errors", "link_model"),
+               model_eye_width_ui=need(model, "eye_width_ui", "link_model"),
+               model_lane_margin_ui=need(model, "margin_ui", "link_model"),
+               model_false_flip_ber=need(model, "false_flip_ber", "link_model"))
+    out.update({key: value for key, value in codes.items()})
+
+
+# ----------------------------------------------------------------------------
+# Transistor lane
+# ----------------------------------------------------------------------------
+def run_lane(corner, link, codes, out, exit_s=None):
+    """The whole lane on unseen neighbour seeds at the chosen codes. With
+    exit_s, the lane starts idle (en low, bias off) and en rises exit_s
+    before the static preamble begins, as the byte logic raises it L - 5
+    cycles after the read request that the memory answers L cycles later."""
+    vdd = corner.vdd
+    progress("lane, coarse {crs_code} fine {fin_code} deskew {dsk_code} slip {slip}".format(**codes))
+    words = IDLE_WORDS if exit_s is not None else WORDS
+    start_ps = 1000 if exit_s is None else 1000 + exit_s * 1e12
+    lane = frame(link, corner.dir / "lane_frame", LANE_SEEDS, words, start_ps=start_ps)
+    t_open = lane["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s
+    last_toggle = lane["first_toggle_s"] + (4 + words * 8 + 4) * link.cycle_s
+    t_close = last_toggle + GATE_TRAIL_CYCLES * link.cycle_s
+    t_en = 1e-9
+
+    # Strobe edge j takes frame bit j + slip, even edges on clk and odd ones
+    # on clkb, and the burst starts at frame bit 8
+    first_edge = 8 - codes["slip"]
+    params = link.params(t_open=t_open, t_close=t_close, t_stop=t_close + 1e-9, t_en=t_en,
+                         en_start=0 if exit_s is not None else 1,
+                         first_clk_rise=max(1, first_edge // 2 + 1), first_clkb_rise=max(1, (first_edge + 1) // 2),
+                         **{key: value for key, value in codes.items() if key != "slip"})
     deck = corner.deck("lane.sp", corner.dir / "lane", params, keep=lane["files"])
-    corner.ngspice(deck)
+    before = corner.cpu_s
+    found = corner.ngspice(deck)
+    out["cpu_lane_s"] = corner.cpu_s - before
     wave = corner.dir / "lane" / "lane.txt"
 
     burst_bits = [int(x) for x in (corner.dir / "lane" / "bits.txt").read_text().split()]
-    check, first_word = compare_words(corner.dir / "lane", burst_bits, slip, vdd)
+    check, first_word = compare_words(corner.dir / "lane", burst_bits, codes["slip"], vdd)
     burst_from = lane["burst_start_s"]
-    burst_to = burst_from + len(burst_bits) * half_cycle_s
-    eye = tool("eye_width", "--wave", wave, "--signal", "x_lane.sd", "--ui-ps", UI_PS,
-               "--vth", vdd / 2, "--from-s", burst_from, "--to-s", burst_to + 1e-9)
+    burst_to = burst_from + len(burst_bits) * link.ui_ps * 1e-12
+    out.update(errors=need(check, "errors", "word_check"), bits=need(check, "bits", "word_check"),
+               words=need(check, "words", "word_check"), words_expected=2 * words + 1, first_word=first_word,
+               gate_open_cycles_before_toggle=GATE_LEAD_CYCLES,
+               gate_close_cycles_after_toggle=GATE_TRAIL_CYCLES)
+    if exit_s is not None:
+        taken = need(found, "t_first_clk" if first_edge % 2 == 0 else "t_first_clkb", "lane")
+        out["first_bit_ns"] = (taken - t_en) * 1e9
+        return wave, burst_from, burst_to, len(burst_bits)
+    eye = tool("eye_width", "--wave", wave, "--signal", "x_lane.sd", "--ui-ps", link.ui_ps,
+               "--vth", vdd / 2, "--from-s", burst_from, "--to-s", burst_to + 1e-9, "--clock", "clk,clkb")
     energy = tool("energy", "--wave", wave, "--supply", f"i(v_dq):{vdd}:1",
                   "--supply", f"i(v_dqs):{vdd}:0.125", "--from-s", burst_from,
                   "--to-s", burst_to, "--bits", len(burst_bits))
-    out.update(errors=need(check, "errors", "word_check"), bits=need(check, "bits", "word_check"),
-               words=need(check, "words", "word_check"), words_expected=2 * WORDS + 1,
-               eye_width_ui=need(eye, "eye_width_ui", "eye_width"),
+    width = need(eye, "eye_width_ui", "eye_width")
+    out.update(eye_width_ui=width,
+               sample_offset_ps=need(eye, "sample_offset_ps", "eye_width"),
+               sample_offset_clk_ps=need(eye, "sample_offset_0_ps", "eye_width"),
+               sample_offset_clkb_ps=need(eye, "sample_offset_1_ps", "eye_width"),
+               sample_left_ps=need(eye, "sample_left_ps", "eye_width"),
+               sample_right_ps=need(eye, "sample_right_ps", "eye_width"),
                energy_pj_per_bit=need(energy, "energy_pj_per_bit", "energy"),
-               gate_open_cycles_before_toggle=GATE_LEAD_CYCLES,
-               gate_close_cycles_after_toggle=GATE_TRAIL_CYCLES,
-               first_word=first_word)
-    out["cpu_s"] = corner.cpu_s
-    report(out)
+               eye_error_pct=100 * abs(out["model_eye_width_ui"] - width) / width)
+    return wave, burst_from, burst_to, len(burst_bits)
+
+
+MODES = {
+    "model": Link(),
+    "lane": Link(),
+    "rx200": Link(swing=0.2),
+    "half": Link(ui_ps=1250.0, half=1),
+    "idle": Link(),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise BenchError("usage: lane.py {" + ",".join(MODES) + "}")
+    mode = argv[1]
+    link = MODES[mode]
+    corner = Corner()
+    out = {}
+    try:
+        tables = measure(corner, link, out)
+        if mode == "model":
+            train_byte(corner, link, tables, out, latency=8, tag="_latency8")
+        codes = train_byte(corner, link, tables, out)
+        model_read(corner, link, tables, codes, out)
+        out["cpu_blocks_s"] = corner.cpu_s
+        if mode != "model":
+            run_lane(corner, link, codes, out, exit_s=IDLE_EXIT_S if mode == "idle" else None)
+    finally:
+        out["cpu_s"] = corner.cpu_s
+        report(out)
     return 0
-
-
-def report(out):
-    for key, value in out.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except BenchError as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -52,8 +52,9 @@ X_PADB far_b vdd_dq 0 dq_pad
 * ----------------------------------------------------------------------------
 * Byte-logic outputs: codes, modes, gate and divider reset
 * ----------------------------------------------------------------------------
-V_EN   en   0 {vdd}
-V_HALF half 0 0
+V_EN   en_src 0 PWL(0 {vdd*en_start} {t_en} {vdd*en_start} {t_en+100p} {vdd})
+R_EN   en_src en   200
+V_HALF half 0 {vdd*half_mode}
 V_TR0 tr0 0 {vdd*(floor(tr_code/1)-2*floor(tr_code/2))}
 V_TR1 tr1 0 {vdd*(floor(tr_code/2)-2*floor(tr_code/4))}
 V_TR2 tr2 0 {vdd*(floor(tr_code/4)-2*floor(tr_code/8))}
@@ -74,6 +75,7 @@ V_D4  d4  0 {vdd*(floor(dsk_code/16)-2*floor(dsk_code/32))}
 V_C0  c0  0 {vdd*(floor(crs_code/1)-2*floor(crs_code/2))}
 V_C1  c1  0 {vdd*(floor(crs_code/2)-2*floor(crs_code/4))}
 V_C2  c2  0 {vdd*(floor(crs_code/4)-2*floor(crs_code/8))}
+V_C3  c3  0 {vdd*(floor(crs_code/8)-2*floor(crs_code/16))}
 V_F0  f0  0 {vdd*(floor(fin_code/1)-2*floor(fin_code/2))}
 V_F1  f1  0 {vdd*(floor(fin_code/2)-2*floor(fin_code/4))}
 V_F2  f2  0 {vdd*(floor(fin_code/4)-2*floor(fin_code/8))}
@@ -89,7 +91,7 @@ R_DRST rst_src  div_rst 200
 * ----------------------------------------------------------------------------
 X_LANE far_v far_t far_c ibias_dq ibias_dqs en rst half
 + tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 d0 d1 d2 d3 d4
-+ gate_en div_rst c0 c1 c2 f0 f1 f2 f3
++ gate_en div_rst c0 c1 c2 c3 f0 f1 f2 f3
 + q0 q1 q2 q3 q4 q5 q6 q7 wclk clk clkb vdd_dq vdd_dqs 0 dq_lane
 Cw_clk  clk  0 150f   $ seven lanes' sampler and deserialiser clocks, 1 mm of wire
 Cw_clkb clkb 0 150f
@@ -103,6 +105,10 @@ Cw_q5 q5 0 5f
 Cw_q6 q6 0 5f
 Cw_q7 q7 0 5f
 
+* Strobe edges that take the burst's first bit, for the idle exit
+.meas tran t_first_clk  when v(clk)={vdd/2}  rise={first_clk_rise}
+.meas tran t_first_clkb when v(clkb)={vdd/2} rise={first_clkb_rise}
+
 .option method=gear
 .tran 2p {t_stop} 0 5p
 .control
@@ -110,7 +116,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata lane.txt wclk q0 q1 q2 q3 q4 q5 q6 q7 x_lane.sd clk far_v far_t i(v_dq) i(v_dqs) gate_en
+wrdata lane.txt wclk q0 q1 q2 q3 q4 q5 q6 q7 x_lane.sd clk clkb far_v far_t i(v_dq) i(v_dqs) gate_en
 quit
 .endc
 .end

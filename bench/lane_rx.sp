@@ -33,7 +33,7 @@ X_PADB far_b vdd_dq 0 dq_pad
 * Receiver, deskew and the sampler as load
 * ----------------------------------------------------------------------------
 V_EN   en   0 {vdd}
-V_HALF half 0 0
+V_HALF half 0 {vdd*half_mode}
 V_RST  rst_src 0 PWL(0 {vdd} {t_open} {vdd} {t_open+100p} 0)
 R_RST  rst_src rst 200
 V_TR0 tr0 0 {vdd*(floor(tr_code/1)-2*floor(tr_code/2))}
@@ -53,8 +53,12 @@ V_D1  d1  0 {vdd*(floor(dsk_code/2)-2*floor(dsk_code/4))}
 V_D2  d2  0 {vdd*(floor(dsk_code/4)-2*floor(dsk_code/8))}
 V_D3  d3  0 {vdd*(floor(dsk_code/8)-2*floor(dsk_code/16))}
 V_D4  d4  0 {vdd*(floor(dsk_code/16)-2*floor(dsk_code/32))}
-V_CLK  clk  0 0
-V_CLKB clkb 0 {vdd}
+* The sampler's strobe toggles from t_clk on, 100 ohm and 50 ps edges, so that
+* its kickback on sd is there as in the lane.
+V_CLK  clk_src  0 PULSE(0 {vdd} {t_clk} 50p 50p {ui-50p} {2*ui})
+V_CLKB clkb_src 0 PULSE({vdd} 0 {t_clk} 50p 50p {ui-50p} {2*ui})
+R_CLK  clk_src  clk  100
+R_CLKB clkb_src clkb 100
 X_RX  far_v rx_out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 ibias vdd_dq 0 dq_rx
 X_DSK rx_out sd d0 d1 d2 d3 d4 vdd_dq 0 dq_deskew
 X_SMP sd clk clkb qe qo vdd_dq 0 dq_sampler

@@ -1,94 +1,103 @@
 * ============================================================================
-* dq_deser.spice : 1:8 deserialiser, even and odd shift chains
+* dq_deser.spice : 1:8 deserialiser, shift chains and word latches
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Flop, rising edge of ck, ckb its complement
+* Latch, open while en is high, y the inverse of d
 * ----------------------------------------------------------------------------
-.subckt dq_deser_dff d ck ckb q vdd vss
+* The keeper's pull-down is switched off while the latch is open, so a one
+* is written without a fight.  A zero is written against the weak keeper
+* pull-up only.
+.subckt dq_deser_latch d en enb y vdd vss wn=0.42 wp=0.84
 
-* master, open while ck is low
-XMN_MTG    d      ckb    m1     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, clock load counts 15 times
-XMP_MTG    d      ck     m1     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, clock load counts 15 times
-XMN_MINV   m2     m1     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, drives one slave gate
-XMP_MINV   m2     m1     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ twice n for a balanced trip point
-XMN_MFB    mf     m2     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
-XMP_MFB    mf     m2     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
-XMN_MFTG   mf     ck     m1     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
-XMP_MFTG   mf     ckb    m1     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
+XMN_PASS   d      en     x      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, light clock load
+XMP_PASS   d      enb    x      vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, light clock load
+XMN_INV    y      x      vss    vss  sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}    $ sized by the load on y
+XMP_INV    y      x      vdd    vdd  sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}    $ twice n for a balanced trip point
+XMP_KEEP   x      y      vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.3  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak, loses to the pass gate and an n driver
+XMN_KEEP   x      y      kx     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
+XMN_HOLD   kx     enb    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
+.ends dq_deser_latch
 
-* slave, open while ck is high
-XMN_STG    m2     ck     s1     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, clock load counts 15 times
-XMP_STG    m2     ckb    s1     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, clock load counts 15 times
-XMN_SINV   q      s1     vss    vss  sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88    $ drives the next flop and a 10 fF wire
-XMP_SINV   q      s1     vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ twice n for a balanced trip point
-XMN_SFB    sf     q      vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
-XMP_SFB    sf     q      vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
-XMN_SFTG   sf     ckb    s1     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
-XMP_SFTG   sf     ck     s1     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ keeper only
-.ends dq_deser_dff
+* ----------------------------------------------------------------------------
+* Flop, master open while mo is high, slave open while so is high
+* ----------------------------------------------------------------------------
+.subckt dq_deser_flop d mo mob so sob q vdd vss
+XM d  mo mob m vdd vss dq_deser_latch
+XS m  so sob q vdd vss dq_deser_latch
+.ends dq_deser_flop
 
 * ----------------------------------------------------------------------------
 * Deserialiser
 * ----------------------------------------------------------------------------
 .subckt dq_deser qe qo clk clkb wclk q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
-* strobe buffers
-XMN_CKI    ckn    clk    vss    vss  sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88    $ small load on the lane clock
-XMP_CKI    ckn    clk    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ small load on the lane clock
-XMN_CKO    ck     ckn    vss    vss  sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 90 fF of flop gates and wire
-XMP_CKO    ck     ckn    vdd    vdd  sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 90 fF of flop gates and wire
-XMN_CBI    cbn    clkb   vss    vss  sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88    $ small load on the lane clock
-XMP_CBI    cbn    clkb   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ small load on the lane clock
-XMN_CBO    cb     cbn    vss    vss  sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 90 fF of flop gates and wire
-XMP_CBO    cb     cbn    vdd    vdd  sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 90 fF of flop gates and wire
-Cw_ck   ck   vss 25f  $ wire est. 170 um
-Cw_cb   cb   vss 25f  $ wire est. 170 um
+* strobe phases
+* high is open while clk is high and low while clk is low, and both fall at
+* once.  low rises a slow inverter delay after the clk fall, and that gap
+* after the masters close is the hold margin of the chains, which shift on
+* one edge.  high rises two fast inverters after the clk rise, so a slave
+* has always closed before its master opens.
+XMN_DLY1   delay1 clk    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ fast fall, the masters open early
+XMP_DLY1   delay1 clk    vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.55 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ slow rise sets the gap before the slaves open
+XMN_DLY2   delay2 delay1 vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum
+XMP_DLY2   delay2 delay1 vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ minimum
+XMN_HNA    highb  clk    hx     vss  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ stacked pair, 20 fF of pass gates and wire
+XMN_HNB    hx     delay2 vss    vss  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ stacked pair, 20 fF of pass gates and wire
+XMP_HNA    highb  clk    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ closes the masters
+XMP_HNB    highb  delay2 vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ closes the masters
+XMN_HINV   high   highb  vss    vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ 20 fF of pass gates and wire
+XMP_HINV   high   highb  vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94    $ 20 fF of pass gates and wire
+XMN_LNA    lowb   clkb   lx     vss  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ stacked pair, 20 fF of pass gates and wire
+XMN_LNB    lx     delay1 vss    vss  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ stacked pair, 20 fF of pass gates and wire
+XMP_LNA    lowb   clkb   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ closes the slaves
+XMP_LNB    lowb   delay1 vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ closes the slaves
+XMN_LINV   low    lowb   vss    vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ 20 fF of pass gates and wire
+XMP_LINV   low    lowb   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94    $ 20 fF of pass gates and wire
+Cw_high  high  vss 12f  $ wire est. 80 um
+Cw_highb highb vss 12f  $ wire est. 80 um
+Cw_low   low   vss 12f  $ wire est. 80 um
+Cw_lowb  lowb  vss 12f  $ wire est. 80 um
 
-* even bits, one strobe cycle per flop pair, taps on the clk flops
-XE1 qe  cb ck ea1 vdd vss dq_deser_dff
-XE2 ea1 ck cb t6  vdd vss dq_deser_dff
-XE3 t6  cb ck ea2 vdd vss dq_deser_dff
-XE4 ea2 ck cb t4  vdd vss dq_deser_dff
-XE5 t4  cb ck ea3 vdd vss dq_deser_dff
-XE6 ea3 ck cb t2  vdd vss dq_deser_dff
-XE7 t2  cb ck ea4 vdd vss dq_deser_dff
-XE8 ea4 ck cb t0  vdd vss dq_deser_dff
+* even chain, taken on the clk fall
+* The even bits are stored inverted, like the odd ones, so that the
+* inverting word latches give true outputs.
+XMN_QE     qen    qe     vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ one master input
+XMP_QE     qen    qe     vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ one master input
+XE1 qen high highb low lowb e1q vdd vss dq_deser_flop
+XE2 e1q high highb low lowb e2q vdd vss dq_deser_flop
+XE3 e2q high highb low lowb e3q vdd vss dq_deser_flop
+XE4 e3q high highb low lowb e4q vdd vss dq_deser_flop
 
-* odd bits
-XO1 qo  ck cb t7  vdd vss dq_deser_dff
-XO2 t7  cb ck ob1 vdd vss dq_deser_dff
-XO3 ob1 ck cb t5  vdd vss dq_deser_dff
-XO4 t5  cb ck ob2 vdd vss dq_deser_dff
-XO5 ob2 ck cb t3  vdd vss dq_deser_dff
-XO6 t3  cb ck ob3 vdd vss dq_deser_dff
-XO7 ob3 ck cb t1  vdd vss dq_deser_dff
+* odd chain, a latch closed by the clk rise, then three flops as above
+XO1 qo  low  lowb o1q vdd vss dq_deser_latch
+XO2 o1q high highb low lowb o2q vdd vss dq_deser_flop
+XO3 o2q high highb low lowb o3q vdd vss dq_deser_flop
+XO4 o3q high highb low lowb o4q vdd vss dq_deser_flop
 
-* word load delay
-* wclk rises just after the clk edge at which the taps change, so the word
-* loads on a copy delayed to the middle of the taps' stable cycle.
-XMN_LD1    ld1    wclk   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ small load on the lane wclk
-XMP_LD1    ld1    wclk   vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ small load on the lane wclk
-XMN_LD2    ld2    ld1    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.7  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long L for delay at little power
-XMP_LD2    ld2    ld1    vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.7  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ long L for delay at little power
-XMN_LD3    ld3    ld2    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.7  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long L for delay at little power
-XMP_LD3    ld3    ld2    vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.7  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ long L for delay at little power
-XMN_LD4    ld4    ld3    vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ restores the edge
-XMP_LD4    ld4    ld3    vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ restores the edge
-XMN_LD5    lkb    ld4    vss    vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ 40 fF of load-flop gates and wire
-XMP_LD5    lkb    ld4    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94    $ 40 fF of load-flop gates and wire
-XMN_LD6    lk     lkb    vss    vss  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ 40 fF of load-flop gates and wire
-XMP_LD6    lk     lkb    vdd    vdd  sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62    $ 40 fF of load-flop gates and wire
-Cw_lk   lk   vss 12f  $ wire est. 80 um
-Cw_lkb  lkb  vss 12f  $ wire est. 80 um
+* word pulse
+* The word latches are open for one slow inverter delay after the wclk
+* rise.  That closes them before the chains shift again after the next clk
+* fall, at every corner.
+XMN_WDLY   wdn    wclk   vss    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long L sets the pulse width
+XMP_WDLY   wdn    wclk   vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=1.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ long L sets the pulse width
+XMN_PNA    loadb  wclk   px     vss  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ stacked pair, 20 fF of pass gates and wire
+XMN_PNB    px     wdn    vss    vss  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ stacked pair, 20 fF of pass gates and wire
+XMP_PNA    loadb  wclk   vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ closes the word latches
+XMP_PNB    loadb  wdn    vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1      $ closes the word latches
+XMN_PINV   load   loadb  vss    vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ 20 fF of pass gates and wire
+XMP_PINV   load   loadb  vdd    vdd  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94    $ 20 fF of pass gates and wire
+Cw_load  load  vss 9f   $ wire est. 60 um
+Cw_loadb loadb vss 9f   $ wire est. 60 um
 
-* word register
-XL0 t0 lk lkb q0 vdd vss dq_deser_dff
-XL1 t1 lk lkb q1 vdd vss dq_deser_dff
-XL2 t2 lk lkb q2 vdd vss dq_deser_dff
-XL3 t3 lk lkb q3 vdd vss dq_deser_dff
-XL4 t4 lk lkb q4 vdd vss dq_deser_dff
-XL5 t5 lk lkb q5 vdd vss dq_deser_dff
-XL6 t6 lk lkb q6 vdd vss dq_deser_dff
-XL7 t7 lk lkb q7 vdd vss dq_deser_dff
+* word latches, q0 the earliest bit
+* q7 is taken from the odd latch, which holds it from the clk rise.
+XW0 e4q load loadb q0 vdd vss dq_deser_latch wn=0.84 wp=1.68
+XW1 o4q load loadb q1 vdd vss dq_deser_latch wn=0.84 wp=1.68
+XW2 e3q load loadb q2 vdd vss dq_deser_latch wn=0.84 wp=1.68
+XW3 o3q load loadb q3 vdd vss dq_deser_latch wn=0.84 wp=1.68
+XW4 e2q load loadb q4 vdd vss dq_deser_latch wn=0.84 wp=1.68
+XW5 o2q load loadb q5 vdd vss dq_deser_latch wn=0.84 wp=1.68
+XW6 e1q load loadb q6 vdd vss dq_deser_latch wn=0.84 wp=1.68
+XW7 o1q load loadb q7 vdd vss dq_deser_latch wn=0.84 wp=1.68
 .ends dq_deser

@@ -5,7 +5,7 @@
 
 .subckt dq_lane dq dqs_t dqs_c ibias_dq ibias_dqs en rst half
 + tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 d0 d1 d2 d3 d4
-+ gate_en div_rst c0 c1 c2 f0 f1 f2 f3
++ gate_en div_rst c0 c1 c2 c3 f0 f1 f2 f3
 + q0 q1 q2 q3 q4 q5 q6 q7 wclk clk clkb vdd_dq vdd_dqs vss
 
 * ----------------------------------------------------------------------------
@@ -29,7 +29,7 @@ XDES qe qo clk clkb wclk q0 q1 q2 q3 q4 q5 q6 q7 vdd_dq vss dq_deser
 * ----------------------------------------------------------------------------
 XSRX  dqs_t dqs_c en ibias_dqs srx_out srx_outb vdd_dqs vss dqs_rx
 XGATE srx_out srx_outb gate_en gated gatedb vdd_dqs vss dqs_gate
-XDLY  gated gatedb c0 c1 c2 f0 f1 f2 f3 half clk clkb vdd_dqs vss dqs_delay
+XDLY  gated gatedb c0 c1 c2 c3 f0 f1 f2 f3 half clk clkb vdd_dqs vss dqs_delay
 XDIV  clk div_rst wclk vdd_dqs vss dqs_div
 
 * Each block carries the wire load of its own outputs.

@@ -22,7 +22,7 @@ XMN_HALFI    halfb half  vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 
 * ----------------------------------------------------------------------------
 * en low parks pb at vdd, so every mirror in the tree is off, and holds the
 * ibias pin at vss so that the external sink draws nothing from vdd.
-XMP_BIAS     pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=4 mult=4   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; mirror unit, 5 uA a finger
+XMP_BIAS     pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=3 mult=3   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; mirror unit, 6.7 uA a finger
 XMN_BEN      pb    en    ibias vss   sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; drop under 20 mV
 XMP_BOFF     pb    en    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; minimum, pulls pb to vdd while off
 XMN_BCLAMP   ibias enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; sinks 20 uA at under 0.1 V
@@ -34,11 +34,11 @@ XMN_ENI      enb   en    vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 
 * ----------------------------------------------------------------------------
 * Wells of the input devices are tied to their sources, which lowers Vsg so
 * that the tails stay saturated with the pad at 0.44 V at ss.
-XMP_TAILP    s1    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=60 mult=60 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 265 uA, same unit as XMP_BIAS
-XMP_TAILN    s2    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=60 mult=60 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 265 uA, same unit as XMP_BIAS
+XMP_TAILP    s1    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=50 mult=50 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 296 uA, same unit as XMP_BIAS
+XMP_TAILN    s2    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=50 mult=50 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 296 uA, same unit as XMP_BIAS
 XMP_INP      o     pad   s1    s1    sky130_fd_pr__pfet_01v8 W=40   L=0.25 nf=8               ad=5.8   as=7.25  pd=42.32 ps=52.9  ; W*L = 10 um^2 for offset, wide for headroom
 XMP_INN      d2    dly   s2    s2    sky130_fd_pr__pfet_01v8 W=40   L=0.25 nf=8               ad=5.8   as=7.25  pd=42.32 ps=52.9  ; W*L = 10 um^2 for offset, wide for headroom
-XR_DEG       s1    s2    vss   sky130_fd_pr__res_high_po w=0.69 l=2.85 ; 1.9 kohm sets 2.9 mV a step and the linear range
+XR_DEG       s1    s2    vss   sky130_fd_pr__res_high_po w=0.69 l=2.45 ; 1.7 kohm sets 3.7 mV a step and the linear range
 XMN_LDN      d2    d2    vss   vss   sky130_fd_pr__nfet_01v8 W=12   L=0.25 nf=4               ad=1.74  as=2.61  pd=13.16 ps=19.74 ; Vgs near 0.8 V keeps XMP_INN saturated
 XMN_LDP      o     d2    vss   vss   sky130_fd_pr__nfet_01v8 W=12.2 L=0.25 nf=4               ad=1.769 as=2.653 pd=13.36 ps=20.04 ; XMN_LDN plus 2%, cancels the Vds offset of o
 * The pad side carries the fast edge, so o is the high-gain node.  C_NEUT
@@ -70,10 +70,11 @@ Cw_out       out   vss   8f ; wire est. 50 um
 * Rising trip DAC
 * ----------------------------------------------------------------------------
 * Units are copies of XMP_BIAS, so the step follows the pair current.  The
-* LSB is two units in series (0.45 of a unit, stable within 2% over corners).
+* LSB is two units in series with the lower well on its own source, which
+* gives 0.48 to 0.51 of a unit over corners (0.45 with the well at vdd).
 * While st is low the DAC current enters o and raises the rising trip.
 XMP_RU0A     ru0a  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
-XMP_RU0B     ru0   pb    ru0a  vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
+XMP_RU0B     ru0   pb    ru0a  ru0a  sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, own well
 XMP_RS0      ru0   tr0b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; minimum
 XMP_RU1      ru1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; one unit of XMP_BIAS
 XMP_RS1      ru1   tr1b  nr    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1               ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
@@ -103,15 +104,15 @@ Cw_tr2       tr2   vss   20f ; wire est. 150 um
 Cw_tr3       tr3   vss   20f ; wire est. 150 um
 Cw_tr4       tr4   vss   20f ; wire est. 150 um
 Cw_tr5       tr5   vss   20f ; wire est. 150 um
-XMP_RON      o     st    nr    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
-XMP_RDUMP    vss   sb    nr    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
+XMP_RON      o     st    nr    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
+XMP_RDUMP    vss   sb    nr    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
 
 * ----------------------------------------------------------------------------
 * Falling trip DAC
 * ----------------------------------------------------------------------------
 * While st is high the DAC current enters d2 and sets the falling trip.
 XMP_FU0A     fu0a  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
-XMP_FU0B     fu0   pb    fu0a  vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, two units in series
+XMP_FU0B     fu0   pb    fu0a  fu0a  sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; LSB, own well
 XMP_FS0      fu0   tf0b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; minimum
 XMP_FU1      fu1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; one unit of XMP_BIAS
 XMP_FS1      fu1   tf1b  nf    vdd   sky130_fd_pr__pfet_01v8 W=0.5  L=0.15 nf=1               ad=0.145 as=0.145 pd=1.58  ps=1.58  ; width follows the bit current
@@ -141,7 +142,7 @@ Cw_tf2       tf2   vss   20f ; wire est. 150 um
 Cw_tf3       tf3   vss   20f ; wire est. 150 um
 Cw_tf4       tf4   vss   20f ; wire est. 150 um
 Cw_tf5       tf5   vss   20f ; wire est. 150 um
-XMP_FON      d2    sb    nf    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
-XMP_FDUMP    vss   st    nf    vdd   sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; steers up to 145 uA
+XMP_FON      d2    sb    nf    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
+XMP_FDUMP    vss   st    nf    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
 
 .ends dq_rx

@@ -5,10 +5,10 @@ Deserialiser and word clock (dq_deser, dqs_div)
 dqs_div divides the delayed strobe by four into the word clock wclk
 (200 MHz at full rate), and dq_deser turns the sampler's even and odd bit
 streams into 8-bit words loaded on the rising edge of wclk. Both are static
-CMOS built from transmission-gate master-slave flops of kit transistors.
-At tt the pair deserialises two PRBS7 bursts without error, dq_deser takes
-0.55 mW (0.34 pJ/bit at 1.6 Gb/s), and the smallest timing margin of any
-register inside dq_deser is 401 ps of setup and 494 ps of hold.
+CMOS of kit transistors. At every corner the pair deserialises two PRBS7
+bursts without error, dq_deser takes 0.37 mW at tt (0.23 pJ/bit at
+1.6 Gb/s) with 187 devices, and the smallest timing margin of any register
+inside dq_deser is 213 ps of setup (ss) and 159 ps of hold (ff).
 
 1 Design
 ========
@@ -34,25 +34,40 @@ stage is a plain inverter (low-Vt NMOS) driving the wclk inverter
 1.2 dq_deser
 ------------
 
-Each of the two bit streams runs through a chain of flops clocked
-alternately by clkb and clk, so every flop has half a strobe cycle to
-capture its input. The even chain starts on clkb (qe changes just after
-clk rises) and has eight flops, and the odd chain starts on clk and has
-seven. The four clk-clocked flops of each chain are the taps t0 to t7.
-After clk edge 4n+5 they hold bits 8n to 8n+7, and they keep them for one
-whole strobe cycle.
+Each of the two bit streams runs through a short chain that shifts on the
+clk fall, and eight word latches take the chains' contents once per word on
+a short pulse after the wclk rise. The even chain has four flops (e1 to
+e4). The odd chain starts with a latch (o1) that is open while clk is low
+and closes on the clk rise, followed by three flops (o2 to o4). After clk
+edge 4n+5 the chains hold bits 8n to 8n+6 and o1 holds bit 8n+7, until the
+next clk fall. A flop is two latches, and each latch is a pass gate, an
+inverter and a keeper whose pull-down is switched off while the latch is
+open, so that a one is written without a fight. The latches invert, so the
+even stream is inverted once at the input and every bit is stored inverted
+until the word latch.
 
-wclk rises one dqs_div delay after that edge, while the taps may still be
-changing. The word register therefore loads on a copy of wclk delayed
-inside the block by 0.77 ns (tt) through two long-channel inverters. This
-puts the load near the middle of the taps' stable cycle, and the delay
-tracks the dqs_div delay and the taps' clock-to-q over the corners.
-The word register drives q0 to q7.
+Because the chains shift on one edge, the hold margin of a flop would be the
+clock-to-q of the flop before it. The block therefore makes its own two
+phases from clk. high is open while clk is high and low while clk is low,
+and both fall at once. low rises a slow inverter delay (long-channel PMOS)
+after the clk fall, so every slave opens well after its master has closed,
+and high rises two fast inverters after the clk rise, so every slave has
+closed before its master opens.
+
+The word pulse (load) is a NAND of wclk and a slow inverted copy of it. It
+is 300 ps wide at tt, 450 ps at ss and 230 ps at ff, and it closes before
+the chains shift again after the next clk fall. Each word latch drives its
+output (q0 to q7) from its own inverter, so q0 to q7 change once, within
+about 0.5 ns of the wclk rise, and hold until the next word.
 
 No register has a reset. The chains flush themselves in four strobe
 cycles, so the first word of a burst (at clk edge 5) holds only bits of
-that burst. When wclk stops between reads the word register keeps the last
-word.
+that burst. Every latch is static, so nothing is lost when clk stops
+between reads, and the word latches keep the last word while wclk is low.
+
+The block contains 187 kit devices (seven flops of 14, one odd latch of 7,
+eight word latches of 7, 16 in the two phases, 8 in the word pulse and 2 in
+the input inverter), against 388 in the earlier design.
 
 2 Ports
 =======
@@ -88,18 +103,20 @@ vss       supply    ground
 ========
 
 The table below follows one word at full rate. Times are from clk edge
-4n+5 (t), typical corner.
+4n+5 (t) at the typical corner.
 
-============================== ===================================================
-Event                          Time
-============================== ===================================================
-clk edge 4n+1 to 4n+4          qe, qo carry bits 8n to 8n+7
-clk edge 4n+5                  taps t0 to t7 hold bits 8n to 8n+7 from t + 290 ps
-wclk rises                     t + 221 ps
-word register loads            t + 990 ps
-q0 to q7 settled               within 929 ps after the wclk rise
-taps change again              t + 1250 ps + 290 ps
-============================== ===================================================
+=============================== ==================================================
+Event                           Time
+=============================== ==================================================
+clk edges 4n+1 to 4n+4          qe and qo carry bits 8n to 8n+7
+clk fall before edge 4n+5       chains take bits 8n to 8n+6
+clk edge 4n+5                   o1 closes on bit 8n+7
+wclk rises                      t + 224 ps
+word pulse                      opens after the wclk rise, 300 ps wide
+q0 to q7 settled                within 369 ps after the wclk rise
+chains shift again              after the clk fall at t + 625 ps, once low rises
+wclk falls, byte logic samples  q0 to q7 stable 2.18 ns before and 2.80 ns after
+=============================== ==================================================
 
 4 Figures
 =========
@@ -110,35 +127,52 @@ through 100 ohm with 50 ps edges after a static period, releases rst 3 ns
 before the first edge, sends two bursts of 24 strobe cycles with rst
 asserted between them, and drives qe and qo through 200 ohm, 120 ps after
 their clock edges. wclk carries 100 fF for the other lanes, clk and clkb
-160 fF each, and every q output drives one inverter and 15 fF.
+160 fF each, and every q output drives one inverter and 15 fF. The bits
+are PRBS7, and the ten loaded words are compared with the bits sent at
+wclk rise + 2.5 ns. The transient runs with gear and a 5 ps step.
 
-Setup margin is measured from the settling of the master's inner node to
-the 50% point of the clock, so the flop's own setup path is inside it.
-Hold margin is measured from the clock's 50% point to the next crossing of
-the flop's input. Power is the average of dq_deser's supply over the first
+A chain register takes its input when its master phase falls (high for the
+flops, low for o1). Its setup margin is measured from the settling of the
+master's output to that fall, so the register's own setup path is inside
+it, and its hold margin from the fall to the next crossing of its input. A
+word latch's setup margin is measured from the last crossing of its input
+to the opening of the word pulse, which is stricter than to its close, and
+its hold margin from the close to the next crossing. The write margin is
+the time from the settling of q to the close of the pulse. The hand-over
+margins are taken from every edge of q0 to q7 to the wclk falls on either
+side of it. Power is the average of dq_deser's supply over the first
 burst.
 
-===================================== ======== ======== ======== ==========
-Figure                                tt       ss       ff       Limit
-===================================== ======== ======== ======== ==========
-wclk rises (two bursts)               10       10       10       10
-wclk edge errors                      0        0        0        0
-clk to wclk delay (ps)                221      284      171      100 - 300
-words compared                        10       10       10
-word errors                           0        0        0        0
-q settling after wclk (ps)            929      1219     732      1500
-setup margin, worst register (ps)     401      318      457      150
-hold margin, worst register (ps)      494      267      617      150
-setup margin, word register (ps)      634      817      500      150
-hold margin, word register (ps)       494      267      657      150
-dq_deser power (mW)                   0.55     0.51     0.62
-dq_deser energy (pJ/bit)              0.34     0.32     0.39     1.0
-dqs_div power (mW)                    0.14     0.13     0.16
-===================================== ======== ======== ======== ==========
+========================================= ======== ======== ======== ==========
+Figure                                    tt       ss       ff       Limit
+========================================= ======== ======== ======== ==========
+wclk rises (two bursts)                   10       10       10       10
+wclk edge errors                          0        0        0        0
+clk to wclk delay (ps)                    224      288      174      100 - 300
+words compared                            10       10       10
+word errors                               0        0        0        0
+q settling after wclk (ps)                369      516      281
+q setup before the wclk fall (ps)         2176     2045     2262     1000
+q hold after the wclk fall (ps)           2796     2891     2712     1000
+setup margin, chains (ps)                 304      213      378      150
+hold margin, chains (ps)                  224      301      159      150
+setup margin, word latches (ps)           492      449      523      150
+hold margin, word latches (ps)            382      245      436      150
+write margin, word latches (ps)           105      161      89
+word pulse width (ps)                     300      451      231
+dq_deser power (mW)                       0.37     0.34     0.42
+dq_deser energy (pJ/bit)                  0.23     0.21     0.26     1.0
+dqs_div power (mW)                        0.15     0.14     0.16
+testbench CPU time (s)                    51       53       50
+========================================= ======== ======== ======== ==========
 
-The worst setup margin at every corner is in the shift chains and the worst
-hold margin is at the word register. Half-speed mode, mismatch and
-extracted layout were not run.
+The smallest setup margin at ss is that of o1, whose window shrinks with
+the slow gap of low, and the smallest hold margin at ff is that of o2,
+which takes o1 just after low rises. The CPU time is the user time of one
+ngspice run on one thread, and the testbench also prints ngspice's own
+analysis time. dq_deser holds 187 kit devices, 7 more than the 180 set for
+it in the lane's budget. Half-speed mode, mismatch, a run with clk stopped
+high and extracted layout were not run.
 
 5 Design changes
 ================
@@ -165,3 +199,27 @@ The changes below were made after the first runs, each for the cause given.
    ngspice ``let`` a ``>`` redirects output to a file instead of comparing.
    Every comparison in the testbench now uses ``gt`` and ``lt``, and a scratch
    run at tt with one wrong expected bit gave one word error.
+5. The deserialiser of 16 transmission-gate flops (388 devices) was too
+   large for the lane's budget of 900 devices. The chains were cut to four
+   stages a stream, all shifting on the clk fall, and the word register
+   became eight latches opened by a short pulse after the wclk rise.
+6. The first redraw kept single-phase flops and gave them a long-channel
+   output inverter, so that their clock-to-q would cover hold. Its keepers
+   could not be overwritten by the slow outputs, and a one written through a
+   minimum pass gate against a weak keeper took 300 to 600 ps at ss even
+   with long-channel keepers. The hold margin now comes from the gap
+   between the two phases made inside the block, and the keeper pull-down
+   of every latch is switched off while it is open.
+7. Keeper rails shared by a whole group of latches, switched off while the
+   group was open, let the latches being written to one and to zero fight
+   through each other's keepers, and words were lost. Each latch now has
+   its own switched pull-down.
+8. With the word latches driving q directly, the pulse of 250 ps at tt
+   closed 7 ps after q settled, so a latch sometimes fell back and 9 of 10
+   words were wrong. The output inverter was widened (0.84 and 1.68 um) and
+   the pulse lengthened to 300 ps at tt.
+9. A delay inverter with a long channel in both devices opened the masters
+   so late at ss that the setup margin of o1 fell to 44 ps and words were
+   lost. Only its PMOS now has a long channel (L = 0.55 um), so the masters
+   open early and the slaves late. This gives 213 ps of setup at ss and
+   159 ps of hold at ff.

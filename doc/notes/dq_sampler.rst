@@ -125,3 +125,27 @@ clock-to-q may grow by 10%. The span in which the captured bit is wrong is
 14 ps at ss. The remaining excess belongs to a captured one and comes mostly
 from hold. Changes of the inverter of dc, the output drivers and the size of
 the latch did not lower it further.
+
+Three more attempts were run with bench/dq_sampler.sp at ss, each on a copy
+of the netlist, and none was kept. Their figures for a captured one (the
+worst case) are listed below.
+
+=== ========================================== ======== ======== ======== ========
+No. Change                                     setup    hold     window   tcq
+=== ========================================== ======== ======== ======== ========
+1   set and reset inverters cut to 0.42/0.84   21.9     36.4     58.3     204.4
+2   tail W = 5, input pair W = 2.5             30.9     30.3     61.2     185.5
+3   cross-coupled PMOS cut to W = 0.7          24.7     36.4     61.1     188.3
+=== ========================================== ======== ======== ======== ========
+
+All figures are in ps. The first is the best window, but it meets the limit
+only because clock-to-q grew past its own limit of 200 ps, which also widens
+the 10% allowance, so it was rejected. The second moves the edge of a one
+from hold to setup without narrowing it. The row therefore stays unmet at
+ss with 62.2 ps as the best figure that respects the clock-to-q limit.
+
+The testbench now prints ngspice's analysis time and ends its control block
+with ``quit``. Rerun with the unchanged netlist, it gave the figures of
+section 3 again (window 47.2 ps at tt and 35.6 ps at ff, no PRBS errors)
+in 122 s of CPU time at tt, 113 s at ss and 127 s at ff (user time, one
+thread).

@@ -492,6 +492,33 @@ void test_eye()
                                 " --signal 'v(d)' --ui-ps 1250 --vth 0.9 --from-s 10e-9 --to-s 35e-9"),
            {{"eye_width_ps", 1150}, {"eye_width_ui", 0.92}, {"eye_centre_ps", 725}}, 1e-3);
 
+    // sampling clocks: one 30 ps late and one 50 ps early of the centre at 412.5 ps
+    {
+        Signal data{"v(d)", 0, {}}, late{"v(ca)", 0, {}}, early{"v(cb)", 0, {}}, stopped{"v(cz)", 0, {{20e-9, 1.8}}};
+        double level = 0, late_level = 0, early_level = 0;
+        for (int m = 0; m < 40; ++m) {
+            level = 1.8 - level;
+            data.steps.push_back({10e-9 + m * 625e-12 + 100e-12, level});
+            late_level = 1.8 - late_level;
+            late.steps.push_back({10e-9 + m * 625e-12 + 442.5e-12, late_level});
+            early_level = 1.8 - early_level;
+            early.steps.push_back({10e-9 + m * 625e-12 + 362.5e-12, early_level});
+        }
+        std::string path = scratch + "/eye_clocks.txt";
+        write_wave(path, {data, late, early, stopped}, 0, 40e-9, 4e-12);
+        std::string base = "--wave " + path + window;
+        expect("eye_width clock 30 ps late", run("eye_width", base + " --clock 'v(ca)'"),
+               {{"sample_offset_ps", 30}, {"sample_offset_0_ps", 30}, {"sample_left_ps", 342.5},
+                {"sample_right_ps", 282.5}}, 0.05);
+        expect("eye_width worst clock is the early one, late first", run("eye_width", base + " --clock 'v(ca),v(cb)'"),
+               {{"sample_offset_ps", -50}, {"sample_offset_0_ps", 30}, {"sample_offset_1_ps", -50},
+                {"sample_left_ps", 262.5}, {"sample_right_ps", 282.5}}, 0.05);
+        expect("eye_width worst clock is the early one, early first", run("eye_width", base + " --clock 'v(cb),v(ca)'"),
+               {{"sample_offset_ps", -50}, {"sample_offset_0_ps", -50}, {"sample_offset_1_ps", 30}}, 0.05);
+        expect_failure("eye_width missing clock", run("eye_width", base + " --clock 'v(cc)'"));
+        expect_failure("eye_width clock with one edge", run("eye_width", base + " --clock 'v(ca),v(cz)'"));
+    }
+
     expect_failure("eye_width fewer than 8 crossings",
                    run("eye_width", "--wave " + scratch + "/eye_jitter.txt --signal 'v(d)' --from-s 10e-9 --to-s 12.5e-9"));
     expect_failure("eye_width 3 crossings in an ngspice file",
@@ -581,8 +608,14 @@ void test_broken_files()
 // pad is the data with 133 ps ramps centred on each edge, dly = pad - diff,
 // where diff carries a triangle of a chosen height 50 ps after each edge and
 // one bump of a chosen height in the middle of each hold.
+// With trip > 0, a column v(out) switches 1.8 V in 20 ps, crossing 0.9 V
+// out_rise after the difference passes +trip and out_fall after it passes
+// -trip, each plus slope times the log of the edge's overdrive in mV (peak
+// less trip).
 void write_difference(const std::string& path, const std::vector<int>& bits, double start, double delay,
-                      const std::vector<double>& peaks, const std::vector<double>& holds)
+                      const std::vector<double>& peaks, const std::vector<double>& holds,
+                      double trip = 0, double out_rise = 0, double out_fall = 0, double rise_slope = 0,
+                      double fall_slope = 0)
 {
     const double ui = 625e-12, ramp = 80e-12 / 0.6, swing = 0.4;
     std::vector<double> edges;
@@ -595,9 +628,13 @@ void write_difference(const std::string& path, const std::vector<int>& bits, dou
         }
         previous = bits[k];
     }
+    std::vector<double> flips;
+    for (std::size_t e = 0; e < edges.size(); ++e)
+        flips.push_back(edges[e] - 50e-12 + trip / peaks[e] * 100e-12 + (up[e] ? out_rise : out_fall) +
+                        (up[e] ? rise_slope : fall_slope) * std::log((peaks[e] - trip) * 1e3));
     std::ofstream file(path);
-    file << "time v(pad) v(dly)\n";
-    char text[96];
+    file << (trip > 0 ? "time v(pad) v(dly) v(out)\n" : "time v(pad) v(dly)\n");
+    char text[128];
     const long rows = std::lround((bits.size() + 2) * ui / 1e-12) + 1000;
     for (long row = 0; row < rows; ++row) {
         const double when = start - 1e-9 + row * 1e-12;
@@ -615,7 +652,17 @@ void write_difference(const std::string& path, const std::vector<int>& bits, dou
             double middle = (edges[e] + next) / 2;
             diff -= sign * holds[e] * std::max(0.0, 1 - std::fabs(when - middle) / 60e-12);
         }
-        std::snprintf(text, sizeof text, "%.15e %.15e %.15e\n", when, pad, pad - diff);
+        if (trip > 0) {
+            double out = 0;
+            for (std::size_t e = 0; e < flips.size(); ++e) {
+                double share = std::clamp((when - flips[e]) / 20e-12 + 0.5, 0.0, 1.0);
+                if (when > flips[e] - 10e-12)
+                    out = up[e] ? 1.8 * share : 1.8 * (1 - share);
+            }
+            std::snprintf(text, sizeof text, "%.15e %.15e %.15e %.15e\n", when, pad, pad - diff, out);
+        } else {
+            std::snprintf(text, sizeof text, "%.15e %.15e %.15e\n", when, pad, pad - diff);
+        }
         file << text;
     }
 }
@@ -638,6 +685,52 @@ void test_difference()
     expect("diff_window peaks and holds", run("diff_window", "--wave " + first + arguments),
            {{"first_peak_r_mv", 120}, {"first_peak_f_mv", 180}, {"hold_r_mv", 40},
             {"hold_f_mv", 30}, {"channel_delay_ps", 150}, {"edges_r", 3}, {"edges_f", 3}}, 1.0);
+
+    // Triangular peaks rise over 100 ps, so a trip moved from A to B moves the
+    // crossing by (B - A) / peak * 100 ps: rising 20, 25, 21.43 ps, falling 30, 33.33, 24 ps.
+    expect("diff_window crossing shift after a retrim",
+           run("diff_window", "--wave " + first + arguments + " --trips-mv 40,40 --retrim-mv 70,100"),
+           {{"retrim_shift_r_ps", 22.143}, {"retrim_shift_f_ps", 29.111}, {"retrim_shift_ps", 25.627}}, 0.05);
+    expect("diff_window crossing shift, sides the other way",
+           run("diff_window", "--wave " + first + arguments + " --trips-mv 40,40 --retrim-mv 100,70"),
+           {{"retrim_shift_r_ps", 44.286}, {"retrim_shift_f_ps", 14.556}}, 0.05);
+    expect("diff_window crossing shift back down is negative",
+           run("diff_window", "--wave " + first + arguments + " --trips-mv 70,100 --retrim-mv 40,40"),
+           {{"retrim_shift_r_ps", -22.143}, {"retrim_shift_f_ps", -29.111}}, 0.05);
+    expect_failure("diff_window retrim above the smallest rising peak",
+                   run("diff_window", "--wave " + first + arguments + " --trips-mv 40,40 --retrim-mv 130,40"));
+    expect_failure("diff_window retrim without the old trips",
+                   run("diff_window", "--wave " + first + arguments + " --retrim-mv 70,100"));
+    expect_failure("diff_window garbled trip pair",
+                   run("diff_window", "--wave " + first + arguments + " --trips-mv 40 --retrim-mv 70,100"));
+
+    // Receiver delay from the trip crossing to the output, 100 ps rising and
+    // 60 ps falling; overdrive is each first peak less the 40 mV trip.
+    const std::string timed = scratch + "/diff_timed.txt";
+    write_difference(timed, bits, 10e-9, 150e-12, {0.15, 0.20, 0.12, 0.18, 0.14, 0.25},
+                     {0.030, 0.020, 0.010, 0.040, 0.020, 0.015}, 0.04, 100e-12, 60e-12);
+    expect("diff_window receiver delay by side",
+           run("diff_window", "--wave " + timed + arguments + " --trips-mv 40,40 --retrim-mv 40,40 --out 'v(out)'"),
+           {{"rx_delay_r_ps", 100}, {"rx_delay_f_ps", 60}, {"rx_overdrive_r_mv", 96.667},
+            {"rx_overdrive_f_mv", 170}}, 1.0);
+    // Delay of 400 ps - 60 ps ln(overdrive / mV) rising and 300 ps - 20 ps
+    // ln(overdrive / mV) falling, so the fit must return both pairs and not
+    // swap the sides.
+    const std::string sloped = scratch + "/diff_sloped.txt";
+    write_difference(sloped, bits, 10e-9, 150e-12, {0.15, 0.20, 0.12, 0.18, 0.14, 0.25},
+                     {0.030, 0.020, 0.010, 0.040, 0.020, 0.015}, 0.04, 400e-12, 300e-12, -60e-12, -20e-12);
+    expect("diff_window receiver delay against overdrive",
+           run("diff_window", "--wave " + sloped + arguments + " --trips-mv 40,40 --retrim-mv 40,40 --out 'v(out)'"),
+           {{"rx_delay_fit_r_ps", 400}, {"rx_delay_fit_r_ps_per_ln", -60}, {"rx_delay_fit_f_ps", 300},
+            {"rx_delay_fit_f_ps_per_ln", -20}}, 3.0);
+    expect("diff_window receiver delay fit is flat for a fixed delay",
+           run("diff_window", "--wave " + timed + arguments + " --trips-mv 40,40 --retrim-mv 40,40 --out 'v(out)'"),
+           {{"rx_delay_fit_r_ps", 100}, {"rx_delay_fit_r_ps_per_ln", 0}, {"rx_delay_fit_f_ps", 60},
+            {"rx_delay_fit_f_ps_per_ln", 0}}, 3.0);
+    expect_failure("diff_window --out without trips",
+                   run("diff_window", "--wave " + timed + arguments + " --out 'v(out)'"));
+    expect_failure("diff_window output column missing",
+                   run("diff_window", "--wave " + first + arguments + " --trips-mv 40,40 --retrim-mv 40,40 --out 'v(out)'"));
 
     const std::string second = scratch + "/diff_second.txt";
     write_difference(second, bits, 10e-9, 150e-12, {0.12, 0.25, 0.14, 0.18, 0.15, 0.20},

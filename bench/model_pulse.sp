@@ -1,0 +1,66 @@
+abidqs model: pulse responses of the victim and both neighbours at dq_rx
+* ============================================================================
+* model_pulse.sp : one-bit pulses through the coupled trace, pad and RC node
+* ============================================================================
+* One bit of the swing on the victim at t_v, then on neighbour a at t_a and
+* on neighbour b at t_b, each through 40 ohm with 80 ps edges, far enough
+* apart that the ringing of one has died before the next starts.
+.include spice/dq_pad.spice
+.include spice/dq_rx.spice
+.include channel/trace.spice
+.include codes.spice
+
+.param ramp={edge_ps*1e-12/0.6}
+V_DQ   vdd_dq 0 {vdd}
+I_BDQ  ibias  0 20u
+
+* ----------------------------------------------------------------------------
+* Memory drivers
+* ----------------------------------------------------------------------------
+V_SV  src_v 0 PWL(0 0 {t_v} 0 {t_v+ramp} {swing} {t_v+ui} {swing} {t_v+ui+ramp} 0)
+V_SA  src_a 0 PWL(0 0 {t_a} 0 {t_a+ramp} {swing} {t_a+ui} {swing} {t_a+ui+ramp} 0)
+V_SB  src_b 0 PWL(0 0 {t_b} 0 {t_b+ramp} {swing} {t_b+ui} {swing} {t_b+ui+ramp} 0)
+R_SV  src_v near_v 40
+R_SA  src_a near_a 40
+R_SB  src_b near_b 40
+C_NV  near_v 0 200f
+C_NA  near_a 0 200f
+C_NB  near_b 0 200f
+X_DQ  near_v near_a near_b far_v far_a far_b 0 trace3
+X_PADV far_v vdd_dq 0 dq_pad
+X_PADA far_a vdd_dq 0 dq_pad
+X_PADB far_b vdd_dq 0 dq_pad
+
+* ----------------------------------------------------------------------------
+* Receiver at the scan code, as in the lane
+* ----------------------------------------------------------------------------
+V_EN   en   0 {vdd}
+V_HALF half 0 {vdd*half_mode}
+V_RST  rst  0 0
+V_TR0 tr0 0 {vdd*(floor(tr_code/1)-2*floor(tr_code/2))}
+V_TR1 tr1 0 {vdd*(floor(tr_code/2)-2*floor(tr_code/4))}
+V_TR2 tr2 0 {vdd*(floor(tr_code/4)-2*floor(tr_code/8))}
+V_TR3 tr3 0 {vdd*(floor(tr_code/8)-2*floor(tr_code/16))}
+V_TR4 tr4 0 {vdd*(floor(tr_code/16)-2*floor(tr_code/32))}
+V_TR5 tr5 0 {vdd*(floor(tr_code/32)-2*floor(tr_code/64))}
+V_TF0 tf0 0 {vdd*(floor(tf_code/1)-2*floor(tf_code/2))}
+V_TF1 tf1 0 {vdd*(floor(tf_code/2)-2*floor(tf_code/4))}
+V_TF2 tf2 0 {vdd*(floor(tf_code/4)-2*floor(tf_code/8))}
+V_TF3 tf3 0 {vdd*(floor(tf_code/8)-2*floor(tf_code/16))}
+V_TF4 tf4 0 {vdd*(floor(tf_code/16)-2*floor(tf_code/32))}
+V_TF5 tf5 0 {vdd*(floor(tf_code/32)-2*floor(tf_code/64))}
+X_RX  far_v rx_out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 ibias vdd_dq 0 dq_rx
+C_OUT rx_out 0 10f    $ dq_deskew input
+
+.option method=gear
+.tran 2p {t_stop} 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+linearize v(far_v) v(x_rx.dly)
+wrdata pulse.txt v(far_v) v(x_rx.dly)
+quit
+.endc
+.end

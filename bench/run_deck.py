@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run_deck.py : one block deck at one corner, with its CPU time
+# ============================================================================
+"""usage: run_deck.py DECK [NAME=VALUE ...]
+
+Runs bench/DECK under signoff's header and cell netlist with the given
+.param values, and prints the deck's figures and cpu_s."""
+
+import sys
+
+from spicerun import BenchError, Corner, figures, report
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise BenchError("usage: run_deck.py DECK [NAME=VALUE ...]")
+    params = {}
+    for item in argv[2:]:
+        name, _, value = item.partition("=")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise BenchError(f"bad parameter {item}")
+    corner = Corner()
+    deck = corner.deck(argv[1], corner.dir / "deck", params)
+    corner.ngspice(deck)
+    found = figures((corner.dir / "deck" / "run.log").read_text(errors="replace"))
+    if not found:
+        raise BenchError(f"{argv[1]} printed no figure")
+    found["cpu_s"] = corner.cpu_s
+    report(found)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except BenchError as error:
+        print(f"run_deck: {error}", file=sys.stderr)
+        sys.exit(1)

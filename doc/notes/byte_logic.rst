@@ -1,0 +1,567 @@
+.. ============================================================================
+.. byte_logic.rst : byte logic of the read path, design note
+.. ============================================================================
+
+=================================
+Byte logic (abidqs_byte)
+=================================
+
+abidqs_byte is the synthesised logic behind the eight DQ lanes and the
+strobe path. It turns the deserialised 8-bit words of every lane into one
+16-bit word a lane per logic cycle, and it trains the byte from reset: the
+strobe gate, the trip codes of each receiver, the strobe delay, the per-bit
+deskew and the bit slip. On the link model with the bench-made tables of
+every corner and lanes skewed by up to 150 ps it trains in 34.9 to 36.7 us
+at read latencies of 8 and 24 (section 8), and it reports a trim failure
+when a lane rings beyond the trip range.
+
+1 Design
+========
+
+1.1 Word path
+-------------
+
+dq_deser loads a word on the rising edge of wclk, and the logic takes q on
+the falling edge, 2.5 ns later at full rate. The capture register is the row
+of a 16-entry FIFO (64 data bits and a first-byte flag), so every falling
+edge of wclk writes one byte of each lane, including the last edge before
+the gate closes. The logic clock side reads up to two entries a cycle.
+
+The gearbox holds four bytes of every lane and cuts a 16-bit word out of
+them at each lane's bit slip (0 to 15). Words leave for all lanes together,
+as soon as the lane with the largest slip has its bytes, so the eight lanes
+of rd_data always belong to the same burst position. The first byte of a
+read restarts the gearbox, which resets the word framing at every read.
+
+1.2 Read frame and word framing
+-------------------------------
+
+The logic assumes the frame below, counted in strobe cycles of 1.25 ns at
+full rate. The read latency L is counted from the rising edge of clk at
+which the memory samples read_req high to the start of the static preamble
+at the pad.
+
+======================== ============= ==================================
+Part                     Strobe cycles Content
+======================== ============= ==================================
+Static preamble          12            DQ low, strobe static
+Toggling preamble        4             DQ low, strobe toggling
+Burst                    64            8 words of 16 bits, the first a
+                                       marker (16'h11ED) during training
+Toggling postamble       4             DQ low
+Static postamble         12            DQ low, strobe static
+======================== ============= ==================================
+
+With the gate opened in the static preamble, dqs_div makes 17 wclk edges a
+read, so 17 bytes reach the logic. The first holds the toggling preamble's
+eight zeros and the others hold the burst. At a strobe delay of half a unit
+interval the burst starts at bit 8 of the byte stream, and each further
+unit interval of strobe delay moves it one bit earlier, so the trained slip
+is 8, 7 or 6. The reset slip is 8. The marker is unbordered (no proper
+prefix equals a suffix) and starts with a one, so it matches at exactly one
+slip whatever data follow it.
+
+1.3 Gate
+--------
+
+The gate position is held in half-cycles of clk (four strobe cycles, 5 ns at
+full rate). A position h opens the gate h/2 cycles after the edge at which
+the memory samples read_req, and the gate stays open for 10.5 cycles, so it
+closes 21 grid steps later, in the static postamble. Two registers make the
+grid: one on the rising edge, and a copy of a second one retimed on the
+falling edge. Their OR is gate_en, and rx_rst and div_rst are its inverse.
+The two never change on the same edge, so the OR cannot glitch.
+
+Gate training finds the latest position at which a read brings all 17
+bytes. It starts at position 56 and steps down by three until a read passes,
+then tries the next two positions upward, and opens the gate two grid steps
+before the latest pass. This puts the opening five to nine strobe cycles
+before the first toggle. The latency register is set to (h - 3) / 2 from
+the latest pass h, which equals L for a flight time of up to about 4 ns
+from the memory's clock edge to the pad.
+
+1.4 Measurements
+----------------
+
+Every training read is one measurement. A read passes on a lane only if the
+lane delivers all eight words, shows at least 48 transitions in its 128
+bits and has no PRBS7 error. During the scans the checker seeds its
+generator from bits 24 to 30 and compares bits 31 to 119, which keeps the
+marker and the postamble out of the check for any stream shift of up to
+eight bits. After word alignment it seeds from bits 16 to 22, compares bits
+23 to 127 and also requires the marker at word 0.
+
+A read's result is taken at its eighth word, at the first byte of the next
+read, or at a deadline 7.5 cycles after its gate closes when it brought no
+word at all. Results therefore arrive in request order, one for each read,
+and each measurement includes the whole pipeline from dq_deser to the
+checker. After gate training, reads go out every 12 cycles. The code for the
+next read is loaded one cycle after the gate of the previous read has
+closed, which falls in the static gap between the two bursts, and each
+result is matched to its code by its place in the sequence.
+
+1.5 Training sequence
+---------------------
+
+Training starts at reset release, on a write of the start bit, and after
+every change of the half bit. Each step has its own time-out. The table
+below gives the reads and the cycles of each step on the link model with
+the tt tables of the lane bench and lanes skewed by up to 150 ps, at
+latencies of 24 and 8. A step's cycles run from the request of its first
+read to the request of the next step's first read.
+
+======================== ========= ========= ================= ===========
+Step                     Reads     Time-out  Cycles, L = 24    Cycles,
+                                   (cycles)                    L = 8
+======================== ========= ========= ================= ===========
+Reset and bias settling  0         none      106               106
+Gate, one read at a time 5 (14)    1,400     247               585
+Coarse eye scan          16 to 48  1,000     226               210
+Two-sided trim           88        2,000     1,189             1,125
+Eye scan of the strobe   97        3,000     1,301             1,253
+Per-bit deskew           10        1,000     452               292
+Word alignment           2         300       108               76
+Final check              1         200       40                24
+Total                                        3,669             3,671
+======================== ========= ========= ================= ===========
+
+The gate step takes 5 reads at L = 24 and 14 at L = 8, because it scans
+from the longest latency down. The eye scan made 29 sample reads and 37
+and 31 fine reads in both runs. The settling count includes the two cycles
+of the reset synchroniser.
+
+1.6 Coarse scan and trim
+------------------------
+
+The coarse scan reads once at each of the 16 coarse taps with both trips at
+the scan code (16 by default). It is accepted when every lane passes at one
+tap or more and the lanes share a tap. Otherwise it repeats at half and at
+one and a half times the scan code (an eighth and three eighths of the
+range by default). If no code satisfies every lane, training carries on at
+the code and tap where the most lanes passed, so that the trim step reports
+the lanes that never passed. The trim tap is the middle of the longest run
+of taps common to all passing lanes.
+
+Trim sweeps one side at a time with the other trip at the accepted scan
+code. Codes 0, 4, 8 and so on to 60 find the coarse window, and three codes
+on each side of it find the exact lowest and highest passing codes. Every
+code is read twice, so a side takes 44 reads. The two reads judge the two
+edges of the window differently:
+
+* The upper edge is set by the first peak and by the receiver's delay,
+  which grows as the overdrive falls and moves the eye later. A code there
+  is read at the trim tap and one coarse step (FINE_PER_COARSE fine steps)
+  later, and passes if either read passes.
+* The lower edge is set by false flips on the hold side, which do not
+  depend on the strobe but only appear on some patterns. A code there passes
+  only if both reads pass. The three codes below the coarse window are read
+  twice at the trim tap. In the coarse sweep the lowest code that passed in
+  both reads is used, or the lowest that passed in either when none did.
+
+Both trips are then placed the same distance below the tops of their
+windows. The distance is the narrower window less a margin of TRIM_MARGIN
+sixty-fourths of that window (21 by default, about a third), in whole
+codes::
+
+    w        = min(rise_high - rise_low, fall_high - fall_low)
+    distance = w - ((w * TRIM_MARGIN + 32) >> 6)
+    tr       = rise_high - distance
+    tf       = fall_high - distance
+
+A side with no code that passed in either read sets its lane's bit in
+TRIM_FAIL and ends training with the trim flag, after both sides of every
+lane have been searched.
+
+1.7 Eye scan and deskew
+-----------------------
+
+Strobe positions are counted in fine steps. The coarse taps are binary
+weighted, and the weights of the drawn line are not in the ratio 1:2:4:8,
+so each coarse bit has its own weight in fine steps: FINE_PER_COARSE for
+bit 0 and COARSE_WEIGHT1 to COARSE_WEIGHT3 for bits 1 to 3. The position of
+a tap is the sum of the weights of its set bits, and a position converts
+back to the latest tap at or below it plus the rest in fine steps (at most
+15). The weights are the nearest whole numbers. The sum of the four weights
+plus 15 must stay below 256.
+
+The eye scan reads the line at positions a fixed stride apart with the
+trimmed trips. The stride is half of FINE_PER_COARSE rounded up at full
+rate (6 fine steps, 73 ps at tt) and a quarter at half speed, where both
+steps double, so the samples stay about 70 ps apart in time. The scan
+stops at the last position of the line or after 64 samples. Each lane's
+eyes are its runs of passing samples that have a failing sample on both
+sides. The unit interval in samples is taken from the smallest distance
+between the first two eye starts of any lane. Every complete eye of every
+lane is tried as an anchor. Each lane takes its eye nearest to the anchor,
+the set counts if all centres lie within half a unit interval, and of the
+sets that count the one whose latest centre is nearest half a unit
+interval from delay code 0 is kept.
+
+The fine scan reads one position a fine step, from two samples before the
+earliest eye start to the latest start, and from the earliest eye end to
+two samples after the latest end, and finds each lane's left and right
+edge. Each region reaches one sample further into the closure than the
+sample scan saw it fail, because a read near an edge fails only on some
+patterns.
+
+Deskew only adds delay, so every lane is moved to the latest left edge and
+the latest right edge of the set. With the strobe two fine steps inside the
+latest left edge (EDGE_GUARD), a binary search of five reads finds for each
+lane the largest deskew code that still passes. With the strobe two fine
+steps inside the latest right edge, five more reads find the smallest code
+that passes. The guard is dropped when the two edges lie less than four
+guards apart. Each lane's code is the mean of the two, which centres its
+eye on the midpoint of the two latest edges, and the strobe is set to that
+midpoint. A lane that fails at the latest left edge with no deskew ends
+training with the deskew flag.
+
+1.8 Word alignment and final check
+----------------------------------
+
+One read with every slip at 0 captures the first 32 bits of each lane. The
+logic looks for the marker at slips 0 to 15 and takes the only match, which
+must be 8 or less so that the eighth word still arrives. A second read with
+the new slips must show the marker at word 0 on every lane. The final check
+is one more read with the full window and the marker. Any failure in these
+steps ends training with the alignment or the check flag and the failing
+lanes in LANE_FAIL.
+
+1.9 Idle and mode
+-----------------
+
+Setting the idle bit after training closes the gate (no reads are issued),
+holds dqs_div in reset and takes en low. Every code stays in its register.
+Clearing the bit requests the first read at once, while en is still low,
+and raises en L - 5 cycles after that request, so the bias settles during
+the latency. A change of the half bit starts training again, because every
+code depends on the rate. An idle request during training waits until
+training has ended.
+
+2 Clock domains
+===============
+
+The logic has two clocks. clk runs all the control, and wclk runs only the
+write side of the read FIFO. The crossings are listed below.
+
+================================ ============== ==============================
+Signal                           From, to       Crossing
+================================ ============== ==============================
+q (eight lanes)                  wclk, wclk     taken on the falling edge, half
+                                                a wclk cycle after dq_deser
+                                                loads it
+FIFO write pointer (5 bits)      wclk, clk      Gray code, abidqs_sync (two
+                                                flops)
+FIFO rows                        wclk, clk      read only where the synchronised
+                                                pointer shows them written
+quiet                            clk, wclk      asynchronous set of the
+                                                first-byte flag
+rst_n                            pin, clk       abidqs_reset_sync
+rst_n                            pin, wclk      direct, wclk is stopped while
+                                                rst_n changes
+================================ ============== ==============================
+
+quiet is a falling-edge register that rises half a cycle after the gate has
+closed and falls no later than the gate opens. Both of its edges fall while
+wclk is stopped, so it marks the first byte of every read without racing
+the forced fall of wclk when dqs_div is reset. Every register in the wclk
+domain, FIFO rows included, has an asynchronous reset.
+
+3 Ports
+=======
+
+The ports of abidqs_byte are listed below (LANES = 8).
+
+============== ===== ============ ===============================================
+Port           Dir   Width        Description
+============== ===== ============ ===============================================
+clk            in    1            logic clock, 100 MHz (50 MHz at half speed)
+rst_n          in    1            asynchronous reset, active low
+wclk           in    1            word clock from dqs_div, runs during bursts
+q              in    8 x LANES    dq_deser words, lane l in q[8l+7:8l], bit 0
+                                  the earliest
+read_req       out   1            one-cycle read request
+gate_en        out   1            strobe gate, high when open
+rx_rst         out   1            holds dq_rx low, inverse of gate_en
+div_rst        out   1            holds dqs_div in reset, inverse of gate_en
+en             out   1            bias enable of dq_rx and dqs_rx
+half           out   1            half-speed mode
+tr, tf         out   6 x LANES    rising and falling trip codes
+dsk            out   5 x LANES    deskew codes
+crs, fin       out   4 each       coarse and fine code of the strobe delay
+reg_addr       in    8            register address
+reg_wdata      in    16           write data, taken on the rising edge of clk
+reg_we         in    1            write enable
+reg_rdata      out   16           read data of reg_addr, combinational
+rd_data        out   16 x LANES   one word a lane, lane l in rd_data[16l+15:16l]
+rd_valid       out   1            rd_data holds a word
+train_done     out   1            training passed
+train_fail     out   1            training failed, see STATUS
+============== ===== ============ ===============================================
+
+4 Registers
+===========
+
+The registers are listed below. Code registers can be written only while
+no training runs, and training overwrites them.
+
+======= =============== ==== ======= ==========================================
+Address Name            Mode Reset   Content
+======= =============== ==== ======= ==========================================
+0x00    CONTROL         W    0       bit 0 starts training, bit 1 requests one
+                                     read
+0x01    MODE            RW   0       bit 0 half speed, bit 1 idle
+0x02    STATUS          R    0       bit 0 done, 1 failed, 2 training, 3 idle,
+                                     4 gate, 5 coarse, 6 trim, 7 eye, 8
+                                     deskew, 9 alignment, 10 check, 11
+                                     time-out, bits 15-12 step that failed
+0x03    LANE_FAIL       R    0       lanes that caused the failure
+0x04    TRIM_FAIL       R    0       bits 7-0 rising side without a passing
+                                     code, bits 15-8 falling side
+0x05    SCAN_CODE       RW   16      trip code of the coarse scan
+0x06    TRIM_MARGIN     RW   21      margin above the narrower window's lower
+                                     edge, in 1/64 of its width
+0x07    FINE_PER_COARSE RW   12      weight of coarse bit 0 in fine steps
+0x08    LATENCY         R    0       read latency found, cycles
+0x09    TRAIN_CYCLES    R    0       training time, cycles
+0x0A    GATE            RW   56      gate position, half cycles
+0x0B    STROBE          RW   0       bits 3-0 coarse, bits 7-4 fine
+0x0C    COARSE_WEIGHT1  RW   21      weight of coarse bit 1 in fine steps
+0x0D    COARSE_WEIGHT2  RW   42      weight of coarse bit 2 in fine steps
+0x0E    COARSE_WEIGHT3  RW   81      weight of coarse bit 3 in fine steps
+0x10+l  TRIP            RW   0       bits 5-0 rising code, bits 13-8 falling
+                                     code of lane l
+0x18+l  DESKEW          RW   slip 8  bits 4-0 deskew code, bits 11-8 slip of
+                                     lane l
+0x20+l  CHECK           R    0       bits 7-0 errors, bits 15-8 transitions of
+                                     lane l in the last read
+======= =============== ==== ======= ==========================================
+
+Training step codes in STATUS are 1 settling, 2 gate, 3 coarse scan, 4
+trim, 5 eye scan, 6 deskew, 7 word alignment and 8 final check. The reset
+weights are those of the drawn line at tt (11.5, 21.3, 41.5 and 81.3 fine
+steps). The line's ratios move by about 5% between corners, and training
+passes at every corner with the reset weights (section 8).
+
+5 Files
+=======
+
+The source files are listed below.
+
+======================= =========================================================
+File                    Content
+======================= =========================================================
+abidqs_byte.sv          top level
+abidqs_sync.sv          two-flop synchroniser
+abidqs_reset_sync.sv    reset synchroniser
+abidqs_read_fifo.sv     Gray-pointer FIFO from wclk to clk
+abidqs_gearbox.sv       bytes to words with bit slip
+abidqs_lane_check.sv    marker, PRBS7 and transition check of one lane
+abidqs_gate.sv          gate timing, code change points, deadlines
+abidqs_measure.sv       one result a read
+abidqs_sequencer.sv     training steps, read pacing, codes, idle
+abidqs_regs.sv          register port
+synth.ys                Yosys synthesis check
+======================= =========================================================
+
+6 Verification
+==============
+
+6.1 What was run
+----------------
+
+``make -C rtl lint`` runs ``verilator --lint-only -Wall``, which reports no
+warning. The only waiver covers bits 15 and 14 of reg_wdata, which no
+register uses. It also runs Yosys with read_slang and synth, checks that no
+latch is inferred, and prints the cell count. ``make -C rtl test`` runs the
+Icarus reset test and the sequencer bench and fails if either reports a
+failure. Icarus prints a notice for each constant bit-select in an
+always_comb process, which only widens the process's sensitivity, and the
+Makefile drops those lines.
+
+The reset test (``tb/reset_test.sv``, Icarus 13, ``-g2012``) holds reset for
+ten cycles with clk and wclk running, q at zero and the register port idle,
+then counts the output bits that are X or Z at every register address and
+for 200 cycles of training. It printed ``reset_unknowns = 0``. A scratch copy
+with the reset of the half bit removed printed 2.
+
+The sequencer bench (``tb/byte_bench.cpp``, Verilator, C++17) closes the
+loop around a behavioural stand-in until the link model is available. The
+stand-in has a memory with a read latency and a flight time of 1.3 ns, the
+frame of section 1.2 with a marker and PRBS7 on each lane (seed 0x11 plus
+13 times the lane), the strobe path (300 ps receiver, 150 ps plus 100 ps a
+coarse tap and 8.7 ps a fine step, 220 ps divider), dqs_div counting passed
+strobe edges, and per lane an eye as a window of sampling phase, a trip
+window on each side and a deskew of 6.5 ps a code. Outside the eye a sample
+is random. A trip below its window flips one bit in 16, and a trip above it
+stops the lane toggling. The bench writes the weights of its uniform line
+(11, 23, 46 and 92 fine steps) after reset release.
+
+6.2 Results
+-----------
+
+The cases and their results are listed below. Every nominal case also
+checks the latency found, both trips of every lane against the trim rule of
+section 1.6, that every lane samples within 35% of its half eye from its
+centre, and one read after training word for word.
+
+========================== ====================================== ==========
+Case                       Expected                               Result
+========================== ====================================== ==========
+nominal_latency_8          trained, latency 8                     pass
+nominal_latency_24         trained, latency 24, under 4,000       pass
+                           cycles
+lane_stuck_low             fails, lane 3 flagged, trim flag       pass
+gate_held_shut             fails with the gate flag               pass
+ringing_beyond_trim_range  fails, lane 2 rising side in TRIM_FAIL pass
+skew_50ps_across_eye_edge  trained with lanes 0 and 50 ps apart   pass
+lane_150ps_early           trained, lane 5 deskewed by 24 codes   pass
+scan_code_retry            trained after retries at codes 8, 24   pass
+idle_exit_latency_16       en low in idle, en rises L - 5 after   pass
+                           the exit read, codes kept, 8 words
+========================== ====================================== ==========
+
+The bench printed the figures below.
+
+============================ ========
+Figure                       Value
+============================ ========
+failures                     0
+trim_fail_reported           2
+training_cycles_latency_8    3,344
+training_cycles_latency_24   3,342
+training_us_latency_24       33.42
+============================ ========
+
+The trim failure was reported in two cases, the ringing lane and the lane
+stuck low.
+
+6.3 Cost
+--------
+
+``make -C rtl test`` took 35 CPU seconds, nearly all of it the Verilator
+build. The bench itself runs in 0.3 s. Before design change 7, Yosys synth
+of the whole byte logic reported 38,672 generic cells. Of these, 2,893 were
+flip-flops on the rising edge of clk, 2 on its falling edge (gate and quiet)
+and 1,050 in the wclk domain (the FIFO rows, the write pointer and the
+first-byte flag), and the lint target took 69 CPU seconds. With the 64-sample
+eye map the Verilator lint passes with no warning, but Yosys had not
+finished after 5.4 CPU minutes of yosys and 15.8 of ABC, when it was
+stopped, and no cell count exists for the present logic. The eye list is one combinational pass over 64
+samples of eight lanes, and walking the map one sample a cycle after the
+scan would shrink it.
+
+6.4 Not run
+-----------
+
+No figure of this section comes from the model or a transistor run (the
+link model runs are in section 8). Half-speed mode was not run in the
+sequencer bench. The logic counts cycles, so its
+sequence is the same at 50 MHz, but the stand-in's delays were not scaled.
+The stock OpenROAD flow was not run. The depth of the FIFO (16) was not
+checked against the worst occupancy in a bench, which at two writes and
+up to two reads a cycle is expected to stay below eight. Deskew uses two
+binary searches of five reads, not a sweep of 32 codes, because the
+searches need no ratio between deskew and strobe-delay steps.
+
+7 Design changes
+================
+
+The changes below were made after the first bench runs, each for the cause
+given.
+
+1. Word alignment failed on every lane. Word 0 of each read came from bytes
+   of the read before, because the gearbox saw the previous read as
+   complete and dropped the first bytes of the new one. A first byte is now
+   always stored.
+2. At a latency of 24 the lower edges of some trim windows came out one
+   code high. Gate training moved the gate position while a read was still
+   in the request history, so one read passed the deadline tap twice and
+   every later result was matched to the read before it. Gate training now
+   waits until every read has passed its deadline tap before it moves the
+   gate.
+3. quiet was first a rising-edge register that needed the gate closed
+   across a whole cycle. At odd gate positions two reads 12 cycles apart
+   leave only one and a half closed cycles, so quiet never rose and no
+   read after the first was marked. quiet is now a falling-edge register.
+4. Deskew failed in the 150 ps case. The search held the strobe at the left
+   edge of the lane with the latest centre, which was not the latest left
+   edge, so another lane failed with no deskew. The searches now use the
+   latest left edge and the latest right edge of the set.
+5. The bench first held reg_we high for two edges, and the logic answered
+   the doubled read command with two reads one cycle apart, because
+   mission reads were not paced. The bench now writes once, and mission
+   reads wait for the same 12-cycle spacing as training reads.
+6. On the link model (logic bench note) deskew failed at ff on the lane
+   that set the latest left edge. That lane passes at its own edge only on
+   some patterns, and the search read it there with no deskew. Both
+   searches now run EDGE_GUARD (2) fine steps inside the latest edges, which
+   leaves the mean of the two codes, and so the centring, nearly unchanged. The
+   sequencer bench gave the same cycle counts as before.
+7. On the lane bench's tt tables training failed at the strobe eye scan
+   (STATUS 0x5082) with lanes skewed by up to 150 ps. The model's eye at the
+   sampler input is about 0.88 UI there, so a lane fails over only 100 to
+   125 ps a unit interval, and the coarse taps are 84 to 141 ps apart. Lane
+   3 (150 ps late) passed at taps 4 and 5, 141 ps apart, on either side of
+   its closure, so its run of passing taps spanned two unit intervals, and
+   no set of eyes held together. The eye scan now samples the line every
+   half coarse step (6 fine steps, 73 ps at tt, 61 ps at ff), up to 64
+   samples, and the fine regions are counted in samples. The harness was
+   right against the hardware, and only the logic changed.
+8. FINE_PER_COARSE did not describe the drawn line. Its binary weights are
+   140.7, 259.8, 505.9 and 990.6 ps at tt against a fine step of 12.19 ps,
+   so the steps between taps are 140.7 ps (11.5 fine steps) after an even
+   tap but only 119.1, 105.4 and 84.3 ps after taps ending in 01, 011 and
+   0111. With one count of 12 the positions overlapped by up to 62 ps at
+   the step from tap 7 to tap 8, which can reverse the order of two lanes'
+   edges and move the centre of a set by up to half that. Each coarse bit
+   now has its own weight (FINE_PER_COARSE and COARSE_WEIGHT1 to 3, reset to
+   12, 21, 42 and 81). The lane bench's tables give 12, 21, 42, 81 at tt,
+   13, 24, 47, 92 at ss and 11, 21, 40, 78 at ff, and training passes at
+   every corner with either those or the reset values.
+9. Trim placed the trips of one lane at its hold excursion on the
+   synthetic ss tables (nominal_ss_synthetic). The receiver slows as its
+   overdrive falls, so at the higher codes the eye moves later, by about
+   100 ps at code 20 and 270 ps at code 28, and the windows measured at the
+   trim tap ended below the first peak. Every trim code is now
+   read at the trim tap and one coarse step later, and passes at the upper
+   edge if either read passes. The rule of the trips below the tops is
+   unchanged.
+10. The second read made the lower edges more optimistic, since a code near
+    the hold excursion passes on some patterns. On the tt tables lane 3's
+    falling window started at code 4 (14 mV, against a 33 mV excursion),
+    which put its falling trip at code 16 and left no margin at 1e-12.
+    Codes at the lower edge now pass only if both reads pass, and the
+    codes below the coarse window are read twice at the trim tap. Lane 3
+    then trained to codes 22 and 19 with a margin of 0.571 UI.
+11. On the synthetic ff tables the right-edge scan missed the edge of two
+    lanes that had failed at the last sample, because the fine read at that
+    position passed on its own pattern. The fine regions now reach one
+    sample further into each closure on both sides, which costs 12 reads.
+12. At half speed on the synthetic ff tables the eye scan missed lane 0's
+    second closure, which is narrower than the 96 ps between two samples of
+    6 doubled fine steps. The stride is a quarter of FINE_PER_COARSE at half
+    speed, and the sample map holds 64 samples.
+
+8 Bench on the link model
+=========================
+
+The logic bench (``make -C rtl logic``, logic bench note) runs the byte
+logic against eight lanes of the link model with the strobe gate, dqs_div
+and the memory's read latency in time. On the synthetic tables all 17 of
+its cases pass, and it trains in 3,273 cycles at a latency of 24 and in
+78.8 us at half speed. On the tables that the lane bench made from the
+schematics at each corner, byte_train trains with lanes skewed by 0, 40,
+-30, 150, 20, -60, 90 and 10 ps. The figures below are from those runs.
+
+============================ ========= ========= =========
+Figure                       tt        ss        ff
+============================ ========= ========= =========
+training_us, L = 24          36.69     34.89     35.85
+training_us, L = 8           36.71     34.91     35.87
+crs, fin                     6, 11     3, 7      10, 5
+margin_ui, L = 24            0.571     0.543     0.631
+margin_ui, L = 8             0.565     0.543     0.626
+============================ ========= ========= =========
+
+The codes of each lane and the model's figures at them are in the logic
+bench note (section 4.2).

@@ -1,0 +1,98 @@
+// ============================================================================
+// abidqs_read_fifo.sv : word-clock to logic-clock Gray-pointer FIFO
+// ============================================================================
+
+module abidqs_read_fifo #(
+    parameter int WIDTH      = 64,
+    parameter int DEPTH_LOG2 = 4
+) (
+    // Word clock side
+    input  logic                wclk,
+    input  logic                wrst_n,
+    input  logic                quiet,
+    input  logic [WIDTH-1:0]    q,
+
+    // Logic clock side
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic [1:0]          pop,
+    output logic [DEPTH_LOG2:0] level,
+    output logic                head_first,
+    output logic [WIDTH-1:0]    head_data,
+    output logic                next_first,
+    output logic [WIDTH-1:0]    next_data
+);
+
+    localparam int DEPTH = 1 << DEPTH_LOG2;
+
+    logic [WIDTH:0]        memory [DEPTH];
+    logic                  first;
+    logic [DEPTH_LOG2:0]   write_binary;
+    logic [DEPTH_LOG2:0]   write_gray;
+    logic [DEPTH_LOG2:0]   write_gray_sync;
+    logic [DEPTH_LOG2:0]   write_synced;
+    logic [DEPTH_LOG2:0]   read_binary;
+    logic [DEPTH_LOG2-1:0] head_address;
+    logic [DEPTH_LOG2-1:0] next_address;
+
+    // ------------------------------------------------------------------------
+    // Write side, falling edge of wclk
+    // ------------------------------------------------------------------------
+
+    // quiet rises half a logic cycle after the gate has closed and falls no
+    // later than the gate opens, so both of its edges fall while wclk is
+    // stopped. It marks the first byte of every read without racing the
+    // forced fall of wclk when dqs_div is reset.
+    always_ff @(negedge wclk or posedge quiet) begin
+        if (quiet) first <= 1'b1;
+        else       first <= 1'b0;
+    end
+
+    always_ff @(negedge wclk or negedge wrst_n) begin
+        if (!wrst_n) begin
+            for (int i = 0; i < DEPTH; i++) memory[i] <= '0;
+        end else begin
+            memory[write_binary[DEPTH_LOG2-1:0]] <= {first, q};
+        end
+    end
+
+    always_ff @(negedge wclk or negedge wrst_n) begin
+        if (!wrst_n) begin
+            write_binary <= '0;
+            write_gray   <= '0;
+        end else begin
+            write_binary <= write_binary + 1'b1;
+            write_gray   <= (write_binary + 1'b1) ^ ((write_binary + 1'b1) >> 1);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Read side, logic clock
+    // ------------------------------------------------------------------------
+
+    abidqs_sync #(.WIDTH(DEPTH_LOG2 + 1)) write_pointer_sync (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (write_gray),
+        .q     (write_gray_sync)
+    );
+
+    always_comb begin
+        write_synced[DEPTH_LOG2] = write_gray_sync[DEPTH_LOG2];
+        for (int i = DEPTH_LOG2 - 1; i >= 0; i--)
+            write_synced[i] = write_synced[i+1] ^ write_gray_sync[i];
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) read_binary <= '0;
+        else        read_binary <= read_binary + {{(DEPTH_LOG2-1){1'b0}}, pop};
+    end
+
+    assign level        = write_synced - read_binary;
+    assign head_address = read_binary[DEPTH_LOG2-1:0];
+    assign next_address = head_address + 1'b1;
+
+    assign {head_first, head_data} = memory[head_address];
+    assign {next_first, next_data} = memory[next_address];
+
+endmodule
