@@ -24,6 +24,7 @@ check: tools model
 	$(MAKE) -C tools test
 	$(MAKE) -C model test
 	$(MAKE) -C rtl lint test
+	python3 tests/test_trim.py
 	bash tests/test_channel.sh
 
 # Everything that CI runs
@@ -39,6 +40,10 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Each block's deck at the crossings of the ranges, outside CI
+crossed:
+	bash bench/crossed.sh 4
 
 plots:
 	python3 tools/plots/plot_channel.py

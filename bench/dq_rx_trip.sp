@@ -108,7 +108,8 @@ end
 * All codes
 * ----------------------------------------------------------------------------
 * The rising side runs with tf at 0 and the falling side with tr at 0, so a
-* sweep that starts 20 mV on the far side of zero has one stable state.  The
+* sweep that starts 60 mV on the far side of zero has one stable state, even
+* on a mismatch sample whose offset moves both trips by 20 mV or more.  The
 * fine window opens 2 mV below the trip of the code before and spans 16 mV.
 * A fold in the coarse points or beyond the window repeats the code with a
 * full fine sweep, and the count of repeats is printed as retries.
@@ -128,7 +129,7 @@ while k < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  alter vstart dc = -0.02
+  alter vstart dc = -0.06
   alter vopen dc = $&open_r
   alter vstep dc = 0.1m
   dc Vscan 0 170 1
@@ -140,7 +141,7 @@ while k < 64
   if at_r < open_r
     destroy
     let retries = retries + 1
-    alter vopen dc = -0.02
+    alter vopen dc = -0.06
     dc Vscan 0 4510 1
     let vd = v(pad) - v(x1.dly)
     meas dc trip_r_v find vd when v(out)=$&vhalf rise=1
@@ -159,7 +160,7 @@ while k < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  alter vstart dc = 0.02
+  alter vstart dc = 0.06
   alter vopen dc = $&open_f
   alter vstep dc = -0.1m
   dc Vscan 0 170 1
@@ -171,7 +172,7 @@ while k < 64
   if at_f > open_f
     destroy
     let retries = retries + 1
-    alter vopen dc = 0.02
+    alter vopen dc = 0.06
     dc Vscan 0 4510 1
     let vd = v(pad) - v(x1.dly)
     meas dc trip_f_v find vd when v(out)=$&vhalf fall=1

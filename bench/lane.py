@@ -97,7 +97,9 @@ def frame(link, folder, seeds, words, static=12, start_ps=1000):
 # ----------------------------------------------------------------------------
 def trip_tables(corner):
     deck = corner.deck("dq_rx_trip.sp", corner.dir / "trip", {"sweep": 1})
-    found = corner.ngspice(deck)
+    # the fine search misses its window on a sample with a large offset and
+    # retries that code with a full sweep, which the deck counts in retries
+    found = corner.ngspice(deck, may_fail=("trip_r_v", "at_r", "trip_f_v", "at_f"))
     rising = [need(found, f"trip_r_mv_{code}", "trip") for code in range(TRIP_CODES)]
     falling = [need(found, f"trip_f_mv_{code}", "trip") for code in range(TRIP_CODES)]
     return rising, falling

@@ -92,7 +92,9 @@ class Corner:
                 (folder / name).write_text(content)
         return folder / "run.sp"
 
-    def ngspice(self, deck):
+    def ngspice(self, deck, may_fail=()):
+        """Runs a deck; any error voids it but a failed measure named in
+        may_fail, which a search in the deck expects and retries."""
         folder = deck.parent
         start = os.times()
         with open(folder / "run.log", "w") as log:
@@ -101,7 +103,9 @@ class Corner:
         end = os.times()
         self.cpu_s += (end.children_user - start.children_user) + (end.children_system - start.children_system)
         text = (folder / "run.log").read_text(errors="replace")
-        if status.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M) or "simulation(s) aborted" in text:
+        errors = [line for line in re.findall(r"^\s*(?:Error|ERROR)\b.*$", text, re.M)
+                  if not any(re.match(rf"\s*Error: measure\s+{name}\s", line) for name in may_fail)]
+        if status.returncode != 0 or errors or "simulation(s) aborted" in text:
             tail = "\n".join(text.splitlines()[-15:])
             raise BenchError(f"ngspice failed in {folder}:\n{tail}")
         return figures(text)

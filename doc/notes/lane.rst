@@ -1,94 +1,138 @@
 .. ============================================================================
-.. lane.rst : lane bench, how codes are chosen, problems met
+.. lane.rst : lane, model and corner benches, and problems met
 .. ============================================================================
 
-==================
-abidqs lane bench
-==================
+==========================================
+Lane, model and corner benches (lane.py)
+==========================================
 
-1 Design
-========
+One script, ``bench/lane.py``, serves five signoff command benches. Each run
+measures the blocks at its corner, writes the link model's tables from those
+measurements, trains a byte on the model with the Verilated byte logic, and
+then runs one transistor lane (one DQ path and the strobe path of
+``spice/dq_lane.spice``, 801 kit device instances) with the codes and the
+alignment that the logic found for its lane 0. The benches differ in rate,
+swing and start state, as listed below.
 
-The lane bench (``bench/lane.py``, signoff bench ``lane``) runs at one corner
-from the header and cell netlist that signoff hands it. It measures the
-blocks first, chooses every code from those measurements, and then runs the
-whole transistor lane of ``spice/dq_lane.spice`` through the channel. Until
-the byte logic and the link model exist, these block measurements stand in for
-training, so the codes are the bench's own and not the logic's.
+================ ======================================== ============ ==========
+Bench            Transistor run                           Corners      Rows
+================ ======================================== ============ ==========
+model            none, blocks and training only           tt, ss, ff   training_time, timing_margin
+lane             16 words of PRBS7 at 400 mV, 1.6 Gb/s    tt, ss, ff   lane_*, eye_width, energy, model_agreement
+rx200            16 words of PRBS7 at 200 mV              ss           prbs_200mv, bits_200mv
+half             16 words at 0.8 Gb/s in half-speed mode  ss           prbs_half, bits_half
+idle             idle, exit, preamble and 2 words         tt, ss, ff   idle_exit, idle_errors
+================ ======================================== ============ ==========
 
-The steps and their decks are listed below.
+1 Block measurements
+====================
 
-.. list-table:: Steps of the lane bench
-   :header-rows: 1
-   :widths: 25 25 50
+Every deck loads its block as the lane does, so that the tables describe the
+lane and not a lighter bench. The steps are listed below with the CPU time of
+the tt lane run of the final tree.
 
-   * - Step
-     - Deck
-     - Result
-   * - Trip tables
-     - ``dq_rx_trip.sp``
-     - rising and falling trip points for all 64 codes of each side
-   * - Difference signal
-     - ``lane_rx.sp``
-     - on the training frame (seeds 0x5A, 0x13, 0x6C): the smallest first
-       peak of each side and the largest excursion toward each trip while
-       the line holds, from ``diff_window``
-   * - Trip codes
-     - none
-     - passing window of each side (trip above the hold excursion and below
-       the first peak), code at the lower edge plus a third of the window
-   * - DQ path
-     - ``lane_rx.sp``
-     - eye centre at the sampler input with the chosen trip codes, from
-       ``eye_width``, and the first edge's delay from the driver
-   * - Deskew table
-     - ``dq_deskew.sp``
-     - delay of each of the 32 codes
-   * - Strobe table
-     - ``lane_strobe.sp``
-     - driver to clk delay for coarse 0 to 7 at fine 0 and 15 and for fine
-       1 to 14 at coarse 0, interpolated for the rest
-   * - Strobe code
-     - none
-     - smallest bit slip whose target the line reaches, then the coarse,
-       fine and deskew codes closest to the eye centre
-   * - Lane
-     - ``lane.sp``
-     - 16 words of PRBS7 on seeds 0x7F, 0x29, 0x44, bits compared at the
-       one alignment fixed by the bit slip, eye width at the sampler input,
-       energy per bit
+======================== ===================== ==================================================
+Step                     Deck                  Result
+======================== ===================== ==================================================
+Trip tables              ``dq_rx_trip.sp``     all 64 codes of each side, DC, about 18 s
+DQ path                  ``lane_rx.sp``        training frame (8 words, seeds 0x5A, 0x13, 0x6C)
+                                               through pads and the coupled trace into dq_rx at
+                                               the scan code, dq_deskew and a clocked
+                                               dq_sampler: first peaks, hold excursions, and the
+                                               receiver delay against overdrive, about 45 s
+Deskew table             ``dq_deskew.sp``      rising and falling delay of all 32 codes, the
+                                               energy run left out, about 15 s
+Strobe front             ``lane_strobe.sp``    memory driver to clk and clkb at code 0, through
+                                               the strobe trace, dqs_rx and dqs_gate, with the
+                                               lane's own sampler, deserialiser and divider on
+                                               clk, mean of 8 strobe cycles, 30 to 60 s
+Strobe code sweep        ``lane_dqs_table.sp`` dqs_delay alone behind dqs_gate: every fine code
+                                               and each coarse bit in one transient, codes
+                                               changed in static gaps, about 35 s
+Sampler window           ``dq_sampler.sp``     setup and hold of a captured zero and one,
+                                               even flop only, about 25 s
+Pulse responses          ``model_pulse.sp``    one bit on the victim and on each neighbour, pad
+                                               and RC node at a 2 ps step, about 9 s
+======================== ===================== ==================================================
 
-The gate opens six strobe cycles before the first toggle and closes six
-cycles after the last, both inside the 12-cycle static parts of the frame.
-dq_rx is held in reset and dqs_div is reset while the gate is closed.
+The receiver delay is taken from each edge of the DQ path run, from the
+difference crossing its trip to the mid-supply crossing of dq_rx out, and
+fitted on each side as a + b ln(overdrive), the law of a regenerating
+comparator. The coarse sections of dqs_delay are binary-weighted and follow
+one another, so each coarse bit is measured alone and the table sums their
+steps. Coarse 15 is measured as a check, and the sum differs from it by less
+than 0.3 ps at every corner.
 
-2 Problems met
+2 Training and the transistor run
+=================================
+
+``build/tb/byte_train`` trains eight lanes of the model (skews 0, 40, -30,
+150, 20, -60, 90 and 10 ps) at a read latency of 24 and reports the codes
+and the alignment of lane 0. The model bench also trains at a latency of 8.
+The transistor lane then runs the read frame of the architecture: 12 static
+strobe cycles, 4 toggling, the burst, 4 toggling and 12 static, with the
+gate opened 6 strobe cycles before the first toggle and closed 6 after the
+last, and dq_rx held in reset while it is closed. The neighbour seeds of the
+transistor run (0x7F, 0x29, 0x44) are not those of the training frame. Bits
+are compared by ``word_check`` at the one alignment that training gave, and
+the eye at the sampler input, the sampling offset of clk and clkb from the
+eye's centre, and the energy of the burst are measured on the same run. The
+model reads the same pattern at the same codes, and ``eye_error_pct`` is
+the difference of the two eye widths against the transistor one.
+
+The idle bench starts with en low, so dq_rx and dqs_rx draw no bias, the
+gate is closed and dqs_div is held in reset. en rises 50 ns (5 logic cycles)
+before the static preamble starts, as the logic raises it L - 5 cycles after
+the read request that the memory answers L cycles later. The analog sequence
+after the rise of en is therefore the same at every read latency, and one
+run a corner serves both latencies; the logic bench checks the timing of en
+at latencies 8 and 24. ``first_bit_ns`` runs from the rise of en to the
+strobe edge that samples the burst's first bit.
+
+3 Problems met
 ==============
 
 1. ngspice 45 has no file form of the PWL source, so the frame is written as
    subcircuits in ``frame.spice`` and the decks place them.
 2. A deck with a ``.control`` block ran its transient twice in batch mode,
-   once for ``run`` and once more at the end, which doubled the CPU time and
-   gave two different sets of measures. Each control block now ends in
+   once for ``run`` and once more at the end. Each control block now ends in
    ``quit``.
-3. The first waveform files held a subnormal value and a repeated time point,
-   and the readers refused both. Both are read now (see the tools note).
-4. With the behavioural stand-ins, the strobe deck took six CPU minutes for
-   8 ns, because the stand-in delay line was a transmission line. The stand-ins
-   served only to close the bench before the transistor blocks existed.
-5. The first whole-lane run at all three corners reported 128 errors in 256
-   bits at each corner, with 33 words and an open eye. The bench had turned
-   the bit slip into an alignment with the wrong sign: a strobe delay one
-   unit interval longer makes strobe edge j sample frame bit j + 1, not
-   j - 1, so the comparison started two bits off. The alignment is now
-   frame bit 8w + slip for word w, and the comparison starts at word 0, so
-   the preamble word and every burst bit are checked. word_check on the
-   waveforms of that run, at the corrected alignment and with no search,
-   gives 0 errors in 263 bits at each corner.
-6. A lane run takes about an hour of CPU at each corner (about 4.5 ns of
-   lane time a minute), because the lane has about 1,700 kit transistor
-   instances, 980 of them in dqs_delay, and the kit's BSIM4 evaluation sets
-   the cost. The sparse solver was faster than KLU here (92 s against 621 s
-   on an 8 ns strobe run), and neither a larger time step nor a looser
-   tolerance helped. The strobe table was cut from 30 runs to 9 for the
-   same reason.
+3. The first waveform files held a subnormal value and a repeated time
+   point, and the readers refused both. Both are read now.
+4. The first lane turned the bit slip into an alignment with the wrong sign
+   and printed 128 errors in 256 bits at every corner. Strobe edge j samples
+   frame bit j + slip, and the comparison now starts there.
+5. The first lane cost about 80 CPU minutes a corner: 1,740 instances, 980 of
+   them in dqs_delay, and 28 minutes of block measurements, 21 of them nine
+   runs of the whole strobe path. The lane now has 801 instances (dqs_delay
+   248, dq_deser 187), the strobe table comes from one sweep of dqs_delay
+   alone plus one run of the whole path at code 0, and the deskew deck skips
+   its energy run here. A lane corner now takes about 18 CPU minutes, 5 of
+   them block measurements.
+6. The first lane sampled 41 to 48 ps late of the eye's centre. The eye
+   centre was counted from the start of the driver's ramp and the strobe
+   delay from its middle, so every strobe code was chosen half a ramp (67 ps)
+   late. The bench's own code choice, with that corrected and with the
+   comparator's longer delay at the higher trips added, sampled within
+   +10, +10 and -4 ps of the centre at tt, ss and ff. Codes now come from
+   training on the model, whose tables count every delay from the start of
+   the ramp.
+7. The first strobe code sweep changed the codes 1 ns after each burst, while
+   pulses of the previous code were still inside the line, and the last
+   measure of the sweep fell after the end of the run at ss. Each slot now
+   lasts until its last pulse has left the line by a bound on the slowest
+   corner's delays.
+8. With one receiver delay for each side, the model's eye at the sampler
+   input was 0.88, 0.87 and 0.94 UI against 0.75, 0.68 and 0.83 UI on the
+   transistors (18, 28 and 13 % apart), because the comparator's delay
+   spreads by about 80 ps between strong and weak edges. A fit of delay
+   against 1/overdrive overshot (24 % apart at ss, 0.52 UI). The logarithmic
+   law gave 5, 16 and 0.2 % on the same runs.
+9. At 200 mV the scan code of 400 mV left about 11 mV of overdrive on the
+   weakest edges at ss and the comparator missed them. The scan code of the
+   block measurements now follows the swing (code 8 at 200 mV), as the
+   logic's retry at an eighth of the range does.
+10. The trip deck's fine search misses its window on a mismatch sample with a
+    large offset and repeats that code with a full sweep. ngspice reports
+    the missed measure as an error, which voided the run; those measures are
+    now named as expected failures of that deck alone.

@@ -1,0 +1,64 @@
+abidqs trim: difference signal through pad, channel and dq_rx
+* Codes, frame times and stimulus sources come from codes.spice and the
+* frame.spice that bench/lane.py writes into the run folder.
+.include spice/dq_pad.spice
+.include spice/dq_rx.spice
+.include channel/trace.spice
+.include codes.spice
+.include frame.spice
+
+V_DQ    vdd_dq 0 {vdd}
+I_BDQ   ibias  0 20u
+
+* ----------------------------------------------------------------------------
+* Memory drivers, 40 ohm
+* ----------------------------------------------------------------------------
+X_SV src_v frame_dq
+X_SA src_a frame_nbr_a
+X_SB src_b frame_nbr_b
+R_SV  src_v near_v 40
+R_SA  src_a near_a 40
+R_SB  src_b near_b 40
+C_NV  near_v 0 200f
+C_NA  near_a 0 200f
+C_NB  near_b 0 200f
+X_DQ  near_v near_a near_b far_v far_a far_b 0 trace3
+X_PADV far_v vdd_dq 0 dq_pad
+X_PADA far_a vdd_dq 0 dq_pad
+X_PADB far_b vdd_dq 0 dq_pad
+
+* ----------------------------------------------------------------------------
+* Receiver at the scan code
+* ----------------------------------------------------------------------------
+V_EN   en   0 {vdd}
+V_HALF half 0 {vdd*half_mode}
+V_RST  rst_src 0 PWL(0 {vdd} {t_open} {vdd} {t_open+100p} 0)
+R_RST  rst_src rst 200
+V_TR0 tr0 0 {vdd*(floor(tr_code/1)-2*floor(tr_code/2))}
+V_TR1 tr1 0 {vdd*(floor(tr_code/2)-2*floor(tr_code/4))}
+V_TR2 tr2 0 {vdd*(floor(tr_code/4)-2*floor(tr_code/8))}
+V_TR3 tr3 0 {vdd*(floor(tr_code/8)-2*floor(tr_code/16))}
+V_TR4 tr4 0 {vdd*(floor(tr_code/16)-2*floor(tr_code/32))}
+V_TR5 tr5 0 {vdd*(floor(tr_code/32)-2*floor(tr_code/64))}
+V_TF0 tf0 0 {vdd*(floor(tf_code/1)-2*floor(tf_code/2))}
+V_TF1 tf1 0 {vdd*(floor(tf_code/2)-2*floor(tf_code/4))}
+V_TF2 tf2 0 {vdd*(floor(tf_code/4)-2*floor(tf_code/8))}
+V_TF3 tf3 0 {vdd*(floor(tf_code/8)-2*floor(tf_code/16))}
+V_TF4 tf4 0 {vdd*(floor(tf_code/16)-2*floor(tf_code/32))}
+V_TF5 tf5 0 {vdd*(floor(tf_code/32)-2*floor(tf_code/64))}
+X_RX  far_v rx_out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 ibias vdd_dq 0 dq_rx
+C_OUT rx_out 0 10f   $ dq_deskew input
+
+.meas tran t_pad_first when v(far_v)={swing/2} rise=1 td={t_burst}
+
+.option method=gear
+.tran 2p {t_stop} 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata rx.txt v(far_v) v(x_rx.dly) v(rx_out)
+quit
+.endc
+.end

@@ -8,9 +8,11 @@ copy of itself through a continuous-time comparator whose rising and falling
 trip points are trimmed by separate codes, so it rebuilds every transition and
 holds through runs of equal bits without a reference voltage.
 
-This tree holds the first lane: one DQ path and the strobe path, every block a
-transistor circuit at schematic level, carrying PRBS7 through the pads and a
-coupled interposer channel in ngspice.
+The tree holds one DQ path and the strobe path as transistor schematics, the
+byte logic in SystemVerilog, and a bit-by-bit link model in C++17 that closes
+the Verilated logic around eight lanes. Every bench measures the blocks at its
+corner, writes the model's tables from those runs, trains a byte on the model,
+and runs the transistor lane with the codes that the logic found.
 
 ## Block diagram
 
@@ -24,98 +26,76 @@ coupled interposer channel in ngspice.
  DQS_t / DQS_c ----== trace1 x 2 ===========---- dq_pad x 2                     dq_sampler
                                                   |                              qe | qo
                                                dqs_rx -- dqs_gate -- dqs_delay --+  |
-                                                             ^       8 coarse x  |  dq_deser -- q0..q7
-                                                          gate_en    16 fine     |   1:8        (8 bits
-                                                                                 +-- dqs_div -- wclk  at 200 MHz)
+                                                            ^        16 coarse x |  dq_deser -- q0..q7 --+
+                                                         gate_en     16 fine     |   1:8                 |
+                                                            |                    +-- dqs_div -- wclk ----+
+                                                            |                                            v
+                                                            +--- codes, gate, en, half ---- abidqs_byte (rtl/)
+                                                                                             1:2 gearbox, FIFO,
+                                                                                             training, PRBS7,
+                                                                                             registers
 ```
-
-The byte logic (1:2 gearbox to 16 bits, training sequencer, PRBS7 checkers,
-registers) and the link model are not built yet. Until they are, the lane bench
-chooses every code from its own block measurements at the corner, as the lane
-bench section below describes.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of this tree on an
-8-core machine (`.ci/run`, about 66 minutes, of which signoff's spec check took
-3,854 s, over the 30-minute aim). Every figure is from the schematic view; the lane ran 16 words of
-PRBS7 (256 burst bits) once at each corner, which proves no error rate.
+The table below is taken from signoff runs of this tree on the schematic
+view (see "Runs" below for the run and its CPU time). The transistor lane
+carried 16 words of PRBS7 (256 burst bits plus the preamble word) once at
+each corner, which proves no error rate. Model figures are estimates from
+the link model with 10 ps rms jitter and 5 mV rms noise.
 
-| Figure | tt | ss | ff | Limit | Bench |
+| Figure | tt | ss | ff | Limit | Bench, view |
 | --- | --- | --- | --- | --- | --- |
-| Bit errors in the lane, bits compared | 0 of 263 | 0 of 263 | 0 of 263 | 0, at least 254 | lane (see below) |
-| Words delivered per burst (16-bit burst x 16 and the preamble word) | 33 | 33 | 33 | 33 | lane |
-| Eye width at the sampler data input (UI) | 0.763 | 0.663 | 0.780 | 0.55 at ss | lane |
-| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 1.86 | 1.78 | 2.10 | 7 at tt | lane |
-| Trip codes chosen, rising / falling | 21 / 26 | 18 / 24 | 24 / 27 | | lane |
-| Smallest first peak of the difference, rising / falling (mV) | 166 / 171 | 172 / 179 | 154 / 158 | | lane |
-| Largest excursion while holding, toward rising / falling trip (mV) | 6.9 / 33.1 | 6.7 / 31.5 | 9.1 / 30.7 | | lane |
-| Strobe path span from the driver, coarse and fine (ps) | 1314 | 1729 | 1033 | 1000 at ff | lane |
-| Deskew range over 32 codes (ps) | 208 | 257 | 175.0 | 150 at ff | deskew, lane |
-| Largest deskew step (ps, stretch) | not run | 8.56 | 5.78 | 10 at ss | deskew |
-| Bit slip chosen / strobe coarse, fine / deskew code | 1 / 2, 3 / 0 | 1 / 0, 14 / 6 | 1 / 3, 14 / 4 | | lane |
+| Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 263 | 0, at least 254 | lane, schematic |
+| Eye width at the sampler input (UI) | 0.768 | 0.578 | 0.829 | 0.55 at ss (extracted receiver) | lane, schematic |
+| Model against transistors, eye width (%) | 4.2 | 13.1 | 2.2 | 20 | lane, model and schematic |
+| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 1.77 | 1.64 | 1.96 | 7 at tt | lane, schematic |
+| Sampling offset of clk / clkb from the eye centre (ps) | -0.4 / -0.1 | -22.8 / -28.2 | +2.4 / +5.8 | | lane, schematic |
+| Byte training from reset at a latency of 24 (us) | 33.8 | 34.2 | 35.1 | 40 | model (lane run) |
+| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 18, 20 / 19 / 6, 10 / 2 | 20, 23 / 6 / 3, 4 / 2 | 19, 19 / 25 / 4, 3 / 1 | | model |
+| Timing margin at 1e-12, smallest lane (UI, stretch) | 0 | 0 | 0.53 | 0.2 | model estimate |
+| Bit errors at 200 mV, bits compared | | 0 of 262 | | 0 at ss | rx200, schematic |
+| First bit after idle exit (ns), errors in the first burst | 71.3, 0 of 38 | | | 100, 0 | idle, schematic |
+| Residual offset after trim, worst of 17 mismatch samples (mV) | 5.8 | | | 12 | trim, schematic |
+| Deskew range (ps) / largest step (ps) | 207.7 / | 256.8 / 8.5 | 175.8 / | 150 at ff / 10 at ss | deskew, schematic |
+| Strobe delay span, full rate / half speed (ps) | 2077 / 4042 | 2786 / 5468 | 1671 / 3298 | 1460 / 2800 at ff | dqs_delay deck |
+| Logic bench failures, trim failures reported, reset unknowns | 4, 2, 0 | | | 0, at least 1, 0 | logic |
 
-The CI run itself printed 128 errors at every corner, because the bench
-turned the bit slip into an alignment with the wrong sign (doc/notes/lane.rst,
-problem 5). The error counts above come from word_check on the waveforms of
-that same run at the corrected alignment, with no search; the bench now
-computes that alignment itself, and the next CI run prints it. The deskew
-figures at tt come from the lane bench's own deskew table; the signoff rows
-use the deskew bench at ff and ss.
-
-In signoff, lane_prbs_typical, lane_bits_typical, lane_prbs, lane_bits,
-eye_width (on the schematic), energy and deskew_range are expected met with
-these figures; every other row of the specification stands in
-signoff/pending with its reason.
+The lane, rx200 and idle figures come from `signoff sim` runs of the final
+tree, one bench and corner at a time. What is not met or not built is listed
+below and in signoff/pending.
 
 ## Commands
 
-The project needs ngspice 45, g++ with C++17, GNU make, Python 3 and the
-SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which judges
-every figure. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off.
-While rows are open the run ends in `SIGNOFF OPEN`, and signoff/pending lists
-each open row with its reason and, where measured, its figure.
+The project needs ngspice 45, g++ with C++17, GNU make, Python 3, Verilator,
+Icarus Verilog and the SKY130 kit under `$PDK_ROOT`, and the sign-off tool
+`signoff`, which judges every figure. Only the last line `SIGNOFF PASS` of
+`signoff run` is a sign-off. While rows are open the run ends in
+`SIGNOFF OPEN`, and signoff/pending lists each open row with its reason.
 
 | Command | What it does |
 | --- | --- |
 | `make lane` | runs the lane bench at tt (`CORNER=ss` or `ff` for the others) |
 | `make test` | builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending (this is what CI runs) |
-| `make check` | the unit tests alone |
+| `make check` | the unit tests alone: measurement programs, link model, byte logic lint, sequencer and reset tests, trim rule, channel |
+| `make crossed` | each block's own deck at the crossings of the ranges, outside CI |
 | `bench/sim DECK CORNER` | runs one block deck by hand at one corner |
 
-## Lane bench
+## Benches
 
-`make lane` runs the signoff bench `lane` (bench/lane.py) at one corner. It
-measures the blocks at that corner, chooses the codes from them, and runs the
-whole transistor lane. The codes are the bench's own: until the byte logic and
-the link model exist, nothing trains the lane.
+Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
+minutes of each bench at each corner it runs, from the runs named above.
 
-1. The trip tables of dq_rx: all 64 codes of each side, from a DC sweep with
-   the delayed node held by the bench.
-2. The difference signal on a training frame of 128 bits (victim seed 0x5A,
-   neighbours 0x13 and 0x6C): the smallest first peak of each side and the
-   largest excursion toward each trip while the line holds.
-3. The trip codes: the passing window of each side runs from the lowest code
-   above the hold excursion to the highest code below the first peak, and
-   the code is placed a third of the window above its lower edge.
-4. The DQ path to the sampler input with those codes, and its eye centre.
-5. The deskew table (32 codes) and the strobe path from the memory driver to
-   clk at the eight coarse taps and at the top fine code.
-6. The strobe code, the deskew code and the bit slip: the smallest slip whose
-   eye centre the strobe path reaches, then the closest codes.
-7. The lane: a read frame with a static preamble of 12 strobe cycles, a
-   toggling preamble of 4, 16 words of PRBS7 (256 bits) on seeds the code
-   choice never saw (0x7F, 0x29, 0x44), a toggling postamble of 4 and a static
-   postamble of 12, after which the drivers are released. The gate opens 6
-   strobe cycles before the first toggle and closes 6 after the last. The
-   bits are compared at the one alignment that step 6 fixed, the eye is
-   measured at the sampler input, and energy is taken from the two supplies
-   over the burst (the strobe supply weighted by one eighth).
-
-The measurement programs in tools/ (PRBS7 frame, word check, eye width,
-energy, difference window) are C++17 with their own tests (`make check`).
-doc/notes/ holds a note for each block and for the lane bench, with the
-problems met on the way.
+| Bench | What it runs | Corners | CPU minutes |
+| --- | --- | --- | --- |
+| lane | block measurements, tables, training on the model, transistor lane (801 instances, 203 ns) | tt, ss, ff | 16.4, 16.9, 17.9 |
+| model | block measurements, tables, training at latencies 8 and 24 | tt, ss, ff | about 4.5 each |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 14.5 |
+| half | the lane at 0.8 Gb/s in half-speed mode, trained in that mode | ss | not finished yet |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 9.5 at tt |
+| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | about 0.8 each |
+| deskew | dq_deskew over its 32 codes | ff, ss | about 0.5 each |
+| logic | Icarus reset test and the logic bench on the model | none | under 1 |
 
 ## Tree
 
@@ -123,8 +103,25 @@ problems met on the way.
 | --- | --- |
 | spice/ | one subcircuit a block, and the lane top dq_lane.spice |
 | channel/ | the interposer trace model |
-| bench/ | ngspice decks and the lane bench script |
+| bench/ | ngspice decks, the lane script (lane.py) with its five modes, the trim and logic benches |
+| rtl/ | the byte logic abidqs_byte |
+| tb/ | the Icarus reset test, the sequencer bench, and the harness that closes the logic around the model (byte_train, logic_bench) |
+| model/ | the link model with its tests |
 | tools/ | C++17 stimulus and measurement programs with their tests |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
-| tests/ | channel test and the test inputs of the tools |
+| tests/ | test inputs (tests/cases), fault patches (tests/faults), the trim rule and channel tests |
+
+## Not met
+
+- The drawn dq_rx, its extraction and signoff/dq_rx.toml are not built, so
+  eye_width is met on the schematic only.
+- The stock OpenROAD flow of the byte logic is not built, and Yosys takes over
+  20 CPU minutes on the present sequencer.
+- A lane 150 ps late trims with trips near its hold excursion on the
+  bench-made tt and ss tables, so the logic bench fails 4 of its cases and the
+  model's timing margin (a stretch row) is 0 at tt and ss.
+- Budgets of the plan missed by blocks: the sampler window is 62.2 ps at ss
+  (60), the fine range of dqs_delay is 1.14 coarse steps at ss (1.2), and its
+  duty-cycle error is 31.2 ps at ss at half speed (25). Each block note
+  records the attempts.
