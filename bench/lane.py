@@ -32,6 +32,7 @@ TRAIN_SEEDS = (0x5A, 0x13, 0x6C)
 LANE_SEEDS = (0x7F, 0x29, 0x44)
 GATE_LEAD_CYCLES = 6
 GATE_TRAIL_CYCLES = 6
+GATE_OFFSET_S = 37e-12
 SCAN_CODE = 16
 TRIP_CODES = 64
 DESKEW_CODES = 32
@@ -431,9 +432,12 @@ def run_lane(corner, link, codes, out, exit_s=None):
     words = IDLE_WORDS if exit_s is not None else WORDS
     start_ps = 1000 if exit_s is None else 1000 + exit_s * 1e12
     lane = frame(link, corner.dir / "lane_frame", LANE_SEEDS, words, start_ps=start_ps)
-    t_open = lane["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s
+    # The gate edges sit off the frame's grid of unit intervals: an edge of
+    # rst at the same instant as the frame's breakpoints once stopped ngspice
+    # with a time step too small at ff
+    t_open = lane["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s + GATE_OFFSET_S
     last_toggle = lane["first_toggle_s"] + (4 + words * 8 + 4) * link.cycle_s
-    t_close = last_toggle + GATE_TRAIL_CYCLES * link.cycle_s
+    t_close = last_toggle + GATE_TRAIL_CYCLES * link.cycle_s + GATE_OFFSET_S
     t_en = 1e-9
 
     # Strobe edge j takes frame bit j + slip, even edges on clk and odd ones

@@ -8,10 +8,10 @@
 * The keeper's pull-down is switched off while the latch is open, so a one
 * is written without a fight.  A zero is written against the weak keeper
 * pull-up only.
-.subckt dq_deser_latch d en enb y vdd vss wn=0.42 wp=0.84
+.subckt dq_deser_latch d en enb y vdd vss wn=0.42 wp=0.84 wpass=0.42
 
 XMN_PASS   d      en     x      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, light clock load
-XMP_PASS   d      enb    x      vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, light clock load
+XMP_PASS   d      enb    x      vdd  sky130_fd_pr__pfet_01v8 W={wpass} L=0.15 nf=1 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58}    $ carries x above vdd - Vtn, minimum in the chains
 XMN_INV    y      x      vss    vss  sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}    $ sized by the load on y
 XMP_INV    y      x      vdd    vdd  sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}    $ twice n for a balanced trip point
 XMP_KEEP   x      y      vdd    vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.3  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak, loses to the pass gate and an n driver
@@ -92,12 +92,16 @@ Cw_loadb loadb vss 9f   $ wire est. 60 um
 
 * word latches, q0 the earliest bit
 * q7 is taken from the odd latch, which holds it from the clk rise.
-XW0 e4q load loadb q0 vdd vss dq_deser_latch wn=0.84 wp=1.68
-XW1 o4q load loadb q1 vdd vss dq_deser_latch wn=0.84 wp=1.68
-XW2 e3q load loadb q2 vdd vss dq_deser_latch wn=0.84 wp=1.68
-XW3 o3q load loadb q3 vdd vss dq_deser_latch wn=0.84 wp=1.68
-XW4 e2q load loadb q4 vdd vss dq_deser_latch wn=0.84 wp=1.68
-XW5 o2q load loadb q5 vdd vss dq_deser_latch wn=0.84 wp=1.68
-XW6 e1q load loadb q6 vdd vss dq_deser_latch wn=0.84 wp=1.68
-XW7 o1q load loadb q7 vdd vss dq_deser_latch wn=0.84 wp=1.68
+* The pass PMOS is doubled to 0.84 um because at ss and 0 C the pass NMOS
+* leaves x near 1.0 V, and a minimum PMOS did not lift it past the trip
+* point within the pulse, so the keeper pulled x back to zero at the close.
+* A wider PMOS loads loadb and shortens the write margin again.
+XW0 e4q load loadb q0 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
+XW1 o4q load loadb q1 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
+XW2 e3q load loadb q2 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
+XW3 o3q load loadb q3 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
+XW4 e2q load loadb q4 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
+XW5 o2q load loadb q5 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
+XW6 e1q load loadb q6 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
+XW7 o1q load loadb q7 vdd vss dq_deser_latch wn=0.84 wp=1.68 wpass=0.84
 .ends dq_deser

@@ -5,10 +5,11 @@ Deserialiser and word clock (dq_deser, dqs_div)
 dqs_div divides the delayed strobe by four into the word clock wclk
 (200 MHz at full rate), and dq_deser turns the sampler's even and odd bit
 streams into 8-bit words loaded on the rising edge of wclk. Both are static
-CMOS of kit transistors. At every corner the pair deserialises two PRBS7
-bursts without error, dq_deser takes 0.37 mW at tt (0.23 pJ/bit at
-1.6 Gb/s) with 187 devices, and the smallest timing margin of any register
-inside dq_deser is 213 ps of setup (ss) and 159 ps of hold (ff).
+CMOS of kit transistors. At each of the seven corners run the pair
+deserialises two PRBS7 bursts without error, dq_deser takes 0.37 mW at tt
+(0.23 pJ/bit at 1.6 Gb/s) with 187 devices, and the smallest timing margin
+of any register inside dq_deser is 183 ps of setup (ss_cold) and 160 ps of
+hold (ff).
 
 1 Design
 ========
@@ -55,10 +56,13 @@ and high rises two fast inverters after the clk rise, so every slave has
 closed before its master opens.
 
 The word pulse (load) is a NAND of wclk and a slow inverted copy of it. It
-is 300 ps wide at tt, 450 ps at ss and 230 ps at ff, and it closes before
-the chains shift again after the next clk fall. Each word latch drives its
-output (q0 to q7) from its own inverter, so q0 to q7 change once, within
-about 0.5 ns of the wclk rise, and hold until the next word.
+is 300 ps wide at tt, 450 ps at ss, 350 ps at ss_cold and 230 ps at ff,
+and it closes before the chains shift again after the next clk fall. Each
+word latch drives its output (q0 to q7) from its own inverter, so q0 to q7
+change once, within about 0.53 ns of the wclk rise, and hold until the next
+word. The word latches have a 0.84 um pass PMOS, twice the one in the
+chains, because the pass NMOS alone cannot lift the latch node above about
+1 V at ss and 0 C.
 
 No register has a reset. The chains flush themselves in four strobe
 cycles, so the first word of a burst (at clk edge 5) holds only bits of
@@ -113,9 +117,9 @@ clk fall before edge 4n+5       chains take bits 8n to 8n+6
 clk edge 4n+5                   o1 closes on bit 8n+7
 wclk rises                      t + 224 ps
 word pulse                      opens after the wclk rise, 300 ps wide
-q0 to q7 settled                within 369 ps after the wclk rise
+q0 to q7 settled                within 374 ps after the wclk rise
 chains shift again              after the clk fall at t + 625 ps, once low rises
-wclk falls, byte logic samples  q0 to q7 stable 2.18 ns before and 2.80 ns after
+wclk falls, byte logic samples  q0 to q7 stable 2.17 ns before and 2.75 ns after
 =============================== ==================================================
 
 4 Figures
@@ -143,32 +147,43 @@ margins are taken from every edge of q0 to q7 to the wclk falls on either
 side of it. Power is the average of dq_deser's supply over the first
 burst.
 
-========================================= ======== ======== ======== ==========
-Figure                                    tt       ss       ff       Limit
-========================================= ======== ======== ======== ==========
-wclk rises (two bursts)                   10       10       10       10
-wclk edge errors                          0        0        0        0
-clk to wclk delay (ps)                    224      288      174      100 - 300
-words compared                            10       10       10
-word errors                               0        0        0        0
-q settling after wclk (ps)                369      516      281
-q setup before the wclk fall (ps)         2176     2045     2262     1000
-q hold after the wclk fall (ps)           2796     2891     2712     1000
-setup margin, chains (ps)                 304      213      378      150
-hold margin, chains (ps)                  224      301      159      150
-setup margin, word latches (ps)           492      449      523      150
-hold margin, word latches (ps)            382      245      436      150
-write margin, word latches (ps)           105      161      89
-word pulse width (ps)                     300      451      231
-dq_deser power (mW)                       0.37     0.34     0.42
-dq_deser energy (pJ/bit)                  0.23     0.21     0.26     1.0
-dqs_div power (mW)                        0.15     0.14     0.16
-testbench CPU time (s)                    51       53       50
-========================================= ======== ======== ======== ==========
+tt runs at 1.8 V and 27 C, ss (res/cap high) at 1.71 V and 105 C, and ff
+(res/cap low) at 1.89 V and 0 C. Four crossings of these ranges were also
+run: ss_cold (ss devices, res/cap high, 1.71 V, 0 C), ff_hot (ff devices,
+res/cap low, 1.71 V, 105 C), and tt_rchigh and tt_rclow (tt devices at
+1.8 V and 27 C with res/cap high or low). The table below gives the
+figures at each of these corners.
 
-The smallest setup margin at ss is that of o1, whose window shrinks with
-the slow gap of low, and the smallest hold margin at ff is that of o2,
-which takes o1 just after low rises. The CPU time is the user time of one
+========================================= ========= ========= ========= ========= ========= ========= ========= ==========
+Figure                                    tt        ss        ff        ss_cold   ff_hot    tt_rchigh tt_rclow  Limit
+========================================= ========= ========= ========= ========= ========= ========= ========= ==========
+wclk rises (two bursts)                   10        10        10        10        10        10        10        10
+wclk edge errors                          0         0         0         0         0         0         0         0
+clk to wclk delay (ps)                    224       288       174       297       207       224       224       100 - 300
+words compared                            10        10        10        10        10        10        10
+word errors                               0         0         0         0         0         0         0         0
+q settling after wclk (ps)                374       527       290       524       342       374       374
+q setup before the wclk fall (ps)         2171      2034      2253      2012      2216      2171      2171      1000
+q hold after the wclk fall (ps)           2750      2830      2685      2862      2720      2750      2750      1000
+setup margin, chains (ps)                 303       211       377       183       322       303       303       150
+hold margin, chains (ps)                  226       304       160       304       211       226       226       150
+setup margin, word latches (ps)           502       461       531       451       512       502       502       150
+hold margin, word latches (ps)            370       227       425       338       334       370       370       150
+write margin, word latches (ps)           116       172       92        73        172       116       116
+word pulse width (ps)                     300       453       230       350       331       300       300
+dq_deser power (mW)                       0.37      0.35      0.42      0.34      0.35      0.37      0.37
+dq_deser energy (pJ/bit)                  0.23      0.22      0.26      0.21      0.22      0.23      0.23      1.0
+dqs_div power (mW)                        0.15      0.14      0.16      0.13      0.14      0.15      0.15
+testbench CPU time (s)                    43        43        46        42        43        38        47
+========================================= ========= ========= ========= ========= ========= ========= ========= ==========
+
+The smallest setup margin at ss and ss_cold is that of o1, whose window
+shrinks with the slow gap of low, and the smallest hold margin at ff is
+that of o2, which takes o1 just after low rises. The smallest write margin
+is 73 ps, at ss_cold. tt_rchigh and tt_rclow give the same figures as tt,
+because the block and its testbench contain no kit resistor or capacitor
+(the wire loads are fixed estimates), so these two corners differ from tt
+only in models that nothing here uses. The CPU time is the user time of one
 ngspice run on one thread, and the testbench also prints ngspice's own
 analysis time. dq_deser holds 187 kit devices, 7 more than the 180 set for
 it in the lane's budget. Half-speed mode, mismatch, a run with clk stopped
@@ -223,3 +238,18 @@ The changes below were made after the first runs, each for the cause given.
    lost. Only its PMOS now has a long channel (L = 0.55 um), so the masters
    open early and the slaves late. This gives 213 ps of setup at ss and
    159 ps of hold at ff.
+10. At ss_cold the testbench gave 9 of 10 words wrong, with q0 to q7
+    mostly ones (word 2 read 1 1 1 1 1 1 1 0 for 0 0 0 0 0 1 0 0), while
+    tt, ss and ff passed. A zero on q needs a one written into the word
+    latch's node x. At ss and 0 C the pass NMOS stopped x near 1.05 V, and
+    the minimum (0.42 um) pass PMOS could not lift it further within the
+    355 ps pulse, so q had only fallen to 1.25 V when the pulse closed.
+    The keeper pull-down, enabled again at the close with its gate on q,
+    then pulled x back to zero and the old one remained. Writes of a one
+    on q go through the pass NMOS and were never affected. The pass PMOS of
+    the eight word latches is now 0.84 um, a parameter of the latch that
+    stays at 0.42 um in the chains, so the device count is unchanged at
+    187. A 1.26 um PMOS also gave no word error at ss_cold, but its gate
+    load on loadb cut the write margin to 23 ps, against 73 ps with
+    0.84 um. After the change every corner in the table gives no word
+    error.

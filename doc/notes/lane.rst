@@ -136,3 +136,11 @@ strobe edge that samples the burst's first bit.
     large offset and repeats that code with a full sweep. ngspice reports
     the missed measure as an error, which voided the run; those measures are
     now named as expected failures of that deck alone.
+11. The idle run at ff stopped with a time step too small at the gate's
+    opening, on the reset branch, whose edge fell on the frame's grid of
+    unit intervals. The gate's edges now sit 37 ps off that grid, which
+    moves them by 3% of a strobe cycle.
+12. At half speed the lane samples about 230 ps late of the eye's centre
+    (ss, eye 0.90 UI of 1250 ps, so about 330 ps remain to the eye's
+    edge). The training on the half-speed tables places the strobe there;
+    the cause is not found yet.
