@@ -9,16 +9,16 @@ at the corner, loaded as the lane loads them (trip points against code, the
 difference signal and the DQ path on the training pattern with the sampler
 clocked, the deskew table, the strobe path with the lane's clock loads and
 the delay line's code table), the link model's tables are written from them,
-and the codes are chosen. `model` stops there. The others go on to the whole
-transistor lane on neighbour seeds that the code choice never saw: `lane` at
-400 mV and 1.6 Gb/s, `rx200` at 200 mV, `half` at 0.8 Gb/s in half-speed
-mode, and `idle` from idle through exit to a first burst.
+and the byte logic trains a byte on the model. `model` stops there. The
+others go on to the whole transistor lane at the codes of the logic's lane 0,
+on neighbour seeds that training never saw: `lane` at 400 mV and 1.6 Gb/s,
+`rx200` at 200 mV, `half` at 0.8 Gb/s in half-speed mode, and `idle` from
+idle through exit to a first burst.
 """
 
 import math
 import subprocess
 import sys
-
 
 from spicerun import BIN, BenchError, Corner, figures, need, progress, report, tool
 
@@ -38,6 +38,7 @@ TRIP_CODES = 64
 DESKEW_CODES = 32
 COARSE_CODES = 16
 FINE_CODES = 16
+
 # Skews of the eight lanes of the byte on the model, lane 0 the transistor lane
 LANE_SKEWS_PS = (0, 40, -30, 150, 20, -60, 90, 10)
 
@@ -107,9 +108,8 @@ def trip_tables(corner):
 
 
 def dq_path(corner, train, params, folder):
-    deck = corner.deck("lane_rx.sp", folder, params, keep=train["files"])
-    found = corner.ngspice(deck)
-    return found, folder / "rx.txt"
+    corner.ngspice(corner.deck("lane_rx.sp", folder, params, keep=train["files"]))
+    return folder / "rx.txt"
 
 
 def difference(link, train, wave, folder, *extra):
@@ -349,7 +349,7 @@ def measure(corner, link, out):
                                t_clk=train["first_toggle_s"], t_stop=train["frame_end_s"], dsk_code=0,
                                tr_code=link.scan_code, tf_code=link.scan_code)
     folder = corner.dir / "dq"
-    found, wave = dq_path(corner, train, train_params, folder)
+    wave = dq_path(corner, train, train_params, folder)
     scan = f"{rising[link.scan_code]},{falling[link.scan_code]}"
     window = difference(link, train, wave, folder, "--trips-mv", scan, "--retrim-mv", scan,
                         "--out", "v(rx_out)", "--out-vth", vdd / 2)

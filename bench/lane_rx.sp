@@ -65,9 +65,6 @@ X_SMP sd clk clkb qe qo vdd_dq 0 dq_sampler
 C_QE      qe     0 10f  $ dq_deser input
 C_QO      qo     0 10f
 
-.meas tran t_pad_first when v(far_v)={swing/2} rise=1 td={t_burst}
-.meas tran t_sd_first  when v(sd)={vdd/2} rise=1 td={t_burst}
-
 .option method=gear
 .tran 2p {t_stop} 0 5p
 .control

@@ -49,8 +49,6 @@ V_TF5 tf5 0 {vdd*(floor(tf_code/32)-2*floor(tf_code/64))}
 X_RX  far_v rx_out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 ibias vdd_dq 0 dq_rx
 C_OUT rx_out 0 10f   $ dq_deskew input
 
-.meas tran t_pad_first when v(far_v)={swing/2} rise=1 td={t_burst}
-
 .option method=gear
 .tran 2p {t_stop} 0 5p
 .control

@@ -111,12 +111,12 @@ logic levels from the byte logic.
 4 Results against the specification
 ===================================
 
-The rows of the specification are listed below with their figures. Lane,
-rx200 and idle figures come from one transistor run a corner of the final
-tree through ``signoff sim``, schematic view, with both neighbours switching
-and the codes that the byte logic found on the link model. One such run
-proves no error rate. Model figures are estimates with 10 ps rms jitter and
-5 mV rms noise.
+The rows of the specification are listed below with their figures, from the
+clean-clone CI run of this tree (signoff run of signoff/abidqs.toml),
+schematic view. The transistor runs carry the neighbours switching and the
+codes that the byte logic found on the link model. One such run proves no
+error rate. Model figures are estimates with 10 ps rms jitter and 5 mV rms
+noise.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -158,14 +158,14 @@ proves no error rate. Model figures are estimates with 10 ps rms jitter and
      -
      - 0 at ss
      - rx200, schematic
-   * - PRBS7 at 0.8 Gb/s in half-speed mode
+   * - PRBS7 at 0.8 Gb/s in half-speed mode, errors and bits compared
      -
-     - see section 8
+     - 0 of 262
      -
      - 0 at ss
      - half, schematic
-   * - residual offset after trim, worst sample (mV)
-     - 5.8 (17 of 20 samples)
+   * - residual offset after trim, worst of 20 samples (mV)
+     - 5.84
      -
      -
      - 12
@@ -178,8 +178,8 @@ proves no error rate. Model figures are estimates with 10 ps rms jitter and
      - deskew, schematic
    * - first bit after idle exit (ns), errors in the first burst
      - 71.3, 0 of 38
-     -
-     -
+     - 71.4, 0 of 38
+     - 71.2, 0 of 39
      - 100, 0
      - idle, schematic
    * - byte training from reset, latency 24 (us)
@@ -196,8 +196,10 @@ proves no error rate. Model figures are estimates with 10 ps rms jitter and
      - model estimate
 
 The lane samples within 1 ps of the eye centre at tt, 23 to 28 ps early at
-ss and 2 to 6 ps late at ff (clk and clkb). The lane's block measurements take
-about 4.5 CPU minutes a corner and its transistor run 12 to 13.
+ss and 2 to 6 ps late at ff (clk and clkb). At 200 mV it samples 49 to 62 ps
+early at ss, and at half speed about 230 ps late of the centre of a 0.90 UI
+eye. The lane's block measurements take 5.3 to 5.5 CPU minutes a corner and
+its transistor run 13.5 to 14.7.
 
 5 Block results
 ===============
@@ -436,6 +438,6 @@ note with its best figure.
 * The stock OpenROAD flow of the byte logic.
 * Trim of a lane 150 ps late on the tt and ss tables (logic bench, 4 of 23
   cases), and the timing margin at tt and ss (stretch).
-* The half bench had not finished when this issue was written.
+* The sampling offset at half speed (about 230 ps late at ss).
 * The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).

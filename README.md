@@ -38,11 +38,11 @@ and runs the transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from signoff runs of this tree on the schematic
-view (see "Runs" below for the run and its CPU time). The transistor lane
-carried 16 words of PRBS7 (256 burst bits plus the preamble word) once at
-each corner, which proves no error rate. Model figures are estimates from
-the link model with 10 ps rms jitter and 5 mV rms noise.
+The table below is taken from the clean-clone CI run of this tree on 8 cores
+(`.ci/run`, signoff run of signoff/abidqs.toml), schematic view. The
+transistor lane carried 16 words of PRBS7 (256 burst bits plus the preamble
+word) once at each corner, which proves no error rate. Model figures are
+estimates from the link model with 10 ps rms jitter and 5 mV rms noise.
 
 | Figure | tt | ss | ff | Limit | Bench, view |
 | --- | --- | --- | --- | --- | --- |
@@ -50,20 +50,19 @@ the link model with 10 ps rms jitter and 5 mV rms noise.
 | Eye width at the sampler input (UI) | 0.768 | 0.578 | 0.829 | 0.55 at ss (extracted receiver) | lane, schematic |
 | Model against transistors, eye width (%) | 4.2 | 13.1 | 2.2 | 20 | lane, model and schematic |
 | Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 1.77 | 1.64 | 1.96 | 7 at tt | lane, schematic |
-| Sampling offset of clk / clkb from the eye centre (ps) | -0.4 / -0.1 | -22.8 / -28.2 | +2.4 / +5.8 | | lane, schematic |
-| Byte training from reset at a latency of 24 (us) | 33.8 | 34.2 | 35.1 | 40 | model (lane run) |
+| Sampling offset of clk / clkb from the eye centre (ps) | -0.4 / -0.2 | -22.8 / -28.2 | +2.4 / +5.8 | | lane, schematic |
+| Byte training from reset at a latency of 24 / 8 (us) | 33.8 / 33.8 | 34.2 / 34.2 | 35.1 / 35.2 | 40 | model |
 | Codes of lane 0: trips / deskew / coarse, fine / bit slip | 18, 20 / 19 / 6, 10 / 2 | 20, 23 / 6 / 3, 4 / 2 | 19, 19 / 25 / 4, 3 / 1 | | model |
-| Timing margin at 1e-12, smallest lane (UI, stretch) | 0 | 0 | 0.53 | 0.2 | model estimate |
+| Timing margin at 1e-12, smallest of 8 lanes (UI, stretch) | 0 | 0 | 0.53 | 0.2 | model estimate |
 | Bit errors at 200 mV, bits compared | | 0 of 262 | | 0 at ss | rx200, schematic |
-| First bit after idle exit (ns), errors in the first burst | 71.3, 0 of 38 | | | 100, 0 | idle, schematic |
-| Residual offset after trim, worst of 17 mismatch samples (mV) | 5.8 | | | 12 | trim, schematic |
-| Deskew range (ps) / largest step (ps) | 207.7 / | 256.8 / 8.5 | 175.8 / | 150 at ff / 10 at ss | deskew, schematic |
-| Strobe delay span, full rate / half speed (ps) | 2077 / 4042 | 2786 / 5468 | 1671 / 3298 | 1460 / 2800 at ff | dqs_delay deck |
+| Bit errors at 0.8 Gb/s in half-speed mode, bits compared | | 0 of 262 | | 0 at ss | half, schematic |
+| First bit after idle exit (ns), errors in the first burst | 71.3, 0 of 38 | 71.4, 0 of 38 | 71.2, 0 of 39 | 100, 0 | idle, schematic |
+| Residual offset after trim, worst of 20 mismatch samples (mV) | 5.84 | | | 12 | trim, schematic |
+| Deskew range (ps) / largest step (ps) | | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
+| Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
 | Logic bench failures, trim failures reported, reset unknowns | 4, 2, 0 | | | 0, at least 1, 0 | logic |
 
-The lane, rx200 and idle figures come from `signoff sim` runs of the final
-tree, one bench and corner at a time. What is not met or not built is listed
-below and in signoff/pending.
+What is not met or not built is listed at the end and in signoff/pending.
 
 ## Commands
 
@@ -84,18 +83,22 @@ Icarus Verilog and the SKY130 kit under `$PDK_ROOT`, and the sign-off tool
 ## Benches
 
 Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
-minutes of each bench at each corner it runs, from the runs named above.
+minutes of each bench at each corner it runs, from the same CI run.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (801 instances, 203 ns) | tt, ss, ff | 16.4, 16.9, 17.9 |
-| model | block measurements, tables, training at latencies 8 and 24 | tt, ss, ff | about 4.5 each |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 14.5 |
-| half | the lane at 0.8 Gb/s in half-speed mode, trained in that mode | ss | not finished yet |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 9.5 at tt |
-| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | about 0.8 each |
-| deskew | dq_deskew over its 32 codes | ff, ss | about 0.5 each |
-| logic | Icarus reset test and the logic bench on the model | none | under 1 |
+| lane | block measurements (5.3 to 5.5 min), tables, training on the model, transistor lane (801 instances, 203 ns, 13.5 to 14.7 min) | tt, ss, ff | 18.8, 19.6, 20.0 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 5.4, 5.5, 5.3 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 16.7 |
+| half | the lane at 0.8 Gb/s in half-speed mode, trained in that mode | ss | 31.2 (7.6 of block measurements, 23.6 of transistor lane at 400 ns) |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 10.5, 10.7, 10.8 |
+| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 20.0 in all |
+| deskew | dq_deskew over its 32 codes | ff, ss | 1.2, 1.1 |
+| logic | Icarus reset test and the logic bench on the model | none | 0.1 |
+| faults | three patched copies: the deskew bench at ff and ss, the model bench at tt, ss and ff, the logic bench | | about 18 (estimate from the runs, not printed) |
+| Sum | | | 177 of benches, about 195 with the faults, against 200 |
+
+The clean-clone CI run took about 39 minutes on 8 cores: about 2 to build and test, 31.4 for the benches (set by the half bench) and 5.4 for the faults.
 
 ## Tree
 
@@ -121,6 +124,13 @@ minutes of each bench at each corner it runs, from the runs named above.
 - A lane 150 ps late trims with trips near its hold excursion on the
   bench-made tt and ss tables, so the logic bench fails 4 of its cases and the
   model's timing margin (a stretch row) is 0 at tt and ss.
+- Two of the three faults are open: the logic fault can catch nothing while
+  the logic bench already fails, and the trip-DAC fault stops training, which
+  leaves the model bench with no figure rather than a failing one.
+- At half speed the lane samples about 230 ps late of the eye's centre (0
+  errors, eye 0.90 UI at ss), and at 200 mV 49 to 62 ps early.
+- At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
+  duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps.
 - Budgets of the plan missed by blocks: the sampler window is 62.2 ps at ss
   (60), the fine range of dqs_delay is 1.14 coarse steps at ss (1.2), and its
   duty-cycle error is 31.2 ps at ss at half speed (25). Each block note
