@@ -20,7 +20,7 @@ flip-flops clocked on both strobe edges and a 1:8 deserialiser follow. The
 strobe path has a differential receiver, a glitch-free gate, a coarse and fine
 delay line and a divide-by-four word clock.
 
-This issue of the datasheet covers one DQ path and the strobe path as
+This edition of the datasheet covers one DQ path and the strobe path as
 schematics, the byte logic that trains them, and the link model on which it
 trains. Every figure names its bench or deck, its corner and its view. The
 drawn receiver and the flow of the byte logic are not built yet.

@@ -87,18 +87,23 @@ minutes of each bench at each corner it runs, from the same CI run.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements (5.3 to 5.5 min), tables, training on the model, transistor lane (801 instances, 203 ns, 13.5 to 14.7 min) | tt, ss, ff | 18.8, 19.6, 20.0 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 5.4, 5.5, 5.3 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 16.7 |
-| half | the lane at 0.8 Gb/s in half-speed mode, trained in that mode | ss | 31.2 (7.6 of block measurements, 23.6 of transistor lane at 400 ns) |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 10.5, 10.7, 10.8 |
-| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 20.0 in all |
-| deskew | dq_deskew over its 32 codes | ff, ss | 1.2, 1.1 |
+| lane | block measurements (about 5.4 min), tables, training on the model, transistor lane (801 instances, 203 ns) | tt, ss, ff | 17.8, 18.3, 19.5 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 4.9, 4.9, 5.0 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 15.9 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 30.0 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 9.5, 9.6, 9.9 |
+| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 19.4 in all |
+| deskew | dq_deskew over its 32 codes | ff, ss | 1.0, 1.1 |
 | logic | Icarus reset test and the logic bench on the model | none | 0.1 |
-| faults | three patched copies: the deskew bench at ff and ss, the model bench at tt, ss and ff, the logic bench | | about 18 (estimate from the runs, not printed) |
-| Sum | | | 177 of benches, about 195 with the faults, against 200 |
+| faults | three patched copies: the deskew bench at ff and ss, the model bench at tt, ss and ff, the logic bench | | about 18 (estimate, the fault runs print no sum) |
+| Sum | | | 166.9 of benches, about 185 with the faults, against 200 |
 
-The clean-clone CI run took about 39 minutes on 8 cores: about 2 to build and test, 31.4 for the benches (set by the half bench) and 5.4 for the faults.
+The clean-clone CI run of commit 5a676bd (later commits change documents
+only) took 2,355 s (39 minutes) on 8
+cores: about 2 minutes to build and run the unit tests, 1,806 s for the
+benches (set by the half bench) and 447 s for the faults. It ended
+`SIGNOFF OPEN` with every failing item in signoff/pending. The figures above
+are those of that run, which equal those of the run before it.
 
 ## Tree
 
