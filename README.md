@@ -99,9 +99,9 @@ minutes of each bench at each corner it runs, from the same CI run.
 | Sum | | | 166.9 of benches, about 185 with the faults, against 200 |
 
 The clean-clone CI run of commit 5a676bd (later commits change documents
-only) took 2,355 s (39 minutes) on 8
-cores: about 2 minutes to build and run the unit tests, 1,806 s for the
-benches (set by the half bench) and 447 s for the faults. It ended
+only) took 2,355 s (39 minutes) on 8 cores: about 2 minutes to build and run
+the unit tests, 1,806 s for the benches (set by the half bench) and 447 s for
+the faults. It ended
 `SIGNOFF OPEN` with every failing item in signoff/pending. The figures above
 are those of that run, which equal those of the run before it.
 
