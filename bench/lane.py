@@ -107,9 +107,17 @@ def trip_tables(corner):
     return rising, falling
 
 
-def dq_path(corner, train, params, folder):
-    corner.ngspice(corner.deck("lane_rx.sp", folder, params, keep=train["files"]))
-    return folder / "rx.txt"
+def dq_path(corner, link, deck="lane_rx.sp"):
+    """The training frame through pads and channel into dq_rx at the scan
+    code; returns the frame, the waveform file and the run folder."""
+    train = frame(link, corner.dir / "train", TRAIN_SEEDS, TRAIN_WORDS)
+    params = link.params(t_burst=train["burst_start_s"],
+                         t_open=train["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s,
+                         t_clk=train["first_toggle_s"], t_stop=train["frame_end_s"], dsk_code=0,
+                         tr_code=link.scan_code, tf_code=link.scan_code)
+    folder = corner.dir / "dq"
+    corner.ngspice(corner.deck(deck, folder, params, keep=train["files"]))
+    return train, folder / "rx.txt", folder
 
 
 def difference(link, train, wave, folder, *extra):
@@ -343,13 +351,7 @@ def measure(corner, link, out):
 
     # Difference signal and DQ path at the scan code
     progress("difference signal and DQ path")
-    train = frame(link, corner.dir / "train", TRAIN_SEEDS, TRAIN_WORDS)
-    train_params = link.params(t_burst=train["burst_start_s"],
-                               t_open=train["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s,
-                               t_clk=train["first_toggle_s"], t_stop=train["frame_end_s"], dsk_code=0,
-                               tr_code=link.scan_code, tf_code=link.scan_code)
-    folder = corner.dir / "dq"
-    wave = dq_path(corner, train, train_params, folder)
+    train, wave, folder = dq_path(corner, link)
     scan = f"{rising[link.scan_code]},{falling[link.scan_code]}"
     window = difference(link, train, wave, folder, "--trips-mv", scan, "--retrim-mv", scan,
                         "--out", "v(rx_out)", "--out-vth", vdd / 2)

@@ -82,7 +82,7 @@ class Corner:
         (folder / "run.sp").write_text("\n".join(text) + "\n")
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         with open(folder / "codes.spice", "w") as out:
-            out.write("* written by bench/lane.py\n")
+            out.write("* written by bench/spicerun.py\n")
             for key, value in params.items():
                 out.write(f".param {key}={value:.12g}\n")
         for source in keep:
@@ -125,8 +125,6 @@ def tool(name, *args):
     if status.returncode != 0:
         raise BenchError(f"{name} failed: {status.stderr.strip()}")
     return figures(status.stdout)
-
-
 
 
 def report(out):

@@ -45,14 +45,7 @@ def main():
         progress("trip tables")
         rising, falling = lane.trip_tables(corner)
         progress("difference signal")
-        train = lane.frame(link, corner.dir / "train", lane.TRAIN_SEEDS, lane.TRAIN_WORDS)
-        params = link.params(t_burst=train["burst_start_s"],
-                             t_open=train["first_toggle_s"] - lane.GATE_LEAD_CYCLES * link.cycle_s,
-                             t_clk=train["first_toggle_s"], t_stop=train["frame_end_s"], dsk_code=0,
-                             tr_code=link.scan_code, tf_code=link.scan_code)
-        folder = corner.dir / "dq"
-        corner.ngspice(corner.deck("trim_rx.sp", folder, params, keep=train["files"]))
-        wave = folder / "rx.txt"
+        train, wave, folder = lane.dq_path(corner, link, deck="trim_rx.sp")
         window = lane.difference(link, train, wave, folder)
         peak_r, peak_f = need(window, "first_peak_r_mv", "diff_window"), need(window, "first_peak_f_mv", "diff_window")
         hold_r, hold_f = need(window, "hold_r_mv", "diff_window"), need(window, "hold_f_mv", "diff_window")
