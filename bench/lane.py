@@ -41,6 +41,8 @@ FINE_CODES = 16
 
 # Skews of the eight lanes of the byte on the model, lane 0 the transistor lane
 LANE_SKEWS_PS = (0, 40, -30, 150, 20, -60, 90, 10)
+# byte_train waits 40,000 logic cycles of 10 ns for training to end
+TRAINING_WAIT_US = 400.0
 
 # Idle exit: en rises this long before the static preamble starts (L - 5
 # cycles after the read request, whose frame starts L cycles after it), and
@@ -398,9 +400,14 @@ def train_byte(corner, link, tables, out, latency=24, tag=""):
     out[f"train_done{tag}"] = found.get("train_done", 0)
     out[f"training_us{tag}"] = need(found, "training_us", "byte_train")
     if status.returncode != 0 or found.get("train_done") != 1:
+        # A training that fails never delivers a trained byte, so its time is
+        # the whole of byte_train's wait, not the moment the logic gave up.
         out[f"train_fail{tag}"] = 1
-        raise BenchError(f"byte training failed at latency {latency}: {status.stderr.strip()}"
-                         f" (status {found.get('status')}, lanes {found.get('lane_fail')})")
+        out[f"training_us{tag}"] = TRAINING_WAIT_US
+        print(f"lane: byte training failed at latency {latency}: {status.stderr.strip()}"
+              f" (status {found.get('status')}, lanes {found.get('lane_fail')});"
+              f" training_us{tag} is byte_train's whole wait", file=sys.stderr)
+        return None
     out[f"margin_ui{tag}"] = need(found, "margin_ui", "byte_train")
     codes = {"tr_code": need(found, "tr_0", "byte_train"), "tf_code": need(found, "tf_0", "byte_train"),
              "dsk_code": need(found, "dsk_0", "byte_train"), "crs_code": need(found, "crs", "byte_train"),
@@ -505,6 +512,12 @@ def main(argv):
         if mode == "model":
             train_byte(corner, link, tables, out, latency=8, tag="_latency8")
         codes = train_byte(corner, link, tables, out)
+        if codes is None:
+            # The model bench has printed its failing training time; the
+            # others have no codes to run the lane with.
+            if mode == "model":
+                return 0
+            raise BenchError("no trained codes for the lane")
         model_read(corner, link, tables, codes, out)
         out["cpu_blocks_s"] = corner.cpu_s
         if mode != "model":

@@ -8,15 +8,17 @@ The sample's trip tables are measured, the difference signal of the training
 pattern is taken through pads and channel with the receiver at the scan code,
 and the trim rule of the byte logic is applied to the passing window of each
 side: both trips the same number of codes below the tops of their windows,
-two thirds of the narrower window. The residual offset is the midpoint of
-the two trips."""
+the narrower window less the logic's reset TRIM_MARGIN of 22 sixty-fourths
+of it (about two thirds of the window down). The residual offset is the
+midpoint of the two trips."""
 
 import sys
 
 import lane
 from spicerun import BenchError, Corner, need, progress, report
 
-TRIM_DOWN_SHARE = 2.0 / 3.0
+# Reset value of the byte logic's TRIM_MARGIN register, in 1/64 of the window
+TRIM_MARGIN = 22
 
 
 def passing_window(table, hold_mv, peak_mv):
@@ -30,10 +32,11 @@ def passing_window(table, hold_mv, peak_mv):
 
 def trim_codes(window_r, window_f):
     """Both trips the same number of codes below the tops of their windows,
-    two thirds of the narrower window, so the narrower side keeps its lower
-    edge plus a third and the comparator's offset cancels in the midpoint."""
+    the narrower window less TRIM_MARGIN sixty-fourths of it in whole codes
+    as the byte logic rounds it, so the narrower side keeps its lower edge
+    plus about a third and the comparator's offset cancels in the midpoint."""
     narrower = min(window_r[1] - window_r[0], window_f[1] - window_f[0])
-    down = int(round(narrower * TRIM_DOWN_SHARE))
+    down = narrower - ((narrower * TRIM_MARGIN + 32) >> 6)
     return window_r[1] - down, window_f[1] - down
 
 

@@ -69,9 +69,10 @@ yet is open in signoff/pending.
      - Coarse eye scan with both trips at a register code before the trim.
      - Logic bench on the model with skewed lanes at 200 mV and on the
        bench-made tables.
-     - Partly open. ss_200mv passes, but a lane 150 ps late still trims
-       with timing-limited windows on the bench-made tt and ss tables
-       (signoff/pending, logic_bench).
+     - ss_200mv passes. Trim now reads every lane at its own centre from
+       the coarse scan (byte logic note, design changes 13 to 17), and the
+       skewed cases with lanes up to 150 ps late pass on the bench-made
+       tt, ss and ff tables (logic bench, 23 of 23).
    * - R5
      - Faults on lane rows and the analog configuration would take CI to 45
        to 50 minutes.
@@ -132,8 +133,10 @@ yet is open in signoff/pending.
        the lower edge, and the model counts false flips.
      - Model bench prints margin_ui with false flips counted. lane runs on
        neighbour seeds that training never saw.
-     - model: margin_ui is 0 at tt and ss, set by lane 3's false flips
-       (the open part of R4). lane: 0 errors on unseen seeds.
+     - model: margin_ui 0.399, 0.250 and 0.540 at tt, ss and ff on the
+       bench-made tables (logic bench note, section 4.2), false flips
+       counted up to the last sample of each run (model note, design
+       change 6). lane: 0 errors on unseen seeds.
    * - R12
      - The training-time table left out the read latency, 66 us at a
        latency of 24.

@@ -210,11 +210,13 @@ LaneFigures Lane::analyse(const Bits& burst, const Bits& neighbour_a, const Bits
     LaneFigures figures;
     std::size_t next = 0;
     int matched = 0;
+    std::vector<const Crossing*> answer(bits.victim.size() + 1, nullptr);
     for (const Transition& transition : transitions) {
         while (next < found.size() && found[next].time_ps < transition.time_ps - ui / 2)
             ++next;
         if (next < found.size() && found[next].time_ps < transition.time_ps + ui / 2
             && found[next].level == transition.level) {
+            answer[static_cast<std::size_t>(transition.bit)] = &found[next];
             ++matched;
             ++next;
         }
@@ -235,9 +237,19 @@ LaneFigures Lane::analyse(const Bits& burst, const Bits& neighbour_a, const Bits
         if (!std::isfinite(*peak))
             *peak = 0;
 
-    // Hold windows run from a transition to a quarter UI before the next
-    // one. Every unit interval of a window is one trial of the noise against
-    // the opposite trip, and a flip stays wrong to the end of its run.
+    // Hold windows run from a transition to the last instant at which a flip
+    // still reaches the sampler before the run's last sample. A flip driven
+    // by noise has an overdrive of about the noise rms, so it takes the
+    // receiver's delay at that overdrive (972 ps at 5 mV at tt, against
+    // 375 ps at 100 mV): a later flip only moves the next edge, which is the
+    // same level, and the reads of the model show no error from it. A run
+    // whose closing transition is missed keeps the older end, a quarter UI
+    // before that transition. Every unit interval of a window is one trial of
+    // the noise against the opposite trip, and a flip stays wrong to the end
+    // of its run.
+    std::vector<double> sample_times;
+    for (int j = first; j < last + 2; ++j)
+        sample_times.push_back(sample_time(j, strobe));
     std::vector<int> boundaries = {first};
     for (const Transition& transition : transitions)
         if (transition.bit > first && transition.bit < last)
@@ -250,6 +262,18 @@ LaneFigures Lane::analyse(const Bits& burst, const Bits& neighbour_a, const Bits
         double trip = level ? trip_fall : trip_rise;
         double from = begin * ui + arrival;
         double until = stop * ui + arrival - (bits.victim[stop] != bits.victim[stop - 1] ? ui / 4 : 0);
+        if (const Crossing* closing = answer[static_cast<std::size_t>(stop)]) {
+            int flip = 1 - level;
+            double overdrive = flip ? closing->peak_mv - trip_rise : -closing->peak_mv - trip_fall;
+            double deskew = flip ? tables_.deskew_rise_ps[codes_.deskew] : tables_.deskew_fall_ps[codes_.deskew];
+            double arrives = closing->time_ps + skew_ps_ + tables_.receiver_delay_ps(flip, overdrive) + deskew;
+            double taken = -std::numeric_limits<double>::infinity();
+            for (double when : sample_times)
+                if (when < arrives)
+                    taken = std::max(taken, when);
+            double answered = skew_ps_ + tables_.receiver_delay_ps(flip, noise.noise_mv) + deskew;
+            until = std::min(closing->time_ps, taken - answered);
+        }
         for (int q = 0; from + q * ui < until; ++q) {
             double excursion = extreme(from + q * ui, std::min(from + (q + 1) * ui, until), level ? -1 : 1);
             if (!std::isfinite(excursion))

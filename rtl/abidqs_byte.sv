@@ -83,6 +83,7 @@ module abidqs_byte #(
     logic [5:0]             trim_margin;
     logic [4:0]             fine_per_coarse;
     logic [3:1][7:0]        coarse_weight;
+    logic [5:0]             deskew_per_fine;
 
     logic [LANES-1:0][5:0]  trip_rise;
     logic [LANES-1:0][5:0]  trip_fall;
@@ -223,6 +224,7 @@ module abidqs_byte #(
         .trim_margin     (trim_margin),
         .fine_per_coarse (fine_per_coarse),
         .coarse_weight   (coarse_weight),
+        .deskew_per_fine (deskew_per_fine),
         .reg_addr        (reg_addr),
         .reg_wdata       (reg_wdata[13:0]),
         .reg_we          (reg_we),
@@ -271,6 +273,7 @@ module abidqs_byte #(
         .trim_margin      (trim_margin),
         .fine_per_coarse  (fine_per_coarse),
         .coarse_weight    (coarse_weight),
+        .deskew_per_fine  (deskew_per_fine),
         .train_done       (train_done),
         .train_fail       (train_fail),
         .training         (training),

@@ -23,6 +23,7 @@ module abidqs_regs #(
     output logic [5:0]             trim_margin,
     output logic [4:0]             fine_per_coarse,
     output logic [3:1][7:0]        coarse_weight,
+    output logic [5:0]             deskew_per_fine,
 
     // Read-back
     input  logic                   train_done,
@@ -66,6 +67,7 @@ module abidqs_regs #(
     localparam logic [7:0] ADDR_WEIGHT1    = 8'h0C;
     localparam logic [7:0] ADDR_WEIGHT2    = 8'h0D;
     localparam logic [7:0] ADDR_WEIGHT3    = 8'h0E;
+    localparam logic [7:0] ADDR_DESKEW_FINE = 8'h0F;
     localparam logic [7:0] ADDR_TRIP       = 8'h10;
     localparam logic [7:0] ADDR_DESKEW     = 8'h18;
     localparam logic [7:0] ADDR_CHECK      = 8'h20;
@@ -81,9 +83,10 @@ module abidqs_regs #(
             idle_request    <= 1'b0;
             half            <= 1'b0;
             scan_code       <= 6'd16;
-            trim_margin     <= 6'd21;
+            trim_margin     <= 6'd22;
             fine_per_coarse <= 5'd12;
             coarse_weight   <= {8'd81, 8'd42, 8'd21};
+            deskew_per_fine <= 6'd28;
         end else begin
             start_training <= 1'b0;
             read_command   <= 1'b0;
@@ -104,6 +107,7 @@ module abidqs_regs #(
                     ADDR_WEIGHT1:    coarse_weight[1] <= reg_wdata;
                     ADDR_WEIGHT2:    coarse_weight[2] <= reg_wdata;
                     ADDR_WEIGHT3:    coarse_weight[3] <= reg_wdata;
+                    ADDR_DESKEW_FINE: deskew_per_fine <= reg_wdata[5:0];
                     default: ;
                 endcase
             end
@@ -131,6 +135,7 @@ module abidqs_regs #(
             ADDR_WEIGHT1:    reg_rdata = {8'd0, coarse_weight[1]};
             ADDR_WEIGHT2:    reg_rdata = {8'd0, coarse_weight[2]};
             ADDR_WEIGHT3:    reg_rdata = {8'd0, coarse_weight[3]};
+            ADDR_DESKEW_FINE: reg_rdata = {10'd0, deskew_per_fine};
             default: begin
                 for (int l = 0; l < LANES; l++) begin
                     if (reg_addr == ADDR_TRIP + 8'(l))

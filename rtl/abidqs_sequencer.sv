@@ -18,6 +18,7 @@ module abidqs_sequencer #(
     input  logic [5:0]             trim_margin,
     input  logic [4:0]             fine_per_coarse,
     input  logic [3:1][7:0]        coarse_weight,
+    input  logic [5:0]             deskew_per_fine,
 
     // Code writes from the register port
     input  logic [7:0]             reg_addr,
@@ -142,11 +143,12 @@ module abidqs_sequencer #(
     logic [1:0]             scan_try;
     logic [5:0]             scan_trial;
     logic [5:0]             scan_used;
-    logic [3:0]             coarse_tap;
     logic [63:0]            map [LANES];
     logic [3:0]             best_lanes;
     logic [5:0]             best_code;
     logic [3:0]             best_tap;
+    logic [7:0]             trim_position;
+    logic [LANES-1:0][4:0]  trim_deskew;
 
     // Trim
     logic                     side;
@@ -281,6 +283,63 @@ module abidqs_sequencer #(
             end
         end
         common_tap = run_best_start + 4'((run_best_length - 5'd1) >> 1);
+    end
+
+    // Each lane's own eye at the scan code is its run of passing taps that
+    // holds the common tap. Trim reads every lane at its own centre: the
+    // strobe goes to the latest lane's centre, and the deskew of each
+    // earlier lane delays its data by the difference, deskew_per_fine
+    // sixteenths of a code for each fine step (twice that at half speed,
+    // where the fine steps double and the deskew steps do not). A closure
+    // narrower than a coarse step can fall between two taps and join a
+    // lane's run to its next eye, so no run reaches further from the common
+    // tap than the shortest run of any lane is long.
+    logic [LANES-1:0][7:0] lane_centre;
+    logic [7:0]            align_position;
+    logic [LANES-1:0][4:0] align_deskew;
+
+    always_comb begin
+        logic [LANES-1:0][3:0] run_low;
+        logic [LANES-1:0][3:0] run_high;
+        logic                  going;
+        logic [3:0]            shortest;
+        logic [6:0]            ratio;
+        logic [15:0]           scaled;
+
+        shortest = 4'd15;
+        for (int l = 0; l < LANES; l++) begin
+            run_low[l]  = common_tap;
+            run_high[l] = common_tap;
+            going       = 1'b1;
+            for (int k = 1; k < 16; k++)
+                if (going && 4'(k) <= common_tap && map[l][{2'b00, common_tap - 4'(k)}])
+                    run_low[l] = common_tap - 4'(k);
+                else
+                    going = 1'b0;
+            going = 1'b1;
+            for (int k = 1; k < 16; k++)
+                if (going && 5'(common_tap) + 5'(k) <= 5'd15 && map[l][{2'b00, common_tap + 4'(k)}])
+                    run_high[l] = common_tap + 4'(k);
+                else
+                    going = 1'b0;
+            if (lanes_seen[l] && run_high[l] - run_low[l] < shortest)
+                shortest = run_high[l] - run_low[l];
+        end
+
+        align_position = '0;
+        for (int l = 0; l < LANES; l++) begin
+            if (5'(common_tap) - 5'(run_low[l]) > 5'(shortest) + 5'd1)
+                run_low[l] = common_tap - shortest - 4'd1;
+            if (5'(run_high[l]) - 5'(common_tap) > 5'(shortest) + 5'd1)
+                run_high[l] = common_tap + shortest + 4'd1;
+            lane_centre[l] = 8'((9'(tap_position[run_low[l]]) + 9'(tap_position[run_high[l]]) + 9'd1) >> 1);
+            if (lanes_seen[l] && lane_centre[l] > align_position) align_position = lane_centre[l];
+        end
+        ratio = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
+        for (int l = 0; l < LANES; l++) begin
+            scaled = lanes_seen[l] ? (16'(align_position - lane_centre[l]) * 16'(ratio) + 16'd8) >> 4 : 16'd0;
+            align_deskew[l] = (scaled > 16'd31) ? 5'd31 : scaled[4:0];
+        end
     end
 
     // ========================================================================
@@ -571,14 +630,35 @@ module abidqs_sequencer #(
             if (search_count[l] == 6'd0) search_count_zero = 1'b1;
     end
 
-    // Deskew between the two searches
+    // Deskew between the two searches. The left search cannot look past the
+    // top code, and where the top code passes on some patterns only it ends
+    // one below, so a left code of 30 or 31 is only a bound. The lane's left
+    // code then lies its slack above its right code: its eye width from the
+    // fine scan less the span of the two search positions, in deskew codes.
     logic [LANES-1:0][4:0] deskew_middle;
 
     always_comb begin
+        logic [7:0]  search_span;
+        logic [8:0]  width;
+        logic [6:0]  ratio;
+        logic [6:0]  middle;
+        logic [16:0] slack;
+        logic [16:0] estimate;
+
+        search_span = right_guarded - left_guarded;
+        ratio       = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
         for (int l = 0; l < LANES; l++) begin
-            logic [5:0] middle;
-            middle = 6'((7'(deskew_left[l]) + 7'(search_count[l]) + 7'd1) >> 1);
-            deskew_middle[l] = (middle > 6'd31) ? 5'd31 : 5'(middle);
+            middle   = 7'((7'(deskew_left[l]) + 7'(search_count[l]) + 7'd1) >> 1);
+            width    = {1'b0, eye_right[l]} - {1'b0, eye_left[l]};
+            slack    = '0;
+            estimate = '0;
+            if (!width[8] && width[7:0] > search_span)
+                slack = 17'(width[7:0] - search_span) * 17'(ratio);
+            // middle = right code + half the slack; the slack is in sixteenths
+            estimate = 17'(search_count[l]) + ((slack + 17'd16) >> 5);
+            if (deskew_left[l] >= 5'd30 && estimate > 17'(middle))
+                middle = (estimate > 17'd31) ? 7'd31 : 7'(estimate);
+            deskew_middle[l] = (middle > 7'd31) ? 5'd31 : 5'(middle);
         end
     end
 
@@ -599,9 +679,14 @@ module abidqs_sequencer #(
     // Every trim code is read twice. Near the lower edge both reads must pass,
     // because false flips show on some patterns only. Near the upper edge
     // either may pass, and the second read is one coarse step later, because
-    // the eye moves later as the overdrive falls.
+    // the eye moves later as the overdrive falls. Codes up to the scan code
+    // and those below the coarse window are read twice at the lane's centre:
+    // a read a coarse step later can leave a narrow eye at the slow corner
+    // and would move the lower edge up.
     assign trim_code_index = {1'b0, code_index[7:1]};
-    assign trim_late       = code_index[0] && !(phase >= 4'd2 && trim_code_index < 8'd3);
+    assign trim_late       = code_index[0]
+                             && ((phase <= 4'd1) ? ({trim_code_index[4:0], 2'b00} > 7'(scan_used))
+                                                 : (trim_code_index >= 8'd3));
 
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
@@ -631,7 +716,9 @@ module abidqs_sequencer #(
                 trial_fall[l] = side ? refine_code[5:0] : scan_used;
             end
 
-            if (step <= STEP_EYE)
+            if (step == STEP_TRIM)
+                trial_deskew[l] = trim_deskew[l];
+            else if (step <= STEP_EYE)
                 trial_deskew[l] = '0;
             else if (step == STEP_DESKEW && phase <= 4'd5)
                 trial_deskew[l] = 5'(search_count[l] + (6'd1 << search_bit) - 6'd1);
@@ -642,7 +729,7 @@ module abidqs_sequencer #(
 
         convert_position = strobe_position;
         case (step)
-            STEP_TRIM: convert_position = tap_position[coarse_tap]
+            STEP_TRIM: convert_position = trim_position
                                           + (trim_late ? 8'(fine_per_coarse) : 8'd0);
             STEP_EYE:  convert_position = apply_position;
             default: ;
@@ -708,7 +795,8 @@ module abidqs_sequencer #(
             scan_try        <= '0;
             scan_trial      <= '0;
             scan_used       <= '0;
-            coarse_tap      <= '0;
+            trim_position   <= '0;
+            trim_deskew     <= '0;
             for (int l = 0; l < LANES; l++) begin
                 map[l]            <= '0;
                 refine_map[l]     <= '0;
@@ -963,8 +1051,9 @@ module abidqs_sequencer #(
                             best_tap   <= common_tap;
                         end
                         if (common != 16'd0 && lanes_seen_count == 4'(LANES)) begin
-                            scan_used  <= scan_trial;
-                            coarse_tap <= common_tap;
+                            scan_used     <= scan_trial;
+                            trim_position <= align_position;
+                            trim_deskew   <= align_deskew;
                             lane_fail  <= '0;
                             step       <= STEP_TRIM;
                             phase      <= '0;
@@ -982,8 +1071,10 @@ module abidqs_sequencer #(
                             // that trim reports the others.
                             scan_used  <= (common != 16'd0 && lanes_seen_count > best_lanes)
                                           ? scan_trial : best_code;
-                            coarse_tap <= (common != 16'd0 && lanes_seen_count > best_lanes)
-                                          ? common_tap : best_tap;
+                            // No alignment for a scan that failed some lanes
+                            trim_position <= (common != 16'd0 && lanes_seen_count > best_lanes)
+                                             ? tap_position[common_tap] : tap_position[best_tap];
+                            trim_deskew   <= '0;
                             lane_fail  <= ~lanes_seen;
                             step       <= STEP_TRIM;
                             phase      <= '0;

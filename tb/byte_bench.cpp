@@ -424,7 +424,8 @@ void check_trim_rule(Bench& bench, const Setup& setup, Outcome& outcome)
         int rise_width = lane.rise_high - lane.rise_low;
         int fall_width = lane.fall_high - lane.fall_low;
         int width = std::min(rise_width, fall_width);
-        int distance = width - ((width * 21 + 32) >> 6);
+        int margin = bench.read(0x06);   // TRIM_MARGIN as the logic holds it
+        int distance = width - ((width * margin + 32) >> 6);
         int rise = bench.trip(true, l);
         int fall = bench.trip(false, l);
         if (rise != lane.rise_high - distance || fall != lane.fall_high - distance) {

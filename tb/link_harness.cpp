@@ -141,12 +141,14 @@ void LinkHarness::write(std::uint8_t address, std::uint16_t data)
     run_cycles(2);
 }
 
-void LinkHarness::write_line(const Tables& tables)
+void LinkHarness::write_line(const Tables& tables, bool half)
 {
     std::array<int, 4> weights = coarse_weights(tables);
     write(address::fine_per_coarse, static_cast<std::uint16_t>(weights[0]));
     for (int bit = 1; bit < 4; ++bit)
         write(static_cast<std::uint8_t>(address::coarse_weight + bit - 1), static_cast<std::uint16_t>(weights[bit]));
+    int ratio = deskew_per_fine(tables);
+    write(address::deskew_per_fine, static_cast<std::uint16_t>(half ? (ratio + 1) / 2 : ratio));
 }
 
 std::uint16_t LinkHarness::read(std::uint8_t address)

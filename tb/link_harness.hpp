@@ -34,6 +34,7 @@ constexpr std::uint8_t train_cycles    = 0x09;
 constexpr std::uint8_t gate            = 0x0A;
 constexpr std::uint8_t strobe          = 0x0B;
 constexpr std::uint8_t coarse_weight   = 0x0C;     // bits 1 to 3 at 0x0C to 0x0E
+constexpr std::uint8_t deskew_per_fine = 0x0F;
 constexpr std::uint8_t trip            = 0x10;
 constexpr std::uint8_t deskew          = 0x18;
 }
@@ -114,7 +115,9 @@ public:
     void release_reset();
     void write(std::uint8_t address, std::uint16_t data);
     // FINE_PER_COARSE and COARSE_WEIGHT1 to 3 from the line of these tables
-    void write_line(const Tables& tables);
+    // and DESKEW_PER_FINE at full rate (half: the tables are half-speed ones,
+    // whose fine steps are doubled)
+    void write_line(const Tables& tables, bool half = false);
     std::uint16_t read(std::uint8_t address);
 
     // Memory timing moved against the logic clock, codes untouched

@@ -261,3 +261,14 @@ std::array<int, 4> coarse_weights(const Tables& tables)
     }
     return weights;
 }
+
+int deskew_per_fine(const Tables& tables)
+{
+    double fine = (tables.strobe_ps(0, fine_codes - 1, false) - tables.strobe_ps(0, 0, false)) / (fine_codes - 1);
+    double deskew = (tables.deskew_rise_ps[deskew_codes - 1] + tables.deskew_fall_ps[deskew_codes - 1]
+                     - tables.deskew_rise_ps[0] - tables.deskew_fall_ps[0])
+                    / (2.0 * (deskew_codes - 1));
+    if (!(fine > 0) || !(deskew > 0))
+        return 28;
+    return std::clamp(static_cast<int>(std::lround(16 * fine / deskew)), 1, 63);
+}

@@ -25,3 +25,6 @@ TableSet bench_tables(const std::string& folder, const std::string& corner, bool
 // Fine steps of coarse bits 0 to 3 to the nearest step, as FINE_PER_COARSE
 // and COARSE_WEIGHT1 to COARSE_WEIGHT3 want them
 std::array<int, 4> coarse_weights(const Tables& tables);
+
+// Deskew codes for each fine step of the strobe line, in sixteenths
+int deskew_per_fine(const Tables& tables);

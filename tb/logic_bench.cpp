@@ -739,7 +739,7 @@ Outcome half_and_back(Bench& bench, double& half_us)
 
     // The half-speed set may come from another source than the full-rate one.
     long start = harness->cycles();
-    harness->write_line(*setup.half);
+    harness->write_line(*setup.half, true);
     harness->write(address::mode, 0x1);
     if (!harness->wait_training(training_limit) || !expect_trained(*harness, outcome))
         return outcome.pass ? (outcome.fail("half-speed training never ended"), outcome) : outcome;

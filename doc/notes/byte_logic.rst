@@ -139,28 +139,44 @@ tap or more and the lanes share a tap. Otherwise it repeats at half and at
 one and a half times the scan code (an eighth and three eighths of the
 range by default). If no code satisfies every lane, training carries on at
 the code and tap where the most lanes passed, so that the trim step reports
-the lanes that never passed. The trim tap is the middle of the longest run
-of taps common to all passing lanes.
+the lanes that never passed. The common tap is the middle of the longest
+run of taps common to all passing lanes.
 
-Trim sweeps one side at a time with the other trip at the accepted scan
-code. Codes 0, 4, 8 and so on to 60 find the coarse window, and three codes
-on each side of it find the exact lowest and highest passing codes. Every
-code is read twice, so a side takes 44 reads. The two reads judge the two
-edges of the window differently:
+Trim reads every lane at the centre of its own eye. Each lane's eye at the
+scan code is its run of passing taps that holds the common tap; a closure
+narrower than a coarse step can fall between two taps and join the run to
+the next eye, so no run reaches further from the common tap than the
+shortest run of any lane is long, plus one tap. The centre of the run is
+taken in fine steps through the tap weights. The strobe goes to the latest
+lane's centre, and every earlier lane's deskew delays its data by the
+difference, DESKEW_PER_FINE sixteenths of a deskew code for each fine step
+(twice that at half speed, where the fine steps double and the deskew
+steps do not), up to code 31. A scan that left some lanes without a tap
+trims at the common tap with no deskew. The centres carry the coarse
+scan's resolution, about half a coarse step.
+
+Trim then sweeps one side at a time with the other trip at the accepted
+scan code. Codes 0, 4, 8 and so on to 60 find the coarse window, and three
+codes on each side of it find the exact lowest and highest passing codes.
+Every code is read twice, so a side takes 44 reads. The two reads judge the
+two edges of the window differently:
 
 * The upper edge is set by the first peak and by the receiver's delay,
-  which grows as the overdrive falls and moves the eye later. A code there
-  is read at the trim tap and one coarse step (FINE_PER_COARSE fine steps)
-  later, and passes if either read passes.
+  which grows as the overdrive falls and moves the eye later. A code above
+  the scan code, and the three codes above the coarse window, are read at
+  the trim position and one coarse step (FINE_PER_COARSE fine steps) later,
+  and pass if either read passes.
 * The lower edge is set by false flips on the hold side, which do not
   depend on the strobe but only appear on some patterns. A code there passes
-  only if both reads pass. The three codes below the coarse window are read
-  twice at the trim tap. In the coarse sweep the lowest code that passed in
-  both reads is used, or the lowest that passed in either when none did.
+  only if both reads pass. Codes up to the scan code and the three codes
+  below the coarse window are read twice at the trim position, because a
+  read one coarse step later can leave the narrow eye of the slow corner at
+  a low code. In the coarse sweep the lowest code that passed in both reads
+  is used, or the lowest that passed in either when none did.
 
 Both trips are then placed the same distance below the tops of their
 windows. The distance is the narrower window less a margin of TRIM_MARGIN
-sixty-fourths of that window (21 by default, about a third), in whole
+sixty-fourths of that window (22 by default, about a third), in whole
 codes::
 
     w        = min(rise_high - rise_low, fall_high - fall_low)
@@ -212,7 +228,12 @@ steps inside the latest right edge, five more reads find the smallest code
 that passes. The guard is dropped when the two edges lie less than four
 guards apart. Each lane's code is the mean of the two, which centres its
 eye on the midpoint of the two latest edges, and the strobe is set to that
-midpoint. A lane that fails at the latest left edge with no deskew ends
+midpoint. The left search cannot look past code 31, and where code 31
+passes on some patterns only it ends at 30, so a left code of 30 or 31 is
+only a bound. The lane's code is then its right code plus half its slack,
+its eye width from the fine scan less the span of the two search
+positions, converted with DESKEW_PER_FINE, when that is larger than the
+mean, and at most 31. A lane that fails at the latest left edge with no deskew ends
 training with the deskew flag.
 
 1.8 Word alignment and final check
@@ -318,7 +339,7 @@ Address Name            Mode Reset   Content
 0x04    TRIM_FAIL       R    0       bits 7-0 rising side without a passing
                                      code, bits 15-8 falling side
 0x05    SCAN_CODE       RW   16      trip code of the coarse scan
-0x06    TRIM_MARGIN     RW   21      margin above the narrower window's lower
+0x06    TRIM_MARGIN     RW   22      margin above the narrower window's lower
                                      edge, in 1/64 of its width
 0x07    FINE_PER_COARSE RW   12      weight of coarse bit 0 in fine steps
 0x08    LATENCY         R    0       read latency found, cycles
@@ -328,6 +349,8 @@ Address Name            Mode Reset   Content
 0x0C    COARSE_WEIGHT1  RW   21      weight of coarse bit 1 in fine steps
 0x0D    COARSE_WEIGHT2  RW   42      weight of coarse bit 2 in fine steps
 0x0E    COARSE_WEIGHT3  RW   81      weight of coarse bit 3 in fine steps
+0x0F    DESKEW_PER_FINE RW   28      deskew codes for each fine step of the
+                                     strobe line at full rate, in 1/16
 0x10+l  TRIP            RW   0       bits 5-0 rising code, bits 13-8 falling
                                      code of lane l
 0x18+l  DESKEW          RW   slip 8  bits 4-0 deskew code, bits 11-8 slip of
@@ -541,6 +564,50 @@ given.
     second closure, which is narrower than the 96 ps between two samples of
     6 doubled fine steps. The stride is a quarter of FINE_PER_COARSE at half
     speed, and the sample map holds 64 samples.
+
+13. On the lane bench's tables with lanes skewed by 0, 40, -30, 150, 20,
+    -60, 90 and 10 ps, four skewed cases of the logic bench failed (tt and
+    ss, both latencies): lanes 3 (+150 ps) and 6 (+90 ps) trimmed to trips
+    of 16 and 17 (58 to 62 mV) against hold excursions of 35 mV, which left
+    no margin at 1e-12. Trim read every lane at the common tap, where a late
+    lane sits near the early edge of its eye, and its window tops were set
+    by timing near code 20 rather than by the first peak near code 44. Two
+    attempts did not land: a check of the window tops after deskew, and
+    reads at one and at two coarse steps after the common tap; neither
+    raised the late lanes' tops without lowering others', and both were
+    undone. Trim now reads every lane at its own centre, with the strobe at
+    the latest lane's centre and the others delayed by their deskew
+    (section 1.6, the new register DESKEW_PER_FINE, written by the harness
+    from the tables: 29, 28 and 29 at tt, ss and ff). Lane 3's tops then
+    lay at codes 37 and 38.
+14. At ff and a latency of 24, lane 6's run of passing taps joined its next
+    eye across a closure narrower than a coarse step, put its centre half a
+    unit interval late, and every other lane took deskew 31; training failed
+    at the eye scan. Runs are now clipped to the shortest run's length on
+    each side of the common tap.
+15. lane_150ps_early then put lane 5 39 ps from the others. Its trips fell
+    from about 19 to 15 and 17, its receiver answered about 30 ps earlier,
+    and it needed more than 31 deskew codes; the left search ended at 30
+    because code 31 failed on one pattern, and the mean of 30 and 24 left
+    it early. A left code of 30 or 31 is now taken as a bound, and the code
+    comes from the right code and the lane's slack (section 1.7). Lane 5
+    lands 5 ps from the others.
+16. At ss, lane 6's falling window started at code 21 against a 33 mV
+    excursion (code 8): the second read, one coarse step (193 ps at ss)
+    later, left the narrow eye of the slow corner at low codes, where the
+    eye sits early, and failed. Codes up to the scan code are now read
+    twice at the lane's centre; the smallest eye of the skewed ss case rose
+    from 0.470 to 0.564 UI. Reading the lower codes at the centre only once
+    put the tt and ff lower edges below the hold excursions (two cases
+    failed), and a second read half a coarse step later narrowed the tt
+    windows from the top (margin 0 at tt); both were undone.
+17. At ff and a latency of 24, lane 6 (+90 ps, hold excursion 31.8 mV)
+    trimmed to 21 and 21 from a window of 11 to 42, 33 mV above its lower
+    edge, and the model's false-flip rate at 5 mV rms of noise came out at
+    1.1e-12, just above the 1e-12 of the margin. TRIM_MARGIN's reset value
+    went from 21 to 22 sixty-fourths (0.33 to 0.34 of the narrower window),
+    which puts such a lane one code higher. The trim bench applies the same
+    rule with the same value.
 
 8 Bench on the link model
 =========================

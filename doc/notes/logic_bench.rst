@@ -14,9 +14,9 @@ divider start and every code change meet the same timing as on silicon.
 Two programs use it. byte_train trains one byte from reset on the tables of
 one corner and prints the codes and the model's figures at them.
 logic_bench runs the seventeen cases of section 3 and six more on bench-made
-tables, and prints one line a case. On the synthetic tables all seventeen
-pass, on the lane bench's tables of tt, ss and ff all six skewed cases
-pass, and the logic fault of section 5 is caught.
+tables, and prints one line a case. On the lane bench's tables of tt, ss
+and ff (tests/cases/tables) all 23 pass, and both logic faults of section 5
+are caught.
 
 1 Design
 ========
@@ -243,124 +243,126 @@ skewed_CORNER_latency_24     L = 8 and 24                     burst, alignment, 
 4.1 Logic bench
 ---------------
 
-The cases gave the results below with the synthetic tables and with the
-lane bench's tables of tt, ss and ff (``logic_bench --tables
-tests/cases/tables --bench-tables build/me/tables_pre``).
+``make -C rtl logic`` (the logic bench of signoff) ran the cases with the
+tables of tests/cases/tables, which the lane bench made from the schematics
+at tt, ss and ff, and with the synthetic half-speed set. The results are
+below.
 
 ============================================ ======= ==================================================
 Case                                         Result  Figures
 ============================================ ======= ==================================================
-nominal_tt_synthetic                         pass
-nominal_ss_synthetic                         pass
-nominal_ff_synthetic                         pass
-latency_8_synthetic                          pass    3,275 cycles
-latency_24_synthetic                         pass    3,273 cycles, 32.73 us
-ringing_beyond_trim_range_synthetic          pass    trim failure reported
-lane_stuck_low_synthetic                     pass    trim failure reported
-gate_held_shut_synthetic                     pass
-known_eye_edge_synthetic                     pass    left 8 and right 52 fine positions, equal to the
+nominal_tt, nominal_ss, nominal_ff           pass
+latency_8, latency_24                        pass    3,239 and 3,237 cycles, 32.37 us at L = 24
+ringing_beyond_trim_range                    pass    trim failure reported
+lane_stuck_low                               pass    trim failure reported
+gate_held_shut                               pass
+known_eye_edge                               pass    left 47 and right 80 fine positions, equal to the
                                                      edges in the reads
-scan_above_second_eye_synthetic              pass    ui_slip 2, the earliest complete set
-skew_50ps_across_eye_edge_synthetic          pass    offset 45 ps, ui_slip 2 on all lanes
-lane_150ps_early_synthetic                   pass    lane 5's eye centre 1.3 ps from the others'
-gate_drift_1250ps_synthetic                  pass    gate 5.76 strobe cycles ahead, 6.76 and 4.76
+scan_above_second_eye                        pass    ui_slip 3, the earliest complete set
+skew_50ps_across_eye_edge                    pass    offset 555 ps, ui_slip 3 on all lanes
+lane_150ps_early                             pass    lane 5's eye centre 5.1 ps from the others'
+gate_drift_1250ps                            pass    gate 5.61 strobe cycles ahead, 6.61 and 4.61
                                                      after the drifts
-unequal_windows_synthetic                    pass    falling window narrower on all 8 lanes
-ss_200mv_synthetic                           pass    scan codes 16 and 8
-half_speed_and_back_synthetic                pass    78.8 us at half speed
-idle_exit_synthetic                          pass
-skewed_tt_latency_8                          pass    36.71 us, margin_ui 0.565, smallest eye 0.858 UI
-skewed_tt_latency_24                         pass    36.69 us, margin_ui 0.571, smallest eye 0.865 UI
-skewed_ss_latency_8                          pass    34.91 us, margin_ui 0.543, smallest eye 0.864 UI
-skewed_ss_latency_24                         pass    34.89 us, margin_ui 0.543, smallest eye 0.864 UI
-skewed_ff_latency_8                          pass    35.87 us, margin_ui 0.626, smallest eye 0.913 UI
-skewed_ff_latency_24                         pass    35.85 us, margin_ui 0.631, smallest eye 0.917 UI
+unequal_windows                              pass    falling window narrower on all 8 lanes, by 9.0
+                                                     codes on average
+ss_200mv                                     pass    scan codes 16 and 8
+half_speed_and_back_synthetic                pass    78.84 us at half speed
+idle_exit                                    pass
+skewed_tt_latency_8, _24                     pass    35.27 and 35.25 us, margin_ui 0.398 and 0.399,
+                                                     smallest eye 0.689 UI
+skewed_ss_latency_8, _24                     pass    35.63 and 35.61 us, margin_ui 0.250, smallest
+                                                     eye 0.564 UI
+skewed_ff_latency_8, _24                     pass    35.87 and 35.85 us, margin_ui 0.511 and 0.540,
+                                                     smallest eye 0.794 and 0.813 UI
 ============================================ ======= ==================================================
 
 The bench printed failures = 0, trim_fail_reported = 2 and 23 passed, 0
-failed. The same program with ``--tables build/me/tables_pre`` runs the
-seventeen cases on the lane bench's tables where a corner set exists (tt,
-ss and ff, with synthetic half-speed tables), and all 23 cases passed, the
-ringing lane with a scale of 7.3. ``make -C rtl logic`` printed
-reset_unknowns = 0, failures = 0 and trim_fail_reported = 2.
+failed, in 6.0 CPU seconds; the Icarus reset test printed reset_unknowns =
+0. Before design changes 13 to 17 of the byte logic note, the same bench
+failed four skewed cases (tt and ss) with no margin at 1e-12 on lane 3 or
+lane 6.
 
 4.2 byte_train on the lane bench's tables
 -----------------------------------------
 
 byte_train gave the figures below with ``--skews 0,40,-30,150,20,-60,90,10
---report-lane 0`` on the tables that the lane bench made from the
-schematics. Every run printed train_done = 1, latency_found equal to L,
-code_violations = 0, slip 6 and errors 0 on every lane, and ui_slip 2, equal
-to ui_slip_from_delay, with no error on lane 0.
+--report-lane 0`` on the same tables. Every run printed train_done = 1,
+latency_found equal to L, code_violations = 0, slip 6 and errors 0 on every
+lane, and ui_slip 2, equal to ui_slip_from_delay.
 
 ======================== ============ ============ ============ ============ ============ ============
 Figure                   tt, L = 24   tt, L = 8    ss, L = 24   ss, L = 8    ff, L = 24   ff, L = 8
 ======================== ============ ============ ============ ============ ============ ============
-training_us              36.69        36.71        34.89        34.91        35.85        35.87
-crs, fin                 6, 11        6, 11        3, 7         3, 7         10, 5        10, 5
-margin_ui                0.571        0.565        0.543        0.543        0.631        0.626
-smallest eye (UI)        0.865        0.858        0.864        0.864        0.917        0.913
-cpu_s                    0.36         0.28         0.36         0.36         0.37         0.37
+training_us              35.25        35.27        35.61        35.63        35.85        35.87
+crs, fin                 6, 10        6, 10        3, 6         3, 6         10, 5        10, 5
+margin_ui                0.399        0.398        0.250        0.250        0.540        0.511
+smallest eye (UI)        0.689        0.689        0.564        0.564        0.813        0.794
+cpu_s                    0.36         0.36         0.25         0.36         0.37         0.32
 ======================== ============ ============ ============ ============ ============ ============
 
 The codes of each lane at a latency of 24 are listed below as tr/tf/dsk,
 with the lane's eye width at the sampler input and its margin in UI.
+Lanes 2 and 5, the earliest, reach deskew code 31 at tt and ff, because
+the skews span 210 ps, more than the 150 ps that deskew is built for.
 
 ====== =================== =================== ===================
 Lane   tt                  ss                  ff
 ====== =================== =================== ===================
-0      19/19/24 .891 .593  15/18/18 .885 .561  21/19/27 .951 .665
-1      19/20/17 .891 .598  15/19/13 .883 .564  22/18/22 .940 .656
-2      19/18/28 .873 .580  16/17/22 .866 .553  22/18/15 .933 .650
-3      22/19/3 .865 .571   15/17/2 .868 .555   24/19/3 .927 .640
-4      20/19/21 .873 .579  18/19/15 .868 .543  23/19/26 .931 .646
-5      21/20/30 .874 .583  16/18/26 .869 .548  25/21/15 .934 .660
-6      21/21/10 .871 .579  17/18/6 .864 .548   26/20/12 .917 .631
-7      18/18/23 .884 .591  15/18/17 .884 .559  21/18/27 .943 .666
+0      15/19/24 .840 .551  16/15/19 .690 .367  20/20/26 .907 .627
+1      16/20/17 .764 .486  16/15/12 .660 .346  20/19/21 .842 .579
+2      15/17/31 .755 .466  12/14/24 .638 .342  21/19/31 .846 .575
+3      17/18/1 .722 .432   18/14/3 .564 .250   20/20/4 .823 .550
+4      14/17/22 .763 .472  19/16/13 .566 .253  21/19/23 .839 .555
+5      16/18/31 .751 .463  13/16/26 .643 .344  22/19/31 .833 .569
+6      19/20/6 .689 .399   18/16/5 .584 .270   22/22/7 .813 .540
+7      16/17/22 .772 .482  17/15/17 .659 .336  20/19/24 .876 .610
 ====== =================== =================== ===================
 
-At a latency of 8 a few lanes (6 at tt, 5 at ss, 3, 4, 6 and 7 at ff) differ
-by one or two codes in a trip or by one in a deskew code, because their
-reads carry other patterns. At tt the trips lie at codes 18 to 22 (66 to
-81 mV), well clear of the hold excursions of 7 and 33 mV, and each lane's
-margin follows its eye width.
+The margins are the model's estimate at 1e-12 with 10 ps rms of jitter and
+5 mV rms of noise, with the hold windows of the model note (design change
+6 there), which count a false flip only where it reaches the sampler before
+the last sample of its run.
 
-The line was also trained at every corner and both latencies with the
-reset weights (12, 21, 42, 81) in place of the corner's own, and every run
-passed.
-
-5 Logic fault
-=============
+5 Logic faults
+==============
 
 ``tests/faults/logic_trim_wider_window.patch`` is a deliberate test bug for
 ``patch -p1``. It makes the trim take its distance below the window tops
 from the wider window instead of the narrower one, and changes the comment
-above the rule to say so. The patch was applied to a copy of rtl/ in
-build/sim/byte_logic/fault, and the bench run there printed failures = 1
-against 0 on the unchanged tree. unequal_windows failed at the eye scan
-(status 0x5082), because the trips of the narrower side fell near its lower
-edge. The fault is not listed in any signoff file.
+above the rule to say so. Applied to a copy of the tree, the logic bench
+printed failures = 6 against 0 on the unchanged tree: unequal_windows (the
+narrower side's trips 26 codes below its top where the narrower window
+gives 18) and five skewed cases with no margin at 1e-12. signoff runs it as
+a [[fault]] on logic_bench.
+
+``tests/faults/logic_trim_fail_from_edges.patch`` judges a trim side failed
+by its window's edges (highest passing code below the lowest) instead of by
+its reads. A side whose every code fails leaves both edges at 0, which
+looks like a window of one code, so no trim failure is reported. Applied to
+a copy, the bench printed trim_fail_reported = 0 (ringing_beyond_trim_range
+and lane_stuck_low failed at the eye scan, status 0x5082, without the trim
+flag) and failures = 2. signoff runs it as a [[fault]] on
+logic_calibration_failure.
 
 6 Cost
 ======
 
-A byte training costs 0.28 to 0.37 CPU seconds at full rate on the lane
+A byte training costs 0.25 to 0.37 CPU seconds at full rate on the lane
 bench's tables, of which the model takes most. logic_bench runs all 23
-cases in 5.2 CPU seconds, and the seventeen synthetic cases alone in 2.5.
+cases in 6.0 CPU seconds.
 A build of the programs after a change of rtl/ took 46 CPU seconds (32 s
 wall), nearly all of it the Verilator build of the library.
 
 7 Not run
 =========
 
-The tables used are the lane bench's first set (build/me/tables_pre),
-copied before the signoff run, and not yet in tests/cases/tables, so
-``make -C rtl logic`` still runs the seventeen cases on synthetic tables and
-prints the skewed cases as not run. No half-speed set was made by the lane
-bench, so half speed ran on synthetic tables only. The released strobe pair
+The tables are those of tests/cases/tables, made by the lane bench from the
+schematics; the lane bench of a CI run makes its own and does not rewrite
+these. No half-speed set was made by the lane bench, so half speed ran on
+synthetic tables only. The released strobe pair
 of R2 is not modelled, so a gate opened before the static preamble would go
-unnoticed. The idle case runs at latencies of 8 and 24 at tt only. No
-transistor run was made with the trained codes.
+unnoticed. The idle case runs at latencies of 8 and 24 at tt only. The
+transistor lane runs with lane 0's codes (lane note).
 
 8 Design changes
 ================

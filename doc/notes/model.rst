@@ -213,8 +213,8 @@ first_peak_rise_mv, first_peak_fall_mv         smallest extreme of the differenc
                                                edge's direction, from half a unit interval
                                                before each transition to one after it
 hold_excursion_rise_mv, hold_excursion_fall_mv largest excursion of the difference toward the
-                                               opposite trip while the line holds, up to a
-                                               quarter unit interval before the next transition
+                                               opposite trip while the line holds, up to the
+                                               end of the hold window (item 2 below)
 false_flips                                    expected false flips of the comparator in the
                                                burst
 false_flip_ber                                 error rate that those flips cause
@@ -238,7 +238,14 @@ default. Noise makes errors in two ways, and both are counted.
    probability Q((t_j + x - setup - t_edge) / sigma) and an edge after it
    with Q((t_edge - t_j - x - hold) / sigma). The three nearest edges on
    each side are summed, capped at 1, and averaged over the burst's samples.
-2. False flips of the comparator (design review, R11). Each hold window is
+2. False flips of the comparator (design review, R11). A hold window runs
+   from a transition to the last instant at which a flip still reaches the
+   sampler before the last sample of the run. A flip driven by noise has an
+   overdrive of about sigma_v, so the receiver answers it after its delay
+   at that overdrive (972 ps at 5 mV at tt, against 375 ps at 100 mV), and
+   a later flip only moves the closing edge, whose level it already has.
+   A run whose closing transition is missed ends a quarter unit interval
+   before it. Each hold window is
    cut into unit intervals, and each is one trial whose largest excursion e
    toward the opposite trip V flips the comparator with probability
    Q((V - e) / sigma_v). A flip holds to the end of the run of equal bits,
@@ -345,7 +352,10 @@ False flips                     three crosstalk bumps of 40 mV against a 50 mV t
                                 flips and a rate of Q(2) (59 + 44 + 23) / 64, for a high and a low
                                 victim; bumps away from the trip give none; the larger of 30 and
                                 38 mV excursions in both orders; the flips close the margin; lane
-                                3 of a byte takes lane 2 as neighbour a
+                                3 of a byte takes lane 2 as neighbour a; a bump 1.44 UI before a
+                                rising transition counts when the receiver answers a 5 mV
+                                overdrive in 100 ps and not when it takes 1300 ps, and one at bit
+                                10 counts in both (2 Q(2) and Q(2) flips)
 Byte                            ringing channel, skews up to 150 ps and deskew: 8 x 128 bits read
                                 without error at one alignment, eyes above 0.5 UI and a margin on
                                 every lane; without deskew the eye centres follow the skews
@@ -410,3 +420,15 @@ with the transistor lane. No figure of this note is a corner figure.
 5. A pulse table with two rows swapped was reported as a change of step
    rather than as a time axis that steps back. The loader now checks the
    order over the whole table before the step.
+6. Every hold window ended a quarter unit interval before the next
+   transition, so a flip just before the closing edge counted as an error
+   of one bit. On the lane bench's tt tables with lanes skewed by 0 to
+   150 ps, byte_train's read of lane 4 at trips 13 and 16 found no error at
+   a rising trip of 8 mV, while the estimate gave a hold excursion of
+   26.7 mV, a false-flip rate of 1.9e-7 and no margin. Its largest
+   excursions lay in the last unit interval of their runs, where a flip
+   with a few millivolts of overdrive takes 600 ps more than the closing
+   edge and reaches the sampler after the run's last sample. The window now
+   ends where such a flip still lands before that sample (item 2 of
+   section 4), with a test of both cases. Lane 4's margin at those trips is
+   0.477 UI.

@@ -526,6 +526,34 @@ void test_false_flips()
                    figures.hold_excursion_fall_mv, 38, 0.05);
     }
 
+    // A flip counts only if it reaches the sampler before the last sample of
+    // its run. A low victim rises at bit 32 and a 40 mV bump comes 1.44 UI
+    // before its crossing (neighbour bit 30). With the receiver as fast at
+    // 5 mV of overdrive as on the first peak, the flip lands 900 ps ahead of
+    // the closing edge and holds over a sample; at 1300 ps for 5 mV it lands
+    // after that edge and moves nothing. A bump at bit 10 counts in both.
+    for (bool slow_flip : {false, true}) {
+        Tables late = base_tables();
+        Response zero = [](double) { return 0.0; };
+        late.neighbour_a = pulse_from_steps(zero, zero, ui, 1, 2000);
+        auto bump_up = bump(40, ramp_delay + 362.5, 30);
+        for (std::size_t k = 0; k < late.neighbour_a.difference_mv.size(); ++k)
+            late.neighbour_a.difference_mv[k] = bump_up(static_cast<double>(k));
+        late.overdrive_mv = {5, 100};
+        late.receiver_rise_ps = {slow_flip ? 1300.0 : 100.0, 100};
+        late.receiver_fall_ps = {slow_flip ? 1300.0 : 140.0, 140};
+        Channel channel(late, ui);
+        Lane lane(late, channel);
+        lane.set_codes({20, 20, 0});
+        Bits burst(64, 0), neighbour(64, 0);
+        for (int bit = 32; bit < 64; ++bit)
+            burst[static_cast<std::size_t>(bit)] = 1;
+        neighbour[10] = neighbour[30] = 1;
+        LaneFigures figures = lane.analyse(burst, neighbour, {}, strobe_at(3, 0, 0));
+        check_near(std::string("flips before the run's last sample, ") + (slow_flip ? "slow flip" : "fast flip"),
+                   figures.false_flips, (slow_flip ? 1 : 2) * q2, 2 * resampling);
+    }
+
     // Swapping neighbour a and b in the byte would count the wrong lane.
     Tables crossed = base_tables();
     Response zero = [](double) { return 0.0; };
