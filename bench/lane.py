@@ -109,14 +109,15 @@ def trip_tables(corner):
     return rising, falling
 
 
-def dq_path(corner, link, deck="lane_rx.sp"):
+def dq_path(corner, link, deck="lane_rx.sp", code=None):
     """The training frame through pads and channel into dq_rx at the scan
-    code; returns the frame, the waveform file and the run folder."""
+    code (or another); returns the frame, the waveform file and the run folder."""
+    code = link.scan_code if code is None else code
     train = frame(link, corner.dir / "train", TRAIN_SEEDS, TRAIN_WORDS)
     params = link.params(t_burst=train["burst_start_s"],
                          t_open=train["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s,
                          t_clk=train["first_toggle_s"], t_stop=train["frame_end_s"], dsk_code=0,
-                         tr_code=link.scan_code, tf_code=link.scan_code)
+                         tr_code=code, tf_code=code)
     folder = corner.dir / "dq"
     corner.ngspice(corner.deck(deck, folder, params, keep=train["files"]))
     return train, folder / "rx.txt", folder
@@ -351,12 +352,23 @@ def measure(corner, link, out):
                trip_step_max_mv=max(max(b - a for a, b in zip(rising, rising[1:])),
                                     max(b - a for a, b in zip(falling, falling[1:]))))
 
-    # Difference signal and DQ path at the scan code
+    # Difference signal and DQ path at the scan code. Where the receiver
+    # misses a transition there, the logic's coarse scan goes on at half and
+    # one and a half times the code, and so does the measurement.
     progress("difference signal and DQ path")
-    train, wave, folder = dq_path(corner, link)
-    scan = f"{rising[link.scan_code]},{falling[link.scan_code]}"
-    window = difference(link, train, wave, folder, "--trips-mv", scan, "--retrim-mv", scan,
-                        "--out", "v(rx_out)", "--out-vth", vdd / 2)
+    scan = link.scan_code
+    for code in (scan, scan // 2, scan + scan // 2):
+        train, wave, folder = dq_path(corner, link, code=code)
+        trips = f"{rising[code]},{falling[code]}"
+        try:
+            window = difference(link, train, wave, folder, "--trips-mv", trips, "--retrim-mv", trips,
+                                "--out", "v(rx_out)", "--out-vth", vdd / 2)
+            break
+        except BenchError as error:
+            if "misses the edge" not in str(error) or code == scan + scan // 2:
+                raise
+            progress(f"the receiver misses a transition at code {code}")
+    out["dq_path_code"] = code
     out.update({name: need(window, name, "diff_window")
                 for name in ("first_peak_r_mv", "first_peak_f_mv", "hold_r_mv", "hold_f_mv",
                              "rx_delay_r_ps", "rx_delay_f_ps")})

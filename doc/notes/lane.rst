@@ -144,3 +144,13 @@ strobe edge that samples the burst's first bit.
     (ss, eye 0.90 UI of 1250 ps, so about 330 ps remain to the eye's
     edge). The training on the half-speed tables places the strobe there;
     the cause is not found yet.
+13. With the trip-DAC fault (bits 4 and 5 of the rising DAC swapped), code
+    16 switched sixteen units, the comparator missed a transition of the DQ
+    path at ss, and the bench stopped without a figure. The DQ path is now
+    taken at half and then one and a half times the scan code when the
+    receiver misses a transition at the scan code, as the logic's coarse
+    scan retries, and the bench prints the code it used (dq_path_code, 16
+    on the unchanged tree). A training that fails prints the whole wait of
+    byte_train, 400 us, as its time. With the fault applied to a copy the
+    model bench then gave 400 us at ss (DQ path at code 8, training failed)
+    and 38.01 us at ff, and 400 us at tt in the CI run before.
