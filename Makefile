@@ -6,9 +6,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all tools model rtl check test lane signoff crossed plots clean
+.PHONY: all tools model rtl layout check test lane signoff crossed plots clean
 
-all: tools model rtl
+PYTHON_EXE ?= python3
+
+all: tools model rtl layout
 
 tools:
 	$(MAKE) -C tools
@@ -18,6 +20,10 @@ model:
 
 rtl:
 	$(MAKE) -C rtl programs
+
+# The drawn dq_rx; $(PYTHON_EXE) must hold the klayout module
+layout:
+	$(PYTHON_EXE) layout/dq_rx.py build/layout/dq_rx.gds
 
 # Unit tests of the measurement code, the link model, the byte logic and the channel
 check: tools model
@@ -45,8 +51,9 @@ signoff: all
 crossed:
 	bash bench/crossed.sh 4
 
-plots:
+plots: layout
 	python3 tools/plots/plot_channel.py
+	$(PYTHON_EXE) tools/plots/plot_layout.py
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * tau is 0.22 ns at tt (0.16 ns at ff, 0.29 ns at ss) and doubles with half.
 XR_DLY       pad   dly   vss   sky130_fd_pr__res_high_po w=0.69 l=3 ; 1.9 kohm with the head
-XC_DLY       dly   vss   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, plus about 10 fF of XMP_INN gate
+XC_DLY       dly   vss   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, plus about 8 fF of XMP_INN gate
 XMN_HALF     dly   half  dly2  vss   sky130_fd_pr__nfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; about 0.1 kohm on, small beside R_DLY
 XC_HALF      dly2  vss   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; equal to C_DLY
 XMN_HALFOFF  dly2  halfb vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; keeps the idle capacitor discharged
@@ -22,7 +22,7 @@ XMN_HALFI    halfb half  vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 
 * ----------------------------------------------------------------------------
 * en low parks pb at vdd, so every mirror in the tree is off, and holds the
 * ibias pin at vss so that the external sink draws nothing from vdd.
-XMP_BIAS     pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=3 mult=3   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; mirror unit, 6.7 uA a finger
+XMP_BIAS     pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=2 mult=2   ad=0.29  as=0.29  pd=2.58  ps=2.58  ; mirror unit, 10 uA a finger
 XMN_BEN      pb    en    ibias vss   sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; drop under 20 mV
 XMP_BOFF     pb    en    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; minimum, pulls pb to vdd while off
 XMN_BCLAMP   ibias enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; sinks 20 uA at under 0.1 V
@@ -32,15 +32,16 @@ XMN_ENI      enb   en    vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 
 * ----------------------------------------------------------------------------
 * Degenerated PMOS input pair
 * ----------------------------------------------------------------------------
-* Wells of the input devices are tied to their sources, which lowers Vsg so
-* that the tails stay saturated with the pad at 0.44 V at ss.
-XMP_TAILP    s1    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=50 mult=50 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 296 uA, same unit as XMP_BIAS
-XMP_TAILN    s2    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=50 mult=50 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 296 uA, same unit as XMP_BIAS
-XMP_INP      o     pad   s1    s1    sky130_fd_pr__pfet_01v8 W=40   L=0.25 nf=8               ad=5.8   as=7.25  pd=42.32 ps=52.9  ; W*L = 10 um^2 for offset, wide for headroom
-XMP_INN      d2    dly   s2    s2    sky130_fd_pr__pfet_01v8 W=40   L=0.25 nf=8               ad=5.8   as=7.25  pd=42.32 ps=52.9  ; W*L = 10 um^2 for offset, wide for headroom
-XR_DEG       s1    s2    vss   sky130_fd_pr__res_high_po w=0.69 l=2.45 ; 1.7 kohm sets 3.7 mV a step and the linear range
+* Wells of the input devices are tied to their sources, which lowers Vsg and
+* leaves the tails their headroom.  At ss the tails still lose about a
+* quarter of their current with the pad held at 0.4 V.
+XMP_TAILP    s1    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=64 mult=64 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 530 uA at tt, same unit as XMP_BIAS
+XMP_TAILN    s2    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.35 nf=1  m=64 mult=64 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 530 uA at tt, same unit as XMP_BIAS
+XMP_INP      o     pad   s1    s1    sky130_fd_pr__pfet_01v8 W=30   L=0.25 nf=6               ad=4.35  as=5.8   pd=31.74 ps=42.32 ; W*L = 7.5 um^2 for offset, narrow to unload o
+XMP_INN      d2    dly   s2    s2    sky130_fd_pr__pfet_01v8 W=30   L=0.25 nf=6               ad=4.35  as=5.8   pd=31.74 ps=42.32 ; W*L = 7.5 um^2 for offset, narrow to unload o
+XR_DEG       s1    s2    vss   sky130_fd_pr__res_high_po w=0.69 l=1.9 ; 1.42 kohm sets 3.6 mV a step and the linear range
 XMN_LDN      d2    d2    vss   vss   sky130_fd_pr__nfet_01v8 W=12   L=0.25 nf=4               ad=1.74  as=2.61  pd=13.16 ps=19.74 ; Vgs near 0.8 V keeps XMP_INN saturated
-XMN_LDP      o     d2    vss   vss   sky130_fd_pr__nfet_01v8 W=12.2 L=0.25 nf=4               ad=1.769 as=2.653 pd=13.36 ps=20.04 ; XMN_LDN plus 2%, cancels the Vds offset of o
+XMN_LDP      o     d2    vss   vss   sky130_fd_pr__nfet_01v8 W=12.35 L=0.25 nf=4              ad=1.791 as=2.686 pd=13.51 ps=20.27 ; XMN_LDN plus 3%, cancels the Vds offset of o
 * The pad side carries the fast edge, so o is the high-gain node.  C_NEUT
 * feeds the pad edge into the mirror to cancel the Cgd kick of XMP_INP on o.
 XC_NEUT      pad   d2    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 27 fF, somewhat above Cgd of XMP_INP
@@ -48,23 +49,33 @@ XC_NEUT      pad   d2    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 27 fF, somewha
 * ----------------------------------------------------------------------------
 * Decision and output
 * ----------------------------------------------------------------------------
-* st is the comparator state.  hold (rst high or en low) forces it low.
+* st is the comparator state, an inverter on o whose threshold sits near
+* the middle of the o swing.  hold (rst high or en low) forces sb high and
+* out low.  While rst is high, XMP_ORST and XMP_OEN park o high, but only
+* with en high, because a pull-up on o with the bias off drives XMP_INP
+* backwards into the load diode.  With en low the header opens and st is
+* held low.
 XMP_RSTI     rstb  rst   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
 XMN_RSTI     rstb  rst   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; not timing critical
 XMP_HOLDA    hold  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
 XMP_HOLDB    hold  en    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
 XMN_HOLDA    hold  rstb  hn    vss   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
 XMN_HOLDB    hn    en    vss   vss   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
+XMP_HOLDI    holdb hold  vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
+XMN_HOLDI    holdb hold  vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; not timing critical
 XMN_OFF      o     enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; parks o while off
-XMP_NORH     sp    hold  vdd   vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; series pair, twice the inverter width
-XMP_NORO     st    o     sp    vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; series pair, twice the inverter width
-XMN_NORO     st    o     vss   vss   sky130_fd_pr__nfet_01v8 W=4    L=0.15 nf=1               ad=1.16  as=1.16  pd=8.58  ps=8.58  ; threshold near the middle of the o swing
-XMN_NORH     st    hold  vss   vss   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; holds st low, no speed need
-XMP_INV2     sb    st    vdd   vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; drives DRV and two steering gates
-XMN_INV2     sb    st    vss   vss   sky130_fd_pr__nfet_01v8 W=3    L=0.15 nf=1               ad=0.87  as=0.87  pd=6.58  ps=6.58  ; drives DRV and two steering gates
-XMP_DRV      out   sb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1               ad=1.74  as=1.74  pd=12.58 ps=12.58 ; dq_deskew input and wire
-XMN_DRV      out   sb    vss   vss   sky130_fd_pr__nfet_01v8 W=3    L=0.15 nf=1               ad=0.87  as=0.87  pd=6.58  ps=6.58  ; dq_deskew input and wire
-Cw_out       out   vss   8f ; wire est. 50 um
+XMP_ORST     orst  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; outpulls the falling DAC at code 63
+XMP_OEN      o     enb   orst  vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; outpulls the falling DAC at code 63
+XMP_DECEN    sp    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=40   L=0.15 nf=8               ad=5.8   as=7.25  pd=42.32 ps=52.9  ; four times XMP_DEC, costs 9 ps at ss
+XMP_DEC      st    o     sp    vdd   sky130_fd_pr__pfet_01v8 W=11   L=0.15 nf=2               ad=1.595 as=3.19  pd=11.58 ps=23.16 ; threshold near the middle of the o swing
+XMN_DEC      st    o     vss   vss   sky130_fd_pr__nfet_01v8 W=4    L=0.15 nf=1               ad=1.16  as=1.16  pd=8.58  ps=8.58  ; threshold near the middle of the o swing
+XMN_DECEN    st    enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; holds st low while off, no speed need
+XMP_NANDS    sb    st    vdd   vdd   sky130_fd_pr__pfet_01v8 W=7    L=0.15 nf=1               ad=2.03  as=2.03  pd=14.58 ps=14.58 ; drives DRV and two steering gates
+XMP_NANDH    sb    holdb vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; holds sb high, no speed need
+XMN_NANDS    sb    st    sn    vss   sky130_fd_pr__nfet_01v8 W=5    L=0.15 nf=1               ad=1.45  as=1.45  pd=10.58 ps=10.58 ; series pair, drives DRV and two steering gates
+XMN_NANDH    sn    holdb vss   vss   sky130_fd_pr__nfet_01v8 W=5    L=0.15 nf=1               ad=1.45  as=1.45  pd=10.58 ps=10.58 ; series pair, drives DRV and two steering gates
+XMP_DRV      out   sb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=1               ad=2.32  as=2.32  pd=16.58 ps=16.58 ; dq_deskew input and wire
+XMN_DRV      out   sb    vss   vss   sky130_fd_pr__nfet_01v8 W=4    L=0.15 nf=1               ad=1.16  as=1.16  pd=8.58  ps=8.58  ; dq_deskew input and wire
 
 * ----------------------------------------------------------------------------
 * Rising trip DAC
@@ -98,14 +109,8 @@ XMP_RI4      tr4b  tr4   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 
 XMN_RI4      tr4b  tr4   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
 XMP_RI5      tr5b  tr5   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
 XMN_RI5      tr5b  tr5   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
-Cw_tr0       tr0   vss   20f ; wire est. 150 um
-Cw_tr1       tr1   vss   20f ; wire est. 150 um
-Cw_tr2       tr2   vss   20f ; wire est. 150 um
-Cw_tr3       tr3   vss   20f ; wire est. 150 um
-Cw_tr4       tr4   vss   20f ; wire est. 150 um
-Cw_tr5       tr5   vss   20f ; wire est. 150 um
-XMP_RON      o     st    nr    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
-XMP_RDUMP    vss   sb    nr    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
+XMP_RON      o     st    nr    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 240 uA, narrow to keep nr off o
+XMP_RDUMP    vss   sb    nr    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 240 uA, narrow to keep nr off o
 
 * ----------------------------------------------------------------------------
 * Falling trip DAC
@@ -136,13 +141,7 @@ XMP_FI4      tf4b  tf4   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 
 XMN_FI4      tf4b  tf4   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
 XMP_FI5      tf5b  tf5   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; static, minimum
 XMN_FI5      tf5b  tf5   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; static, minimum
-Cw_tf0       tf0   vss   20f ; wire est. 150 um
-Cw_tf1       tf1   vss   20f ; wire est. 150 um
-Cw_tf2       tf2   vss   20f ; wire est. 150 um
-Cw_tf3       tf3   vss   20f ; wire est. 150 um
-Cw_tf4       tf4   vss   20f ; wire est. 150 um
-Cw_tf5       tf5   vss   20f ; wire est. 150 um
-XMP_FON      d2    sb    nf    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
-XMP_FDUMP    vss   st    nf    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 190 uA
+XMP_FON      d2    sb    nf    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 240 uA, narrow to keep nf off d2
+XMP_FDUMP    vss   st    nf    vdd   sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=2               ad=0.58  as=1.16  pd=4.58  ps=9.16  ; steers up to 240 uA, narrow to keep nf off d2
 
 .ends dq_rx

@@ -128,3 +128,7 @@ capacitor, so their tt_rchigh and tt_rclow figures equal those of tt.
 
 No row of the specification is run at a crossing yet, and the lane has not
 been run at one.
+
+dq_rx was redesigned after these runs for the delay of its drawn version
+(dq_rx note, failures 16 to 23: an inverter decision stage, 64-unit tails and
+a narrower input pair). Its decks were not run again at the crossings.

@@ -9,8 +9,9 @@ trip points are trimmed by separate codes, so it rebuilds every transition and
 holds through runs of equal bits without a reference voltage.
 
 The tree holds one DQ path and the strobe path as transistor schematics, the
-byte logic in SystemVerilog, and a bit-by-bit link model in C++17 that closes
-the Verilated logic around eight lanes. Every bench measures the blocks at its
+data receiver also drawn by a klayout.db script, the byte logic in
+SystemVerilog, and a bit-by-bit link model in C++17 that closes the Verilated
+logic around eight lanes. Every bench measures the blocks at its
 corner, writes the model's tables from those runs, trains a byte on the model,
 and runs the transistor lane with the codes that the logic found.
 
@@ -67,7 +68,8 @@ What is not met or not built is listed at the end and in signoff/pending.
 ## Commands
 
 The project needs ngspice 45, g++ with C++17, GNU make, Python 3, Verilator,
-Icarus Verilog and the SKY130 kit under `$PDK_ROOT`, and the sign-off tool
+Icarus Verilog, Magic, netgen, a Python with the klayout module named by
+`$PYTHON_EXE`, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool
 `signoff`, which judges every figure. Only the last line `SIGNOFF PASS` of
 `signoff run` is a sign-off. While rows are open the run ends in
 `SIGNOFF OPEN`, and signoff/pending lists each open row with its reason.
@@ -77,6 +79,7 @@ Icarus Verilog and the SKY130 kit under `$PDK_ROOT`, and the sign-off tool
 | `make lane` | runs the lane bench at tt (`CORNER=ss` or `ff` for the others) |
 | `make test` | builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending (this is what CI runs) |
 | `make check` | the unit tests alone: measurement programs, link model, byte logic lint, sequencer and reset tests, trim rule, channel |
+| `make layout` | draws dq_rx into build/layout/dq_rx.gds |
 | `make crossed` | each block's own deck at the crossings of the ranges, outside CI |
 | `bench/sim DECK CORNER` | runs one block deck by hand at one corner |
 
@@ -116,14 +119,18 @@ are those of that run, which equal those of the run before it.
 | tb/ | the Icarus reset test, the sequencer bench, and the harness that closes the logic around the model (byte_train, logic_bench) |
 | model/ | the link model with its tests |
 | tools/ | C++17 stimulus and measurement programs with their tests |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script that draws dq_rx |
+| signoff/ | the signoff configurations (abidqs.toml for the lane and the byte, dq_rx.toml for the drawn receiver), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | test inputs (tests/cases), fault patches (tests/faults), the trim rule and channel tests |
 
 ## Not met
 
-- The drawn dq_rx, its extraction and signoff/dq_rx.toml are not built, so
-  eye_width is met on the schematic only.
+- dq_rx is drawn (DRC and LVS clean, doc/plots/dq_rx_layout.png), but its
+  extraction misses rx_delay: 442 and 534 ps at ss against 300, and no
+  falling answer within 4 ns at ff, at the trip DACs' middle code. The lane
+  benches therefore still run the receiver's schematic, and eye_width is met
+  on the schematic only.
 - The stock OpenROAD flow of the byte logic is not built, and Yosys takes over
   20 CPU minutes on the present sequencer.
 - A lane 150 ps late trims with trips near its hold excursion on the
