@@ -21,9 +21,11 @@ strobe path has a differential receiver, a glitch-free gate, a coarse and fine
 delay line and a divide-by-four word clock.
 
 This edition of the datasheet covers one DQ path and the strobe path as
-schematics, the byte logic that trains them, and the link model on which it
-trains. Every figure names its bench or deck, its corner and its view. The
-drawn receiver and the flow of the byte logic are not built yet.
+schematics, the drawn data receiver, the byte logic that trains them, and the
+link model on which it trains. Every figure names its bench or deck, its
+corner and its view. The lane benches run the receiver's schematic, because
+its extraction misses its delay row, and the flow of the byte logic is not
+built yet.
 
 2 Operating conditions
 ======================
@@ -208,7 +210,7 @@ The tables below hold the block figures from each block's own deck at the
 schematic level. The budgets are those of the plan for the block. Each block
 note gives every code, the CPU time of the deck and the design changes.
 
-.. list-table:: dq_rx, decks dq_rx_trip.sp and dq_rx_delay.sp
+.. list-table:: dq_rx schematic, decks dq_rx_trip.sp, dq_rx_delay.sp and rx_step.sp
    :header-rows: 1
 
    * - Figure
@@ -217,28 +219,66 @@ note gives every code, the CPU time of the deck and the design changes.
      - ff
      - Budget
    * - trip at code 63, rising / falling (mV)
-     - 231.1 / 232.3
-     - 275.7 / 259.4
-     - 200.1 / 208.8
+     - 222 / 236
+     - 222 / 218
+     - 212 / 236
      - 205 / 210 / 190
    * - largest trip step (mV)
-     - 3.87
-     - 4.67
-     - 3.56
+     - 4.46
+     - 4.86
+     - 4.25
      - <= 5
    * - delay, 400 mV step, code 21, rising / falling (ps)
-     - 229 / 209
-     - 287 / 273
-     - 182 / 177
+     - 175 / 183
+     - 219 / 222
+     - 132 / 169
      - <= 300
+   * - delay, 400 mV step from 40 ohm, code 32, rising / falling (ps)
+     - 214 / 227
+     - 260 / 264
+     - 167 / 253
+     - <= 300 (rx_delay)
    * - static power (mW)
-     - 1.44
-     - 1.37
-     - 1.65
+     - 2.52
+     - 2.35
+     - 2.91
      -
 
 The untrimmed offset on 20 mismatch samples at tt (trip deck at code 0, run
-by hand) has a sigma of 9.9 mV against a budget of 12 mV.
+by hand) has a sigma of 12.4 mV against a budget of 12 mV (dq_rx note,
+section 5). The figures of this table are from the block's decks under
+bench/sim, except the code-32 delay, which is from signoff run of
+signoff/dq_rx.toml on the schematic.
+
+dq_rx is also drawn. The table below gives the drawn receiver from the
+signoff run of signoff/dq_rx.toml on this tree, extracted by Magic.
+
+.. list-table:: dq_rx drawn, signoff/dq_rx.toml
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - DRC errors (KLayout deck and Magic), LVS
+     - 0, match
+     -
+     -
+     - 0, match
+   * - area (um2), wiring (fF)
+     - 20,246, 1,051
+     -
+     -
+     -
+   * - delay, 400 mV step from 40 ohm, code 32, rising / falling (ps)
+     - 375 / 597
+     - 459 / 520
+     - 278 / none within 4 ns
+     - <= 300 (rx_delay)
+
+The extracted receiver misses rx_delay because its decision nodes carry
+about 20 fF of wiring each (dq_rx note, section 7).
 
 .. list-table:: dq_sampler, deck dq_sampler.sp
    :header-rows: 1
@@ -433,11 +473,13 @@ therefore the overshoot plus crosstalk, about 55 mV at 400 mV.
 The following are open. Each stands in signoff/pending or in its block
 note with its best figure.
 
-* The drawn receiver, its extraction and the eye width on the extracted
-  receiver.
+* The delay of the extracted receiver at the trip DACs' middle code (459
+  and 520 ps at ss, against 300), and the eye width on the extracted
+  receiver, which the lane benches do not run yet (0.491 UI at tt in one
+  run outside CI).
+* The untrimmed offset of dq_rx, sigma 12.4 mV at tt against a budget of
+  12 mV.
 * The stock OpenROAD flow of the byte logic.
-* Trim of a lane 150 ps late on the tt and ss tables (logic bench, 4 of 23
-  cases), and the timing margin at tt and ss (stretch).
 * The sampling offset at half speed (about 230 ps late at ss).
 * The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).

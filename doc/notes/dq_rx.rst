@@ -472,13 +472,16 @@ The present layout is DRC clean in the kit's KLayout deck and in Magic's
 full rules, and LVS matches (96 devices, 20 ports), from
 ``signoff run signoff/dq_rx.toml`` on this tree. Its area is 20,246 um2.
 Magic's extraction gives 1,051 fF of wiring. The figures below are from the
-same run at tt, together with the schematic's.
+same run (rx_step run by ``bench/run_deck.py``, 36 CPU seconds a corner),
+together with the schematic's from the block's own runs. The CI run with
+rx_step as a plain deck gave 442 / 534 ps at ss and 284 ps at ff on the
+same netlist; the two differ in ngspice's start-up settings.
 
 ======================================== ========= ========= =========
 Figure                                   tt        ss        ff
 ======================================== ========= ========= =========
 rx_step rise / fall, schematic (ps)      214 / 227 260 / 264 167 / 253
-rx_step rise / fall, extracted (ps)      375 / 597 442 / 534 284 / none
+rx_step rise / fall, extracted (ps)      375 / 597 459 / 520 278 / none
 ======================================== ========= ========= =========
 
 At ff the extracted receiver does not answer the falling step within
@@ -546,7 +549,7 @@ The failures met while drawing are listed below.
   carry.
 * The 200 mV swing row, mismatch at ss and ff, the half-speed mode on the
   trace and the crossed corners were not run on the present design.
-* rx_delay on the extracted receiver (section 7): 442 / 534 ps at ss and no
+* rx_delay on the extracted receiver (section 7): 459 / 520 ps at ss and no
   falling answer at ff, against 300 ps. The input pair is not interleaved
   and has no dummies yet, and the decision path needs a layout and a
   circuit that carry 20 fF of wiring on o and st.

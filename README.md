@@ -39,30 +39,35 @@ and runs the transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of this tree on 8 cores
-(`.ci/run`, signoff run of signoff/abidqs.toml), schematic view. The
+The table below is taken from the clean-clone CI run of commit ca1c4c5 on
+8 cores (`.ci/run`, signoff run of signoff/abidqs.toml and
+signoff/dq_rx.toml). The lane benches run the schematic of every block. The
 transistor lane carried 16 words of PRBS7 (256 burst bits plus the preamble
 word) once at each corner, which proves no error rate. Model figures are
 estimates from the link model with 10 ps rms jitter and 5 mV rms noise.
 
 | Figure | tt | ss | ff | Limit | Bench, view |
 | --- | --- | --- | --- | --- | --- |
-| Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 263 | 0, at least 254 | lane, schematic |
-| Eye width at the sampler input (UI) | 0.768 | 0.578 | 0.829 | 0.55 at ss (extracted receiver) | lane, schematic |
-| Model against transistors, eye width (%) | 4.2 | 13.1 | 2.2 | 20 | lane, model and schematic |
-| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 1.77 | 1.64 | 1.96 | 7 at tt | lane, schematic |
-| Sampling offset of clk / clkb from the eye centre (ps) | -0.4 / -0.2 | -22.8 / -28.2 | +2.4 / +5.8 | | lane, schematic |
-| Byte training from reset at a latency of 24 / 8 (us) | 33.8 / 33.8 | 34.2 / 34.2 | 35.1 / 35.2 | 40 | model |
-| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 18, 20 / 19 / 6, 10 / 2 | 20, 23 / 6 / 3, 4 / 2 | 19, 19 / 25 / 4, 3 / 1 | | model |
-| Timing margin at 1e-12, smallest of 8 lanes (UI, stretch) | 0 | 0 | 0.53 | 0.2 | model estimate |
+| Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 262 | 0, at least 254 | lane, schematic |
+| Eye width at the sampler input (UI) | 0.802 | 0.732 | 0.816 | 0.55 at ss (extracted receiver) | lane, schematic |
+| Model against transistors, eye width (%) | 3.5 | 4.6 | 3.6 | 20 | lane, model and schematic |
+| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 2.35 | 2.16 | 2.67 | 7 at tt | lane, schematic |
+| Sampling offset of clk / clkb from the eye centre (ps) | -20.2 / -20.1 | -9.1 / -14.5 | -18.3 / -12.1 | | lane, schematic |
+| Byte training from reset at a latency of 24 / 8 (us) | 35.97 / 35.99 | 35.61 / 35.63 | 35.85 / 35.87 | 40 | model |
+| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 19, 17 / 25 / 6, 7 / 2 | 20, 19 / 18 / 3, 3 / 2 | 22, 15 / 28 / 10, 2 / 2 | | model |
+| Timing margin at 1e-12, smallest of 8 lanes (UI, stretch) | 0.436 | 0.394 | 0.528 | 0.2 | model estimate |
 | Bit errors at 200 mV, bits compared | | 0 of 262 | | 0 at ss | rx200, schematic |
 | Bit errors at 0.8 Gb/s in half-speed mode, bits compared | | 0 of 262 | | 0 at ss | half, schematic |
-| First bit after idle exit (ns), errors in the first burst | 71.3, 0 of 38 | 71.4, 0 of 38 | 71.2, 0 of 39 | 100, 0 | idle, schematic |
-| Residual offset after trim, worst of 20 mismatch samples (mV) | 5.84 | | | 12 | trim, schematic |
+| First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, schematic |
+| Residual offset after trim, worst of 20 mismatch samples (mV) | 9.92 | | | 12 | trim, schematic |
 | Deskew range (ps) / largest step (ps) | | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
 | Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
-| Logic bench failures, trim failures reported, reset unknowns | 4, 2, 0 | | | 0, at least 1, 0 | logic |
+| Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 | | | 0, at least 1, 0 | logic |
+| dq_rx delay, 400 mV step, code 32, rising / falling (ps) | 375 / 597 | 459 / 520 | 278 / none in 4 ns | 300 | rx_step, extracted |
+| dq_rx DRC errors, LVS, area (um2) | 0, match, 20,246 | | | 0, match | dq_rx.toml, drawn |
 
+The drawn receiver is judged in signoff/dq_rx.toml only. On its schematic the
+same deck gives 214 / 227, 260 / 264 and 167 / 253 ps (dq_rx note).
 What is not met or not built is listed at the end and in signoff/pending.
 
 ## Commands
@@ -90,23 +95,29 @@ minutes of each bench at each corner it runs, from the same CI run.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements (about 5.4 min), tables, training on the model, transistor lane (801 instances, 203 ns) | tt, ss, ff | 17.8, 18.3, 19.5 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 4.9, 4.9, 5.0 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 15.9 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 30.0 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 9.5, 9.6, 9.9 |
-| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 19.4 in all |
-| deskew | dq_deskew over its 32 codes | ff, ss | 1.0, 1.1 |
+| lane | block measurements, tables, training on the model, transistor lane (807 instances, 203 ns) | tt, ss, ff | 22.9, 22.5, 23.9 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 4.8, 5.0, 5.4 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 20.1 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 36.8 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 12.8, 12.7, 12.4 |
+| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 21.7 in all |
+| deskew | dq_deskew over its 32 codes | ff, ss | 1.4, 1.5 |
 | logic | Icarus reset test and the logic bench on the model | none | 0.1 |
-| faults | three patched copies: the deskew bench at ff and ss, the model bench at tt, ss and ff, the logic bench | | about 18 (estimate, the fault runs print no sum) |
-| Sum | | | 166.9 of benches, about 185 with the faults, against 200 |
+| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.6, 0.6, 0.6 |
+| faults | four patched copies of abidqs.toml's benches (the deskew bench at ff and ss, the model bench at tt, ss and ff, the logic bench twice) and one of the layout | | about 19 (estimate from the benches they run; the fault runs print no sum) |
+| Sum | | | 203.8 of the abidqs benches, about 225 with rx_step and the faults, over the plan's 200 |
 
-The clean-clone CI run of commit 5a676bd (later commits change documents
-only) took 2,355 s (39 minutes) on 8 cores: about 2 minutes to build and run
-the unit tests, 1,806 s for the benches (set by the half bench) and 447 s for
-the faults. It ended
-`SIGNOFF OPEN` with every failing item in signoff/pending. The figures above
-are those of that run, which equal those of the run before it.
+The sum is over the plan's 200 CPU minutes. The same benches summed 166.9
+minutes in the previous clean-clone run on this machine. The deskew bench,
+whose deck and circuit did not change, took 1.4 and 1.5 minutes against 1.0
+and 1.1 then, and the idle bench of the run before this one, still on the
+former receiver, took 12.2 to 12.8 minutes against 9.5 to 9.9, so the host
+ran about a third slower; no bench was made cheaper in this tree.
+
+The clean-clone CI run of commit ca1c4c5 took 3,076 s (51 minutes) on 8
+cores: 2,227 s for the abidqs benches (set by the half bench), 684 s for
+their faults and about a minute for dq_rx.toml. It ended `SIGNOFF OPEN` for
+both configurations, with every failing item in signoff/pending.
 
 ## Tree
 
@@ -127,7 +138,7 @@ are those of that run, which equal those of the run before it.
 ## Not met
 
 - dq_rx is drawn (DRC and LVS clean, doc/plots/dq_rx_layout.png), but its
-  extraction misses rx_delay: 442 and 534 ps at ss against 300, and no
+  extraction misses rx_delay: 459 and 520 ps at ss against 300, and no
   falling answer within 4 ns at ff, at the trip DACs' middle code. The lane
   benches therefore still run the receiver's schematic, and eye_width is met
   on the schematic only.
