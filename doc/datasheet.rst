@@ -133,25 +133,25 @@ noise.
    * - PRBS7 bit errors in the lane, bits compared
      - 0 of 262
      - 0 of 262
-     - 0 of 263
+     - 0 of 262
      - 0, at least 254
      - lane, schematic
    * - eye width at the sampler data input (UI)
-     - 0.768
-     - 0.578
-     - 0.829
+     - 0.802
+     - 0.732
+     - 0.816
      - 0.55 at ss, extracted receiver
      - lane, schematic only
    * - energy, DQ and one eighth of the strobe path (pJ/bit)
-     - 1.77
-     - 1.64
-     - 1.96
+     - 2.35
+     - 2.16
+     - 2.67
      - 7 at tt
      - lane, schematic
    * - model against transistors, sampler-input eye width (%)
-     - 4.2
-     - 13.1
-     - 2.2
+     - 3.5
+     - 4.6
+     - 3.6
      - 20
      - lane, model and schematic
    * - PRBS7 at 200 mV, errors and bits compared
@@ -167,7 +167,7 @@ noise.
      - 0 at ss
      - half, schematic
    * - residual offset after trim, worst of 20 samples (mV)
-     - 5.84
+     - 9.92
      -
      -
      - 12
@@ -179,29 +179,36 @@ noise.
      - 150 at ff, 10 at ss (stretch)
      - deskew, schematic
    * - first bit after idle exit (ns), errors in the first burst
-     - 71.3, 0 of 38
+     - 71.2, 0 of 38
      - 71.4, 0 of 38
-     - 71.2, 0 of 39
+     - 71.1, 0 of 38
      - 100, 0
      - idle, schematic
    * - byte training from reset, latency 24 (us)
-     - 33.8
-     - 34.2
-     - 35.1
+     - 35.97
+     - 35.61
+     - 35.85
      - 40
      - model
    * - timing margin at 1e-12, smallest lane (UI)
-     - 0
-     - 0
-     - 0.53
+     - 0.436
+     - 0.394
+     - 0.528
      - 0.2 (stretch)
      - model estimate
+   * - dq_rx delay, 400 mV step, code 32, rising / falling (ps)
+     - 375 / 597
+     - 459 / 520
+     - 278 / none in 4 ns
+     - 300
+     - rx_step, extracted
 
-The lane samples within 1 ps of the eye centre at tt, 23 to 28 ps early at
-ss and 2 to 6 ps late at ff (clk and clkb). At 200 mV it samples 49 to 62 ps
-early at ss, and at half speed about 230 ps late of the centre of a 0.90 UI
-eye. The lane's block measurements take 5.3 to 5.5 CPU minutes a corner and
-its transistor run 13.5 to 14.7.
+The lane samples 20 ps early of the eye centre at tt, 9 to 14 ps early at ss
+and 12 to 18 ps early at ff (clk and clkb). At 200 mV it samples 1 to 12 ps
+early at ss, and at half speed about 220 to 234 ps late of the centre of a
+0.91 UI eye. The figures are from the clean-clone CI run of commit ca1c4c5,
+except the last row, from signoff run of signoff/dq_rx.toml on the present
+tree.
 
 5 Block results
 ===============

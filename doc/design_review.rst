@@ -81,7 +81,8 @@ yet is open in signoff/pending.
        lane.
      - Timed whole CI run on 8 cores, recorded in the README.
      - README: CPU minutes of every bench and the wall time of the
-       clean-clone run.
+       clean-clone run (51 minutes for commit ca1c4c5, faults 684 s). The
+       layout fault runs LVS of dq_rx alone in seconds.
    * - R6
      - A 20 ps fine step at ss is 11.4 ps at ff, so 64 settings spanned at
        most 727 ps and no whole eye was seen at ff.
@@ -161,9 +162,12 @@ yet is open in signoff/pending.
        at most 300, dq_deser redrawn, block measurements within 5 CPU
        minutes, no waiting time simulated.
      - Every bench prints cpu_s, the README sums them.
-     - 801 instances (dqs_delay 248, dq_deser 187). lane: about 4.5 CPU
-       minutes of block measurements and 12 to 13 of transistor lane a
-       corner.
+     - 807 instances (dqs_delay 248, dq_deser 187, dq_rx 96). lane: 22.5
+       to 23.9 CPU minutes a corner in the CI run of commit ca1c4c5, and the
+       benches sum to 203.8 CPU minutes, over the plan's 200, on a host that
+       ran the unchanged deskew deck about a third slower than the run
+       before (README). The extracted dq_rx would add about 8 CPU minutes
+       to each lane corner (dq_rx note, section 7).
    * - R15
      - The trim rule and the measured hold excursions left the midpoint of
        the trips about 10 mV off with no mismatch.
