@@ -297,13 +297,15 @@ module abidqs_sequencer #(
     logic [LANES-1:0][7:0] lane_centre;
     logic [7:0]            align_position;
     logic [LANES-1:0][4:0] align_deskew;
+    logic [6:0]            deskew_ratio;
+
+    assign deskew_ratio = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
 
     always_comb begin
         logic [LANES-1:0][3:0] run_low;
         logic [LANES-1:0][3:0] run_high;
         logic                  going;
         logic [3:0]            shortest;
-        logic [6:0]            ratio;
         logic [15:0]           scaled;
 
         shortest = 4'd15;
@@ -335,9 +337,8 @@ module abidqs_sequencer #(
             lane_centre[l] = 8'((9'(tap_position[run_low[l]]) + 9'(tap_position[run_high[l]]) + 9'd1) >> 1);
             if (lanes_seen[l] && lane_centre[l] > align_position) align_position = lane_centre[l];
         end
-        ratio = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
         for (int l = 0; l < LANES; l++) begin
-            scaled = lanes_seen[l] ? (16'(align_position - lane_centre[l]) * 16'(ratio) + 16'd8) >> 4 : 16'd0;
+            scaled = lanes_seen[l] ? (16'(align_position - lane_centre[l]) * 16'(deskew_ratio) + 16'd8) >> 4 : 16'd0;
             align_deskew[l] = (scaled > 16'd31) ? 5'd31 : scaled[4:0];
         end
     end
@@ -640,20 +641,17 @@ module abidqs_sequencer #(
     always_comb begin
         logic [7:0]  search_span;
         logic [8:0]  width;
-        logic [6:0]  ratio;
         logic [6:0]  middle;
         logic [16:0] slack;
         logic [16:0] estimate;
 
         search_span = right_guarded - left_guarded;
-        ratio       = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
         for (int l = 0; l < LANES; l++) begin
             middle   = 7'((7'(deskew_left[l]) + 7'(search_count[l]) + 7'd1) >> 1);
             width    = {1'b0, eye_right[l]} - {1'b0, eye_left[l]};
             slack    = '0;
-            estimate = '0;
             if (!width[8] && width[7:0] > search_span)
-                slack = 17'(width[7:0] - search_span) * 17'(ratio);
+                slack = 17'(width[7:0] - search_span) * 17'(deskew_ratio);
             // middle = right code + half the slack; the slack is in sixteenths
             estimate = 17'(search_count[l]) + ((slack + 17'd16) >> 5);
             if (deskew_left[l] >= 5'd30 && estimate > 17'(middle))

@@ -248,11 +248,21 @@ TableSet bench_tables(const std::string& folder, const std::string& corner, bool
     return set;
 }
 
+namespace {
+
+// Mean fine step of the strobe line at coarse code 0
+double fine_step_ps(const Tables& tables)
+{
+    return (tables.strobe_ps(0, fine_codes - 1, false) - tables.strobe_ps(0, 0, false)) / (fine_codes - 1);
+}
+
+}
+
 std::array<int, 4> coarse_weights(const Tables& tables)
 {
     std::array<int, 4> weights = {12, 21, 42, 81};
     double origin = tables.strobe_ps(0, 0, false);
-    double fine = (tables.strobe_ps(0, fine_codes - 1, false) - origin) / (fine_codes - 1);
+    double fine = fine_step_ps(tables);
     if (!(fine > 0))
         return weights;
     for (int bit = 0; bit < 4; ++bit) {
@@ -264,7 +274,7 @@ std::array<int, 4> coarse_weights(const Tables& tables)
 
 int deskew_per_fine(const Tables& tables)
 {
-    double fine = (tables.strobe_ps(0, fine_codes - 1, false) - tables.strobe_ps(0, 0, false)) / (fine_codes - 1);
+    double fine = fine_step_ps(tables);
     double deskew = (tables.deskew_rise_ps[deskew_codes - 1] + tables.deskew_fall_ps[deskew_codes - 1]
                      - tables.deskew_rise_ps[0] - tables.deskew_fall_ps[0])
                     / (2.0 * (deskew_codes - 1));
