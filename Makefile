@@ -36,7 +36,7 @@ check: tools model
 # Everything that CI runs
 test: check signoff
 
-# Lane bench at one corner, on the schematic
+# Lane bench at one corner, with the extracted receiver
 lane: all
 	signoff sim signoff/abidqs.toml lane --corner $(CORNER)
 

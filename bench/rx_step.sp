@@ -12,6 +12,7 @@ dq_rx step delay, receiver alone
 .param swing=0.4 edge=80p
 .csparam vhalf={vdd/2}
 .csparam vmid={swing/2}
+.csparam vtau={0.632*swing}
 .option method=gear
 
 * ----------------------------------------------------------------------------
@@ -64,8 +65,10 @@ XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 .control
 set noaskquit
 tran 1p 12n
-meas tran t_rise trig v(pad) val=$&vmid rise=1 targ v(out) val=$&vhalf rise=1
-meas tran t_fall trig v(pad) val=$&vmid fall=1 targ v(out) val=$&vhalf fall=1
+* out is only timed after rst falls, because it may leave the operating
+* point high and settle low while rst parks o
+meas tran t_rise trig v(pad) val=$&vmid rise=1 targ v(out) val=$&vhalf td=3n rise=1
+meas tran t_fall trig v(pad) val=$&vmid fall=1 targ v(out) val=$&vhalf td=7n fall=1
 let delay_rise_ps = t_rise*1e12
 let delay_fall_ps = t_fall*1e12
 let delay_ps = delay_rise_ps
@@ -75,6 +78,11 @@ end
 echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "delay_ps = $&delay_ps"
+
+* RC lag, pad at half the step to dly at 63% of it
+meas tran t_tau trig v(pad) val=$&vmid rise=1 targ v(x1.dly) val=$&vtau rise=1
+let tau_ps = t_tau*1e12
+echo "tau_ps = $&tau_ps"
 quit
 .endc
 .end

@@ -1,6 +1,9 @@
 abidqs trim: difference signal through pad, channel and dq_rx
+* ============================================================================
+* trim_rx.sp : training burst into dq_rx for the trim bench
+* ============================================================================
 * Codes, frame times and stimulus sources come from codes.spice and the
-* frame.spice that bench/lane.py writes into the run folder.
+* frame.spice that bench/trim.py writes into the run folder.
 .include spice/dq_pad.spice
 .include spice/dq_rx.spice
 .include channel/trace.spice
@@ -30,6 +33,8 @@ X_PADB far_b vdd_dq 0 dq_pad
 * ----------------------------------------------------------------------------
 * Receiver at the scan code
 * ----------------------------------------------------------------------------
+* rst holds the state low through the operating point, because pad and dly
+* are equal there and both states are stable.
 V_EN   en   0 {vdd}
 V_HALF half 0 {vdd*half_mode}
 V_RST  rst_src 0 PWL(0 {vdd} {t_open} {vdd} {t_open+100p} 0)
@@ -49,12 +54,19 @@ V_TF5 tf5 0 {vdd*(floor(tf_code/32)-2*floor(tf_code/64))}
 X_RX  far_v rx_out en rst half tr0 tr1 tr2 tr3 tr4 tr5 tf0 tf1 tf2 tf3 tf4 tf5 ibias vdd_dq 0 dq_rx
 C_OUT rx_out 0 10f   $ dq_deskew input
 
-.option method=gear
+* ----------------------------------------------------------------------------
+* Transient
+* ----------------------------------------------------------------------------
+* KLU factors the 2,100 equations of the trace and the extracted receiver in
+* a third less time than the default solver.  Its first peaks come out 0.1
+* to 0.15 mV higher, within the relative tolerance.
+.option method=gear klu
 .tran 2p {t_stop} 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save v(far_v) v(x_rx.dly) v(rx_out)
 run
 wrdata rx.txt v(far_v) v(x_rx.dly) v(rx_out)
 quit

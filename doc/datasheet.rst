@@ -225,40 +225,43 @@ note gives every code, the CPU time of the deck and the design changes.
      - ss
      - ff
      - Budget
-   * - trip at code 63, rising / falling (mV)
-     - 222 / 236
-     - 222 / 218
-     - 212 / 236
+   * - trip range, rising / falling (mV)
+     - 232 / 250
+     - 220 / 217
+     - 218 / 248
      - 205 / 210 / 190
    * - largest trip step (mV)
-     - 4.46
+     - 4.75
      - 4.86
-     - 4.25
+     - 4.44
      - <= 5
+   * - trips at code 0, rising / falling (mV)
+     - -6.5 / 6.5
+     - 3.5 / -3.5
+     - -15.3 / 15.3
+     -
    * - delay, 400 mV step, code 21, rising / falling (ps)
-     - 175 / 183
-     - 219 / 222
-     - 132 / 169
+     - 93 / 133
+     - 127 / 159
+     - 63 / 119
      - <= 300
    * - delay, 400 mV step from 40 ohm, code 32, rising / falling (ps)
-     - 214 / 227
-     - 260 / 264
-     - 167 / 253
+     - 108 / 149
+     - 141 / 178
+     - 81 / 131
      - <= 300 (rx_delay)
    * - static power (mW)
+     - 2.48
      - 2.52
-     - 2.35
-     - 2.91
+     - 2.75
      -
 
-The untrimmed offset on 20 mismatch samples at tt (trip deck at code 0, run
-by hand) has a sigma of 12.4 mV against a budget of 12 mV (dq_rx note,
-section 5). The figures of this table are from the block's decks under
-bench/sim, except the code-32 delay, which is from signoff run of
-signoff/dq_rx.toml on the schematic.
+The figures of this table come from ``signoff sim`` runs of the block's
+decks on its schematic in this tree (dq_rx note, sections 3 and 7).
 
-dq_rx is also drawn. The table below gives the drawn receiver from the
-signoff run of signoff/dq_rx.toml on this tree, extracted by Magic.
+dq_rx is drawn, and every bench of the lane simulates its extraction. The
+table below gives the drawn receiver from the signoff run of
+signoff/dq_rx.toml, extracted by Magic.
 
 .. list-table:: dq_rx drawn, signoff/dq_rx.toml
    :header-rows: 1
@@ -273,19 +276,25 @@ signoff run of signoff/dq_rx.toml on this tree, extracted by Magic.
      -
      -
      - 0, match
-   * - area (um2), wiring (fF)
-     - 20,246, 1,051
+   * - area (um2), wiring (fF), device instances
+     - 10,797, 854, 186
      -
      -
      -
    * - delay, 400 mV step from 40 ohm, code 32, rising / falling (ps)
-     - 375 / 597
-     - 459 / 520
-     - 278 / none within 4 ns
+     - 171 / 237
+     - 221 / 279
+     - 129 / 212
      - <= 300 (rx_delay)
+   * - RC lag, pad at half the step to dly at 63% (ps), schematic / extracted
+     - 243 / 296
+     - 349 / 414
+     - 179 / 224
+     -
 
-The extracted receiver misses rx_delay because its decision nodes carry
-about 20 fF of wiring each (dq_rx note, section 7).
+The extraction adds 60 to 100 ps to the step delay. It meets rx_delay with
+a 200 fF XC_NEUT, which turns o the way the pad went before the difference
+has built up (dq_rx note, section 6, failure 28).
 
 .. list-table:: dq_sampler, deck dq_sampler.sp
    :header-rows: 1

@@ -57,6 +57,7 @@ VIA3_SPACE   = 200
 
 STRIP        = 290   # source or drain diffusion, contact 170 with 60 either side
 GATE_EXT     = 130   # poly.8
+DUMMY_SPACE  = 75    # poly.4, dummy finger to the diffusion
 GATE_CONTACT = 300   # diffusion edge to the gate contact, above licon.14 and met1 spacing
 SOURCE_BUS   = 290
 BUS_GAP      = 250
@@ -152,13 +153,15 @@ def via_stack(cell, x, y, lower, upper):
 # MOS transistor
 # ----------------------------------------------------------------------------
 
-def mos(cell, kind, w, l, fingers, x=0, y=0, thin_drain=False):
+def mos(cell, kind, w, l, fingers, x=0, y=0, thin_drain=False, dummies=False):
     """nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
 
     Gates are vertical, sources take the even strips, drains the odd ones.
     Terminals: g on met1 above, s on met1 below, d on met2 across the middle.
     thin_drain leaves the drain strips on li1 with met1 only under their via,
     which cuts the metal coupling of drain to source in a wide device.
+    dummies adds a floating poly finger on the field beyond each end, so the
+    end gates see the same neighbours as the inner ones.
     """
     # A finger off the 5 nm grid is rounded to it; LVS allows 1%.
     length = nm(l)
@@ -204,6 +207,9 @@ def mos(cell, kind, w, l, fingers, x=0, y=0, thin_drain=False):
     for index in range(fingers):
         gx = x + STRIP + index * pitch
         rect(cell, "poly", gx, y - GATE_EXT, gx + length, contact_y - 50)
+    if dummies:
+        for gx in (diff.left - DUMMY_SPACE - length, diff.right + DUMMY_SPACE):
+            outline += rect(cell, "poly", gx, y - GATE_EXT, gx + length, top + GATE_EXT)
 
     # source and drain strips
     # Every met1 strip is 0.26 um wide, so that a drain's via has 0.055 um of
@@ -457,21 +463,22 @@ def read_devices(path):
 ROWS = [
     ("row", False, ["XMN_RI0", "XMN_RI1", "XMN_RI2", "XMN_RI3", "XMN_RI4", "XMN_RI5",
                     "XMN_FI0", "XMN_FI1", "XMN_FI2", "XMN_FI3", "XMN_FI4", "XMN_FI5",
-                    "XMN_ENI", "XMN_RSTI", "XMN_HALFI", "XMN_HOLDA", "XMN_HOLDB", "XMN_HOLDI",
+                    "XMN_ENI", "XMN_RSTI", "XMN_HALFI",
                     "XMN_BEN", "XMN_BCLAMP"]),
     ("row", False, ["XMP_RI0", "XMP_RI1", "XMP_RI2", "XMP_RI3", "XMP_RI4", "XMP_RI5",
                     "XMP_FI0", "XMP_FI1", "XMP_FI2", "XMP_FI3", "XMP_FI4", "XMP_FI5",
-                    "XMP_ENI", "XMP_RSTI", "XMP_HALFI", "XMP_HOLDA", "XMP_HOLDB", "XMP_HOLDI", "XMP_BOFF"]),
+                    "XMP_ENI", "XMP_RSTI", "XMP_HALFI", "XMP_BOFF",
+                    "XMP_ORST"]),
     ("row", False, ["XMP_RU0A", "XMP_RU1", "XMP_RU2", "XMP_RU3", "XMP_RU4", "XMP_RU5", "XMP_BIAS",
                     "XMP_FU0A", "XMP_FU1", "XMP_FU2", "XMP_FU3", "XMP_FU4", "XMP_FU5"]),
     ("row", True,  ["XMP_RS0", "XMP_RS1", "XMP_RS2", "XMP_RS3", "XMP_RS4", "XMP_RS5",
                     "XMP_FS0", "XMP_FS1", "XMP_FS2", "XMP_FS3", "XMP_FS4", "XMP_FS5"]),
-    ("own", False, ["XMP_RU0B", "XMP_TAILN", "XR_DEG", "XMP_TAILP", "XMP_FU0B"]),
-    ("own", False, ["XMP_FON", "XMP_INN", "XMP_INP", "XMP_RON", "XMP_OEN", "XMP_DEC", "XMP_FDUMP",
-                    "XMP_NANDS", "XMP_RDUMP", "XMP_DRV", "XMP_NANDH", "XMP_DECEN", "XMP_ORST"]),
-    ("row", True,  ["XMN_HALF", "XMN_LDN", "XMN_LDP", "XMN_OFF", "XMN_DEC", "XMN_DECEN", "XMN_NANDS",
-                    "XMN_NANDH", "XMN_DRV", "XMN_HALFOFF"]),
-    ("own", False, ["XC_NEUT", "XR_DLY", "XC_DLY", "XC_HALF"]),
+    ("own", False, ["XMP_RU0B", "XMP_TAILN", "XR_DEG", "XMP_TAILP", "XMP_FU0B", ["XMP_DECEN"]]),
+    ("own", False, ["XMP_INN", "XMP_INP", ["XMP_FON", "XMP_RON", "XMP_OEN", "XMP_DEC", "XMP_SB",
+                                           "XMP_FDUMP", "XMP_RDUMP", "XMP_DRV"]]),
+    ("row", True,  ["XMN_LDN", "XMN_LDP", "XMN_OFF", "XMN_DEC", "XMN_DECEN", "XMN_SB",
+                    "XMN_DRV"]),
+    ("own", True,  ["XMN_HALFOFF", "XMN_HALF", "XC_NEUT", "XR_DLY", "XC_DLY", "XC_HALF"]),
 ]
 
 DEVICE_GAP   = 1200
@@ -486,12 +493,14 @@ GATE_REACH   = 500     # gate met1 carried left of the device to its stub
 SPINE        = 490
 SPINE_PITCH  = 900
 
-# Nets of the input stage and the decision node keep an empty track on
-# either side, because a few femtofarads of coupling into o or d2 slow the
-# comparator.
-QUIET = {"pad", "dly", "o", "d2", "s1", "s2"}
+# The outputs of the input pair keep an empty track on either side,
+# because a few femtofarads of coupling into o or d2 slow the comparator.
+# Nets shared by two rows take their tracks in FIRST's order, so that the
+# decision path lies nearest the rows and its stubs stay short.
+QUIET = {"o", "d2", "s1", "s2"}
+FIRST = ["o", "st", "sb", "d2"]
 CLEAR = PADS["met2"] + 300    # least distance of two stubs that pass each other
-THIN_DRAIN = {"XMP_INP", "XMP_INN"}
+PAIR = {"XMP_INP", "XMP_INN"}
 
 
 class Block:
@@ -500,6 +509,7 @@ class Block:
     def __init__(self, cell):
         self.cell = cell
         self.stubs = []
+        self.plates = []
 
     def stub(self, net, x, y, level, side):
         self.stubs.append({"net": net, "x": snap(x), "y": snap(y), "level": level, "side": side})
@@ -513,7 +523,8 @@ def draw_mos(block, name, device, x, y, flip=False):
     fingers = int(device.get("nf", 1)) * int(device.get("m", 1))
     layout = block.cell.layout()
     cell = layout.create_cell(name)
-    drawn = mos(cell, kind, w * int(device.get("m", 1)), l, fingers, thin_drain=name in THIN_DRAIN)
+    drawn = mos(cell, kind, w * int(device.get("m", 1)), l, fingers, thin_drain=name in PAIR,
+                dummies=name in PAIR)
 
     # gate carried left on met1, clear of the drain stub
     g = drawn["g"]
@@ -539,6 +550,11 @@ def place_row(block, devices, names, rings, y, flip=False):
     them all, or "own" for a ring around every MOS, tied to its bulk."""
     x, outline, kinds = 0, db.Box(), set()
     for name in names:
+        if isinstance(name, list):
+            group = place_group(block, devices, name, x, y, flip)
+            outline += group
+            x = group.right + WELL_GAP
+            continue
         device = devices.pop(name)
         model = device["model"]
         if "res_high_po" in model:
@@ -550,10 +566,14 @@ def place_row(block, devices, names, rings, y, flip=False):
         elif "cap_mim" in model:
             w, l = float(device["w"]), float(device["l"])
             drawn = cap_mim(block.cell, w, l, x + CAP_TOP_LEAD + PADS["met3"], y + CAPM_M3 + CAP_CLEAR)
+            block.plates.append(drawn["box"])
             top, bottom = device["nets"][0], device["nets"][1]
             for net, point, level in ((top, drawn["top"], "met4"), (bottom, drawn["bottom"], "met3")):
                 via_stack(block.cell, point.x, point.y, "met2", level)
                 block.stub(net, point.x, point.y, "met2", "down")
+            # tracks above keep the same clearance from the bottom plate as those below
+            drawn["box"] = db.Box(drawn["box"].left, drawn["box"].bottom, drawn["box"].right,
+                                  drawn["box"].top + CAP_CLEAR)
             gap = CAP_GAP
         else:
             kind = "nfet" if "nfet" in model else "pfet"
@@ -585,6 +605,27 @@ def place_row(block, devices, names, rings, y, flip=False):
     return outline
 
 
+def place_group(block, devices, names, x, y, flip):
+    """MOS of one kind and bulk side by side in one tap ring, inside a row of own rings."""
+    outline, kinds = db.Box(), set()
+    x += RING_SPACE + TAP_WIDTH
+    for name in names:
+        device = devices.pop(name)
+        kind = "nfet" if "nfet" in device["model"] else "pfet"
+        kinds.add((kind, device["nets"][3]))
+        base = y + RING_SPACE + TAP_WIDTH + (300 if flip else BUS_GAP + SOURCE_BUS + 300)
+        drawn = draw_mos(block, name, device, x + GATE_REACH + 160, base, flip)
+        outline += drawn["box"]
+        x = drawn["box"].right + DEVICE_GAP
+    if len(kinds) != 1:
+        raise SystemExit("dq_rx.py: a shared ring holds MOS of one kind and bulk only")
+    kind, bulk = kinds.pop()
+    ring = tap_ring(block.cell, outline.enlarged(RING_SPACE, RING_SPACE), "ptap" if kind == "nfet" else "ntap")
+    side = "top" if flip else "bottom"
+    block.stub(bulk, ring[side].left + 300, ring[side].center().y, "met1", "up" if flip else "down")
+    return ring["outer"].enlarged(NWELL_PDIFF, NWELL_PDIFF) if kind == "pfet" else ring["outer"]
+
+
 def dq_rx(layout, schematic=SCHEMATIC):
     # A first pass in a scratch layout finds the nets of every channel, so
     # that the second can leave each channel its own height.
@@ -598,7 +639,8 @@ def dq_rx(layout, schematic=SCHEMATIC):
         devices = read_devices(schematic)
         y, outlines = 0, []
         for index, (rings, flip, names) in enumerate(ROWS):
-            missing = [name for name in names if name not in devices]
+            flat = [n for name in names for n in (name if isinstance(name, list) else [name])]
+            missing = [name for name in flat if name not in devices]
             if missing:
                 raise SystemExit(f"dq_rx.py: not in the schematic: {' '.join(missing)}")
             outline = place_row(block, devices, names, rings, y, flip)
@@ -608,8 +650,8 @@ def dq_rx(layout, schematic=SCHEMATIC):
         if devices:
             raise SystemExit(f"dq_rx.py: not placed: {' '.join(sorted(devices))}")
         if heights is None:
-            heights = [channel_tracks(channel_order(block, outlines, index)) * TRACK_PITCH + 2 * CHANNEL_GAP
-                       for index in range(-1, len(outlines))]
+            slots, _ = plan_channels(block, outlines)
+            heights = [len(slots[index]) * TRACK_PITCH + 2 * CHANNEL_GAP for index in range(-1, len(outlines))]
     route(block, outlines)
     return cell
 
@@ -629,7 +671,7 @@ def channel_order(block, outlines, index):
 
     rising, falling = stubs("up", index), stubs("down", index + 1)
     below, above = {s["net"] for s in rising}, {s["net"] for s in falling}
-    shared = sorted(below & above, key=lambda net: (net not in QUIET, net))
+    shared = sorted(below & above, key=lambda net: (FIRST.index(net) if net in FIRST else len(FIRST), net))
     single = []
     for net in shared:
         # a later single track lies above the earlier ones, so its rising
@@ -644,8 +686,73 @@ def channel_order(block, outlines, index):
     return order
 
 
-def channel_tracks(order):
-    return sum(1 + 2 * (net in QUIET) for net, _ in order)
+def plan_channels(block, outlines):
+    """Tracks of every channel from the bottom, and the x of every spine.
+
+    A net with tracks in more than one channel, or two in one, gets a met4
+    spine near the middle of its terminals, at least a pitch from the next
+    spine. Within the group of one-sided nets below or above the shared
+    ones, nets whose spans do not overlap share a track (left edge first),
+    while a net of QUIET keeps a track of its own with an empty one on either
+    side.
+    """
+    orders = {index: channel_order(block, outlines, index) for index in range(-1, len(outlines))}
+    keys = {}
+    for index, order in orders.items():
+        for net, side in order:
+            keys.setdefault(net, []).append((index, side))
+    wanted = {}
+    for net, own in keys.items():
+        if len(own) > 1:
+            xs = sorted(stub["x"] for stub in block.stubs if stub["net"] == net)
+            wanted[net] = xs[len(xs) // 2]
+    # a spine steps right past the met4 top plate of any capacitor in the
+    # rows that it crosses
+    spines, last = {}, None
+    for net in sorted(wanted, key=lambda name: (wanted[name], name)):
+        x = wanted[net] if last is None else max(wanted[net], last + SPINE_PITCH)
+        channels = [index for index, _ in keys[net]]
+        low, high = outlines[min(channels) + 1].bottom, outlines[max(channels)].top
+        moved = True
+        while moved:
+            moved = False
+            for plate in block.plates:
+                if plate.top > low and plate.bottom < high and \
+                        plate.left - SPINE_PITCH < x < plate.right + SPINE_PITCH:
+                    x, moved = plate.right + SPINE_PITCH, True
+        spines[net] = last = snap(x)
+
+    slots = {}
+    for index, order in orders.items():
+        def span(net, side):
+            xs = [stub["x"] for stub in block.stubs if stub["net"] == net and row_of(stub, outlines) ==
+                  (index if stub["side"] == "up" else index + 1) and side in (stub["side"], "both")]
+            xs += [spines[net]] * (net in spines)
+            return min(xs), max(xs)
+
+        tracks = []
+        for group in ("up", "both", "down"):
+            members = [(net, side) for net, side in order if side == group]
+            if group == "both":
+                # kept in the order that channel_order checked for clashes
+                packed = [[item] for item in members]
+            else:
+                packed = []
+                for item in sorted(members, key=lambda item: (span(*item)[0], item[0])):
+                    low = span(*item)[0]
+                    fits = [track for track in packed if item[0] not in QUIET and track[0][0] not in QUIET
+                            and span(*track[-1])[1] + TRACK_PITCH + PADS["met3"] < low]
+                    if fits:
+                        fits[0].append(item)
+                    else:
+                        packed.append([item])
+            for track in packed:
+                quiet = track[0][0] in QUIET
+                tracks += [[]] * quiet + [track] + [[]] * quiet
+        slots[index] = tracks
+    return slots, spines
+
+
 
 
 def row_of(stub, outlines):
@@ -660,31 +767,17 @@ def route(block, outlines):
     tracks = {}
 
     # tracks of every channel
-    for index in range(-1, len(outlines)):
-        order = channel_order(block, outlines, index)
+    slots, spines = plan_channels(block, outlines)
+    for index, order in slots.items():
         if not order:
             continue
         if index >= 0:
             base = outlines[index].top + CHANNEL_GAP
         else:
-            base = outlines[0].bottom - CHANNEL_GAP - channel_tracks(order) * TRACK_PITCH
-        position = 0
-        for net, side in order:
-            position += net in QUIET
-            tracks.setdefault(net, {})[(index, side)] = base + position * TRACK_PITCH + TRACK // 2
-            position += 1 + (net in QUIET)
-
-    # nets with more than one track get a met4 spine near the middle of their
-    # terminals, at least a pitch from the next spine
-    wanted = {}
-    for net, own in tracks.items():
-        if len(own) > 1:
-            xs = sorted(stub["x"] for stub in block.stubs if stub["net"] == net)
-            wanted[net] = xs[len(xs) // 2]
-    spines, last = {}, None
-    for net in sorted(wanted, key=lambda name: (wanted[name], name)):
-        x = wanted[net] if last is None else max(wanted[net], last + SPINE_PITCH)
-        spines[net] = last = snap(x)
+            base = outlines[0].bottom - CHANNEL_GAP - len(order) * TRACK_PITCH
+        for position, track in enumerate(order):
+            for net, side in track:
+                tracks.setdefault(net, {})[(index, side)] = base + position * TRACK_PITCH + TRACK // 2
 
     # stubs to their tracks
     reach, vias = {}, {}

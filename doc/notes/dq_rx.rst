@@ -6,11 +6,12 @@ dq_rx receives one DQ pad without a reference voltage. The pad is compared
 with a copy of itself delayed by a res_high_po and cap_mim_m3_1 network, and
 a continuous-time comparator with trimmed hysteresis flips on the first peak
 of the difference and holds through the ringing that follows. It is drawn
-(section 7); the wires that leave it are estimated in the lane top.
-At ss a 400 mV step with both trips at mid-range (code 32) takes at most
-264 ps from the pad crossing to out (``rx_step.sp``, limit 300 ps). Each
-trip spans 0 to at least 212 mV in steps of at most 4.9 mV at every
-corner, and the block draws 2.52 mW at tt.
+(section 7), and every bench of the lane simulates Magic's extraction of
+it; the wires that leave it are estimated in the lane top. At ss a 400 mV
+step with both trips at mid-range (code 32) takes at most 279 ps from the
+pad crossing to out on the extraction and 178 ps on the schematic
+(``rx_step.sp``, limit 300 ps). Each trip spans 0 to at least 217 mV in
+steps of at most 4.9 mV at every corner, and the block draws 2.48 mW at tt.
 
 1 Design
 ========
@@ -32,25 +33,31 @@ widened the spread of the delay.
 --------------
 
 The input pair is PMOS (W = 30, L = 0.25, nf = 6), pad on XMP_INP and dly on
-XMP_INN, each with its well tied to its source and its own tail of 64
-units (530 uA at tt). XR_DEG (1.42 kohm at tt) between the two sources
+XMP_INN, each with its well tied to its source and its own tail of eight
+10.5 um fingers, which carries about the current of 64 unit devices at tt
+(5% more at ss and 10% less at ff, because a 1 um unit carries more
+current per micron than a wide finger). XR_DEG (1.42 kohm at tt) between the two sources
 degenerates the pair, so the differential current stays close to linear
 over most of the trip range. At the top code the DAC moves about 240 uA
 from one side to the other at tt. The pad side drives node o, which is the
 only high-gain node, against an NMOS mirror of the dly-side current
 (XMN_LDN, XMN_LDP). The pad
 edge is fast and its side has low impedance, so the drain swing of o kicks
-the pad and not the RC node. XC_NEUT (27 fF) from pad to the mirror input
-cancels the Cgd kick of XMP_INP on o, which otherwise held o back for about
-40 ps at each edge.
+the pad and not the RC node. XC_NEUT (about 200 fF, a 10 um MIM square)
+from pad to the mirror input first cancels the Cgd kick of XMP_INP on o
+and then moves d2, and with it the pull-down of o, the way the pad went,
+before the difference has built up. At 27 fF it only cancelled the kick,
+and the drawn receiver did not answer a falling step at code 32
+(section 6, failure 28). The DC trips do not depend on it.
 
 o swings between about 0.25 and 1.2 V. An inverter (XMP_DEC, XMN_DEC) with
-its threshold near the middle of that swing turns o into the state st. A
-NAND gate of st and holdb gives sb, and XMP_DRV and XMN_DRV give out. hold
-is high while rst is high or en is low, so sb is forced high and out low.
-The state st drives only two steering gates and the NAND, so the gate
-load on o is 15 um of width. The header XMP_DECEN opens while en is low
-and XMN_DECEN then holds st low. The header costs about 9 ps at ss.
+its threshold near the middle of that swing turns o into the state st. An
+inverter (XMP_SB, XMN_SB) gives sb, and XMP_DRV and XMN_DRV give out. Both
+holds act on st: while rst is high XMP_ORST and XMP_OEN park o high, and
+while en is low the header XMP_DECEN opens and XMN_DECEN holds st low, so
+out is low in either case without a gate of its own. The state st drives
+only two steering gates and the sb inverter, so the gate load on o is
+20 um of width. The header costs about 9 ps at ss.
 
 1.3 Trip DACs
 -------------
@@ -87,11 +94,13 @@ The bench sink draws 20 uA from ibias through the series switch XMN_BEN
 into the diode XMP_BIAS (two units). en low opens the switch, parks pb at
 vdd so that every tail and DAC unit is off, holds ibias near vss so that the
 sink draws from vss and not from vdd, and parks o at vss. The mirror line
-carries 196 units of 0.35 um^2 (2 in the diode, 128 in the tails and 33 in
-each DAC). pb comes within 10 mV of its final value 26.5 ns after en rises
+carries 2 units of 0.35 um^2 in the diode, 33 in each DAC and two tails of
+84 um by 0.35 um, about 81 um^2 of gate in all. For the former 196 units
+(68.6 um^2) pb came within 10 mV of its final value 26.5 ns after en rose
 at ss and 23.4 ns at ff, against 19.0 and 17.4 ns for the design with a
 diode of three units and 50-unit tails, on the same scratch bench. The
-limit is 30 ns.
+limit is 30 ns. The present line was not measured on that bench; the idle
+bench of the lane times the whole exit.
 
 While rst is high and en is high, XMP_ORST and XMP_OEN in series pull o
 high, which sets st low. They overcome the falling DAC at code 63 within
@@ -100,7 +109,10 @@ on o with the bias off drives XMP_INP backwards through XR_DEG into the
 load diode (see section 6, failure 6). With en low and the pad low, the
 block drew 163 nA from vdd at ss and 41 nA at ff with every code at 1, st
 stayed below 4 mV and out below 0.1 mV. While rst was high after en rose,
-out stayed below 1.5 mV and st stayed low through a pad pulse.
+out stayed below 1.5 mV and st stayed low through a pad pulse. These runs
+were made with the former NAND on sb. With the inverter, out follows st,
+and in ``rx_step.sp`` out left the operating point high at ff and fell
+within 1.1 ns while rst parked o, which the deck does not time.
 
 The time constants above, the settling time and the figures with en low
 come from short scratch benches that are not in the tree. No deck of the
@@ -133,8 +145,38 @@ instances and 13 wire-load capacitors.
 3 Figures
 =========
 
-The figures below are from the schematic with the corner headers of
-``bench/sim``. The delay of ``rx_step.sp`` is taken from the pad crossing
+The present design's schematic gives the figures below, from ``signoff
+sim`` of scratch configurations that run ``dq_rx_trip.sp`` (sweep=1) and
+``dq_rx_delay.sp`` through ``bench/run_deck.py`` on this tree. The
+extracted step delays are in section 7.
+
+=============================== ========== ========== ==========
+Figure                          tt         ss         ff
+=============================== ========== ========== ==========
+Rising range (mV)               232.2      219.5      217.7
+Falling range (mV)              250.4      217.0      248.4
+Rising trip, code 32 (mV)       126.5      136.8      107.3
+Falling trip, code 32 (mV)      149.3      132.2      151.2
+Trips at code 0, r / f (mV)     -6.5/6.5   3.5/-3.5   -15.3/15.3
+Largest step (mV)               4.75       4.86       4.44
+Smallest step (mV)              2.30       1.72       2.20
+Sweep CPU time (s)              14.7       13.8       28.3
+Delay, code 21, rise (ps)       93         127        63
+Delay, code 21, fall (ps)       133        159        119
+First peak, stand-in (mV)       293        311        262
+Static power, en high (mW)      2.48       2.52       2.75
+=============================== ========== ========== ==========
+
+The systematic offset at ff (-15.3 mV at code 0) is larger than the
+former design's -8.6 mV, and the falling slope is steeper than the rising
+one at tt and ff, so code 32 trips 22 mV (tt) and 44 mV (ff) higher on the
+falling side. The trim places each side on its own window, so neither
+reaches the lane. The rest of this section gives the design of failure 23
+(64 unit tails, a NAND on sb and a 27 fF XC_NEUT), which the present one
+replaced.
+
+The figures of the former design below are from its schematic with the
+corner headers of a former run script (``bench/sim``). The delay of ``rx_step.sp`` is taken from the pad crossing
 0.2 V to out crossing vdd/2 with code 32 on both sides, a 40 ohm source
 with 80 ps edges and a 15 fF MIM load on out. The other delay rows use
 code 21, a third of the range. The trip range must reach the smallest
@@ -251,7 +293,11 @@ the start, and the deck prints the count of repeats as retries (0 in every
 run above). A trip therefore carries up to 0.1 mV of grid error, and a step
 up to 0.2 mV. With sweep=0 the deck measures one pair of codes with a fine
 sweep over -0.4 to 0.4 V. The first cut's trips at tt came out within
-0.2 mV of the former 0.25 mV sweep in 18 CPU seconds instead of 63.
+0.2 mV of the former 0.25 mV sweep in 18 CPU seconds instead of 63. A
+breakpoint on out now ends each sweep at the fold, because the jump to
+the other state takes more Newton iterations than all the points before
+it, so sweep=1 gives the same tables in 55 to 60% of the CPU time (31.6
+against 49.9 s at tt on the extraction).
 
 Between a common mode of 0.1 and 0.3 V the first cut's trips moved by at
 most 6 mV (at code 63). At 0 V, where dly is driven below ground, the
@@ -298,6 +344,70 @@ decide the figure. A longer input pair (L = 0.3, XR_DEG at 2.4 um) gave
 contributor. Longer loads (L = 0.35) were not run for offset because they
 slowed the falling edge at ss to 287 ps. Mismatch at ss and ff was not
 run.
+
+The trim bench (``signoff sim signoff/abidqs.toml trim``, row
+offset_trimmed) applies the byte logic's trim rule to each mismatch sample
+and prints the residual offset. ``trim_rx.sp`` takes the difference signal
+of the training burst (128 bits of PRBS7, both neighbours on their own
+seeds) through the 40 ohm drivers, the coupled trace and the pads into
+dq_rx with both codes at 16. The burst starts 4.5 ns after rst is released
+and the run ends 1 ns after its last bit, without the static cycles of the
+lane's frame, and the transient is solved with KLU. The first peaks and
+hold excursions are taken from it by ``diff_window``.
+
+The trip deck then finds the edges of both passing windows (sweep=2).
+Setting one more DAC bit never lowers a trip, so the start of an aligned
+block of eight codes has the lowest trip of the block and its end the
+highest, although a carry that clears lower bits can lower it (code 32 can
+trip below code 31). The search measures code 0, then block ends upward
+until one lies above the hold excursion and block starts downward until
+one lies below the first peak, and each of those two blocks from the
+outside in until its first passing code. Every code outside a window is
+therefore measured or fails through a measured code of its block. The
+bench checks the bit order on every pair of measured codes and measures
+the whole table where it fails. A second run of the deck measures the two
+trimmed codes. A breakpoint on out ends every sweep at the fold, because
+the jump to the other state takes more Newton iterations than all the
+points before it.
+
+The figures below come from the bench at tt (``signoff sim
+signoff/abidqs.toml trim --corner tt --samples 4``) on samples 1 to 4 of
+Magic's extraction of the layout, as it stood during the receiver's
+present revision. The CPU time is the bench's cpu_s on a machine shared
+with other runs.
+
+====== ============= ========== ====== ====== ======= =========== ====== ===
+Sample First peak    Hold       Window Window Trimmed Trips       Offset CPU
+       r / f (mV)    r / f (mV) r      f      r / f   r / f (mV)  (mV)   (s)
+====== ============= ========== ====== ====== ======= =========== ====== ===
+1      166.2 / 177.7 7.0 / 33.1 2-39   8-40   18 / 19 75.6 / 81.9 3.17   52
+2      167.4 / 179.7 6.9 / 32.3 6-43   5-37   22 / 16 76.9 / 87.4 5.27   56
+3      166.8 / 177.4 7.0 / 33.2 7-44   4-35   24 / 15 84.3 / 87.7 1.68   57
+4      166.3 / 178.9 6.9 / 32.7 0-36   10-43  14 / 21 72.0 / 80.7 4.33   54
+====== ============= ========== ====== ====== ======= =========== ====== ===
+
+The former bench swept all 64 codes of each side and ran the lane's whole
+training frame (121 ns) with the default solver. It was run on the same
+netlists, samples 1 to 4 of that extraction and samples 1 to 5 of the
+extraction before the revision. Every window and code agreed. Its first
+peaks were 0.08 to 0.15 mV lower, its hold excursions within 0.07 mV and
+its trimmed trips within 0.07 mV, so the offsets agree within 0.06 mV. The
+first peaks move with the solver, because KLU and the default solver give
+waveforms up to 0.27 mV apart near a peak, within the simulator's relative
+tolerance. On sample 1 the shorter frame alone, with the burst 2.5 or 5.5
+ns after the release of rst, moved no figure by more than 0.02 mV. The
+search measured 19 to 32 of the 128 codes.
+
+The former bench took 100 to 159 CPU seconds a sample at tt in these runs
+(41 to 65 s for the trip tables and 55 to 72 s for the transient where they
+were timed apart). The present one took 43 to 66 s, of which the transient
+took 33 to 55 s, the search 6 to 9 s and the trimmed codes 1.5 to 2.8 s. On
+sample 5, run side by side, they took 100 and 44 s. The 80 ns burst on the
+extracted receiver and the trace alone costs more than the 0.5 CPU minute a
+sample budgeted for the bench, so the bench does not meet its budget. A
+later layout of the same revision gave offsets of 0.09 to 5.78 mV on
+samples 1 to 4 in 52 to 69 CPU seconds a sample, and the former bench was
+not run on it. Samples 5 to 20 and the other corners were not run.
 
 6 Design failures and fixes
 ===========================
@@ -433,6 +543,81 @@ Failure      Change                              Rise ps Fall ps Trips mV
 23           enable header (present)             257     261     138 131
 ============ =================================== ======= ======= =========
 
+The failures below were met when the drawn receiver went into the lane.
+Their delays are from ``rx_step.sp`` on Magic's extraction unless marked
+schematic, run by ``signoff run signoff/dq_rx.toml`` or by ngspice on a copy
+of the extracted netlist with the sizes edited (the same deck and header).
+
+24. Magic extracts every finger as an instance, so the 64-unit tails and
+    the DAC switches of 2 to 16 parallel devices gave 356 instances against
+    96 lines. ``rx_step.sp`` took 44 CPU seconds on the extraction, 41 with
+    its capacitors removed, 13 with the parallel fingers merged back into
+    one instance each, and 3 on the schematic, so the cost is the instance
+    count and not the wiring. Each tail is now eight wide fingers and each
+    DAC switch one device (W = 0.5 per unit, two fingers for bit 5), which
+    gives 186 instances. A 1 um unit carries 25% more current per micron
+    than an 8 um finger at tt (620 against 467 uA for 64 um at a 0.9 V
+    drain), so the tails take 84 um for the current of 64 units.
+25. With 104 um tails the falling edge at ff was quicker on the schematic
+    (219 against 312 ps at 88 um), and with 160 um (about 1 mA a side) the
+    extraction met 300 ps at every corner (232 / 247, 292 / 287 and
+    192 / 266 ps). But the trip range fell with the tail current, and the
+    model bench at ss stopped because the falling table no longer reached
+    the scan code. At ss with the pad at 0.4 V, s1 sits at 1.59 V on a
+    1.71 V supply and the tail is left about 0.1 V. The ranges of the
+    schematic sweep (sweep=1) are listed below, rising / falling in mV. The
+    84 um tails keep the ss ranges above 210 mV.
+
+    ======= ========= ========= ========= ======== ===================
+    Tails   tt        ss        ff        Step max Extracted step, tt
+    ======= ========= ========= ========= ======== ===================
+    160 um  144 / 151 135 / 116 179 / 200 3.7 mV   232 / 247 ps
+    104 um  210 / 224 186 / 178 207 / 234 4.3 mV   283 / 382 ps
+    88 um   228 / 245 212 / 209 215 / 245 4.7 mV   304 ps / none
+    80 um   236 / 255 227 / 225 220 / 252 5.0 mV   316 ps / none
+    ======= ========= ========= ========= ======== ===================
+
+    A low-threshold input pair (pfet_01v8_lvt, whose shortest length is
+    0.35 um) was tried for the headroom, and the step deck gave no answer
+    at any corner. It was not pursued.
+26. sb fell through the NAND's two series NMOS (W = 5) with 17 to 23 fF of
+    wiring, 85 ps from st at ss. Both holds already act on st (rst parks o
+    high and en low holds st low), so the NAND and its hold gate (eight
+    devices) gave way to an inverter, which gained 30 ps on the rising
+    edge at ss (331 against 360 ps with 160 um tails).
+27. On the rising edge at ss, st crossed vdd/2 119 ps after o did, because
+    XMP_DEC drives st with its wiring and three gates through the header.
+    XMP_DEC went from 11 to 16 um and the header from 40 to 64 um, which
+    gained 14 ps at ss (306 to 292 ps with 160 um tails).
+28. With the 84 um tails the extraction did not answer a falling step at
+    code 32 at tt and ff. At tt o rose from 0.22 V to 0.905 V and turned
+    back as the difference decayed, with XMP_INP near triode (s1 at
+    1.35 V with the pad low), and never reached the threshold of XMP_DEC.
+    Moving that threshold (XMN_DEC of 6 or 8 um, or XMP_DEC back to 11 um)
+    did not bring the answer back. A larger XC_NEUT pushes d2 down on a
+    falling pad edge, which turns off the pull-down of o at once, and up on
+    a rising one. The scan below is from the extraction with only XC_NEUT
+    changed (rise / fall in ps, none for no answer within 4 ns).
+
+    ========= ============= ============ ============ ============
+    Side (um) C (fF, about) tt           ss           ff
+    ========= ============= ============ ============ ============
+    3.5       27            318 / none   372 / 499    231 / none
+    4.5       44            278 / none   338 / 433    203 / none
+    5.5       66            245 / 395    304 / 379    180 / none
+    7         100           208 / 297    265 / 327    155 / 337
+    8         130           192 / 268    246 / 305    144 / 262
+    9         165           181 / 250    232 / 291    136 / 232
+    10        200           172 / 239    222 / 281    130 / 215
+    ========= ============= ============ ============ ============
+
+    The present design takes the 10 um square. Its trips are those of the
+    84 um design, because XC_NEUT carries no DC current.
+29. A step deck that timed out from the start of the run took the moment
+    at which out, high at the operating point, fell while rst parked o
+    (1.1 ns into the run at ff on the schematic) and printed -6927 ps.
+    ``rx_step.sp`` now times out only after rst has fallen.
+
 7 Layout
 ========
 
@@ -441,71 +626,72 @@ a klayout.db script that reads the device list and sizes from
 spice/dq_rx.spice and draws every device from the kit's layers: MOS
 transistors with shared source and drain strips, res_high_po of 0.69 um
 with its heads, cap_mim_m3_1 with its met4 top plate, and tap rings. The
-devices sit in rows, each row in one tap ring or every device in a ring of
-its own where its well is not vdd or where it belongs to the comparator's
-core. Gates and drains leave a row on met2 to horizontal met3 tracks in the
-channel on their side and sources leave on the other side; a net used in
-more than one channel has a vertical met4 spine near the middle of its
-terminals. The rows are listed below from the bottom.
+devices sit in rows. A row has one tap ring, or a ring for every device
+whose well is not vdd, with the other pfets of the row side by side in one
+shared ring. Gates and drains leave a row on met2 to horizontal met3 tracks
+in the channel on their side and sources leave on the other side. A net
+used in more than one channel has a vertical met4 spine near the middle of
+its terminals, moved clear of every capacitor's top plate on its way. The
+rows are listed below from the bottom.
 
-==== ================================================ ===================
-Row  Devices                                          Rings
-==== ================================================ ===================
-0    code inverters, enable, reset and hold logic      one ptap ring
-     (nfet)
-1    the same logic (pfet), XMP_BOFF                  one ntap ring
-2    trip DAC units and the bias diode XMP_BIAS        one ntap ring
-3    DAC steering switches, gates below                one ntap ring
-4    tails, XR_DEG, the stacked LSB units              own rings
-5    input pair, steering, decision and output pfets   own rings
-6    loads, decision and output nfets, gates below    one ptap ring
-7    XC_NEUT, XR_DLY, XC_DLY, XC_HALF                  none
-==== ================================================ ===================
+==== ================================================== ===================
+Row  Devices                                            Rings
+==== ================================================== ===================
+0    code inverters, enable and reset logic (nfet)      one ptap ring
+1    the same logic (pfet), XMP_BOFF, XMP_ORST          one ntap ring
+2    trip DAC units and the bias diode XMP_BIAS         one ntap ring
+3    DAC steering switches, gates below                 one ntap ring
+4    tails, XR_DEG, the stacked LSB units, XMP_DECEN    own rings
+5    input pair; steering, decision and output pfets    own rings; shared
+6    loads, decision and output nfets, gates below      one ptap ring
+7    XMN_HALFOFF, XMN_HALF, XC_NEUT, XR_DLY, XC_DLY,    own rings, gates
+     XC_HALF                                            below
+==== ================================================== ===================
 
-Rows 5 and 6 face each other across one channel, so o, d2, st and sb each
-run on one track there. The nets of the input stage (pad, dly, o, d2, s1,
-s2) keep an empty track on each side. The input pair's drain strips stay
-on li1 with met1 only under their via, which halved the coupling of o to
-s1 (6.0 to 3.4 fF).
+Rows 5 and 6 face each other across one channel, which holds the decision
+path. Nets used by both rows take their tracks nearest the rows in the
+order o, st, sb, d2, so that their stubs stay short, and o and d2 keep an
+empty track on either side. In the other groups of a channel, nets whose
+spans do not overlap share a track, which took the block from 206 to
+141 um in height. XMP_DECEN sits in row 4 below XMP_DEC, so sp joins a
+source and a drain in one channel, and XMP_ORST, XMN_HALF and XMN_HALFOFF
+left rows 5 and 6 to keep their nets out of that channel. The input pair's
+drain strips stay on li1 with met1 only under their via, which halved the
+coupling of o to s1 (6.0 to 3.4 fF), and each pair device has a dummy poly
+finger on the field beyond each end, so its end gates see the same
+neighbours as its inner ones. The pair is not interleaved: each device
+sits in its own well tied to its own source, and its two sources differ,
+so the fingers of the two devices cannot share diffusion or a well.
 
-The present layout is DRC clean in the kit's KLayout deck and in Magic's
-full rules, and LVS matches (96 devices, 20 ports), from
-``signoff run signoff/dq_rx.toml`` on this tree. Its area is 20,246 um2.
-Magic's extraction gives 1,051 fF of wiring. The figures below are from the
-same run (rx_step run by ``bench/run_deck.py``, 36 CPU seconds a corner),
-together with the schematic's from the block's own runs. The CI run with
-rx_step as a plain deck gave 442 / 534 ps at ss and 284 ps at ff on the
-same netlist; the two differ in ngspice's start-up settings.
+The layout is DRC clean in the kit's KLayout deck and in Magic's full
+rules, and LVS matches (88 schematic devices, 20 ports), from
+``signoff run signoff/dq_rx.toml`` on this tree. Its area is 10,797 um2,
+and Magic's extraction gives 854 fF of wiring and 186 device instances,
+because every finger is an instance. The figures below are from
+``signoff sim signoff/dq_rx.toml rx_step``, on the schematic
+(``--schematic``) and on the extraction. The RC lag is the time from the
+pad crossing half the step to dly crossing 63% of it.
 
 ======================================== ========= ========= =========
 Figure                                   tt        ss        ff
 ======================================== ========= ========= =========
-rx_step rise / fall, schematic (ps)      214 / 227 260 / 264 167 / 253
-rx_step rise / fall, extracted (ps)      375 / 597 459 / 520 278 / none
+rx_step rise / fall, schematic (ps)      108 / 149 141 / 178 81 / 131
+rx_step rise / fall, extracted (ps)      171 / 237 221 / 279 129 / 212
+RC lag, schematic (ps)                   243       349       179
+RC lag, extracted (ps)                   296       414       224
+rx_step CPU time, schematic (s)          7.8       7.4       7.5
+rx_step CPU time, extracted (s)          21.0      17.7      17.1
 ======================================== ========= ========= =========
 
-At ff the extracted receiver does not answer the falling step within
-4 ns: o rises toward the decision threshold while the difference decays,
-and it stops short of it. The wiring on the decision path at tt is
-22.4 fF on o, 19.4 fF on st, 28.6 fF on sb, 21.7 fF on d2 and 23.4 fF on
-sp, of which o to st (2.8 fF, across the decision inverter) and o to enb
-(3.8 fF) are couplings. Removing single nets' parasitics from the extracted
-netlist at tt gave 277 / 287 ps without those of o, 297 / 338 ps without
-those of st, 331 / 450 ps without those of sb, 275 / 312 ps without all
-couplings, and 209 / 234 ps without any. The comparator flips only while
-the difference stays above the trip, about the RC time, and the wiring of
-its decision nodes takes it past that window. rx_delay stays open.
+The extraction adds about 60 to 100 ps to the step delay. The wiring at
+tt is 18.5 fF on o, 18.1 fF on st, 17.9 fF on sb and 31.5 fF on d2 (of
+which 9.9 fF is to pad, beside XC_NEUT), and 28.7 fF on dly, which
+lengthens the RC lag by a fifth. The first peaks and hold excursions on
+the trace are given with the lane in the datasheet.
 
-The lane bench at tt was run once on the extracted receiver, from a copy
-of signoff/abidqs.toml with dq_rx's layout key (``signoff sim ... lane
---corner tt``). It carried 262 bits with no error, but the eye at the
-sampler input was 0.491 UI (0.791 UI on the schematic, limit 0.55 UI at
-ss), the model agreed within 12.3%, the energy was 2.40 pJ/bit, and the
-bench took 27.9 CPU minutes (9.3 of them block measurements) against 19.8
-on the schematic. The lane benches of CI therefore still run the
-schematic.
-
-The failures met while drawing are listed below.
+The failures met while drawing are listed below. Failures 5 to 10 are
+attempts at rx_delay on the extraction, with the circuit changes of
+section 6, failures 24 to 28.
 
 1. The first layout ordered every channel's tracks by name, and an upward
    stub of one net and a downward stub of another crossed each other's
@@ -527,29 +713,53 @@ The failures met while drawing are listed below.
    548 and 756 ps at tt. Rows were regrouped so that the decision path
    lies in two facing rows, which cut o to 22 fF, but not below what the
    comparator can carry.
+6. The decision path in two facing rows with the former receiver (failure
+   23) gave 375 / 597 ps at tt, 459 / 520 ps at ss and no falling answer at
+   ff. Removing the parasitics of single nets from the extracted netlist at
+   tt gave 277 / 287 ps without those of o, 297 / 338 ps without st,
+   331 / 450 ps without sb and 209 / 234 ps without any.
+7. A channel gave each net a track of its own over the whole width of the
+   block, and the nets of the input stage kept an empty track on either
+   side, so the channel between rows 5 and 6 held 27 tracks. Packing the
+   one-sided nets by span, dropping the empty tracks beside pad and dly and
+   taking o, st and sb first among the shared nets took o, st and sb from
+   19.6, 20.6 and 22.9 fF to 18.1, 15.7 and 17.0 fF. With the inverter on
+   sb and 160 um tails this gave 241 / 222, 306 / 261 and 203 / 218 ps.
+8. The first try of XMN_HALF and XMN_HALFOFF in row 7 with their gates
+   above put the spines of half and halfb across the top plate of
+   XC_HALF: LVS found half, halfb and dly2 shorted, and met4.5b failed.
+   Row 7 now has its gates below. The 10 um XC_NEUT later shorted pad to
+   vss through the spine of vss, and its top edge lay 0.6 um from the
+   tracks above (capm.2b). Spines now step past every top plate in the
+   rows that they cross, and a capacitor's box keeps its 1.4 um clearance
+   above as well as below.
+9. The dummy fingers widened the pair's rings and added 8 ps at ss
+   (290 to 298 ps rising, 160 um tails), which the larger XMP_DEC of
+   section 6, failure 27, took back.
+10. With the 84 um tails of section 6, failure 25, the extraction gave
+    318 ps and no falling answer at tt, 372 / 499 ps at ss and 231 ps and no
+    falling answer at ff. The 200 fF XC_NEUT of failure 28 gives the
+    figures above.
 
 8 Open items
 ============
 
-* The untrimmed offset sigma is 12.4 mV on 20 samples at tt, against 12 mV
-  (section 5).
-* At ss the tails leave saturation as the pad rises. With the pad held at
-  0.4 V they carry 366 uA against 503 uA at 0.2 V (the design of failure
-  13 lost 10%). The trips follow the common mode more than before. At code
-  32 at ss the rising trip is 190, 138 and 113 mV at a common mode of 0.1,
-  0.2 and 0.3 V (170, 145 and 137 mV before), and the falling trip 141,
-  131 and 120 mV (138, 137 and 135 mV). The trim works on the real signal
-  and absorbs this, but the trip tables are taken at 0.2 V.
-* The falling range at ss clears its 210 mV by 4% and the largest step at
-  ss is 4.86 mV against 5 mV. A longer XR_DEG buys range at the cost of
-  step and delay.
-* The bias line settles in 26.5 ns at ss against 30 ns, on a scratch bench.
-* The delay on the trace spreads from 228 to 362 ps at ss with trim-level
-  trips. This is data-dependent jitter that the eye budget of the lane must
-  carry.
-* The 200 mV swing row, mismatch at ss and ff, the half-speed mode on the
-  trace and the crossed corners were not run on the present design.
-* rx_delay on the extracted receiver (section 7): 459 / 520 ps at ss and no
-  falling answer at ff, against 300 ps. The input pair is not interleaved
-  and has no dummies yet, and the decision path needs a layout and a
-  circuit that carry 20 fF of wiring on o and st.
+* The untrimmed offset sigma was 12.4 mV on 20 samples at tt on the
+  schematic of failure 23, against 12 mV (section 5). On the extraction
+  every finger draws its own mismatch; the trim bench gives the present
+  figures.
+* At ss the tails leave saturation as the pad rises, so the trips follow
+  the common mode. On the design of failure 23 the rising trip at code 32
+  at ss was 190, 138 and 113 mV at a common mode of 0.1, 0.2 and 0.3 V.
+  The trim works on the real signal and absorbs this, but the trip tables
+  are taken at 0.2 V. More tail current would buy speed but compresses the ss range
+  (section 6, failure 25).
+* The falling range at ss clears its 210 mV by 3% and the largest step at
+  ss is 4.86 mV against 5 mV.
+* The bias line was not timed again after the tails changed (section 1.4).
+* XC_NEUT (200 fF) makes the comparator answer the pad's edges as well as
+  the difference. Its effect on the hold through crosstalk is seen only in
+  the lane benches, which carry both neighbours.
+* The systematic offset at ff is -15.3 mV at code 0.
+* The input pair is not interleaved (section 7), and the crossed corners
+  were not run on the present design.
