@@ -20,12 +20,11 @@ flip-flops clocked on both strobe edges and a 1:8 deserialiser follow. The
 strobe path has a differential receiver, a glitch-free gate, a coarse and fine
 delay line and a divide-by-four word clock.
 
-This edition of the datasheet covers one DQ path and the strobe path as
-schematics, the drawn data receiver, the byte logic that trains them, and the
-link model on which it trains. Every figure names its bench or deck, its
-corner and its view. The lane benches run the receiver's schematic, because
-its extraction misses its delay row, and the flow of the byte logic is not
-built yet.
+This edition of the datasheet covers one DQ path and the strobe path, the
+byte logic that trains them, and the link model on which it trains. The
+data receiver is drawn, and every lane bench simulates its extraction with
+the other blocks as schematics. Every figure names its bench or deck, its
+corner and its view. The flow of the byte logic is not built yet.
 
 2 Operating conditions
 ======================
@@ -113,12 +112,17 @@ logic levels from the byte logic.
 4 Results against the specification
 ===================================
 
-The rows of the specification are listed below with their figures, from the
-clean-clone CI run of this tree (signoff run of signoff/abidqs.toml),
-schematic view. The transistor runs carry the neighbours switching and the
-codes that the byte logic found on the link model. One such run proves no
-error rate. Model figures are estimates with 10 ps rms jitter and 5 mV rms
-noise.
+The rows of the specification are listed below with their figures. The
+rows marked "extracted dq_rx" come from the clean-clone CI run of commit
+77a2b80 (signoff run of signoff/abidqs.toml), whose lane benches simulate
+Magic's extraction of the drawn receiver and the schematics of the other
+blocks. The rows marked "all schematics" come from ``signoff sim
+signoff/abidqs.toml lane --schematic`` on the same circuits, run once
+outside CI, and the schematic row of dq_rx from ``signoff sim
+signoff/dq_rx.toml rx_step --schematic``. The transistor runs carry the
+neighbours switching and the codes that the byte logic found on the link
+model. One such run proves no error rate. Model figures are estimates with
+10 ps rms jitter and 5 mV rms noise.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -135,43 +139,61 @@ noise.
      - 0 of 262
      - 0 of 262
      - 0, at least 254
-     - lane, schematic
+     - lane, extracted dq_rx
    * - eye width at the sampler data input (UI)
-     - 0.802
-     - 0.732
+     - 0.765
+     - 0.707
+     - 0.751
+     - 0.55 at ss
+     - lane, extracted dq_rx
+   * - eye width at the sampler data input (UI)
+     - 0.841
      - 0.816
-     - 0.55 at ss, extracted receiver
-     - lane, schematic only
+     - 0.833
+     -
+     - lane, all schematics
    * - energy, DQ and one eighth of the strobe path (pJ/bit)
-     - 2.35
-     - 2.16
-     - 2.67
+     - 2.36
+     - 2.27
+     - 2.56
      - 7 at tt
-     - lane, schematic
+     - lane, extracted dq_rx
+   * - energy, DQ and one eighth of the strobe path (pJ/bit)
+     - 2.31
+     - 2.24
+     - 2.49
+     -
+     - lane, all schematics
    * - model against transistors, sampler-input eye width (%)
-     - 3.5
-     - 4.6
-     - 3.6
+     - 4.9
+     - 0.5
+     - 6.7
      - 20
-     - lane, model and schematic
+     - lane, model and extracted dq_rx
+   * - model against transistors, sampler-input eye width (%)
+     - 2.8
+     - 0.0
+     - 6.7
+     -
+     - lane, model and all schematics
    * - PRBS7 at 200 mV, errors and bits compared
      -
      - 0 of 262
      -
      - 0 at ss
-     - rx200, schematic
+     - rx200, extracted dq_rx
    * - PRBS7 at 0.8 Gb/s in half-speed mode, errors and bits compared
      -
      - 0 of 262
      -
      - 0 at ss
-     - half, schematic
+     - half, extracted dq_rx
    * - residual offset after trim, worst of 20 samples (mV)
-     - 9.92
+     - 6.51
      -
      -
      - 12
-     - trim, schematic
+     - trim, extracted dq_rx
    * - deskew range (ps), largest step (ps)
      - 207.7, 6.9
      - 256.8, 8.5
@@ -183,32 +205,37 @@ noise.
      - 71.4, 0 of 38
      - 71.1, 0 of 38
      - 100, 0
-     - idle, schematic
+     - idle, extracted dq_rx
    * - byte training from reset, latency 24 (us)
-     - 35.97
-     - 35.61
+     - 35.25
+     - 36.33
      - 35.85
      - 40
      - model
    * - timing margin at 1e-12, smallest lane (UI)
-     - 0.436
-     - 0.394
-     - 0.528
+     - 0.512
+     - 0.433
+     - 0.541
      - 0.2 (stretch)
      - model estimate
    * - dq_rx delay, 400 mV step, code 32, rising / falling (ps)
-     - 375 / 597
-     - 459 / 520
-     - 278 / none in 4 ns
+     - 171 / 237
+     - 221 / 279
+     - 129 / 212
      - 300
      - rx_step, extracted
+   * - dq_rx delay, same deck (ps)
+     - 108 / 149
+     - 141 / 178
+     - 81 / 131
+     -
+     - rx_step, schematic
 
-The lane samples 20 ps early of the eye centre at tt, 9 to 14 ps early at ss
-and 12 to 18 ps early at ff (clk and clkb). At 200 mV it samples 1 to 12 ps
-early at ss, and at half speed about 220 to 234 ps late of the centre of a
-0.91 UI eye. The figures are from the clean-clone CI run of commit ca1c4c5,
-except the last row, from signoff run of signoff/dq_rx.toml on the present
-tree.
+The lane samples 10 ps early of the eye centre at tt, 0 to 5 ps late at ss
+and 0 to 6 ps early at ff (clk and clkb). At 200 mV it samples 26 to 36 ps
+early at ss, and at half speed 177 to 192 ps late of the centre of a
+0.89 UI eye. The first bit after idle exit is 71.1 to 71.4 ns after the
+rise of en at every corner.
 
 5 Block results
 ===============
@@ -489,13 +516,12 @@ therefore the overshoot plus crosstalk, about 55 mV at 400 mV.
 The following are open. Each stands in signoff/pending or in its block
 note with its best figure.
 
-* The delay of the extracted receiver at the trip DACs' middle code (459
-  and 520 ps at ss, against 300), and the eye width on the extracted
-  receiver, which the lane benches do not run yet (0.491 UI at tt in one
-  run outside CI).
-* The untrimmed offset of dq_rx, sigma 12.4 mV at tt against a budget of
-  12 mV.
 * The stock OpenROAD flow of the byte logic.
-* The sampling offset at half speed (about 230 ps late at ss).
+* The CPU budget of the benches: 189.4 CPU minutes of benches and about
+  212 with the faults in the CI run of commit 77a2b80, against 200.
+* The sampling offset at half speed (177 to 192 ps late at ss).
 * The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).
+* The untrimmed offset of dq_rx on its extraction: sigma 11.98 mV on 20
+  samples at tt against a budget of 12 mV, with a mean of -7.1 mV.
+* The crossed corners were not run on the present receiver.

@@ -15,7 +15,8 @@ below has a failing case worked by hand, a fix that went into the plan, and
 the test or run that covers it. The status column gives what the present
 tree runs, from the runs named in the README. "lane", "model", "rx200",
 "half", "idle", "trim", "deskew" and "logic" are the signoff benches of
-signoff/abidqs.toml, all on schematics. A finding whose part does not exist
+signoff/abidqs.toml, which simulate the extraction of the drawn dq_rx and
+the schematics of the other blocks. A finding whose part does not exist
 yet is open in signoff/pending.
 
 .. list-table:: Findings of the plan reviews
@@ -81,7 +82,7 @@ yet is open in signoff/pending.
        lane.
      - Timed whole CI run on 8 cores, recorded in the README.
      - README: CPU minutes of every bench and the wall time of the
-       clean-clone run (51 minutes for commit ca1c4c5, faults 684 s). The
+       clean-clone run (47 minutes for commit 77a2b80, faults 584 s). The
        layout fault runs LVS of dq_rx alone in seconds.
    * - R6
      - A 20 ps fine step at ss is 11.4 ps at ff, so 64 settings spanned at
@@ -152,7 +153,7 @@ yet is open in signoff/pending.
      - en rises L - 5 cycles after the read request that follows an exit.
      - idle bench at every corner, logic bench idle case at latencies 8 and
        24.
-     - idle: first bit 71.3 ns after exit at tt, 0 errors. Logic bench
+     - idle: first bit 71.2 ns after exit at tt, 0 errors. Logic bench
        idle_exit passes.
    * - R14
      - The transistor benches could not fit in CI: 1,740 instances, 80 CPU
@@ -162,12 +163,11 @@ yet is open in signoff/pending.
        at most 300, dq_deser redrawn, block measurements within 5 CPU
        minutes, no waiting time simulated.
      - Every bench prints cpu_s, the README sums them.
-     - 807 instances (dqs_delay 248, dq_deser 187, dq_rx 96). lane: 22.5
-       to 23.9 CPU minutes a corner in the CI run of commit ca1c4c5, and the
-       benches sum to 203.8 CPU minutes, over the plan's 200, on a host that
-       ran the unchanged deskew deck about a third slower than the run
-       before (README). The extracted dq_rx would add about 8 CPU minutes
-       to each lane corner (dq_rx note, section 7).
+     - 897 instances with the extracted dq_rx (dqs_delay 248, dq_deser
+       187, dq_rx 186, every finger an instance). lane: 18.4 to 22.8 CPU
+       minutes a corner in the CI run of commit 77a2b80, and the benches
+       sum to 189.4 CPU minutes, about 212 with the faults, over the plan's
+       200 (README).
    * - R15
      - The trim rule and the measured hold excursions left the midpoint of
        the trips about 10 mV off with no mismatch.
@@ -176,8 +176,8 @@ yet is open in signoff/pending.
        two thirds of the narrower window, and trip DACs that reach the
        first peak plus 3 sigma at every corner.
      - trim bench on 20 mismatch samples, logic bench unequal windows.
-     - trim: residual offset at most 5.8 mV on the samples run. Logic bench
-       unequal_windows passes.
+     - trim: residual offset at most 6.51 mV on 20 samples of the
+       extraction. Logic bench unequal_windows passes.
    * - R16
      - One middle trip code could not serve both swings in the coarse scan.
      - moderate

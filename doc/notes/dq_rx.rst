@@ -176,7 +176,7 @@ reaches the lane. The rest of this section gives the design of failure 23
 replaced.
 
 The figures of the former design below are from its schematic with the
-corner headers of a former run script (``bench/sim``). The delay of ``rx_step.sp`` is taken from the pad crossing
+corner headers of ``bench/sim``. The delay of ``rx_step.sp`` is taken from the pad crossing
 0.2 V to out crossing vdd/2 with code 32 on both sides, a 40 ohm source
 with 80 ps edges and a 15 fF MIM load on out. The other delay rows use
 code 21, a third of the range. The trip range must reach the smallest
@@ -408,6 +408,13 @@ sample budgeted for the bench, so the bench does not meet its budget. A
 later layout of the same revision gave offsets of 0.09 to 5.78 mV on
 samples 1 to 4 in 52 to 69 CPU seconds a sample, and the former bench was
 not run on it. Samples 5 to 20 and the other corners were not run.
+
+On the present design the trim bench of the clean-clone CI run of commit
+77a2b80 (20 samples at tt on the extraction) gave a residual offset of at
+most 6.51 mV (sample 10, mean 2.79 mV) against the specification's 12 mV,
+and an untrimmed offset of -7.06 mV mean with a sigma of 11.98 mV (-28.2
+to 10.5 mV), in 38 to 61 CPU seconds a sample. On the extraction every
+finger draws its own mismatch.
 
 6 Design failures and fixes
 ===========================
@@ -681,13 +688,21 @@ RC lag, schematic (ps)                   243       349       179
 RC lag, extracted (ps)                   296       414       224
 rx_step CPU time, schematic (s)          7.8       7.4       7.5
 rx_step CPU time, extracted (s)          21.0      17.7      17.1
+First peak on the trace r / f, sch. (mV) 160 / 162 164 / 170 150 / 150
+First peak on the trace r / f, ext. (mV) 159 / 165 161 / 171 155 / 158
+Hold excursion r / f, extracted (mV)     7 / 30    5 / 22    7 / 31
 ======================================== ========= ========= =========
+
+The first peaks and hold excursions are the lane bench's (``signoff sim
+signoff/abidqs.toml lane``, with and without ``--schematic``, on this tree),
+taken from the training burst through the trace with both neighbours
+switching and the receiver at the scan code.
 
 The extraction adds about 60 to 100 ps to the step delay. The wiring at
 tt is 18.5 fF on o, 18.1 fF on st, 17.9 fF on sb and 31.5 fF on d2 (of
 which 9.9 fF is to pad, beside XC_NEUT), and 28.7 fF on dly, which
-lengthens the RC lag by a fifth. The first peaks and hold excursions on
-the trace are given with the lane in the datasheet.
+lengthens the RC lag by a fifth, while the first peaks on the trace move
+by less than 5%.
 
 The failures met while drawing are listed below. Failures 5 to 10 are
 attempts at rx_delay on the extraction, with the circuit changes of
@@ -744,10 +759,9 @@ section 6, failures 24 to 28.
 8 Open items
 ============
 
-* The untrimmed offset sigma was 12.4 mV on 20 samples at tt on the
-  schematic of failure 23, against 12 mV (section 5). On the extraction
-  every finger draws its own mismatch; the trim bench gives the present
-  figures.
+* The untrimmed offset sigma is 11.98 mV on 20 samples of the extraction
+  at tt, against 12 mV, with a mean of -7.06 mV (section 5). 20 samples
+  carry about 16% of spread on a sigma.
 * At ss the tails leave saturation as the pad rises, so the trips follow
   the common mode. On the design of failure 23 the rising trip at code 32
   at ss was 190, 138 and 113 mV at a common mode of 0.1, 0.2 and 0.3 V.

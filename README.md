@@ -8,12 +8,13 @@ copy of itself through a continuous-time comparator whose rising and falling
 trip points are trimmed by separate codes, so it rebuilds every transition and
 holds through runs of equal bits without a reference voltage.
 
-The tree holds one DQ path and the strobe path as transistor schematics, the
-data receiver also drawn by a klayout.db script, the byte logic in
-SystemVerilog, and a bit-by-bit link model in C++17 that closes the Verilated
-logic around eight lanes. Every bench measures the blocks at its
-corner, writes the model's tables from those runs, trains a byte on the model,
-and runs the transistor lane with the codes that the logic found.
+The tree holds one DQ path and the strobe path as transistor circuits, the
+data receiver drawn by a klayout.db script and simulated from Magic's
+extraction, the other blocks as schematics, the byte logic in SystemVerilog,
+and a bit-by-bit link model in C++17 that closes the Verilated logic around
+eight lanes. Every bench measures the blocks at its corner, writes the
+model's tables from those runs, trains a byte on the model, and runs the
+transistor lane with the codes that the logic found.
 
 ## Block diagram
 
@@ -39,36 +40,44 @@ and runs the transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit ca1c4c5 on
+The table below is taken from the clean-clone CI run of commit 77a2b80 on
 8 cores (`.ci/run`, signoff run of signoff/abidqs.toml and
-signoff/dq_rx.toml). The lane benches run the schematic of every block. The
-transistor lane carried 16 words of PRBS7 (256 burst bits plus the preamble
-word) once at each corner, which proves no error rate. Model figures are
-estimates from the link model with 10 ps rms jitter and 5 mV rms noise.
+signoff/dq_rx.toml). Its lane benches simulate the extraction of the drawn
+dq_rx and the schematics of the other blocks ("extracted dq_rx"). The rows
+marked "all schematics" come from `signoff sim signoff/abidqs.toml lane
+--schematic` on the same circuits, run once outside CI. The transistor lane
+carried 16 words of PRBS7 (256 burst bits plus the preamble word) once at
+each corner, which proves no error rate. Model figures are estimates from
+the link model with 10 ps rms jitter and 5 mV rms noise.
 
 | Figure | tt | ss | ff | Limit | Bench, view |
 | --- | --- | --- | --- | --- | --- |
-| Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 262 | 0, at least 254 | lane, schematic |
-| Eye width at the sampler input (UI) | 0.802 | 0.732 | 0.816 | 0.55 at ss (extracted receiver) | lane, schematic |
-| Model against transistors, eye width (%) | 3.5 | 4.6 | 3.6 | 20 | lane, model and schematic |
-| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 2.35 | 2.16 | 2.67 | 7 at tt | lane, schematic |
-| Sampling offset of clk / clkb from the eye centre (ps) | -20.2 / -20.1 | -9.1 / -14.5 | -18.3 / -12.1 | | lane, schematic |
-| Byte training from reset at a latency of 24 / 8 (us) | 35.97 / 35.99 | 35.61 / 35.63 | 35.85 / 35.87 | 40 | model |
-| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 19, 17 / 25 / 6, 7 / 2 | 20, 19 / 18 / 3, 3 / 2 | 22, 15 / 28 / 10, 2 / 2 | | model |
-| Timing margin at 1e-12, smallest of 8 lanes (UI, stretch) | 0.436 | 0.394 | 0.528 | 0.2 | model estimate |
-| Bit errors at 200 mV, bits compared | | 0 of 262 | | 0 at ss | rx200, schematic |
-| Bit errors at 0.8 Gb/s in half-speed mode, bits compared | | 0 of 262 | | 0 at ss | half, schematic |
-| First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, schematic |
-| Residual offset after trim, worst of 20 mismatch samples (mV) | 9.92 | | | 12 | trim, schematic |
+| Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 262 | 0, at least 254 | lane, extracted dq_rx |
+| Eye width at the sampler input (UI) | 0.765 | 0.707 | 0.751 | 0.55 at ss | lane, extracted dq_rx |
+| Eye width at the sampler input (UI) | 0.841 | 0.816 | 0.833 | | lane, all schematics |
+| Model against transistors, eye width (%) | 4.9 | 0.5 | 6.7 | 20 | lane, model and extracted dq_rx |
+| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 2.36 | 2.27 | 2.56 | 7 at tt | lane, extracted dq_rx |
+| Energy per bit (pJ/bit) | 2.31 | 2.24 | 2.49 | | lane, all schematics |
+| Sampling offset of clk / clkb from the eye centre (ps) | -10.1 / -10.0 | 5.3 / -0.1 | -6.0 / 0.3 | | lane, extracted dq_rx |
+| Byte training from reset at a latency of 24 / 8 (us) | 35.25 / 35.27 | 36.33 / 36.35 | 35.85 / 36.59 | 40 | model |
+| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 22, 14 / 21 / 6, 7 / 2 | 16, 20 / 16 / 3, 4 / 2 | 25, 13 / 24 / 10, 2 / 2 | | model |
+| Timing margin at 1e-12, smallest of 8 lanes (UI, stretch) | 0.512 | 0.433 | 0.541 | 0.2 | model estimate |
+| Bit errors at 200 mV, bits compared | | 0 of 262 | | 0 at ss | rx200, extracted dq_rx |
+| Bit errors at 0.8 Gb/s in half-speed mode, bits compared | | 0 of 262 | | 0 at ss | half, extracted dq_rx |
+| First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
+| Residual offset after trim, worst of 20 mismatch samples (mV) | 6.51 | | | 12 | trim, extracted dq_rx |
 | Deskew range (ps) / largest step (ps) | | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
 | Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
 | Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 | | | 0, at least 1, 0 | logic |
-| dq_rx delay, 400 mV step, code 32, rising / falling (ps) | 375 / 597 | 459 / 520 | 278 / none in 4 ns | 300 | rx_step, extracted |
-| dq_rx DRC errors, LVS, area (um2) | 0, match, 20,246 | | | 0, match | dq_rx.toml, drawn |
+| dq_rx delay, 400 mV step, code 32, rising / falling (ps) | 171 / 237 | 221 / 279 | 129 / 212 | 300 | rx_step, extracted |
+| dq_rx delay, same deck (ps) | 108 / 149 | 141 / 178 | 81 / 131 | | rx_step, schematic |
+| dq_rx DRC errors, LVS, area (um2), extracted instances | 0, match, 10,797, 186 | | | 0, match | dq_rx.toml, drawn |
 
-The drawn receiver is judged in signoff/dq_rx.toml only. On its schematic the
-same deck gives 214 / 227, 260 / 264 and 167 / 253 ps (dq_rx note).
-What is not met or not built is listed at the end and in signoff/pending.
+The schematic rows of dq_rx come from `signoff sim signoff/dq_rx.toml
+rx_step --schematic` on this tree. The layout is in
+doc/plots/dq_rx_layout.png, and the dq_rx note gives its floorplan and what
+extraction changed. What is not met or not built is listed at the end and
+in signoff/pending.
 
 ## Commands
 
@@ -86,7 +95,8 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 | `make check` | the unit tests alone: measurement programs, link model, byte logic lint, sequencer and reset tests, trim rule, channel |
 | `make layout` | draws dq_rx into build/layout/dq_rx.gds |
 | `make crossed` | each block's own deck at the crossings of the ranges, outside CI |
-| `bench/sim DECK CORNER` | runs one block deck by hand at one corner |
+| `bench/sim DECK CORNER` | runs one block deck by hand at one corner, on the schematics |
+| `signoff sim signoff/dq_rx.toml rx_step --corner tt` | runs one bench at one corner, on the extraction (`--schematic` for the schematic) |
 
 ## Benches
 
@@ -95,30 +105,32 @@ minutes of each bench at each corner it runs, from the same CI run.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (807 instances, 203 ns) | tt, ss, ff | 19.0, 21.9, 22.0 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 5.2, 5.9, 6.1 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 17.6 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 34.9 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 10.7, 11.0, 11.2 |
-| trim | trip tables and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 21.5 in all |
+| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 18.4, 21.5, 22.8 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 6.5, 6.2, 7.2 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 16.0 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 34.6 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 11.8, 11.9, 13.0 |
+| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 16.5 in all |
 | deskew | dq_deskew over its 32 codes | ff, ss | 1.1, 1.0 |
 | logic | Icarus reset test and the logic bench on the model | none | 0.1 |
-| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.5, 0.4, not printed (the run stops at its failed measure) |
-| faults | four patched copies of abidqs.toml's benches (the deskew bench at ff and ss, the model bench at tt, ss and ff, the logic bench twice) and one of the layout | | about 19 (estimate from the benches they run; the fault runs print no sum) |
-| Sum | | | 190.0 of the benches, about 210 with the faults, over the plan's 200 |
+| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.2, 0.2, 0.2 |
+| faults | four patched copies of abidqs.toml's benches (the deskew bench at ff and ss, the model bench at tt, ss and ff after the layout is drawn again, the logic bench twice) and one of the layout | | about 22 (estimate from the benches they run; the fault runs print no sum) |
+| Sum | | | 189.4 of the benches, about 212 with the faults, over the plan's 200 |
 
-The sum is over the plan's 200 CPU minutes. With the former receiver the
-same benches summed 166.9 minutes; the present dq_rx, faster and with more
-devices, adds about 2 minutes to every lane run and 2 to the trim bench. The
-CPU minutes also move with the host: in the CI run of commit ca1c4c5 the
-unchanged deskew deck took 1.4 and 1.5 minutes and the benches summed 203.8.
+The sum is over the plan's 200 CPU minutes. Magic extracts every finger of
+dq_rx as an instance, 186 against the schematic's 88 lines, and the
+extraction costs a lane run about 2.5 CPU minutes and every block
+measurement about a minute over the schematic (the lane at tt took 17.1
+minutes with every block as schematic). The trip deck now stops each sweep
+at the fold, and the trim bench searches only the edges of the trim
+windows: on the extraction the former bench took 100 to 159 CPU seconds a
+sample, the present one 38 to 61.
 
-The clean-clone CI run of commit d9ce639 took 2,915 s (49 minutes) on 8 cores: 2,102 s
-for the abidqs benches (set by the half bench), 659 s for their faults
-and about a minute for dq_rx.toml. It ended `SIGNOFF OPEN` for both
-configurations, with every failing item in signoff/pending. Its figures
-equal those of the run of commit ca1c4c5, from which the table above was
-taken.
+The clean-clone CI run of commit 77a2b80 took 2,790 s (47 minutes) on 8
+cores: 2,086 s for the abidqs benches (set by the half bench), 584 s for
+their faults and under a minute for dq_rx.toml. It ended `SIGNOFF OPEN` for
+signoff/abidqs.toml, with only the flow rows open, and `SIGNOFF PASS` for
+signoff/dq_rx.toml.
 
 ## Tree
 
@@ -138,23 +150,19 @@ taken.
 
 ## Not met
 
-- dq_rx is drawn (DRC and LVS clean, doc/plots/dq_rx_layout.png), but its
-  extraction misses rx_delay: 459 and 520 ps at ss against 300, and no
-  falling answer within 4 ns at ff, at the trip DACs' middle code. The lane
-  benches therefore still run the receiver's schematic, and eye_width is met
-  on the schematic only.
 - The stock OpenROAD flow of the byte logic is not built, and Yosys takes over
   20 CPU minutes on the present sequencer.
-- The benches and faults sum to about 210 CPU minutes, over the plan's 200
-  (section Benches).
-- At half speed the lane samples about 220 to 234 ps late of the eye's
-  centre (0 errors, eye 0.91 UI at ss).
-- dq_rx's untrimmed offset sigma is 12.4 mV at tt against the plan's 12 mV
-  (the residual after trim, the specification's row, is 9.92 mV worst of 20).
+- The benches and faults sum to about 212 CPU minutes, over the plan's
+  200 (section Benches).
+- At half speed the lane samples 177 to 192 ps late of the eye's centre
+  (0 errors, eye 0.89 UI at ss).
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
   duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
   present dq_rx was not run at the crossings.
 - Budgets of the plan missed by blocks: the sampler window is 62.2 ps at ss
   (60), the fine range of dqs_delay is 1.14 coarse steps at ss (1.2), and its
-  duty-cycle error is 31.2 ps at ss at half speed (25). Each block note
-  records the attempts.
+  duty-cycle error is 31.2 ps at ss at half speed (25). dq_rx's untrimmed
+  offset on its extraction has a sigma of 11.98 mV on 20 samples at tt (12)
+  and a mean of -7.1 mV. Each block note records the attempts.
+- dq_rx's input pair is not interleaved, because each device sits in a well
+  tied to its own source (dq_rx note, section 7).
