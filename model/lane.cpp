@@ -85,16 +85,24 @@ std::vector<Crossing> Lane::crossings(const Frame& frame, int slots)
     return found;
 }
 
+double Lane::overdrive_mv(int level, double peak_mv) const
+{
+    return level ? peak_mv - tables_.trip_rise_mv[codes_.trip_rise] : -peak_mv - tables_.trip_fall_mv[codes_.trip_fall];
+}
+
+double Lane::path_delay_ps(int level, double overdrive) const
+{
+    double deskew = level ? tables_.deskew_rise_ps[codes_.deskew] : tables_.deskew_fall_ps[codes_.deskew];
+    return skew_ps_ + tables_.receiver_delay_ps(level, overdrive) + deskew;
+}
+
 std::vector<Edge> Lane::sampler_input(const std::vector<Crossing>& crossings) const
 {
-    double trip_rise = tables_.trip_rise_mv[codes_.trip_rise];
-    double trip_fall = tables_.trip_fall_mv[codes_.trip_fall];
     std::vector<Edge> edges;
     for (const Crossing& crossing : crossings) {
-        double overdrive = crossing.level ? crossing.peak_mv - trip_rise : -crossing.peak_mv - trip_fall;
-        double deskew = crossing.level ? tables_.deskew_rise_ps[codes_.deskew] : tables_.deskew_fall_ps[codes_.deskew];
         Edge edge;
-        edge.time_ps = crossing.time_ps + skew_ps_ + tables_.receiver_delay_ps(crossing.level, overdrive) + deskew;
+        double overdrive = overdrive_mv(crossing.level, crossing.peak_mv);
+        edge.time_ps = crossing.time_ps + path_delay_ps(crossing.level, overdrive);
         edge.level = crossing.level;
         edge.slope_mv_per_ps = crossing.slope_mv_per_ps;
         push_edge(edges, edge);
@@ -264,14 +272,12 @@ LaneFigures Lane::analyse(const Bits& burst, const Bits& neighbour_a, const Bits
         double until = stop * ui + arrival - (bits.victim[stop] != bits.victim[stop - 1] ? ui / 4 : 0);
         if (const Crossing* closing = answer[static_cast<std::size_t>(stop)]) {
             int flip = 1 - level;
-            double overdrive = flip ? closing->peak_mv - trip_rise : -closing->peak_mv - trip_fall;
-            double deskew = flip ? tables_.deskew_rise_ps[codes_.deskew] : tables_.deskew_fall_ps[codes_.deskew];
-            double arrives = closing->time_ps + skew_ps_ + tables_.receiver_delay_ps(flip, overdrive) + deskew;
+            double arrives = closing->time_ps + path_delay_ps(flip, overdrive_mv(flip, closing->peak_mv));
             double taken = -std::numeric_limits<double>::infinity();
             for (double when : sample_times)
                 if (when < arrives)
                     taken = std::max(taken, when);
-            double answered = skew_ps_ + tables_.receiver_delay_ps(flip, noise.noise_mv) + deskew;
+            double answered = path_delay_ps(flip, noise.noise_mv);
             until = std::min(closing->time_ps, taken - answered);
         }
         for (int q = 0; from + q * ui < until; ++q) {

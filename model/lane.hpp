@@ -75,6 +75,10 @@ public:
     std::vector<Edge> sampler_input(const std::vector<Crossing>& crossings) const;
 
 private:
+    // difference beyond the trip of a flip to level, and the flip's way to the sampler input
+    double overdrive_mv(int level, double peak_mv) const;
+    double path_delay_ps(int level, double overdrive) const;
+
     const Tables& tables_;
     const Channel& channel_;
     double skew_ps_;
