@@ -545,6 +545,16 @@ def draw_mos(block, name, device, x, y, flip=False):
     return {"box": box.transformed(trans), "diff": drawn["diff"].transformed(trans)}
 
 
+def mos_base(y, flip):
+    """Diffusion edge of a MOS in a ring that starts at y; flipped ones hang from it."""
+    return y + RING_SPACE + TAP_WIDTH + (300 if flip else BUS_GAP + SOURCE_BUS + 300)
+
+
+def ring_outline(ring, kind):
+    """What a ring takes of the row: a pfet ring's nwell reaches past the taps."""
+    return ring["outer"].enlarged(NWELL_PDIFF, NWELL_PDIFF) if kind == "pfet" else ring["outer"]
+
+
 def place_row(block, devices, names, rings, y, flip=False):
     """Devices side by side from x = 0. rings is "row" for one tap ring around
     them all, or "own" for a ring around every MOS, tied to its bulk."""
@@ -579,8 +589,7 @@ def place_row(block, devices, names, rings, y, flip=False):
             kind = "nfet" if "nfet" in model else "pfet"
             kinds.add(kind)
             x0 = x + GATE_REACH + 160 + (RING_SPACE + TAP_WIDTH if rings == "own" else 0)
-            base = y + RING_SPACE + TAP_WIDTH + (300 if flip else BUS_GAP + SOURCE_BUS + 300)
-            drawn = draw_mos(block, name, device, x0, base, flip)
+            drawn = draw_mos(block, name, device, x0, mos_base(y, flip), flip)
             gap = DEVICE_GAP
             if rings == "own":
                 # the tie leaves on the source's side, where its net usually is
@@ -589,7 +598,7 @@ def place_row(block, devices, names, rings, y, flip=False):
                 side = "top" if flip else "bottom"
                 block.stub(device["nets"][3], ring[side].left + 300, ring[side].center().y, "met1",
                            "up" if flip else "down")
-                drawn["box"] = ring["outer"].enlarged(NWELL_PDIFF, NWELL_PDIFF) if kind == "pfet" else ring["outer"]
+                drawn["box"] = ring_outline(ring, kind)
                 gap = WELL_GAP
         outline += drawn["box"]
         x = drawn["box"].right + gap
@@ -601,7 +610,7 @@ def place_row(block, devices, names, rings, y, flip=False):
         side = "bottom" if flip else "top"
         block.stub("vss" if kind == "nfet" else "vdd", ring[side].left + 300, ring[side].center().y, "met1",
                    "down" if flip else "up")
-        outline = ring["outer"].enlarged(NWELL_PDIFF, NWELL_PDIFF) if kind == "pfet" else ring["outer"]
+        outline = ring_outline(ring, kind)
     return outline
 
 
@@ -613,8 +622,7 @@ def place_group(block, devices, names, x, y, flip):
         device = devices.pop(name)
         kind = "nfet" if "nfet" in device["model"] else "pfet"
         kinds.add((kind, device["nets"][3]))
-        base = y + RING_SPACE + TAP_WIDTH + (300 if flip else BUS_GAP + SOURCE_BUS + 300)
-        drawn = draw_mos(block, name, device, x + GATE_REACH + 160, base, flip)
+        drawn = draw_mos(block, name, device, x + GATE_REACH + 160, mos_base(y, flip), flip)
         outline += drawn["box"]
         x = drawn["box"].right + DEVICE_GAP
     if len(kinds) != 1:
@@ -623,7 +631,7 @@ def place_group(block, devices, names, x, y, flip):
     ring = tap_ring(block.cell, outline.enlarged(RING_SPACE, RING_SPACE), "ptap" if kind == "nfet" else "ntap")
     side = "top" if flip else "bottom"
     block.stub(bulk, ring[side].left + 300, ring[side].center().y, "met1", "up" if flip else "down")
-    return ring["outer"].enlarged(NWELL_PDIFF, NWELL_PDIFF) if kind == "pfet" else ring["outer"]
+    return ring_outline(ring, kind)
 
 
 def dq_rx(layout, schematic=SCHEMATIC):
@@ -751,8 +759,6 @@ def plan_channels(block, outlines):
                 tracks += [[]] * quiet + [track] + [[]] * quiet
         slots[index] = tracks
     return slots, spines
-
-
 
 
 def row_of(stub, outlines):
