@@ -114,7 +114,7 @@ logic levels from the byte logic.
 
 The rows of the specification are listed below with their figures. The
 rows marked "extracted dq_rx" come from the clean-clone CI run of commit
-5f29c33 (signoff run of signoff/abidqs.toml), whose lane benches simulate
+859c42b (signoff run of signoff/abidqs.toml), whose lane benches simulate
 Magic's extraction of the drawn receiver and the schematics of the other
 blocks. The rows marked "all schematics" come from ``signoff sim
 signoff/abidqs.toml lane --schematic`` on the same circuits, run once
@@ -517,8 +517,9 @@ The following are open. Each stands in signoff/pending or in its block
 note with its best figure.
 
 * The stock OpenROAD flow of the byte logic.
-* The CPU budget of the benches: 188.1 CPU minutes of benches and about
-  206 with the faults in the CI run of commit 5f29c33, against 200.
+* The CPU budget of the benches: 174.3 CPU minutes of benches and about
+  191 with the faults in the CI run of commit 859c42b, but about 206 and 212
+  in the two runs before it, against 200.
 * The sampling offset at half speed (177 to 192 ps late at ss).
 * The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).

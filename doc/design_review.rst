@@ -82,7 +82,7 @@ yet is open in signoff/pending.
        lane.
      - Timed whole CI run on 8 cores, recorded in the README.
      - README: CPU minutes of every bench and the wall time of the
-       clean-clone run (48 minutes for commit 5f29c33, faults 689 s). The
+       clean-clone run (45 minutes for commit 859c42b, faults 690 s). The
        layout fault runs LVS of dq_rx alone in seconds.
    * - R6
      - A 20 ps fine step at ss is 11.4 ps at ff, so 64 settings spanned at
@@ -164,10 +164,10 @@ yet is open in signoff/pending.
        minutes, no waiting time simulated.
      - Every bench prints cpu_s, the README sums them.
      - 897 instances with the extracted dq_rx (dqs_delay 248, dq_deser
-       187, dq_rx 186, every finger an instance). lane: 19.2 to 21.9 CPU
-       minutes a corner in the CI run of commit 5f29c33, and the benches
-       sum to 188.1 CPU minutes, about 206 with the faults, over the plan's
-       200 (README).
+       187, dq_rx 186, every finger an instance). lane: 18.9 to 20.1 CPU
+       minutes a corner in the CI run of commit 859c42b, and the benches
+       sum to 174.3 CPU minutes, about 191 with the faults, but about 206
+       and 212 in the two runs before it, against the plan's 200 (README).
    * - R15
      - The trim rule and the measured hold excursions left the midpoint of
        the trips about 10 mV off with no mismatch.

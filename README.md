@@ -40,11 +40,11 @@ transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit 5f29c33 on 8
+The table below is taken from the clean-clone CI run of commit 859c42b on 8
 cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml);
-the run of commit 77a2b80 gave every figure the same. Its lane benches
-simulate the extraction of the drawn dq_rx and the schematics of the other
-blocks ("extracted dq_rx"). The rows marked "all schematics" come from
+the runs of commits 77a2b80 and 5f29c33 gave every figure the same. Its lane
+benches simulate the extraction of the drawn dq_rx and the schematics of the
+other blocks ("extracted dq_rx"). The rows marked "all schematics" come from
 `signoff sim signoff/abidqs.toml lane --schematic` on the same circuits, run
 once outside CI. The transistor lane carried 16 words of PRBS7 (256 burst bits
 plus the preamble word) once at each corner, which proves no error rate. Model
@@ -106,34 +106,35 @@ minutes of each bench at each corner it runs, from the same CI run.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 19.2, 21.8, 21.9 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 5.0, 4.9, 5.4 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 18.8 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 33.6 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 11.3, 12.1, 12.6 |
-| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 18.3 in all |
-| deskew | dq_deskew over its 32 codes | ff, ss | 1.2, 0.9 |
+| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 18.9, 19.7, 20.1 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 4.8, 4.6, 5.2 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 16.8 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 31.5 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 11.5, 11.2, 11.9 |
+| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 15.5 in all |
+| deskew | dq_deskew over its 32 codes | ff, ss | 1.0, 0.9 |
 | logic | Icarus reset test and the logic bench on the model | none | 0.1 |
-| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.3, 0.3, 0.3 |
-| faults | four patched copies of abidqs.toml's benches (the deskew bench at ff and ss, the model bench at tt, ss and ff after the layout is drawn again, the logic bench twice) and one of the layout | | about 18 (estimate from the benches they run; the fault runs print no sum) |
-| Sum | | | 188.1 of the benches, about 206 with the faults, over the plan's 200 |
+| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.2, 0.2, 0.2 |
+| faults | four patched copies of abidqs.toml's benches (the deskew bench at ff and ss, the model bench at tt, ss and ff after the layout is drawn again, the logic bench twice) and one of the layout | | about 17 (estimate from the benches they run; the fault runs print no sum) |
+| Sum | | | 174.3 of the benches, about 191 with the faults, within the plan's 200 in this run |
 
-The sum is over the plan's 200 CPU minutes. Magic extracts every finger of
-dq_rx as an instance, 186 against the schematic's 88 lines, and the
-extraction costs a lane run about 2.5 CPU minutes and every block
-measurement about a minute over the schematic (the lane at tt took 17.1
-minutes with every block as schematic). The trip deck now stops each sweep
-at the fold, and the trim bench searches only the edges of the trim
-windows: on the extraction the former bench took 100 to 159 CPU seconds a
-sample, the present one 38 to 61.
+The sum is within the plan's 200 CPU minutes in this run but not in the two
+before it on the same host, with the same figures (188.1 and 189.4 minutes of
+benches, about 206 and 212 with the faults), so the budget is not held with
+margin. Magic extracts every finger of dq_rx as an instance, 186 against the
+schematic's 88 lines, and the extraction costs a lane run about 2.5 CPU
+minutes and every block measurement about a minute over the schematic (the
+lane at tt took 17.1 minutes with every block as schematic). The trip deck now
+stops each sweep at the fold, and the trim bench searches only the edges of
+the trim windows: on the extraction the former bench took 100 to 159 CPU
+seconds a sample, the present one 38 to 61.
 
-The clean-clone CI run of commit 5f29c33 took 2,859 s (48 minutes) on 8
-cores: 2,028 s for the abidqs benches (set by the half bench), 689 s for
+The clean-clone CI run of commit 859c42b took 2,701 s (45 minutes) on 8
+cores: 1,898 s for the abidqs benches (set by the half bench), 690 s for
 their faults and under a minute for dq_rx.toml. It ended `SIGNOFF OPEN` for
 signoff/abidqs.toml, with only the flow rows open, and `SIGNOFF PASS` for
-signoff/dq_rx.toml. The run of commit 77a2b80 took 2,790 s, and its
-benches summed 189.4 CPU minutes on the same host; the CPU minutes of a
-bench move by up to a fifth between runs.
+signoff/dq_rx.toml. The runs of commits 77a2b80 and 5f29c33 took 2,790 and
+2,859 s; the CPU minutes of a bench move by up to a fifth between runs.
 
 ## Tree
 
@@ -155,8 +156,9 @@ bench move by up to a fifth between runs.
 
 - The stock OpenROAD flow of the byte logic is not built, and Yosys takes over
   20 CPU minutes on the present sequencer.
-- The benches and faults sum to about 206 CPU minutes, over the plan's
-  200 (section Benches).
+- The CPU budget is not held with margin: the benches and faults summed
+  about 191 CPU minutes in the last CI run and 206 and 212 in the two before
+  it, against the plan's 200 (section Benches).
 - At half speed the lane samples 177 to 192 ps late of the eye's centre
   (0 errors, eye 0.89 UI at ss).
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
