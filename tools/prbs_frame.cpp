@@ -77,6 +77,65 @@ unsigned seed_option(const Options& options, const std::string& name, unsigned f
     return static_cast<unsigned>(seed);
 }
 
+struct Lines {
+    std::vector<int> victim, neighbour_a, neighbour_b;
+
+    void add(const std::vector<int>& bits, const std::vector<int>& a, const std::vector<int>& b)
+    {
+        victim.insert(victim.end(), bits.begin(), bits.end());
+        neighbour_a.insert(neighbour_a.end(), a.begin(), a.end());
+        neighbour_b.insert(neighbour_b.end(), b.begin(), b.end());
+    }
+};
+
+std::vector<int> runs(const std::vector<std::pair<int, int>>& pieces)
+{
+    std::vector<int> bits;
+    for (auto [level, length] : pieces)
+        bits.insert(bits.end(), static_cast<std::size_t>(length), level);
+    return bits;
+}
+
+std::vector<int> inverted(std::vector<int> bits)
+{
+    for (int& bit : bits)
+        bit ^= 1;
+    return bits;
+}
+
+// Stress block of 256 bits, repeated to fill the burst
+Lines stress_block()
+{
+    Lines lines;
+    const std::vector<int> quiet(64, 0);
+    auto alternating = [](int first, int length) {
+        std::vector<int> bits;
+        for (int k = 0; k < length; ++k)
+            bits.push_back((first + k) % 2);
+        return bits;
+    };
+
+    // long runs with isolated bits, neighbours low
+    auto isolated = runs({{0, 15}, {1, 1}, {0, 15}, {1, 15}, {0, 1}, {1, 15}, {0, 2}});
+    lines.add(isolated, quiet, quiet);
+
+    // victim holds while both neighbours toggle in phase
+    auto held = runs({{1, 32}, {0, 32}});
+    lines.add(held, alternating(0, 64), alternating(0, 64));
+
+    // neighbours against every victim edge: 1010, isolated bits, PRBS7
+    auto against = alternating(1, 16);
+    auto lone = runs({{0, 15}, {1, 1}, {0, 1}, {1, 15}});
+    auto prbs = prbs7_bits(0x7f, 48);
+    against.insert(against.end(), lone.begin(), lone.end());
+    against.insert(against.end(), prbs.begin(), prbs.end());
+    lines.add(against, inverted(against), inverted(against));
+
+    // 1010, neighbours low
+    lines.add(alternating(1, 32), quiet, quiet);
+    return lines;
+}
+
 long count_option(const Options& options, const std::string& name, long fallback, long minimum)
 {
     long value = options.integer(name, fallback);
@@ -89,7 +148,7 @@ int run(int argc, char** argv)
 {
     Options options(argc, argv, {"ui-ps", "edge-ps", "swing", "static-pre", "static-post", "toggle-pre",
                                  "toggle-post", "words", "seed", "seed-a", "seed-b", "marker", "start-ps",
-                                 "out-dir"});
+                                 "pattern", "out-dir"});
 
     // frame settings
     double ui = options.number("ui-ps", 625) * 1e-12;
@@ -104,7 +163,10 @@ int run(int argc, char** argv)
     unsigned seed = seed_option(options, "seed", 0x7f);
     unsigned seed_a = seed_option(options, "seed-a", 0x35);
     unsigned seed_b = seed_option(options, "seed-b", 0x4b);
+    std::string pattern = options.text("pattern", "prbs");
     std::string directory = options.text("out-dir");
+    if (pattern != "prbs" && pattern != "stress")
+        throw std::runtime_error("--pattern must be prbs or stress");
     if (!(ui > 0) || !(ramp > 0) || !(ramp < ui))
         throw std::runtime_error("need 0 < edge-ps / 0.6 < ui-ps");
     if (!(swing > 0) || start < 0)
@@ -113,6 +175,17 @@ int run(int argc, char** argv)
     // burst bits
     std::size_t count = static_cast<std::size_t>(16 * words);
     std::vector<int> victim = prbs7_bits(seed, count);
+    std::vector<int> neighbour_a = prbs7_bits(seed_a, count);
+    std::vector<int> neighbour_b = prbs7_bits(seed_b, count);
+    if (pattern == "stress") {
+        Lines block = stress_block();
+        std::size_t period = block.victim.size();
+        for (std::size_t k = 0; k < count; ++k) {
+            victim[k] = block.victim[k % period];
+            neighbour_a[k] = block.neighbour_a[k % period];
+            neighbour_b[k] = block.neighbour_b[k % period];
+        }
+    }
     if (options.has("marker")) {
         long marker = parse_integer(options.text("marker"), "--marker", 16);
         if (marker < 0 || marker > 0xffff)
@@ -120,8 +193,6 @@ int run(int argc, char** argv)
         for (int i = 0; i < 16; ++i)
             victim[static_cast<std::size_t>(i)] = static_cast<int>((marker >> (15 - i)) & 1);
     }
-    std::vector<int> neighbour_a = prbs7_bits(seed_a, count);
-    std::vector<int> neighbour_b = prbs7_bits(seed_b, count);
 
     // edge times
     double cycle = 2 * ui;

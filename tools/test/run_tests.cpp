@@ -761,6 +761,144 @@ void test_difference()
                    run("diff_window", "--wave " + scratch + "/none.txt" + arguments));
 }
 
+// ============================================================================
+// prbs_frame stress pattern
+// ============================================================================
+
+void test_stress_frame()
+{
+    std::string directory = scratch + "/stress";
+    Run result = run("prbs_frame", "--words 16 --pattern stress --out-dir " + directory);
+    expect("prbs_frame stress figures", result, {{"bits", 256}}, 0);
+
+    double ui = 625e-12, ramp = 80e-12 / 0.6, first = 12 * 2 * ui;
+    auto bits = read_bit_file(directory + "/bits.txt");
+    auto level = [&](const std::string& name, int k) {
+        auto pwl = read_pairs(directory + "/" + name + ".pwl");
+        return static_cast<int>(std::lround(value_at(pwl[0], pwl[1], first + (8 + k) * ui + ramp + 1e-12) / 0.4));
+    };
+    std::vector<int> victim, neighbour_a, neighbour_b;
+    for (int k = 0; k < 256; ++k) {
+        victim.push_back(level("dq", k));
+        neighbour_a.push_back(level("nbr_a", k));
+        neighbour_b.push_back(level("nbr_b", k));
+    }
+    check("prbs_frame stress bits.txt matches the DQ source", bits == victim);
+
+    // long runs with isolated bits
+    std::vector<int> isolated(64, 0);
+    isolated[15] = 1;
+    std::fill(isolated.begin() + 31, isolated.begin() + 46, 1);
+    std::fill(isolated.begin() + 47, isolated.begin() + 62, 1);
+    check("prbs_frame stress isolated one after 15 zeros, isolated zero after 15 ones",
+          std::equal(isolated.begin(), isolated.end(), victim.begin()));
+
+    // hold with neighbours in phase
+    bool held = true;
+    for (int k = 64; k < 128; ++k)
+        held = held && victim[static_cast<std::size_t>(k)] == (k < 96) && neighbour_a[static_cast<std::size_t>(k)] == k % 2 &&
+               neighbour_b[static_cast<std::size_t>(k)] == k % 2;
+    check("prbs_frame stress victim holds while both neighbours toggle in phase", held);
+
+    // neighbours against every victim edge
+    bool against = true;
+    int victim_edges = 0;
+    for (std::size_t k = 128; k < 224; ++k) {
+        against = against && neighbour_a[k] == 1 - victim[k] && neighbour_b[k] == 1 - victim[k];
+        victim_edges += victim[k] != victim[k - 1];
+    }
+    check("prbs_frame stress neighbours switch against the victim", against && victim_edges > 40,
+          std::to_string(victim_edges));
+
+    bool alternating = true;
+    for (std::size_t k = 224; k < 256; ++k)
+        alternating = alternating && victim[k] == static_cast<int>((k + 1) % 2) && neighbour_a[k] == 0 && neighbour_b[k] == 0;
+    check("prbs_frame stress ends in 1010 with the neighbours low", alternating);
+
+    Run repeated = run("prbs_frame", "--words 20 --pattern stress --out-dir " + scratch + "/stress20");
+    auto longer = read_bit_file(scratch + "/stress20/bits.txt");
+    check("prbs_frame stress repeats after 256 bits", repeated.status == 0 && longer.size() == 320 &&
+          std::equal(longer.begin() + 256, longer.end(), bits.begin()));
+
+    expect_failure("prbs_frame refuses an unknown pattern",
+                   run("prbs_frame", "--pattern stres --out-dir " + scratch + "/refused"));
+}
+
+// ============================================================================
+// sample_distance
+// ============================================================================
+
+// Data crossings at 10 ns + 100 ps + k UI for the k listed, clk rising at
+// phase 400 ps of even UIs and high for 300 ps, clkb rising at phase 450 ps
+// of odd UIs. clk edges thus sit 300 ps after and 325 ps before the nearest
+// crossings, and clkb edges 350 ps after and 275 ps before.
+std::string write_sampling(const std::string& tag, const std::vector<int>& flips)
+{
+    const double ui = 625e-12;
+    Signal data{"v(sd)", 0, {}}, clock{"v(clk)", 0, {}}, clock_b{"v(clkb)", 0, {}};
+    double level = 0;
+    for (int k : flips) {
+        level = 1.8 - level;
+        data.steps.push_back({10e-9 + 100e-12 + k * ui, level});
+    }
+    for (int m = 0; m < 20; ++m) {
+        clock.steps.push_back({10e-9 + 2 * m * ui + 400e-12, 1.8});
+        clock.steps.push_back({10e-9 + 2 * m * ui + 700e-12, 0});
+        clock_b.steps.push_back({10e-9 + (2 * m + 1) * ui + 450e-12, 1.8});
+        clock_b.steps.push_back({10e-9 + (2 * m + 1) * ui + 1000e-12, 0});
+    }
+    std::string path = scratch + "/sampling_" + tag + ".txt";
+    write_wave(path, {data, clock, clock_b}, 0, 40e-9, 4e-12);
+    return path;
+}
+
+void test_sample_distance()
+{
+    // every UI crossed, then a long run from UI 20 to 30
+    std::vector<int> flips;
+    for (int k = 0; k < 20; ++k)
+        flips.push_back(k);
+    for (int k = 30; k < 40; ++k)
+        flips.push_back(k);
+    std::string wave = "--wave " + write_sampling("plain", flips) + " --signal 'v(sd)' --vth 0.9 --from-s 10e-9 --to-s 34e-9";
+    expect("sample_distance known answer", run("sample_distance", wave + " --clock 'v(clk),v(clkb)'"),
+           {{"to_last_crossing_ps", 300}, {"to_next_crossing_ps", 275}, {"to_last_crossing_0_ps", 300},
+            {"to_next_crossing_0_ps", 325}, {"to_last_crossing_1_ps", 350}, {"to_next_crossing_1_ps", 275}}, 0.5);
+    expect("sample_distance worst in the other order", run("sample_distance", wave + " --clock 'v(clkb),v(clk)'"),
+           {{"to_last_crossing_ps", 300}, {"to_next_crossing_ps", 275}, {"to_last_crossing_0_ps", 350},
+            {"to_next_crossing_1_ps", 325}}, 0.5);
+
+    // The falling edges of clk sit 600 ps after and 25 ps before a crossing,
+    // so a program that took them would give 25 ps.
+    Run falling = run("sample_distance", wave + " --clock 'v(clk)'");
+    check("sample_distance times rising edges only", near(falling.figure("to_next_crossing_ps"), 325, 0.5),
+          std::to_string(falling.figure("to_next_crossing_ps")));
+
+    // A run of crossings only every other UI leaves the edges far from them
+    std::vector<int> sparse;
+    for (int k = 0; k < 40; k += 2)
+        sparse.push_back(k);
+    expect("sample_distance follows the data, not a folded eye",
+           run("sample_distance", "--wave " + write_sampling("sparse", sparse) +
+                                      " --signal 'v(sd)' --vth 0.9 --from-s 10e-9 --to-s 34e-9 --clock 'v(clk),v(clkb)'"),
+           {{"to_last_crossing_0_ps", 300}, {"to_next_crossing_0_ps", 950}, {"to_last_crossing_1_ps", 975},
+            {"to_next_crossing_1_ps", 275}}, 0.5);
+
+    expect_failure("sample_distance missing data column", run("sample_distance",
+                   "--wave " + scratch + "/sampling_plain.txt --signal 'v(nope)' --from-s 10e-9 --to-s 34e-9 --clock 'v(clk)'"));
+    expect_failure("sample_distance missing clock column", run("sample_distance", wave + " --clock 'v(clk),v(nope)'"));
+    expect_failure("sample_distance no clock edges in the window", run("sample_distance",
+                   "--wave " + scratch + "/sampling_plain.txt --signal 'v(sd)' --from-s 38e-9 --to-s 39e-9 --clock 'v(clk)'"));
+    expect_failure("sample_distance empty window", run("sample_distance",
+                   "--wave " + scratch + "/sampling_plain.txt --signal 'v(sd)' --from-s 34e-9 --to-s 10e-9 --clock 'v(clk)'"));
+    expect_failure("sample_distance garbled --vth", run("sample_distance", wave + " --vth 0.9x --clock 'v(clk)'"));
+    expect_failure("sample_distance garbled file", run("sample_distance",
+                   "--wave " + cases + "/garbled.txt --signal 'v(a)' --from-s 0 --to-s 3e-9 --clock 'v(a)'"));
+    expect_failure("sample_distance missing file", run("sample_distance",
+                   "--wave " + scratch + "/none.txt --signal 'v(sd)' --from-s 10e-9 --to-s 34e-9 --clock 'v(clk)'"));
+    expect_failure("sample_distance needs --clock", run("sample_distance", wave));
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 4) {
@@ -774,10 +912,12 @@ int main(int argc, char** argv)
 
     test_prbs();
     test_frame();
+    test_stress_frame();
     test_words();
     test_eye();
     test_energy();
     test_difference();
+    test_sample_distance();
     test_broken_files();
 
     std::printf("%d passed, %d failed\n", passed, failed);
