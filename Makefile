@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all tools model rtl layout check test lane signoff crossed plots clean
+.PHONY: all tools model rtl layout check test lane stress signoff crossed plots clean
 
 PYTHON_EXE ?= python3
 
@@ -39,6 +39,12 @@ test: check signoff
 # Lane bench at one corner, with the extracted receiver
 lane: all
 	signoff sim signoff/abidqs.toml lane --corner $(CORNER)
+
+# Lane bench on the stress frame at one corner, outside CI. Its configuration
+# has the cells and the layout key of signoff/abidqs.toml, so the extracted
+# dq_rx is simulated, and lies outside signoff/ so that CI never runs it.
+stress: all
+	signoff sim bench/stress.toml stress --corner $(CORNER)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -2,7 +2,7 @@
 # ============================================================================
 # lane.py : lane bench, block measurements then the transistor lane
 # ============================================================================
-"""usage: lane.py {model,lane,rx200,half,idle}
+"""usage: lane.py {model,lane,rx200,half,idle,stress}
 
 Runs as a signoff command bench at one corner. The blocks are measured first
 at the corner, loaded as the lane loads them (trip points against code, the
@@ -84,12 +84,13 @@ def bit(code, index):
     return (int(code) >> index) & 1
 
 
-def frame(link, folder, seeds, words, static=12, start_ps=1000):
+def frame(link, folder, seeds, words, static=12, start_ps=1000, pattern=None):
     folder.mkdir(parents=True, exist_ok=True)
+    options = ("--pattern", pattern) if pattern else ()
     found = tool("prbs_frame", "--ui-ps", link.ui_ps, "--edge-ps", EDGE_PS, "--swing", link.swing,
                  "--static-pre", static, "--static-post", static, "--toggle-pre", 4, "--toggle-post", 4,
                  "--words", words, "--seed", seeds[0], "--seed-a", seeds[1], "--seed-b", seeds[2],
-                 "--start-ps", start_ps, "--out-dir", folder)
+                 "--start-ps", start_ps, "--out-dir", folder, *options)
     for key in ("bits", "burst_start_s", "first_toggle_s", "frame_end_s"):
         need(found, key, "prbs_frame")
     found["files"] = [folder / "frame.spice", folder / "bits.txt"]
@@ -443,7 +444,7 @@ def model_read(corner, link, tables, codes, out):
 # ----------------------------------------------------------------------------
 # Transistor lane
 # ----------------------------------------------------------------------------
-def run_lane(corner, link, codes, out, exit_s=None):
+def run_lane(corner, link, codes, out, exit_s=None, pattern=None):
     """The whole lane on unseen neighbour seeds at the chosen codes. With
     exit_s, the lane starts idle (en low, bias off) and en rises exit_s
     before the static preamble begins, as the byte logic raises it L - 5
@@ -452,7 +453,7 @@ def run_lane(corner, link, codes, out, exit_s=None):
     progress("lane, coarse {crs_code} fine {fin_code} deskew {dsk_code} slip {slip}".format(**codes))
     words = IDLE_WORDS if exit_s is not None else WORDS
     start_ps = 1000 if exit_s is None else 1000 + exit_s * 1e12
-    lane = frame(link, corner.dir / "lane_frame", LANE_SEEDS, words, start_ps=start_ps)
+    lane = frame(link, corner.dir / "lane_frame", LANE_SEEDS, words, start_ps=start_ps, pattern=pattern)
     # The gate edges sit off the frame's grid of unit intervals: an edge of
     # rst at the same instant as the frame's breakpoints once stopped ngspice
     # with a time step too small at ff
@@ -498,8 +499,16 @@ def run_lane(corner, link, codes, out, exit_s=None):
                sample_offset_clkb_ps=need(eye, "sample_offset_1_ps", "eye_width"),
                sample_left_ps=need(eye, "sample_left_ps", "eye_width"),
                sample_right_ps=need(eye, "sample_right_ps", "eye_width"),
-               energy_pj_per_bit=need(energy, "energy_pj_per_bit", "energy"),
-               eye_error_pct=100 * abs(out["model_eye_width_ui"] - width) / width)
+               energy_pj_per_bit=need(energy, "energy_pj_per_bit", "energy"))
+    if pattern is None:
+        out["eye_error_pct"] = 100 * abs(out["model_eye_width_ui"] - width) / width
+    else:
+        # the model reads PRBS only, so a stress run is compared with nothing
+        # but its own bits, and times each sampling edge against its data
+        distance = tool("sample_distance", "--wave", wave, "--signal", "x_lane.sd", "--vth", vdd / 2,
+                        "--from-s", burst_from, "--to-s", burst_to + 1e-9, "--clock", "clk,clkb")
+        out.update({name: need(distance, name, "sample_distance")
+                    for name in ("to_last_crossing_ps", "to_next_crossing_ps")})
     return wave, burst_from, burst_to, len(burst_bits)
 
 
@@ -509,6 +518,7 @@ MODES = {
     "rx200": Link(swing=0.2),
     "half": Link(ui_ps=1250.0, half=1),
     "idle": Link(),
+    "stress": Link(),   # the lane's link, on the stress frame of prbs_frame
 }
 
 
@@ -530,10 +540,14 @@ def main(argv):
             if mode == "model":
                 return 0
             raise BenchError("no trained codes for the lane")
-        model_read(corner, link, tables, codes, out)
+        if mode == "stress":
+            out.update(codes)
+        else:
+            model_read(corner, link, tables, codes, out)
         out["cpu_blocks_s"] = corner.cpu_s
         if mode != "model":
-            run_lane(corner, link, codes, out, exit_s=IDLE_EXIT_S if mode == "idle" else None)
+            run_lane(corner, link, codes, out, exit_s=IDLE_EXIT_S if mode == "idle" else None,
+                     pattern="stress" if mode == "stress" else None)
     finally:
         out["cpu_s"] = corner.cpu_s
         report(out)
