@@ -43,8 +43,9 @@ lane: all
 # Lane bench on the stress frame at one corner, outside CI. Its configuration
 # has the cells and the layout key of signoff/abidqs.toml, so the extracted
 # dq_rx is simulated, and lies outside signoff/ so that CI never runs it.
+# Each corner has its own folder, so two corners can run at once.
 stress: all
-	signoff sim bench/stress.toml stress --corner $(CORNER)
+	signoff sim bench/stress.toml stress --corner $(CORNER) --out build/signoff/stress-$(CORNER)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
