@@ -167,6 +167,8 @@ int run(int argc, char** argv)
     std::string directory = options.text("out-dir");
     if (pattern != "prbs" && pattern != "stress")
         throw std::runtime_error("--pattern must be prbs or stress");
+    if (pattern == "stress" && options.has("marker"))
+        throw std::runtime_error("--marker goes with the prbs pattern only");
     if (!(ui > 0) || !(ramp > 0) || !(ramp < ui))
         throw std::runtime_error("need 0 < edge-ps / 0.6 < ui-ps");
     if (!(swing > 0) || start < 0)

@@ -23,7 +23,7 @@ picoseconds when it ends in ``-ps``.
 2 Programs
 ==========
 
-The four programs are listed below with their options (defaults in
+The five programs are listed below with their options (defaults in
 parentheses) and their results.
 
 .. list-table::
@@ -38,7 +38,8 @@ parentheses) and their results.
        ``--static-pre`` (12), ``--static-post`` (12), ``--toggle-pre`` (4),
        ``--toggle-post`` (4), ``--words`` (16), ``--seed`` (0x7f),
        ``--seed-a`` (0x35), ``--seed-b`` (0x4b), ``--marker`` (hex, none),
-       ``--start-ps`` (0), ``--out-dir``
+       ``--pattern`` (prbs or stress, prbs), ``--start-ps`` (0),
+       ``--out-dir``
      - ``bits``, ``burst_start_s``, ``first_toggle_s``, ``frame_end_s``,
        and the files of section 4
    * - word_check
@@ -56,6 +57,12 @@ parentheses) and their results.
      - ``--wave``, ``--supply NAME:VOLTS:SHARE`` (repeated), ``--from-s``,
        ``--to-s``, ``--bits``
      - ``energy_pj_per_bit``, ``power_mw``, ``power_<index>_mw``
+   * - sample_distance
+     - ``--wave``, ``--signal``, ``--vth`` (0.9), ``--clock`` (names with
+       commas), ``--from-s``, ``--to-s``
+     - ``to_last_crossing_ps``, ``to_next_crossing_ps``, and for each clock
+       ``to_last_crossing_<index>_ps``, ``to_next_crossing_<index>_ps``,
+       ``edges_<index>``
 
 3 Waveform files
 ================
@@ -136,6 +143,36 @@ shifted in as the new bit 0. The seed is the register's starting state
 0000001 0000011. A marker, when given, replaces the first 16 burst bits,
 its most significant bit first, and the PRBS7 sequence goes on from bit 16.
 
+With ``--pattern stress`` the victim and both neighbours carry the stress
+block below in place of PRBS7, and the block repeats when the burst is
+longer than 256 bits. The seeds are then not used, and a marker is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 20 24
+
+   * - Burst bits
+     - Victim
+     - Neighbours
+     - Stress
+   * - 0 to 63
+     - 15 zeros, a one, 15 zeros, 15 ones, a zero, 15 ones, 2 zeros
+     - low
+     - isolated bits after long runs
+   * - 64 to 127
+     - 32 ones, 32 zeros
+     - both 0101, in phase
+     - crosstalk on a held victim
+   * - 128 to 223
+     - 1010 for 16 bits, 15 zeros, a one, a zero, 15 ones, then the first
+       48 bits of PRBS7 seed 0x7f
+     - both the complement of the victim
+     - neighbours against every victim edge
+   * - 224 to 255
+     - 1010
+     - low
+     - shortest runs
+
 The files that prbs_frame writes into the output folder are listed below.
 
 .. list-table::
@@ -177,6 +214,15 @@ phases as the eye width. The eye centre is the middle of that gap, modulo
 the unit interval. Of two equal gaps the one at the earlier phase is
 reported. At least 8 crossings are needed.
 
+sample_distance times each rising edge of each clock between from-s and
+to-s against the data signal's crossings at vth in either direction, taken
+over the whole file. For every edge it finds the last crossing at or before
+the edge and the next one after it, and it reports the smallest of each
+distance over the edges of each clock and over all clocks. Unlike the eye
+width, nothing is folded, so a long run keeps its edges far from any
+crossing. The program fails when a clock has fewer than 4 edges in the
+window, or when no edge of a clock has a crossing on each side.
+
 energy integrates each supply current by the trapezoid rule between from-s
 and to-s, with the ends interpolated. ngspice reports the current of a
 source that delivers power as negative, so the delivered power of a supply
@@ -210,7 +256,9 @@ frame.spice. The run takes about 6 s. The checks are summarised below.
        the first toggling cycle and ending low, DQS_c complementary,
        80 ps from 20% to 80%, bit k at edge 8 + k, DQ edges on strobe
        edges, neighbour sequences, release, ngspice reading frame.spice
-       with DQ and DQS_t crossings in phase, eight refused settings
+       with DQ and DQS_t crossings in phase, eight refused settings; the
+       stress block read back from the PWL files part by part, its repeat
+       after 256 bits, an unknown pattern and a marker on it refused
    * - word_check
      - 0 errors on a clean stream, exactly 1 for one flipped bit, twice the
        words' distance for two swapped words, many for an alignment one
@@ -224,6 +272,11 @@ frame.spice. The run takes about 6 s. The checks are summarised below.
      - constant currents with a strobe share of 0.125, a ramp with the
        window between rows, the sign of an absorbing source, an ngspice
        file, seven refused inputs
+   * - sample_distance
+     - two clocks at known distances (300 and 325 ps, 350 and 275 ps), the
+       worst taken in both orders of the clocks, a clock whose falling edges
+       sit 25 ps before a crossing, crossings every other UI giving 950 and
+       975 ps, eight refused inputs
    * - All readers
      - garbled field, short row, single row, time stepping back, missing
        header, missing file, file cut inside a number; a repeated time and

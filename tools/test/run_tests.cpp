@@ -822,6 +822,8 @@ void test_stress_frame()
 
     expect_failure("prbs_frame refuses an unknown pattern",
                    run("prbs_frame", "--pattern stres --out-dir " + scratch + "/refused"));
+    expect_failure("prbs_frame refuses a marker on the stress pattern",
+                   run("prbs_frame", "--pattern stress --marker a5c3 --out-dir " + scratch + "/refused"));
 }
 
 // ============================================================================
