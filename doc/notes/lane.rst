@@ -89,7 +89,57 @@ run a corner serves both latencies; the logic bench checks the timing of en
 at latencies 8 and 24. ``first_bit_ns`` runs from the rise of en to the
 strobe edge that samples the burst's first bit.
 
-3 Problems met
+3 Stress frame
+==============
+
+The stress run is the lane run of section 2 with the stress block of
+``prbs_frame --pattern stress`` as the data of the victim and both
+neighbours, 16 words long (abidqs measurement and stimulus programs,
+section 4). The block holds isolated bits after runs of 15, a victim held
+while both neighbours toggle in phase, neighbours switching against every
+victim edge (opposite and aligned), and 1010. Block measurements and
+training are those of the lane bench, on the PRBS training frames, so the
+stress block is only the transistor run's data and the codes are the lane
+bench's. The model does not read the stress block, so the run has no
+eye_error_pct. ``sample_distance`` adds the smallest time from a rising
+edge of clk or clkb back to the last crossing of the sampler input
+(``to_last_crossing_ps``) and on to the next one
+(``to_next_crossing_ps``), over the unfolded waveform.
+
+The run is ``make stress CORNER=ss`` (or ff), which calls ``signoff sim
+bench/stress.toml stress``. That configuration includes the corners of
+the specification and has the cells and dq_rx's layout key of
+signoff/abidqs.toml, so the extraction is simulated as in the lane bench,
+and it lies outside signoff/ because CI runs every bench there. The results
+are listed below. They come from the extracted dq_rx and the schematics of
+the other blocks, ss from ``make stress CORNER=ss`` at commit e8d8813 and
+ff from ``make stress CORNER=ff`` at commit 55c72b2, which differ only in
+the run folder. Offsets are negative when the strobe samples early of the
+eye's centre.
+
+===================================== ============== ==============
+Figure                                ss             ff
+===================================== ============== ==============
+Codes: coarse, fine, deskew           3, 4, 16       10, 2, 24
+Codes: trip rise, trip fall, slip     16, 20, 2      25, 13, 2
+Errors, bits compared                 0 of 262       0 of 262
+Eye at the sampler input (UI)         0.705          0.754
+Sampling offset, clk / clkb (ps)      -2.9 / -8.3    -17.8 / -11.6
+Edge to last crossing, least (ps)     213.1          221.0
+Edge to next crossing, least (ps)     223.3          247.2
+CPU, blocks and lane (min)            8.4 + 21.3     10.0 + 27.6
+===================================== ============== ==============
+
+Both corners read the stress block without error. The eyes are within
+0.003 UI of the PRBS7 lane in the CI run of commit 859c42b (0.707 and
+0.751 UI), and the least distances lie within 4 ps of the folded eye's
+margins of the same runs (212.0 and 223.2 ps at ss, 217.5 and 246.9 ps at
+ff). On PRBS7 at the same codes the strobe sampled 0 to 5 ps late at ss
+and 0 to 6 ps early at ff, so the stress block's eye centre lies 8 to
+12 ps later. Which part of the block moves it was not measured. One run a
+corner proves no error rate, and tt was not run.
+
+4 Problems met
 ==============
 
 1. ngspice 45 has no file form of the PWL source, so the frame is written as
