@@ -139,6 +139,11 @@ and 0 to 6 ps early at ff, so the stress block's eye centre lies 8 to
 12 ps later. Which part of the block moves it was not measured. One run a
 corner proves no error rate, and tt was not run.
 
+The stress mode leaves the other modes as they were. ``signoff sim
+signoff/abidqs.toml lane --corner ss`` at commit e8017df gave the figures of
+that CI run (0 errors in 262 bits, eye 0.707 UI, clk and clkb 5 and 0 ps
+late, 2.27 pJ/bit, eye_error_pct 0.5) at the codes of the stress run.
+
 4 Problems met
 ==============
 
