@@ -7,7 +7,10 @@ TB_BUILD  = $(TOP)/build/tb
 
 SOURCES   = abidqs_sync.sv abidqs_reset_sync.sv abidqs_read_fifo.sv \
             abidqs_gearbox.sv abidqs_lane_check.sv abidqs_gate.sv \
-            abidqs_measure.sv abidqs_sequencer.sv abidqs_regs.sv abidqs_byte.sv
+            abidqs_measure.sv abidqs_position_scale.sv abidqs_coarse_scan.sv \
+            abidqs_trim_search.sv abidqs_eye_scan.sv abidqs_set_choice.sv \
+            abidqs_eye_edges.sv abidqs_deskew_search.sv abidqs_word_align.sv \
+            abidqs_sequencer.sv abidqs_regs.sv abidqs_byte.sv
 TB        = $(TOP)/tb
 
 VERILATOR = verilator
@@ -23,8 +26,7 @@ all: lint test
 # Lint and synthesis
 # ----------------------------------------------------------------------------
 
-# Synthesis is a target of its own: the present sequencer takes Yosys over 20
-# CPU minutes, so lint does not wait for it.
+# Synthesis is a target of its own, so lint does not wait for it.
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module abidqs_byte $(SOURCES)
 
@@ -40,7 +42,10 @@ test: reset bench
 
 # Icarus prints a notice for every constant bit-select in an always_comb
 # process, which only widens its sensitivity list, so those lines are dropped.
+# The filter hides Icarus's exit status, so the old program is removed first
+# and a failed compile leaves nothing for vvp to run.
 reset: | $(TB_BUILD)
+	rm -f $(TB_BUILD)/reset_test
 	$(IVERILOG) -g2012 -o $(TB_BUILD)/reset_test -s reset_test $(SOURCES) $(TB)/reset_test.sv \
 	  2>&1 | { grep -v 'constant selects in always_\* processes' || true; }
 	$(VVP) -n $(TB_BUILD)/reset_test | tee $(TB_BUILD)/reset_test.log
@@ -116,6 +121,7 @@ tables: $(TB_BUILD)/write_tables
 # Reset test and logic bench, with the figures that signoff reads. A failed
 # case is a figure, so only a bench that cannot run stops the target.
 logic: $(TB_BUILD)/logic_bench
+	rm -f $(TB_BUILD)/reset_test
 	$(IVERILOG) -g2012 -o $(TB_BUILD)/reset_test -s reset_test $(SOURCES) $(TB)/reset_test.sv \
 	  2>&1 | { grep -v 'constant selects in always_\* processes' || true; }
 	$(VVP) -n $(TB_BUILD)/reset_test > $(TB_BUILD)/reset_test.log

@@ -128,6 +128,8 @@ module abidqs_sequencer #(
     logic [3:0]  pace;
     logic        issue_now;
     logic        mission_read;
+    logic        take;
+    logic        batch_over;
 
     // Strobe positions in fine steps
     logic [7:0]  apply_position;
@@ -143,440 +145,223 @@ module abidqs_sequencer #(
     logic [1:0]             scan_try;
     logic [5:0]             scan_trial;
     logic [5:0]             scan_used;
-    logic [63:0]            map [LANES];
     logic [3:0]             best_lanes;
     logic [5:0]             best_code;
     logic [3:0]             best_tap;
     logic [7:0]             trim_position;
+    logic [7:0]             trim_position_late;
+    logic [3:0]             trim_coarse;
+    logic [3:0]             trim_fine;
+    logic [3:0]             trim_coarse_late;
+    logic [3:0]             trim_fine_late;
     logic [LANES-1:0][4:0]  trim_deskew;
 
     // Trim
-    logic                     side;
-    logic [5:0]               refine_map [LANES];
-    logic [LANES-1:0][5:0]    coarse_low;
-    logic [LANES-1:0][5:0]    coarse_high;
-    logic [5:0]               window_low [2][LANES];
-    logic [5:0]               window_high [2][LANES];
-    logic [LANES-1:0]         side_fail [2];
-    logic [LANES-1:0][5:0]    trim_rise;
-    logic [LANES-1:0][5:0]    trim_fall;
+    logic                   side;
 
     // Eye scan
     logic [6:0]             ui_half_samples;
-    logic [5:0]             anchor;
-    logic                   set_found;
-    logic [6:0]             best_score;
-    logic [LANES-1:0][5:0]  eye_start;
-    logic [LANES-1:0][5:0]  eye_end;
+    logic [11:0]            ui_fine;
     logic [5:0]             region_first;
     logic [5:0]             region_last;
-    logic [LANES-1:0][7:0]  edge_fail;
-    logic [LANES-1:0]       edge_seen;
-    logic [LANES-1:0][7:0]  eye_left;
-    logic [LANES-1:0][7:0]  eye_right;
     logic [7:0]             strobe_right;
     logic [7:0]             strobe_centre;
     logic [7:0]             strobe_position;
     logic [3:0]             strobe_coarse;
     logic [3:0]             strobe_fine;
 
-    // Deskew search
-    logic [2:0]             search_bit;
-    logic [LANES-1:0][5:0]  search_count;
-    logic [LANES-1:0][4:0]  deskew_left;
-    logic [LANES-1:0][4:0]  deskew_code;
-
-    // Word alignment
-    logic [4:0]             align_slip;
-    logic [LANES-1:0][3:0]  slip_found;
-    logic [LANES-1:0][1:0]  match_count;
-    logic [LANES-1:0][3:0]  slip_code;
-
     // Idle
     logic        idle_exit_wait;
     logic [4:0]  en_timer;
+
+    assign take       = result_valid && batch_run;
+    assign batch_over = !batch_run;
 
     // ========================================================================
     // Strobe position scale
     // ========================================================================
 
-    // The binary weights of the coarse taps are not exactly 1:2:4:8, so each
-    // coarse bit has its own weight in fine steps. One count for every tap
-    // would put taps 7 and 8 out of order.
     logic [15:0][7:0] tap_position;
-    logic [7:0]       last_position;
     logic [7:0]       eye_stride;
     logic [7:0]       eye_samples;
+    logic [7:0]       convert_position;
+    logic [3:0]       convert_coarse;
+    logic [3:0]       convert_fine;
+    logic [6:0]       deskew_ratio;
 
-    always_comb begin
-        for (int c = 0; c < 16; c++)
-            tap_position[c] = (c[0] ? 8'(fine_per_coarse) : 8'd0)
-                              + (c[1] ? coarse_weight[1] : 8'd0)
-                              + (c[2] ? coarse_weight[2] : 8'd0)
-                              + (c[3] ? coarse_weight[3] : 8'd0);
-        last_position = tap_position[15] + 8'd15;
-
-        // Samples about 70 ps apart at both rates, since half speed doubles
-        // the steps.
-        eye_stride  = half ? (8'(fine_per_coarse) + 8'd2) >> 2 : (8'(fine_per_coarse) + 8'd1) >> 1;
-        eye_samples = '0;
-        for (int i = 0; i < 64; i++)
-            if (10'(i) * 10'(eye_stride) <= 10'(last_position))
-                eye_samples = 8'(i + 1);
-    end
-
-    // Position to codes, on the latest tap at or below the position
-    logic [7:0] convert_position;
-    logic [3:0] convert_coarse;
-    logic [3:0] convert_fine;
-
-    always_comb begin
-        logic [7:0] rest;
-
-        convert_coarse = '0;
-        for (int c = 1; c < 16; c++)
-            if (tap_position[c] <= convert_position) convert_coarse = 4'(c);
-        rest         = convert_position - tap_position[convert_coarse];
-        convert_fine = (rest > 8'd15) ? 4'd15 : rest[3:0];
-    end
-
-    // ========================================================================
-    // Coarse scan analysis
-    // ========================================================================
-
-    logic [LANES-1:0] lanes_seen;
-    logic [15:0]      common;
-    logic [3:0]       lanes_seen_count;
-    logic [3:0]       run_best_start;
-    logic [4:0]       run_best_length;
-    logic [3:0]       common_tap;
-
-    always_comb begin
-        logic [3:0] run_start;
-        logic [4:0] run_length;
-
-        common           = 16'hFFFF;
-        lanes_seen_count = '0;
-        for (int l = 0; l < LANES; l++) begin
-            lanes_seen[l] = (map[l][15:0] != 16'd0);
-            if (lanes_seen[l]) begin
-                common           = common & map[l][15:0];
-                lanes_seen_count = lanes_seen_count + 4'd1;
-            end
-        end
-        if (lanes_seen == '0) common = 16'd0;
-
-        run_start       = '0;
-        run_length      = '0;
-        run_best_start  = '0;
-        run_best_length = '0;
-        for (int t = 0; t < 16; t++) begin
-            if (common[t]) begin
-                if (run_length == 5'd0) run_start = 4'(t);
-                run_length = run_length + 5'd1;
-                if (run_length > run_best_length) begin
-                    run_best_length = run_length;
-                    run_best_start  = run_start;
-                end
-            end else begin
-                run_length = '0;
-            end
-        end
-        common_tap = run_best_start + 4'((run_best_length - 5'd1) >> 1);
-    end
-
-    // Each lane's own eye at the scan code is its run of passing taps that
-    // holds the common tap. Trim reads every lane at its own centre: the
-    // strobe goes to the latest lane's centre, and the deskew of each
-    // earlier lane delays its data by the difference, deskew_per_fine
-    // sixteenths of a code for each fine step (twice that at half speed,
-    // where the fine steps double and the deskew steps do not). A closure
-    // narrower than a coarse step can fall between two taps and join a
-    // lane's run to its next eye, so no run reaches further from the common
-    // tap than the shortest run of any lane is long.
-    logic [LANES-1:0][7:0] lane_centre;
-    logic [7:0]            align_position;
-    logic [LANES-1:0][4:0] align_deskew;
-    logic [6:0]            deskew_ratio;
-
+    // Half speed doubles the fine steps but not the deskew steps
     assign deskew_ratio = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
 
+    abidqs_position_scale scale (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .half            (half),
+        .fine_per_coarse (fine_per_coarse),
+        .coarse_weight   (coarse_weight),
+        .tap_position    (tap_position),
+        .eye_stride      (eye_stride),
+        .eye_samples     (eye_samples),
+        .position        (convert_position),
+        .coarse          (convert_coarse),
+        .fine            (convert_fine)
+    );
+
     always_comb begin
-        logic [LANES-1:0][3:0] run_low;
-        logic [LANES-1:0][3:0] run_high;
-        logic                  going;
-        logic [3:0]            shortest;
-        logic [15:0]           scaled;
-
-        shortest = 4'd15;
-        for (int l = 0; l < LANES; l++) begin
-            run_low[l]  = common_tap;
-            run_high[l] = common_tap;
-            going       = 1'b1;
-            for (int k = 1; k < 16; k++)
-                if (going && 4'(k) <= common_tap && map[l][{2'b00, common_tap - 4'(k)}])
-                    run_low[l] = common_tap - 4'(k);
-                else
-                    going = 1'b0;
-            going = 1'b1;
-            for (int k = 1; k < 16; k++)
-                if (going && 5'(common_tap) + 5'(k) <= 5'd15 && map[l][{2'b00, common_tap + 4'(k)}])
-                    run_high[l] = common_tap + 4'(k);
-                else
-                    going = 1'b0;
-            if (lanes_seen[l] && run_high[l] - run_low[l] < shortest)
-                shortest = run_high[l] - run_low[l];
-        end
-
-        align_position = '0;
-        for (int l = 0; l < LANES; l++) begin
-            if (5'(common_tap) - 5'(run_low[l]) > 5'(shortest) + 5'd1)
-                run_low[l] = common_tap - shortest - 4'd1;
-            if (5'(run_high[l]) - 5'(common_tap) > 5'(shortest) + 5'd1)
-                run_high[l] = common_tap + shortest + 4'd1;
-            lane_centre[l] = 8'((9'(tap_position[run_low[l]]) + 9'(tap_position[run_high[l]]) + 9'd1) >> 1);
-            if (lanes_seen[l] && lane_centre[l] > align_position) align_position = lane_centre[l];
-        end
-        for (int l = 0; l < LANES; l++) begin
-            scaled = lanes_seen[l] ? (16'(align_position - lane_centre[l]) * 16'(deskew_ratio) + 16'd8) >> 4 : 16'd0;
-            align_deskew[l] = (scaled > 16'd31) ? 5'd31 : scaled[4:0];
-        end
+        convert_position = strobe_position;
+        case (step)
+            STEP_COARSE: convert_position = (phase == 4'd4) ? trim_position_late : trim_position;
+            STEP_EYE:    convert_position = apply_position;
+            default: ;
+        endcase
     end
 
     // ========================================================================
-    // Trim window analysis
+    // Analyses
     // ========================================================================
 
-    logic [LANES-1:0][5:0] lowest_pass;
-    logic [LANES-1:0][5:0] highest_pass;
-    logic [LANES-1:0][5:0] refined_low;
-    logic [LANES-1:0][5:0] refined_high;
+    logic                   coarse_done;
+    logic [LANES-1:0]       lanes_seen;
+    logic [3:0]             seen_count;
+    logic                   common_found;
+    logic [3:0]             common_tap;
+    logic [7:0]             align_position;
+    logic [LANES-1:0][4:0]  align_deskew;
 
-    always_comb begin
-        for (int l = 0; l < LANES; l++) begin
-            lowest_pass[l]  = '0;
-            highest_pass[l] = '0;
-            for (int t = 15; t >= 0; t--)
-                if (map[l][t]) lowest_pass[l] = 6'(4 * t);
-            if (map[l][31:16] != 16'd0)
-                for (int t = 15; t >= 0; t--)
-                    if (map[l][16 + t]) lowest_pass[l] = 6'(4 * t);
-            for (int t = 0; t < 16; t++)
-                if (map[l][t]) highest_pass[l] = 6'(4 * t);
+    abidqs_coarse_scan #(.LANES(LANES)) coarse_scan (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .clear          (step == STEP_COARSE && phase == 4'd0),
+        .take           (step == STEP_COARSE && phase == 4'd1 && take),
+        .tap            (result_index[3:0]),
+        .pass           (result_pass),
+        .analyse        (step == STEP_COARSE && phase == 4'd1 && batch_over),
+        .tap_position   (tap_position),
+        .deskew_ratio   (deskew_ratio),
+        .done           (coarse_done),
+        .lanes_seen     (lanes_seen),
+        .seen_count     (seen_count),
+        .common_found   (common_found),
+        .common_tap     (common_tap),
+        .align_position (align_position),
+        .align_deskew   (align_deskew)
+    );
 
-            refined_low[l] = coarse_low[l];
-            if (refine_map[l][2]) begin
-                refined_low[l] = coarse_low[l] - 6'd1;
-                if (refine_map[l][1]) begin
-                    refined_low[l] = coarse_low[l] - 6'd2;
-                    if (refine_map[l][0]) refined_low[l] = coarse_low[l] - 6'd3;
-                end
-            end
+    logic [LANES-1:0][5:0]  coarse_low;
+    logic [LANES-1:0][5:0]  coarse_high;
+    logic [LANES-1:0]       side_fail_rise;
+    logic [LANES-1:0]       side_fail_fall;
+    logic                   trips_done;
+    logic [LANES-1:0][5:0]  trim_rise;
+    logic [LANES-1:0][5:0]  trim_fall;
 
-            refined_high[l] = coarse_high[l];
-            if (refine_map[l][3]) begin
-                refined_high[l] = coarse_high[l] + 6'd1;
-                if (refine_map[l][4]) begin
-                    refined_high[l] = coarse_high[l] + 6'd2;
-                    if (refine_map[l][5]) refined_high[l] = coarse_high[l] + 6'd3;
-                end
-            end
-        end
-    end
+    abidqs_trim_search #(.LANES(LANES)) trim_search (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .side         (side),
+        .trim_margin  (trim_margin),
+        .clear        (step == STEP_TRIM && phase == 4'd0),
+        .take_coarse  (step == STEP_TRIM && phase == 4'd1 && take),
+        .coarse_index (result_index[4:0]),
+        .end_coarse   (step == STEP_TRIM && phase == 4'd1 && batch_over),
+        .take_refine  (step == STEP_TRIM && phase == 4'd2 && take),
+        .refine_index (result_index[3:0]),
+        .end_side     (step == STEP_TRIM && phase == 4'd3),
+        .pass         (result_pass),
+        .start_trips  (step == STEP_TRIM && phase == 4'd3 && side),
+        .coarse_low   (coarse_low),
+        .coarse_high  (coarse_high),
+        .fail_rise    (side_fail_rise),
+        .fail_fall    (side_fail_fall),
+        .trips_done   (trips_done),
+        .trim_rise    (trim_rise),
+        .trim_fall    (trim_fall)
+    );
 
-    // Refine codes below zero are skipped
-    logic [LANES-1:0] refine_below;
+    logic [5:0]             eyes_start [LANES][4];
+    logic [5:0]             eyes_end [LANES][4];
+    logic [LANES-1:0][2:0]  eyes_count;
+    logic [6:0]             ui_estimate;
+    logic                   ui_valid;
 
-    always_comb begin
-        for (int l = 0; l < LANES; l++)
-            refine_below[l] = (result_index[7:1] < 7'd3)
-                              && ({2'b0, coarse_low[l]} + {1'b0, result_index[7:1]} < 8'd3);
-    end
+    abidqs_eye_scan #(.LANES(LANES)) eye_scan (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .clear       (step == STEP_EYE && phase == 4'd0),
+        .take        (step == STEP_EYE && phase == 4'd1 && take),
+        .sample      (result_index[5:0]),
+        .pass        (result_pass),
+        .eyes_start  (eyes_start),
+        .eyes_end    (eyes_end),
+        .eyes_count  (eyes_count),
+        .ui_estimate (ui_estimate),
+        .ui_valid    (ui_valid)
+    );
 
-    // Both trips sit the same distance below the tops of their windows. The
-    // distance is the narrower window less the margin kept above its lower
-    // edge, trim_margin sixty-fourths of that window.
-    logic [LANES-1:0][5:0] trim_rise_next;
-    logic [LANES-1:0][5:0] trim_fall_next;
+    logic                   set_done;
+    logic                   set_found;
+    logic [LANES-1:0][5:0]  eye_start;
+    logic [LANES-1:0][5:0]  eye_end;
+    logic [5:0]             start_earliest;
+    logic [5:0]             start_latest;
+    logic [5:0]             end_earliest;
+    logic [5:0]             end_latest;
 
-    always_comb begin
-        for (int l = 0; l < LANES; l++) begin
-            logic [5:0]  width_rise;
-            logic [5:0]  width_fall;
-            logic [5:0]  width;
-            logic [11:0] product;
-            logic [5:0]  distance;
+    // The anchors start as the scan ends, and the half UI that the last
+    // stage needs is registered two cycles before the first anchor gets there.
+    abidqs_set_choice #(.LANES(LANES)) set_choice (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .start           (step == STEP_EYE && phase == 4'd1 && batch_over),
+        .eyes_start      (eyes_start),
+        .eyes_end        (eyes_end),
+        .eyes_count      (eyes_count),
+        .ui_half_samples (ui_half_samples),
+        .ui_valid        (ui_valid),
+        .done            (set_done),
+        .set_found       (set_found),
+        .eye_start       (eye_start),
+        .eye_end         (eye_end),
+        .start_earliest  (start_earliest),
+        .start_latest    (start_latest),
+        .end_earliest    (end_earliest),
+        .end_latest      (end_latest)
+    );
 
-            width_rise = window_high[0][l] - window_low[0][l];
-            width_fall = window_high[1][l] - window_low[1][l];
-            width      = (width_rise < width_fall) ? width_rise : width_fall;
-            product    = width * trim_margin + 12'd32;
-            distance   = width - 6'(product >> 6);
-            trim_rise_next[l] = window_high[0][l] - distance;
-            trim_fall_next[l] = window_high[1][l] - distance;
-        end
-    end
+    logic [LANES-1:0]       edge_seen;
+    logic [LANES-1:0][7:0]  eye_left;
+    logic [LANES-1:0][7:0]  eye_right;
+    logic [7:0]             left_latest;
+    logic [7:0]             right_latest;
+    logic                   edges_complete;
+    logic [8:0]             centre_spread;
 
-    // ========================================================================
-    // Eye list of each lane
-    // ========================================================================
+    abidqs_eye_edges #(.LANES(LANES)) eye_edges (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .eye_stride     (eye_stride),
+        .eye_start      (eye_start),
+        .eye_end        (eye_end),
+        .clear          (step == STEP_EYE && (phase == 4'd5 || phase == 4'd8)),
+        .region_first   (region_first),
+        .right          (phase == 4'd9),
+        .take           (step == STEP_EYE && (phase == 4'd6 || phase == 4'd9) && take),
+        .position       (result_position),
+        .pass           (result_pass),
+        .end_left       (step == STEP_EYE && phase == 4'd7),
+        .end_right      (step == STEP_EYE && phase == 4'd10),
+        .edge_seen      (edge_seen),
+        .eye_left       (eye_left),
+        .eye_right      (eye_right),
+        .left_latest    (left_latest),
+        .right_latest   (right_latest),
+        .edges_complete (edges_complete),
+        .centre_spread  (centre_spread)
+    );
 
-    logic [5:0]                 eyes_start [LANES][4];
-    logic [5:0]                 eyes_end [LANES][4];
-    logic [LANES-1:0][2:0]      eyes_count;
-    logic [6:0]                 ui_estimate;
-    logic                       ui_valid;
-
-    always_comb begin
-        ui_estimate = 7'h7F;
-        ui_valid    = 1'b0;
-        for (int l = 0; l < LANES; l++) begin
-            logic       in_run;
-            logic [5:0] run_start;
-            logic [1:0] starts;
-            logic [5:0] start_first;
-            logic [5:0] start_second;
-            logic [2:0] found;
-            logic       run_ends;
-
-            in_run         = 1'b0;
-            run_start      = '0;
-            starts         = '0;
-            start_first    = '0;
-            start_second   = '0;
-            found          = '0;
-            run_ends       = 1'b0;
-            for (int k = 0; k < 4; k++) begin
-                eyes_start[l][k] = '0;
-                eyes_end[l][k]   = '0;
-            end
-
-            for (int t = 0; t < 64; t++) begin
-                if (8'(t) < eye_samples) begin
-                    if (map[l][t] && !in_run) begin
-                        in_run    = 1'b1;
-                        run_start = 6'(t);
-                        if (t > 0) begin
-                            if (starts == 2'd0)      start_first  = 6'(t);
-                            else if (starts == 2'd1) start_second = 6'(t);
-                            if (starts != 2'd3) starts = starts + 2'd1;
-                        end
-                    end
-                    run_ends = (8'(t + 1) == eye_samples) || (t == 63) || !map[l][(t + 1) % 64];
-                    if (in_run && run_ends) begin
-                        if (run_start != 6'd0 && 8'(t + 1) != eye_samples && found != 3'd4) begin
-                            eyes_start[l][found[1:0]] = run_start;
-                            eyes_end[l][found[1:0]]   = 6'(t);
-                            found = found + 3'd1;
-                        end
-                        in_run = 1'b0;
-                    end
-                end
-            end
-
-            eyes_count[l] = found;
-
-            if (starts >= 2'd2) begin
-                ui_valid = 1'b1;
-                if ({start_second - start_first, 1'b0} < ui_estimate)
-                    ui_estimate = {start_second - start_first, 1'b0};
-            end
-        end
-    end
-
-    // ========================================================================
-    // One candidate set of eyes
-    // ========================================================================
-
-    // The anchor names one lane's eye. Every lane takes its eye nearest to
-    // that centre, and the set counts if all centres lie within half a UI.
-    logic [2:0]            anchor_lane;
-    logic [1:0]            anchor_eye;
-    logic                  anchor_exists;
-    logic [LANES-1:0][1:0] chosen;
-    logic                  set_qualifies;
-    logic [6:0]            set_score;
-
-    assign anchor_lane   = anchor[4:2];
-    assign anchor_eye    = anchor[1:0];
-    assign anchor_exists = ({1'b0, anchor_eye} < eyes_count[anchor_lane]);
-
-    always_comb begin
-        logic [6:0] centre;
-        logic [6:0] target;
-        logic [6:0] distance;
-        logic [6:0] best_distance;
-        logic [6:0] highest;
-        logic [6:0] lowest;
-        logic       all_lanes;
-
-        centre        = '0;
-        distance      = '0;
-        best_distance = '0;
-        target    = 7'(eyes_start[anchor_lane][anchor_eye]) + 7'(eyes_end[anchor_lane][anchor_eye]);
-        highest   = '0;
-        lowest    = 7'h7F;
-        all_lanes = 1'b1;
-
-        for (int l = 0; l < LANES; l++) begin
-            chosen[l]     = '0;
-            best_distance = 7'h7F;
-            for (int k = 0; k < 4; k++) begin
-                if (3'(k) < eyes_count[l]) begin
-                    centre   = 7'(eyes_start[l][k]) + 7'(eyes_end[l][k]);
-                    distance = (centre > target) ? centre - target : target - centre;
-                    if (distance < best_distance) begin
-                        best_distance = distance;
-                        chosen[l]     = 2'(k);
-                    end
-                end
-            end
-            if (eyes_count[l] == 3'd0) all_lanes = 1'b0;
-            centre = 7'(eyes_start[l][chosen[l]]) + 7'(eyes_end[l][chosen[l]]);
-            if (centre > highest) highest = centre;
-            if (centre < lowest)  lowest  = centre;
-        end
-
-        set_qualifies = anchor_exists && all_lanes && ui_valid
-                        && (highest - lowest <= (ui_half_samples >> 1));
-        set_score     = (highest > (ui_half_samples >> 1))
-                        ? highest - (ui_half_samples >> 1)
-                        : (ui_half_samples >> 1) - highest;
-    end
-
-    // ========================================================================
-    // Fine edges of the chosen set
-    // ========================================================================
-
-    logic [LANES-1:0][8:0] centre_twice;
-    logic [7:0]            left_latest;
-    logic [7:0]            right_latest;
-    logic [8:0]            centre_spread;
-    logic [11:0]           ui_fine;
-    logic                  edges_complete;
-
-    always_comb begin
-        logic [8:0] highest;
-        logic [8:0] lowest;
-
-        highest        = '0;
-        lowest         = 9'h1FF;
-        left_latest    = '0;
-        right_latest   = '0;
-        edges_complete = 1'b1;
-        for (int l = 0; l < LANES; l++) begin
-            centre_twice[l] = {1'b0, eye_left[l]} + {1'b0, eye_right[l]};
-            if (eye_right[l] < eye_left[l])  edges_complete = 1'b0;
-            if (centre_twice[l] > highest)   highest        = centre_twice[l];
-            if (centre_twice[l] < lowest)    lowest         = centre_twice[l];
-            if (eye_left[l] > left_latest)   left_latest    = eye_left[l];
-            if (eye_right[l] > right_latest) right_latest   = eye_right[l];
-        end
-        centre_spread = highest - lowest;
-        ui_fine       = (12'(ui_half_samples) * 12'(eye_stride)) >> 1;
-    end
-
-    // Search positions of the deskew step
+    // Search positions of the deskew step. Deskew only adds delay, so every
+    // lane is brought to the latest left and right edges. The searches stay
+    // EDGE_GUARD fine steps inside them, because the lane that set an edge
+    // passes there only on some patterns.
     logic [7:0] left_guarded;
     logic [7:0] right_guarded;
 
@@ -586,28 +371,6 @@ module abidqs_sequencer #(
         if ({1'b0, right_latest} >= {1'b0, left_latest} + 9'(4 * EDGE_GUARD)) begin
             left_guarded  = left_latest + EDGE_GUARD;
             right_guarded = right_latest - EDGE_GUARD;
-        end
-    end
-
-    logic [5:0]            start_earliest;
-    logic [5:0]            start_latest;
-    logic [5:0]            end_earliest;
-    logic [5:0]            end_latest;
-    logic [LANES-1:0][7:0] eye_start_position;
-    logic [LANES-1:0][7:0] eye_end_position;
-
-    always_comb begin
-        start_earliest = 6'd63;
-        start_latest   = '0;
-        end_earliest   = 6'd63;
-        end_latest     = '0;
-        for (int l = 0; l < LANES; l++) begin
-            if (eye_start[l] < start_earliest) start_earliest = eye_start[l];
-            if (eye_start[l] > start_latest)   start_latest   = eye_start[l];
-            if (eye_end[l] < end_earliest)     end_earliest   = eye_end[l];
-            if (eye_end[l] > end_latest)       end_latest     = eye_end[l];
-            eye_start_position[l] = 8'(eye_start[l] * eye_stride);
-            eye_end_position[l]   = 8'(eye_end[l] * eye_stride);
         end
     end
 
@@ -623,42 +386,45 @@ module abidqs_sequencer #(
         region_reads          = (span > 13'd255) ? 8'd255 : 8'(span);
     end
 
-    logic search_count_zero;
+    logic                   search_last_bit;
+    logic [LANES-1:0][4:0]  search_trial;
+    logic [LANES-1:0]       search_fail;
+    logic [LANES-1:0][4:0]  deskew_code;
 
-    always_comb begin
-        search_count_zero = 1'b0;
-        for (int l = 0; l < LANES; l++)
-            if (search_count[l] == 6'd0) search_count_zero = 1'b1;
-    end
+    abidqs_deskew_search #(.LANES(LANES)) deskew_search (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .deskew_ratio (deskew_ratio),
+        .eye_left     (eye_left),
+        .eye_right    (eye_right),
+        .search_span  (right_guarded - left_guarded),
+        .start        (step == STEP_DESKEW && (phase == 4'd0 || phase == 4'd3)),
+        .left         (phase <= 4'd2),
+        .take         (step == STEP_DESKEW && (phase == 4'd2 || phase == 4'd5) && take),
+        .pass         (result_pass),
+        .next_bit     (step == STEP_DESKEW && (phase == 4'd2 || phase == 4'd5) && batch_over
+                       && !search_last_bit),
+        .end_left     (step == STEP_DESKEW && phase == 4'd2 && batch_over && search_last_bit),
+        .end_right    (step == STEP_DESKEW && phase == 4'd5 && batch_over && search_last_bit),
+        .last_bit     (search_last_bit),
+        .trial        (search_trial),
+        .left_fail    (search_fail),
+        .deskew_code  (deskew_code)
+    );
 
-    // Deskew between the two searches. The left search cannot look past the
-    // top code, and where the top code passes on some patterns only it ends
-    // one below, so a left code of 30 or 31 is only a bound. The lane's left
-    // code then lies its slack above its right code: its eye width from the
-    // fine scan less the span of the two search positions, in deskew codes.
-    logic [LANES-1:0][4:0] deskew_middle;
+    logic                   align_done;
+    logic [LANES-1:0]       align_bad;
+    logic [LANES-1:0][3:0]  slip_code;
 
-    always_comb begin
-        logic [7:0]  search_span;
-        logic [8:0]  width;
-        logic [6:0]  middle;
-        logic [16:0] slack;
-        logic [16:0] estimate;
-
-        search_span = right_guarded - left_guarded;
-        for (int l = 0; l < LANES; l++) begin
-            middle   = 7'((7'(deskew_left[l]) + 7'(search_count[l]) + 7'd1) >> 1);
-            width    = {1'b0, eye_right[l]} - {1'b0, eye_left[l]};
-            slack    = '0;
-            if (!width[8] && width[7:0] > search_span)
-                slack = 17'(width[7:0] - search_span) * 17'(deskew_ratio);
-            // middle = right code + half the slack; the slack is in sixteenths
-            estimate = 17'(search_count[l]) + ((slack + 17'd16) >> 5);
-            if (deskew_left[l] >= 5'd30 && estimate > 17'(middle))
-                middle = (estimate > 17'd31) ? 7'd31 : 7'(estimate);
-            deskew_middle[l] = (middle > 7'd31) ? 5'd31 : 5'(middle);
-        end
-    end
+    abidqs_word_align #(.LANES(LANES), .MARKER(MARKER)) word_align (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (step == STEP_ALIGN && phase == 4'd1 && batch_over),
+        .capture   (result_capture),
+        .done      (align_done),
+        .lane_bad  (align_bad),
+        .slip_code (slip_code)
+    );
 
     // ========================================================================
     // Trial codes
@@ -719,19 +485,11 @@ module abidqs_sequencer #(
             else if (step <= STEP_EYE)
                 trial_deskew[l] = '0;
             else if (step == STEP_DESKEW && phase <= 4'd5)
-                trial_deskew[l] = 5'(search_count[l] + (6'd1 << search_bit) - 6'd1);
+                trial_deskew[l] = search_trial[l];
 
             if (step <= STEP_DESKEW || (step == STEP_ALIGN && phase <= 4'd1))
                 trial_slip[l] = (step == STEP_ALIGN) ? 4'd0 : SLIP_DEFAULT;
         end
-
-        convert_position = strobe_position;
-        case (step)
-            STEP_TRIM: convert_position = trim_position
-                                          + (trim_late ? 8'(fine_per_coarse) : 8'd0);
-            STEP_EYE:  convert_position = apply_position;
-            default: ;
-        endcase
 
         trial_gate   = gate_trial;
         trial_coarse = strobe_coarse;
@@ -745,7 +503,11 @@ module abidqs_sequencer #(
                 trial_coarse = code_index[3:0];
                 trial_fine   = '0;
             end
-            STEP_TRIM, STEP_EYE, STEP_DESKEW: begin
+            STEP_TRIM: begin
+                trial_coarse = trim_late ? trim_coarse_late : trim_coarse;
+                trial_fine   = trim_late ? trim_fine_late : trim_fine;
+            end
+            STEP_EYE, STEP_DESKEW: begin
                 trial_coarse = convert_coarse;
                 trial_fine   = convert_fine;
             end
@@ -772,92 +534,67 @@ module abidqs_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step            <= STEP_SETTLE;
-            phase           <= '0;
-            step_timer      <= '0;
-            batch_run       <= 1'b0;
-            batch_serial    <= 1'b0;
-            batch_size      <= '0;
-            issued          <= '0;
-            code_index      <= '0;
-            result_index    <= '0;
-            pace            <= '0;
-            read_req        <= 1'b0;
-            mission_read    <= 1'b0;
-            apply_position  <= '0;
-            result_position <= '0;
-            gate_trial      <= GATE_FIRST;
-            gate_pass       <= '0;
-            gate_first_pass <= '0;
-            last_pass       <= 1'b0;
-            scan_try        <= '0;
-            scan_trial      <= '0;
-            scan_used       <= '0;
-            trim_position   <= '0;
-            trim_deskew     <= '0;
-            for (int l = 0; l < LANES; l++) begin
-                map[l]            <= '0;
-                refine_map[l]     <= '0;
-                window_low[0][l]  <= '0;
-                window_low[1][l]  <= '0;
-                window_high[0][l] <= '0;
-                window_high[1][l] <= '0;
-            end
-            best_lanes      <= '0;
-            best_code       <= '0;
-            best_tap        <= '0;
-            side            <= 1'b0;
-            coarse_low      <= '0;
-            coarse_high     <= '0;
-            side_fail[0]    <= '0;
-            side_fail[1]    <= '0;
-            trim_rise       <= '0;
-            trim_fall       <= '0;
-            ui_half_samples <= '0;
-            anchor          <= '0;
-            set_found       <= 1'b0;
-            best_score      <= '1;
-            eye_start       <= '0;
-            eye_end         <= '0;
-            region_first    <= '0;
-            region_last     <= '0;
-            edge_fail       <= '0;
-            edge_seen       <= '0;
-            eye_left        <= '0;
-            eye_right       <= '0;
-            strobe_right    <= '0;
-            strobe_centre   <= '0;
-            strobe_position <= '0;
-            strobe_coarse   <= '0;
-            strobe_fine     <= '0;
-            search_bit      <= '0;
-            search_count    <= '0;
-            deskew_left     <= '0;
-            deskew_code     <= '0;
-            align_slip      <= '0;
-            slip_found      <= '0;
-            match_count     <= '0;
-            slip_code       <= {LANES{SLIP_DEFAULT}};
-            idle            <= 1'b0;
-            idle_exit_wait  <= 1'b0;
-            en_timer        <= '0;
-            en              <= 1'b0;
-            train_done      <= 1'b0;
-            train_fail      <= 1'b0;
-            fail_flags      <= '0;
-            fail_step       <= '0;
-            lane_fail       <= '0;
-            trim_fail_rise  <= '0;
-            trim_fail_fall  <= '0;
-            latency         <= '0;
-            train_cycles    <= '0;
-            trip_rise       <= '0;
-            trip_fall       <= '0;
-            deskew          <= '0;
-            slip            <= {LANES{SLIP_DEFAULT}};
-            coarse          <= '0;
-            fine            <= '0;
-            gate_position   <= GATE_FIRST;
+            step               <= STEP_SETTLE;
+            phase              <= '0;
+            step_timer         <= '0;
+            batch_run          <= 1'b0;
+            batch_serial       <= 1'b0;
+            batch_size         <= '0;
+            issued             <= '0;
+            code_index         <= '0;
+            result_index       <= '0;
+            pace               <= '0;
+            read_req           <= 1'b0;
+            mission_read       <= 1'b0;
+            apply_position     <= '0;
+            result_position    <= '0;
+            gate_trial         <= GATE_FIRST;
+            gate_pass          <= '0;
+            gate_first_pass    <= '0;
+            last_pass          <= 1'b0;
+            scan_try           <= '0;
+            scan_trial         <= '0;
+            scan_used          <= '0;
+            best_lanes         <= '0;
+            best_code          <= '0;
+            best_tap           <= '0;
+            trim_position      <= '0;
+            trim_position_late <= '0;
+            trim_coarse        <= '0;
+            trim_fine          <= '0;
+            trim_coarse_late   <= '0;
+            trim_fine_late     <= '0;
+            trim_deskew        <= '0;
+            side               <= 1'b0;
+            ui_half_samples    <= '0;
+            ui_fine            <= '0;
+            region_first       <= '0;
+            region_last        <= '0;
+            strobe_right       <= '0;
+            strobe_centre      <= '0;
+            strobe_position    <= '0;
+            strobe_coarse      <= '0;
+            strobe_fine        <= '0;
+            idle               <= 1'b0;
+            idle_exit_wait     <= 1'b0;
+            en_timer           <= '0;
+            en                 <= 1'b0;
+            train_done         <= 1'b0;
+            train_fail         <= 1'b0;
+            fail_flags         <= '0;
+            fail_step          <= '0;
+            lane_fail          <= '0;
+            trim_fail_rise     <= '0;
+            trim_fail_fall     <= '0;
+            latency            <= '0;
+            train_cycles       <= '0;
+            trip_rise          <= '0;
+            trip_fall          <= '0;
+            deskew             <= '0;
+            slip               <= {LANES{SLIP_DEFAULT}};
+            coarse             <= '0;
+            fine               <= '0;
+            gate_position      <= GATE_FIRST;
         end else begin
 
             // ----------------------------------------------------------------
@@ -878,13 +615,15 @@ module abidqs_sequencer #(
                 apply_position <= apply_position + ((step == STEP_EYE && phase <= 4'd1) ? eye_stride : 8'd1);
             end
 
-            if (result_valid && batch_run) begin
+            if (take) begin
                 last_pass       <= (result_bytes == FRAME_BYTES);
                 result_index    <= result_index + 8'd1;
                 result_position <= result_position + 8'd1;
                 if (result_index + 8'd1 == batch_size)
                     batch_run <= 1'b0;
             end
+
+            ui_fine <= (12'(ui_half_samples) * 12'(eye_stride)) >> 1;
 
             // ----------------------------------------------------------------
             // Codes
@@ -1027,7 +766,6 @@ module abidqs_sequencer #(
             STEP_COARSE: begin
                 case (phase)
                     4'd0: begin
-                        for (int l = 0; l < LANES; l++) map[l] <= '0;
                         batch_run    <= 1'b1;
                         batch_serial <= 1'b0;
                         batch_size   <= COARSE_READS;
@@ -1036,27 +774,20 @@ module abidqs_sequencer #(
                         result_index <= '0;
                         phase        <= 4'd1;
                     end
-                    4'd1: begin
-                        if (result_valid && batch_run)
-                            for (int l = 0; l < LANES; l++)
-                                map[l][{2'b0, result_index[3:0]}] <= result_pass[l];
-                        if (!batch_run) phase <= 4'd2;
-                    end
-                    default: begin
-                        if (common != 16'd0 && lanes_seen_count > best_lanes) begin
-                            best_lanes <= lanes_seen_count;
+                    4'd1: if (!batch_run) phase <= 4'd2;
+                    4'd2: if (coarse_done) begin
+                        if (common_found && seen_count > best_lanes) begin
+                            best_lanes <= seen_count;
                             best_code  <= scan_trial;
                             best_tap   <= common_tap;
                         end
-                        if (common != 16'd0 && lanes_seen_count == 4'(LANES)) begin
-                            scan_used     <= scan_trial;
-                            trim_position <= align_position;
-                            trim_deskew   <= align_deskew;
-                            lane_fail  <= '0;
-                            step       <= STEP_TRIM;
-                            phase      <= '0;
-                            step_timer <= '0;
-                            side       <= 1'b0;
+                        if (common_found && seen_count == 4'(LANES)) begin
+                            scan_used          <= scan_trial;
+                            trim_position      <= align_position;
+                            trim_position_late <= align_position + 8'(fine_per_coarse);
+                            trim_deskew        <= align_deskew;
+                            lane_fail          <= '0;
+                            phase              <= 4'd3;
                         end else if (scan_try != 2'd2) begin
                             scan_try   <= scan_try + 2'd1;
                             scan_trial <= (scan_try == 2'd0)
@@ -1064,20 +795,19 @@ module abidqs_sequencer #(
                                           : ((7'(scan_code) + 7'(scan_code >> 1) > 7'd63)
                                              ? 6'd63 : scan_code + (scan_code >> 1));
                             phase      <= '0;
-                        end else if (best_lanes != 4'd0 || (common != 16'd0)) begin
+                        end else if (best_lanes != 4'd0 || common_found) begin
                             // Carry on with the lanes that did see an eye so
                             // that trim reports the others.
-                            scan_used  <= (common != 16'd0 && lanes_seen_count > best_lanes)
-                                          ? scan_trial : best_code;
+                            scan_used <= (common_found && seen_count > best_lanes) ? scan_trial : best_code;
                             // No alignment for a scan that failed some lanes
-                            trim_position <= (common != 16'd0 && lanes_seen_count > best_lanes)
-                                             ? tap_position[common_tap] : tap_position[best_tap];
-                            trim_deskew   <= '0;
-                            lane_fail  <= ~lanes_seen;
-                            step       <= STEP_TRIM;
-                            phase      <= '0;
-                            step_timer <= '0;
-                            side       <= 1'b0;
+                            trim_position      <= (common_found && seen_count > best_lanes)
+                                                  ? tap_position[common_tap] : tap_position[best_tap];
+                            trim_position_late <= ((common_found && seen_count > best_lanes)
+                                                   ? tap_position[common_tap] : tap_position[best_tap])
+                                                  + 8'(fine_per_coarse);
+                            trim_deskew        <= '0;
+                            lane_fail          <= ~lanes_seen;
+                            phase              <= 4'd3;
                         end else begin
                             fail_flags[FAIL_COARSE] <= 1'b1;
                             lane_fail  <= ~lanes_seen;
@@ -1086,6 +816,21 @@ module abidqs_sequencer #(
                             step       <= STEP_FAIL;
                         end
                     end
+                    // Strobe codes of the trim reads, at the lane's centre
+                    // and a coarse step later
+                    4'd3: begin
+                        trim_coarse <= convert_coarse;
+                        trim_fine   <= convert_fine;
+                        phase       <= 4'd4;
+                    end
+                    default: begin
+                        trim_coarse_late <= convert_coarse;
+                        trim_fine_late   <= convert_fine;
+                        step             <= STEP_TRIM;
+                        phase            <= '0;
+                        step_timer       <= '0;
+                        side             <= 1'b0;
+                    end
                 endcase
             end
 
@@ -1093,7 +838,6 @@ module abidqs_sequencer #(
             STEP_TRIM: begin
                 case (phase)
                     4'd0: begin
-                        for (int l = 0; l < LANES; l++) map[l] <= '0;
                         batch_run    <= 1'b1;
                         batch_serial <= 1'b0;
                         batch_size   <= TRIM_READS;
@@ -1102,69 +846,36 @@ module abidqs_sequencer #(
                         result_index <= '0;
                         phase        <= 4'd1;
                     end
-                    4'd1: begin
-                        // Bits 15-0 hold the codes that passed at either
-                        // position, bits 31-16 those that passed at both.
-                        if (result_valid && batch_run)
-                            for (int l = 0; l < LANES; l++) begin
-                                map[l][{2'b00, result_index[4:1]}] <= result_pass[l]
-                                    | (result_index[0] && map[l][{2'b00, result_index[4:1]}]);
-                                map[l][{2'b01, result_index[4:1]}] <= result_pass[l]
-                                    & (!result_index[0] || map[l][{2'b01, result_index[4:1]}]);
-                            end
-                        if (!batch_run) begin
-                            coarse_low   <= lowest_pass;
-                            coarse_high  <= highest_pass;
-                            for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
-                            batch_run    <= 1'b1;
-                            batch_size   <= REFINE_READS;
-                            issued       <= '0;
-                            code_index   <= '0;
-                            result_index <= '0;
-                            phase        <= 4'd2;
-                        end
+                    4'd1: if (!batch_run) begin
+                        batch_run    <= 1'b1;
+                        batch_size   <= REFINE_READS;
+                        issued       <= '0;
+                        code_index   <= '0;
+                        result_index <= '0;
+                        phase        <= 4'd2;
                     end
-                    4'd2: begin
-                        if (result_valid && batch_run)
-                            for (int l = 0; l < LANES; l++)
-                                if (!result_index[0])
-                                    refine_map[l][result_index[3:1]] <= result_pass[l] && !refine_below[l];
-                                else if (result_index[3:1] < 3'd3)
-                                    refine_map[l][result_index[3:1]] <= refine_map[l][result_index[3:1]]
-                                                                        && result_pass[l];
-                                else
-                                    refine_map[l][result_index[3:1]] <= refine_map[l][result_index[3:1]]
-                                                                        || result_pass[l];
-                        if (!batch_run) phase <= 4'd3;
-                    end
-                    default: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            window_low[side][l]  <= refined_low[l];
-                            window_high[side][l] <= refined_high[l];
-                            side_fail[side][l]   <= (map[l][15:0] == 16'd0);
-                        end
+                    4'd2: if (!batch_run) phase <= 4'd3;
+                    4'd3: begin
                         if (!side) begin
                             side  <= 1'b1;
                             phase <= '0;
                         end else begin
                             phase <= 4'd4;
-                            if (phase == 4'd4) begin
-                                trim_fail_rise <= side_fail[0];
-                                trim_fail_fall <= side_fail[1];
-                                if ((side_fail[0] | side_fail[1]) != '0) begin
-                                    fail_flags[FAIL_TRIM] <= 1'b1;
-                                    lane_fail  <= side_fail[0] | side_fail[1];
-                                    fail_step  <= step;
-                                    train_fail <= 1'b1;
-                                    step       <= STEP_FAIL;
-                                end else begin
-                                    trim_rise  <= trim_rise_next;
-                                    trim_fall  <= trim_fall_next;
-                                    step       <= STEP_EYE;
-                                    phase      <= '0;
-                                    step_timer <= '0;
-                                end
-                            end
+                        end
+                    end
+                    default: begin
+                        trim_fail_rise <= side_fail_rise;
+                        trim_fail_fall <= side_fail_fall;
+                        if ((side_fail_rise | side_fail_fall) != '0) begin
+                            fail_flags[FAIL_TRIM] <= 1'b1;
+                            lane_fail  <= side_fail_rise | side_fail_fall;
+                            fail_step  <= step;
+                            train_fail <= 1'b1;
+                            step       <= STEP_FAIL;
+                        end else if (trips_done) begin
+                            step       <= STEP_EYE;
+                            phase      <= '0;
+                            step_timer <= '0;
                         end
                     end
                 endcase
@@ -1174,7 +885,6 @@ module abidqs_sequencer #(
             STEP_EYE: begin
                 case (phase)
                     4'd0: begin
-                        for (int l = 0; l < LANES; l++) map[l] <= '0;
                         apply_position <= '0;
                         batch_run      <= 1'b1;
                         batch_serial   <= 1'b0;
@@ -1184,33 +894,12 @@ module abidqs_sequencer #(
                         result_index   <= '0;
                         phase          <= 4'd1;
                     end
-                    4'd1: begin
-                        if (result_valid && batch_run)
-                            for (int l = 0; l < LANES; l++)
-                                map[l][result_index[5:0]] <= result_pass[l];
-                        if (!batch_run) begin
-                            anchor     <= '0;
-                            set_found  <= 1'b0;
-                            best_score <= '1;
-                            phase      <= 4'd2;
-                        end
-                    end
+                    4'd1: if (!batch_run) phase <= 4'd2;
                     4'd2: begin
                         ui_half_samples <= ui_estimate;
                         phase           <= 4'd3;
                     end
-                    4'd3: begin
-                        if (set_qualifies && (!set_found || set_score < best_score)) begin
-                            set_found  <= 1'b1;
-                            best_score <= set_score;
-                            for (int l = 0; l < LANES; l++) begin
-                                eye_start[l] <= eyes_start[l][chosen[l]];
-                                eye_end[l]   <= eyes_end[l][chosen[l]];
-                            end
-                        end
-                        anchor <= anchor + 6'd1;
-                        if (anchor == 6'(4 * LANES - 1)) phase <= 4'd4;
-                    end
+                    4'd3: if (set_done) phase <= 4'd4;
                     4'd4: begin
                         if (!set_found) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
@@ -1230,8 +919,6 @@ module abidqs_sequencer #(
                     end
                     4'd5, 4'd8: begin
                         // Fine region, one read a fine step
-                        edge_seen       <= '0;
-                        edge_fail       <= '0;
                         apply_position  <= region_start_position;
                         result_position <= region_start_position;
                         batch_run       <= 1'b1;
@@ -1242,18 +929,8 @@ module abidqs_sequencer #(
                         result_index    <= '0;
                         phase           <= phase + 4'd1;
                     end
-                    4'd6: begin
-                        if (result_valid && batch_run)
-                            for (int l = 0; l < LANES; l++)
-                                if (!result_pass[l] && result_position <= eye_start_position[l]) begin
-                                    edge_fail[l] <= result_position;
-                                    edge_seen[l] <= 1'b1;
-                                end
-                        if (!batch_run) phase <= 4'd7;
-                    end
+                    4'd6: if (!batch_run) phase <= 4'd7;
                     4'd7: begin
-                        for (int l = 0; l < LANES; l++)
-                            eye_left[l] <= edge_fail[l] + 8'd1;
                         if (edge_seen != {LANES{1'b1}}) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
                             lane_fail  <= ~edge_seen;
@@ -1267,19 +944,8 @@ module abidqs_sequencer #(
                             phase        <= 4'd8;
                         end
                     end
-                    4'd9: begin
-                        if (result_valid && batch_run)
-                            for (int l = 0; l < LANES; l++)
-                                if (!result_pass[l] && !edge_seen[l]
-                                    && result_position >= eye_end_position[l]) begin
-                                    edge_fail[l] <= result_position;
-                                    edge_seen[l] <= 1'b1;
-                                end
-                        if (!batch_run) phase <= 4'd10;
-                    end
+                    4'd9: if (!batch_run) phase <= 4'd10;
                     4'd10: begin
-                        for (int l = 0; l < LANES; l++)
-                            eye_right[l] <= edge_fail[l] - 8'd1;
                         if (edge_seen != {LANES{1'b1}}) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
                             lane_fail  <= ~edge_seen;
@@ -1297,11 +963,6 @@ module abidqs_sequencer #(
                             train_fail <= 1'b1;
                             step       <= STEP_FAIL;
                         end else begin
-                            // Deskew only adds delay, so every lane is
-                            // brought to the latest left and right edges.
-                            // The searches stay EDGE_GUARD fine steps inside
-                            // them, because the lane that set an edge passes
-                            // there only on some patterns.
                             strobe_right    <= right_guarded;
                             strobe_centre   <= 8'((9'(left_latest) + 9'(right_latest)) >> 1);
                             strobe_position <= left_guarded;
@@ -1316,11 +977,7 @@ module abidqs_sequencer #(
             // Per-bit deskew
             STEP_DESKEW: begin
                 case (phase)
-                    4'd0, 4'd3: begin
-                        search_bit   <= 3'd4;
-                        search_count <= '0;
-                        phase        <= phase + 4'd1;
-                    end
+                    4'd0, 4'd3: phase <= phase + 4'd1;
                     4'd1, 4'd4: begin
                         batch_run    <= 1'b1;
                         batch_serial <= 1'b1;
@@ -1330,35 +987,22 @@ module abidqs_sequencer #(
                         result_index <= '0;
                         phase        <= phase + 4'd1;
                     end
-                    4'd2, 4'd5: begin
-                        if (result_valid && batch_run)
-                            for (int l = 0; l < LANES; l++)
-                                if (result_pass[l] == (phase == 4'd2))
-                                    search_count[l] <= search_count[l] + (6'd1 << search_bit);
-                        if (!batch_run) begin
-                            if (search_bit != 3'd0) begin
-                                search_bit <= search_bit - 3'd1;
-                                phase      <= phase - 4'd1;
-                            end else if (phase == 4'd2) begin
-                                for (int l = 0; l < LANES; l++) begin
-                                    deskew_left[l] <= (search_count[l] == 6'd0) ? 5'd0
-                                                      : 5'(search_count[l] - 6'd1);
-                                    lane_fail[l]   <= (search_count[l] == 6'd0);
-                                end
-                                if (search_count_zero) begin
-                                    fail_flags[FAIL_DESKEW] <= 1'b1;
-                                    fail_step  <= step;
-                                    train_fail <= 1'b1;
-                                    step       <= STEP_FAIL;
-                                end
-                                strobe_position <= strobe_right;
-                                phase           <= 4'd3;
-                            end else begin
-                                for (int l = 0; l < LANES; l++)
-                                    deskew_code[l] <= deskew_middle[l];
-                                strobe_position <= strobe_centre;
-                                phase           <= 4'd6;
+                    4'd2, 4'd5: if (!batch_run) begin
+                        if (!search_last_bit) begin
+                            phase <= phase - 4'd1;
+                        end else if (phase == 4'd2) begin
+                            lane_fail <= search_fail;
+                            if (search_fail != '0) begin
+                                fail_flags[FAIL_DESKEW] <= 1'b1;
+                                fail_step  <= step;
+                                train_fail <= 1'b1;
+                                step       <= STEP_FAIL;
                             end
+                            strobe_position <= strobe_right;
+                            phase           <= 4'd3;
+                        end else begin
+                            strobe_position <= strobe_centre;
+                            phase           <= 4'd6;
                         end
                     end
                     default: begin
@@ -1383,27 +1027,10 @@ module abidqs_sequencer #(
                         result_index <= '0;
                         phase        <= phase + 4'd1;
                     end
-                    4'd1: if (!batch_run) begin
-                        align_slip  <= '0;
-                        match_count <= '0;
-                        slip_found  <= '0;
-                        phase       <= 4'd2;
-                    end
-                    4'd2: begin
-                        if (align_slip == 5'd16) begin
-                            for (int l = 0; l < LANES; l++)
-                                lane_fail[l] <= (match_count[l] != 2'd1) || (slip_found[l] > SLIP_DEFAULT);
-                            for (int l = 0; l < LANES; l++)
-                                slip_code[l] <= slip_found[l];
-                            phase <= 4'd3;
-                        end else begin
-                            for (int l = 0; l < LANES; l++)
-                                if (16'(result_capture[l] >> align_slip) == MARKER) begin
-                                    if (match_count[l] == 2'd0) slip_found[l] <= align_slip[3:0];
-                                    if (match_count[l] != 2'd3) match_count[l] <= match_count[l] + 2'd1;
-                                end
-                            align_slip <= align_slip + 5'd1;
-                        end
+                    4'd1: if (!batch_run) phase <= 4'd2;
+                    4'd2: if (align_done) begin
+                        lane_fail <= align_bad;
+                        phase     <= 4'd3;
                     end
                     4'd4: if (!batch_run) phase <= 4'd5;
                     default: begin

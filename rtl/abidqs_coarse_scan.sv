@@ -1,0 +1,288 @@
+// ============================================================================
+// abidqs_coarse_scan.sv : coarse eye scan folded tap by tap
+// ============================================================================
+
+module abidqs_coarse_scan #(
+    parameter int LANES = 8
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+
+    // Scan results in tap order
+    input  logic                   clear,
+    input  logic                   take,
+    input  logic [3:0]             tap,
+    input  logic [LANES-1:0]       pass,
+    input  logic                   analyse,
+
+    input  logic [15:0][7:0]       tap_position,
+    input  logic [6:0]             deskew_ratio,
+
+    // Outcome
+    output logic                   done,
+    output logic [LANES-1:0]       lanes_seen,
+    output logic [3:0]             seen_count,
+    output logic                   common_found,
+    output logic [3:0]             common_tap,
+    output logic [7:0]             align_position,
+    output logic [LANES-1:0][4:0]  align_deskew
+);
+
+    localparam logic [2:0] STATE_FOLD     = 3'd0;
+    localparam logic [2:0] STATE_WALK     = 3'd1;
+    localparam logic [2:0] STATE_SHORTEST = 3'd2;
+    localparam logic [2:0] STATE_CENTRE   = 3'd3;
+    localparam logic [2:0] STATE_ALIGN    = 3'd4;
+    localparam logic [2:0] STATE_DESKEW   = 3'd5;
+    localparam logic [2:0] STATE_DONE     = 3'd6;
+
+    logic [2:0]  state;
+    logic [3:0]  walk_tap;
+    logic [2:0]  lane_index;
+
+    // ========================================================================
+    // Maps and the byte's common run
+    // ========================================================================
+
+    logic [15:0]            map [LANES];
+    logic [3:0]             run_start;
+    logic [4:0]             run_length;
+    logic [3:0]             best_start;
+    logic [4:0]             best_length;
+
+    // A tap is common when every lane passes it. Once the scan is over and
+    // some lane never passed, the walk counts a tap common when every lane
+    // that did pass somewhere passes it.
+    logic       fold_now;
+    logic [3:0] fold_tap;
+    logic       fold_common;
+    logic       extends_best;
+
+    always_comb begin
+        fold_now    = take && state == STATE_FOLD;
+        fold_tap    = tap;
+        fold_common = &pass;
+        if (state == STATE_WALK) begin
+            fold_now    = 1'b1;
+            fold_tap    = walk_tap;
+            fold_common = (lanes_seen != '0);
+            for (int l = 0; l < LANES; l++)
+                if (lanes_seen[l] && !map[l][walk_tap]) fold_common = 1'b0;
+        end
+    end
+
+    assign extends_best = fold_common && (run_length + 5'd1 > best_length);
+    assign common_found = (best_length != 5'd0);
+    assign common_tap   = best_start + 4'((best_length - 5'd1) >> 1);
+
+    always_comb begin
+        seen_count = '0;
+        for (int l = 0; l < LANES; l++)
+            seen_count = seen_count + {3'd0, lanes_seen[l]};
+    end
+
+    // ========================================================================
+    // Each lane's run around the common run
+    // ========================================================================
+
+    // Every lane passes the whole of the best common run, so its own run
+    // starts where its current run started when the best run last grew, and
+    // ends where it first fails after that.
+    logic [LANES-1:0]       lane_in_run;
+    logic [LANES-1:0][3:0]  lane_start;
+    logic [LANES-1:0][7:0]  lane_start_position;
+    logic [LANES-1:0][3:0]  run_low;
+    logic [LANES-1:0][3:0]  run_high;
+    logic [LANES-1:0][7:0]  low_position;
+    logic [LANES-1:0][7:0]  high_position;
+    logic [LANES-1:0]       run_open;
+    logic [7:0]             tap_now;
+
+    assign tap_now = tap_position[tap];
+
+    // ========================================================================
+    // Lane centres and alignment
+    // ========================================================================
+
+    // A closure narrower than a coarse step can fall between two taps and
+    // join a lane's run to its next eye, so no run reaches further from the
+    // common tap than the shortest run of any lane is long.
+    logic [3:0]             shortest;
+    logic [3:0]             shortest_next;
+    logic [LANES-1:0][7:0]  lane_centre;
+    logic [LANES-1:0][7:0]  centre_next;
+    logic [7:0]             align_next;
+    logic [7:0]             clamp_low_position;
+    logic [7:0]             clamp_high_position;
+
+    always_comb begin
+        shortest_next = 4'd15;
+        for (int l = 0; l < LANES; l++)
+            if (lanes_seen[l] && run_high[l] - run_low[l] < shortest_next)
+                shortest_next = run_high[l] - run_low[l];
+    end
+
+    assign clamp_low_position  = tap_position[common_tap - shortest - 4'd1];
+    assign clamp_high_position = tap_position[common_tap + shortest + 4'd1];
+
+    always_comb begin
+        for (int l = 0; l < LANES; l++) begin
+            logic [7:0] low;
+            logic [7:0] high;
+
+            low  = low_position[l];
+            high = high_position[l];
+            if (5'(common_tap) - 5'(run_low[l]) > 5'(shortest) + 5'd1)
+                low = clamp_low_position;
+            if (5'(run_high[l]) - 5'(common_tap) > 5'(shortest) + 5'd1)
+                high = clamp_high_position;
+            centre_next[l] = 8'((9'(low) + 9'(high) + 9'd1) >> 1);
+        end
+    end
+
+    always_comb begin
+        align_next = '0;
+        for (int l = 0; l < LANES; l++)
+            if (lanes_seen[l] && lane_centre[l] > align_next) align_next = lane_centre[l];
+    end
+
+    // Deskew of each earlier lane, one lane a cycle. It delays the lane's
+    // data by deskew_ratio sixteenths of a code for each fine step.
+    logic [15:0] scaled;
+
+    assign scaled = (16'(align_position - lane_centre[lane_index]) * 16'(deskew_ratio) + 16'd8) >> 4;
+
+    // ========================================================================
+    // Registers
+    // ========================================================================
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state               <= STATE_DONE;
+            done                <= 1'b0;
+            walk_tap            <= '0;
+            lane_index          <= '0;
+            for (int l = 0; l < LANES; l++) map[l] <= '0;
+            lanes_seen          <= '0;
+            run_start           <= '0;
+            run_length          <= '0;
+            best_start          <= '0;
+            best_length         <= '0;
+            lane_in_run         <= '0;
+            lane_start          <= '0;
+            lane_start_position <= '0;
+            run_low             <= '0;
+            run_high            <= '0;
+            low_position        <= '0;
+            high_position       <= '0;
+            run_open            <= '0;
+            shortest            <= '0;
+            lane_centre         <= '0;
+            align_position      <= '0;
+            align_deskew        <= '0;
+        end else begin
+
+            // Common run
+            if (fold_now) begin
+                if (fold_common) begin
+                    if (run_length == 5'd0) run_start <= fold_tap;
+                    run_length <= run_length + 5'd1;
+                    if (extends_best) begin
+                        best_length <= run_length + 5'd1;
+                        best_start  <= (run_length == 5'd0) ? fold_tap : run_start;
+                    end
+                end else begin
+                    run_length <= '0;
+                end
+            end
+
+            // Lane maps and runs
+            if (take && state == STATE_FOLD) begin
+                for (int l = 0; l < LANES; l++) begin
+                    map[l][tap]    <= pass[l];
+                    lanes_seen[l]  <= lanes_seen[l] | pass[l];
+                    lane_in_run[l] <= pass[l];
+                    if (pass[l] && !lane_in_run[l]) begin
+                        lane_start[l]          <= tap;
+                        lane_start_position[l] <= tap_now;
+                    end
+                    if (extends_best) begin
+                        run_low[l]      <= lane_in_run[l] ? lane_start[l] : tap;
+                        low_position[l] <= lane_in_run[l] ? lane_start_position[l] : tap_now;
+                        run_high[l]     <= tap;
+                        high_position[l] <= tap_now;
+                        run_open[l]     <= 1'b1;
+                    end else if (run_open[l]) begin
+                        if (pass[l]) begin
+                            run_high[l]      <= tap;
+                            high_position[l] <= tap_now;
+                        end else begin
+                            run_open[l] <= 1'b0;
+                        end
+                    end
+                end
+            end
+
+            // Steps of the analysis
+            case (state)
+                STATE_FOLD: if (analyse) begin
+                    if (lanes_seen != {LANES{1'b1}}) begin
+                        state       <= STATE_WALK;
+                        walk_tap    <= '0;
+                        run_length  <= '0;
+                        best_start  <= '0;
+                        best_length <= '0;
+                    end else if (common_found) begin
+                        state <= STATE_SHORTEST;
+                    end else begin
+                        state <= STATE_DONE;
+                        done  <= 1'b1;
+                    end
+                end
+                STATE_WALK: begin
+                    walk_tap <= walk_tap + 4'd1;
+                    if (walk_tap == 4'd15) begin
+                        state <= STATE_DONE;
+                        done  <= 1'b1;
+                    end
+                end
+                STATE_SHORTEST: begin
+                    shortest <= shortest_next;
+                    state    <= STATE_CENTRE;
+                end
+                STATE_CENTRE: begin
+                    lane_centre <= centre_next;
+                    state       <= STATE_ALIGN;
+                end
+                STATE_ALIGN: begin
+                    align_position <= align_next;
+                    lane_index     <= '0;
+                    state          <= STATE_DESKEW;
+                end
+                STATE_DESKEW: begin
+                    align_deskew[lane_index] <= !lanes_seen[lane_index] ? 5'd0
+                                                : (scaled > 16'd31) ? 5'd31 : scaled[4:0];
+                    lane_index <= lane_index + 3'd1;
+                    if (lane_index == 3'(LANES - 1)) begin
+                        state <= STATE_DONE;
+                        done  <= 1'b1;
+                    end
+                end
+                default: ;
+            endcase
+
+            if (clear) begin
+                state       <= STATE_FOLD;
+                done        <= 1'b0;
+                for (int l = 0; l < LANES; l++) map[l] <= '0;
+                lanes_seen  <= '0;
+                lane_in_run <= '0;
+                run_open    <= '0;
+                run_length  <= '0;
+                best_start  <= '0;
+                best_length <= '0;
+            end
+        end
+    end
+
+endmodule
