@@ -142,7 +142,9 @@ public:
         }
     }
 
-    void release_reset() { top_->rst_n = 1; top_->eval(); }
+    // Two edges for the logic's reset synchroniser, which would drop a
+    // register write before them
+    void release_reset() { top_->rst_n = 1; top_->eval(); run_cycles(2); }
 
     // Register access, written on the next rising edge
     void write(uint8_t address, uint16_t data)

@@ -131,6 +131,9 @@ void LinkHarness::release_reset()
     top_->rst_n = 1;
     top_->eval();
     reset_release_cycle = cycles_;
+    // The register block leaves reset two clock edges later, through the
+    // logic's own synchroniser, and would drop a write before that.
+    run_cycles(2);
 }
 
 void LinkHarness::write(std::uint8_t address, std::uint16_t data)

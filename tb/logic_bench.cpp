@@ -802,6 +802,351 @@ Outcome idle_exit(Bench& bench)
 
 
 // ============================================================================
+// Common taps of lanes with unequal skew
+// ============================================================================
+
+using TapMap = std::array<std::array<bool, coarse_codes>, byte_lanes>;
+
+// First longest run of passing taps, as first tap and length
+std::pair<int, int> longest_run(const std::array<bool, coarse_codes>& passes)
+{
+    int best_start = 0, best_length = 0, start = 0, length = 0;
+    for (int t = 0; t < coarse_codes; ++t) {
+        if (!passes[t]) {
+            length = 0;
+            continue;
+        }
+        if (length == 0)
+            start = t;
+        if (++length > best_length) {
+            best_length = length;
+            best_start = start;
+        }
+    }
+    return {best_start, best_length};
+}
+
+// Lanes whose own longest run leaves out the byte's longest common run
+int lanes_off_common(const TapMap& map)
+{
+    std::array<bool, coarse_codes> common{};
+    for (int t = 0; t < coarse_codes; ++t) {
+        common[t] = true;
+        for (int l = 0; l < byte_lanes; ++l)
+            common[t] = common[t] && map[l][t];
+    }
+    auto [first, length] = longest_run(common);
+    if (length == 0)
+        return 0;
+    int off = 0;
+    for (int l = 0; l < byte_lanes; ++l) {
+        auto [start, span] = longest_run(map[l]);
+        off += first < start || first + length > start + span;
+    }
+    return off;
+}
+
+// The model's coarse scan at one trip code, strobe taps at fine code 0
+TapMap model_scan(const LinkSetup& setup, int code)
+{
+    ByteSetup byte_setup;
+    byte_setup.skew_ps = setup.skew_ps;
+    Byte byte(setup.full, byte_setup);
+    LinkHarness probe(setup);
+    std::array<Bits, byte_lanes> bursts;
+    for (int l = 0; l < byte_lanes; ++l) {
+        bursts[l] = probe.lane_prbs(l, burst_bits);
+        byte.set_codes(l, {code, code, 0});
+    }
+    TapMap map{};
+    for (int t = 0; t < coarse_codes; ++t) {
+        byte.set_strobe({t, 0});
+        auto reads = byte.read(bursts);
+        for (int l = 0; l < byte_lanes; ++l)
+            map[l][t] = read_passes(reads[l], false);
+    }
+    return map;
+}
+
+// The last full coarse scan of a training, as the logic read it, and the
+// index of its last read
+int last_scan(const std::vector<ReadRecord>& reads, TapMap& map)
+{
+    int found = -1;
+    for (int i = 0; i + coarse_codes <= int(reads.size()); ++i) {
+        bool scan = true;
+        int code = reads[i].codes.lanes[0].trip_rise;
+        for (int t = 0; t < coarse_codes && scan; ++t) {
+            const CodeState& codes = reads[i + t].codes;
+            scan = codes.strobe.coarse == t && codes.strobe.fine == 0 && uniform_trips(codes, code);
+            for (const LaneCodes& lane : codes.lanes)
+                scan = scan && lane.deskew == 0;
+        }
+        if (!scan)
+            continue;
+        found = i + coarse_codes - 1;
+        for (int t = 0; t < coarse_codes; ++t)
+            for (int l = 0; l < byte_lanes; ++l)
+                map[l][t] = read_passes(reads[i + t].delivered[l], false);
+    }
+    return found;
+}
+
+// Strobe position and deskew codes of the trim reads by the rule: the
+// longest common run's middle tap, each lane's run around it kept within
+// the shortest run's length of it, the strobe on the latest lane's centre
+// and the others delayed to it.
+struct TrimStart {
+    int                             position = 0;
+    std::array<int, byte_lanes>     deskew{};
+};
+
+TrimStart trim_start(const TapMap& map, const std::array<int, 4>& weights, int ratio)
+{
+    std::array<int, coarse_codes> tap{};
+    for (int c = 0; c < coarse_codes; ++c)
+        for (int bit = 0; bit < 4; ++bit)
+            if ((c >> bit) & 1)
+                tap[c] += weights[bit];
+
+    std::array<bool, coarse_codes> common{};
+    for (int t = 0; t < coarse_codes; ++t) {
+        common[t] = true;
+        for (int l = 0; l < byte_lanes; ++l)
+            common[t] = common[t] && map[l][t];
+    }
+    auto [first, length] = longest_run(common);
+    int middle = first + (length - 1) / 2;
+
+    std::array<int, byte_lanes> low{}, high{};
+    int shortest = 15;
+    for (int l = 0; l < byte_lanes; ++l) {
+        low[l] = high[l] = middle;
+        while (low[l] > 0 && map[l][low[l] - 1])
+            --low[l];
+        while (high[l] < coarse_codes - 1 && map[l][high[l] + 1])
+            ++high[l];
+        shortest = std::min(shortest, high[l] - low[l]);
+    }
+    TrimStart start;
+    std::array<int, byte_lanes> centre{};
+    for (int l = 0; l < byte_lanes; ++l) {
+        low[l] = std::max(low[l], middle - shortest - 1);
+        high[l] = std::min(high[l], middle + shortest + 1);
+        centre[l] = (tap[low[l]] + tap[high[l]] + 1) / 2;
+        start.position = std::max(start.position, centre[l]);
+    }
+    for (int l = 0; l < byte_lanes; ++l)
+        start.deskew[l] = std::min(31, ((start.position - centre[l]) * ratio + 8) / 16);
+    return start;
+}
+
+// Codes of one trained byte, as the comparison prints them
+std::string code_text(const CodeState& codes, const std::array<int, byte_lanes>& slips)
+{
+    std::string line = text("crs %ld fin %ld,", codes.strobe.coarse, codes.strobe.fine);
+    for (int l = 0; l < byte_lanes; ++l)
+        line += text(" %ld/%ld/%ld/%ld", codes.lanes[l].trip_rise, codes.lanes[l].trip_fall,
+                     codes.lanes[l].deskew, slips[l]);
+    return line;
+}
+
+// Eight lanes skewed apart by up to 150 ps, drawn with a fixed seed until
+// the model's scan at the scan code gives some lane a longest run that
+// leaves out the byte's longest common run.
+Outcome common_taps(Bench& bench, const std::string& corner)
+{
+    Outcome outcome;
+    LinkSetup setup = bench.setup(corner);
+    int code = 16;
+    std::uint32_t state = 17;
+    auto draw = [&state] {
+        state = state * 1664525u + 1013904223u;
+        return int((state >> 8) % 151);
+    };
+    int off = 0, tries = 0;
+    for (; tries < 40 && off == 0; ++tries) {
+        for (int l = 0; l < byte_lanes; ++l)
+            setup.skew_ps[l] = draw();
+        setup.skew_ps[tries % byte_lanes] = 0;
+        setup.skew_ps[(tries + 3) % byte_lanes] = 150;
+        off = lanes_off_common(model_scan(setup, code));
+    }
+    if (off == 0) {
+        outcome.fail("no skew set of 40 splits a lane's longest run from the common run");
+        return outcome;
+    }
+    std::string skews;
+    for (double skew : setup.skew_ps)
+        skews += text(" %ld", std::lround(skew));
+    std::printf("  common_taps_%s: skews%s ps (set %d)\n", corner.c_str(), skews.c_str(), tries);
+
+    auto harness = train(setup, outcome);
+    if (!expect_trained(*harness, outcome))
+        return outcome;
+
+    // The rule against the trim reads that follow the scan
+    TapMap map{};
+    const auto& reads = harness->reads();
+    int last = last_scan(reads, map);
+    if (last < 0 || last + 1 >= int(reads.size())) {
+        outcome.fail("coarse scan reads not found");
+        return outcome;
+    }
+    int seen_off = lanes_off_common(map);
+    std::array<int, 4> weights = coarse_weights(setup.full);
+    TrimStart expected = trim_start(map, weights, deskew_per_fine(setup.full));
+    // Latest tap at or below the rule's position, the rest in fine steps
+    const CodeState& trim = reads[last + 1].codes;
+    int coarse = 0, tap = 0;
+    for (int c = 1; c < coarse_codes; ++c) {
+        int at = 0;
+        for (int bit = 0; bit < 4; ++bit)
+            if ((c >> bit) & 1)
+                at += weights[bit];
+        if (at <= expected.position) {
+            coarse = c;
+            tap = at;
+        }
+    }
+    int fine = std::min(fine_codes - 1, expected.position - tap);
+    std::printf("  common_taps_%s: %d lanes off the common run in the logic's scan, trim strobe (%d, %d),"
+                " rule (%d, %d)\n", corner.c_str(), seen_off, trim.strobe.coarse, trim.strobe.fine, coarse, fine);
+    if (seen_off == 0)
+        outcome.fail("the logic's scan put every lane's longest run on the common run");
+    if (trim.strobe.coarse != coarse || trim.strobe.fine != fine)
+        outcome.fail(text("trim reads at (%ld, %ld), the rule gives (%ld, %ld)", trim.strobe.coarse, trim.strobe.fine,
+                          coarse, fine));
+    for (int l = 0; l < byte_lanes; ++l)
+        if (trim.lanes[l].deskew != expected.deskew[l])
+            outcome.fail(text("lane %ld trim deskew %ld, the rule gives %ld", l, trim.lanes[l].deskew,
+                              expected.deskew[l]));
+
+    expect_no_violation(*harness, outcome);
+    check_alignment(*harness, outcome);
+    check_reads(*harness, 4, outcome);
+    std::printf("  common_taps_%s: %s\n", corner.c_str(), code_text(harness->codes(), trained_slips(*harness)).c_str());
+    return outcome;
+}
+
+
+// ============================================================================
+// Eye edge in the fall-back band of a coarse boundary
+// ============================================================================
+
+// Where the fine range exceeds a coarse step, the line's delay at (c, 15)
+// lies above that at (c + 1, 0). A left edge in that band passes at the
+// first code and fails at the second.
+bool edge_in_band(LinkHarness& harness, const CodeState& trims, int lane, int boundary)
+{
+    Byte& byte = harness.model();
+    std::array<Bits, byte_lanes> bursts;
+    for (int l = 0; l < byte_lanes; ++l) {
+        bursts[l] = harness.lane_prbs(l, burst_bits);
+        byte.set_codes(l, {trims.lanes[l].trip_rise, trims.lanes[l].trip_fall, 0});
+    }
+    byte.set_strobe({boundary, fine_codes - 1});
+    bool late_passes = read_passes(byte.read(bursts)[lane], false);
+    byte.set_strobe({boundary + 1, 0});
+    bool early_fails = !read_passes(byte.read(bursts)[lane], false);
+    return late_passes && early_fails;
+}
+
+// One lane of the ff byte moved until its left edge lies in a fall-back
+// band, checked at the trips it trains
+Outcome edge_in_fallback(Bench& bench)
+{
+    Outcome outcome;
+    const int lane = 4;
+    LinkSetup setup = bench.setup("ff");
+    const Tables& tables = setup.full;
+
+    std::vector<int> boundaries;
+    for (int c = 0; c + 1 < coarse_codes; ++c)
+        if (tables.strobe_ps(c, fine_codes - 1, false) > tables.strobe_ps(c + 1, 0, false) + 4)
+            boundaries.push_back(c);
+    if (boundaries.empty()) {
+        outcome.fail("the ff line has no fall-back band");
+        return outcome;
+    }
+
+    // Skew found at the trips of the last training, then trained again
+    auto harness = train(setup, outcome);
+    int boundary = -1;
+    for (int round = 0; round < 3 && harness->training_done(); ++round) {
+        CodeState trims = harness->codes();
+        if (boundary >= 0 && edge_in_band(*harness, trims, lane, boundary))
+            break;
+        boundary = -1;
+        double base = setup.skew_ps[lane];
+        for (int step = 0; step <= 150 && boundary < 0; ++step)
+            for (double skew : {base + 2.0 * step, base - 2.0 * step}) {
+                if (boundary >= 0 || std::fabs(skew) > 300)
+                    continue;
+                setup.skew_ps[lane] = skew;
+                LinkHarness probe(setup);
+                for (int c : boundaries)
+                    if (boundary < 0 && edge_in_band(probe, trims, lane, c))
+                        boundary = c;
+            }
+        if (boundary < 0)
+            break;
+        outcome = Outcome();
+        harness = train(setup, outcome);
+    }
+    if (!expect_trained(*harness, outcome))
+        return outcome;
+    if (boundary < 0 || !edge_in_band(*harness, harness->codes(), lane, boundary)) {
+        outcome.fail("no skew puts the lane's left edge in a fall-back band at its trips");
+        return outcome;
+    }
+    std::printf("  ff_edge_in_fallback_band: lane %d skew %.0f ps, edge between (%d, 15) and (%d, 0), %.1f ps apart\n",
+                lane, setup.skew_ps[lane], boundary, boundary + 1,
+                tables.strobe_ps(boundary, fine_codes - 1, false) - tables.strobe_ps(boundary + 1, 0, false));
+
+    // The eye scan's first batch must read in rising line delay
+    const auto& reads = harness->reads();
+    CodeState final_codes = harness->codes();
+    int first_deskew = -1;
+    for (int i = 0; i < int(reads.size()) && first_deskew < 0; ++i)
+        if (reads[i].codes.lanes[0].deskew != 0 && reads[i].codes.lanes[0].trip_rise == final_codes.lanes[0].trip_rise)
+            first_deskew = i;
+    int first_scan = -1;
+    for (int i = first_deskew - 1; i >= 0; --i) {
+        bool trimmed = true;
+        for (int l = 0; l < byte_lanes; ++l)
+            trimmed = trimmed && reads[i].codes.lanes[l].trip_rise == final_codes.lanes[l].trip_rise
+                      && reads[i].codes.lanes[l].trip_fall == final_codes.lanes[l].trip_fall
+                      && reads[i].codes.lanes[l].deskew == 0;
+        if (!trimmed)
+            break;
+        first_scan = i;
+    }
+    if (first_deskew < 0 || first_scan < 0) {
+        outcome.fail("eye scan reads not found");
+        return outcome;
+    }
+    auto groups = batches(reads, first_scan, first_deskew);
+    double last_delay = -1e9;
+    for (int i : groups.front()) {
+        const StrobeCodes& strobe = reads[i].codes.strobe;
+        double delay = tables.strobe_ps(strobe.coarse, strobe.fine, false);
+        if (delay <= last_delay) {
+            outcome.fail(text("eye scan read %ld at (%ld, %ld) falls back in delay", i - groups.front().front(),
+                              strobe.coarse, strobe.fine));
+            break;
+        }
+        last_delay = delay;
+    }
+
+    expect_no_violation(*harness, outcome);
+    check_alignment(*harness, outcome);
+    check_reads(*harness, 4, outcome);
+    return outcome;
+}
+
+
+// ============================================================================
 // Bench-made tables with skewed lanes
 // ============================================================================
 
@@ -919,6 +1264,10 @@ int main(int argc, char** argv)
     report("half_speed_and_back" + std::string(bench.tables("tt", true).synthetic ? "_synthetic" : ""),
            [&] { return half_and_back(bench, half_us); });
     report("idle_exit" + tt, [&] { return idle_exit(bench); });
+    for (const char* corner : {"tt", "ss", "ff"})
+        report(std::string("common_taps_skew_150ps_") + corner + bench.suffix(corner),
+               [&] { return common_taps(bench, corner); });
+    report("ff_edge_in_fallback_band" + bench.suffix("ff"), [&] { return edge_in_fallback(bench); });
 
     // Only bench-made tables, from --bench-tables or else --tables
     for (const char* corner : {"tt", "ss", "ff"}) {
