@@ -32,9 +32,8 @@ module abidqs_coarse_scan #(
     localparam logic [2:0] STATE_WALK     = 3'd1;
     localparam logic [2:0] STATE_SHORTEST = 3'd2;
     localparam logic [2:0] STATE_CENTRE   = 3'd3;
-    localparam logic [2:0] STATE_ALIGN    = 3'd4;
-    localparam logic [2:0] STATE_DESKEW   = 3'd5;
-    localparam logic [2:0] STATE_DONE     = 3'd6;
+    localparam logic [2:0] STATE_DESKEW   = 3'd4;
+    localparam logic [2:0] STATE_DONE     = 3'd5;
 
     logic [2:0]  state;
     logic [3:0]  walk_tap;
@@ -90,18 +89,12 @@ module abidqs_coarse_scan #(
     // ends where it first fails after that.
     logic [LANES-1:0]       lane_in_run;
     logic [LANES-1:0][3:0]  lane_start;
-    logic [LANES-1:0][7:0]  lane_start_position;
     logic [LANES-1:0][3:0]  run_low;
     logic [LANES-1:0][3:0]  run_high;
-    logic [LANES-1:0][7:0]  low_position;
-    logic [LANES-1:0][7:0]  high_position;
     logic [LANES-1:0]       run_open;
-    logic [7:0]             tap_now;
-
-    assign tap_now = tap_position[tap];
 
     // ========================================================================
-    // Lane centres and alignment
+    // Lane centres and alignment, one lane a cycle
     // ========================================================================
 
     // A closure narrower than a coarse step can fall between two taps and
@@ -109,11 +102,20 @@ module abidqs_coarse_scan #(
     // common tap than the shortest run of any lane is long.
     logic [3:0]             shortest;
     logic [3:0]             shortest_next;
-    logic [LANES-1:0][7:0]  lane_centre;
-    logic [LANES-1:0][7:0]  centre_next;
-    logic [7:0]             align_next;
-    logic [7:0]             clamp_low_position;
-    logic [7:0]             clamp_high_position;
+    logic [3:0]             low_tap;
+    logic [3:0]             high_tap;
+    logic [7:0]             centre_next;
+    logic [7:0]             centre;
+    logic [7:0]             difference;
+    logic [14:0]            product;
+    logic [2:0]             centre_lane;
+    logic [2:0]             difference_lane;
+    logic [2:0]             product_lane;
+    logic                   issuing;
+    logic                   centre_valid;
+    logic                   difference_valid;
+    logic                   product_valid;
+    logic [15:0]            scaled;
 
     always_comb begin
         shortest_next = 4'd15;
@@ -122,35 +124,19 @@ module abidqs_coarse_scan #(
                 shortest_next = run_high[l] - run_low[l];
     end
 
-    assign clamp_low_position  = tap_position[common_tap - shortest - 4'd1];
-    assign clamp_high_position = tap_position[common_tap + shortest + 4'd1];
-
     always_comb begin
-        for (int l = 0; l < LANES; l++) begin
-            logic [7:0] low;
-            logic [7:0] high;
-
-            low  = low_position[l];
-            high = high_position[l];
-            if (5'(common_tap) - 5'(run_low[l]) > 5'(shortest) + 5'd1)
-                low = clamp_low_position;
-            if (5'(run_high[l]) - 5'(common_tap) > 5'(shortest) + 5'd1)
-                high = clamp_high_position;
-            centre_next[l] = 8'((9'(low) + 9'(high) + 9'd1) >> 1);
-        end
+        low_tap  = run_low[lane_index];
+        high_tap = run_high[lane_index];
+        if (5'(common_tap) - 5'(low_tap) > 5'(shortest) + 5'd1)
+            low_tap = common_tap - shortest - 4'd1;
+        if (5'(high_tap) - 5'(common_tap) > 5'(shortest) + 5'd1)
+            high_tap = common_tap + shortest + 4'd1;
+        centre_next = 8'((9'(tap_position[low_tap]) + 9'(tap_position[high_tap]) + 9'd1) >> 1);
     end
 
-    always_comb begin
-        align_next = '0;
-        for (int l = 0; l < LANES; l++)
-            if (lanes_seen[l] && lane_centre[l] > align_next) align_next = lane_centre[l];
-    end
-
-    // Deskew of each earlier lane, one lane a cycle. It delays the lane's
-    // data by deskew_ratio sixteenths of a code for each fine step.
-    logic [15:0] scaled;
-
-    assign scaled = (16'(align_position - lane_centre[lane_index]) * 16'(deskew_ratio) + 16'd8) >> 4;
+    // Each earlier lane's data is delayed by deskew_ratio sixteenths of a
+    // deskew code for each fine step.
+    assign scaled = (16'(product) + 16'd8) >> 4;
 
     // ========================================================================
     // Registers
@@ -158,28 +144,34 @@ module abidqs_coarse_scan #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state               <= STATE_DONE;
-            done                <= 1'b0;
-            walk_tap            <= '0;
-            lane_index          <= '0;
+            state            <= STATE_DONE;
+            done             <= 1'b0;
+            walk_tap         <= '0;
+            lane_index       <= '0;
             for (int l = 0; l < LANES; l++) map[l] <= '0;
-            lanes_seen          <= '0;
-            run_start           <= '0;
-            run_length          <= '0;
-            best_start          <= '0;
-            best_length         <= '0;
-            lane_in_run         <= '0;
-            lane_start          <= '0;
-            lane_start_position <= '0;
-            run_low             <= '0;
-            run_high            <= '0;
-            low_position        <= '0;
-            high_position       <= '0;
-            run_open            <= '0;
-            shortest            <= '0;
-            lane_centre         <= '0;
-            align_position      <= '0;
-            align_deskew        <= '0;
+            lanes_seen       <= '0;
+            run_start        <= '0;
+            run_length       <= '0;
+            best_start       <= '0;
+            best_length      <= '0;
+            lane_in_run      <= '0;
+            lane_start       <= '0;
+            run_low          <= '0;
+            run_high         <= '0;
+            run_open         <= '0;
+            shortest         <= '0;
+            centre           <= '0;
+            difference       <= '0;
+            product          <= '0;
+            centre_lane      <= '0;
+            difference_lane  <= '0;
+            product_lane     <= '0;
+            issuing          <= 1'b0;
+            centre_valid     <= 1'b0;
+            difference_valid <= 1'b0;
+            product_valid    <= 1'b0;
+            align_position   <= '0;
+            align_deskew     <= '0;
         end else begin
 
             // Common run
@@ -202,25 +194,36 @@ module abidqs_coarse_scan #(
                     map[l][tap]    <= pass[l];
                     lanes_seen[l]  <= lanes_seen[l] | pass[l];
                     lane_in_run[l] <= pass[l];
-                    if (pass[l] && !lane_in_run[l]) begin
-                        lane_start[l]          <= tap;
-                        lane_start_position[l] <= tap_now;
-                    end
+                    if (pass[l] && !lane_in_run[l]) lane_start[l] <= tap;
                     if (extends_best) begin
-                        run_low[l]      <= lane_in_run[l] ? lane_start[l] : tap;
-                        low_position[l] <= lane_in_run[l] ? lane_start_position[l] : tap_now;
-                        run_high[l]     <= tap;
-                        high_position[l] <= tap_now;
-                        run_open[l]     <= 1'b1;
+                        run_low[l]  <= lane_in_run[l] ? lane_start[l] : tap;
+                        run_high[l] <= tap;
+                        run_open[l] <= 1'b1;
                     end else if (run_open[l]) begin
-                        if (pass[l]) begin
-                            run_high[l]      <= tap;
-                            high_position[l] <= tap_now;
-                        end else begin
-                            run_open[l] <= 1'b0;
-                        end
+                        if (pass[l]) run_high[l] <= tap;
+                        else         run_open[l] <= 1'b0;
                     end
                 end
+            end
+
+            // Centre of one lane, its distance to the alignment, the product
+            centre           <= centre_next;
+            centre_lane      <= lane_index;
+            centre_valid     <= issuing;
+            difference       <= align_position - centre;
+            difference_lane  <= centre_lane;
+            difference_valid <= centre_valid && state == STATE_DESKEW;
+            product          <= 15'(difference) * 15'(deskew_ratio);
+            product_lane     <= difference_lane;
+            product_valid    <= difference_valid;
+
+            if (product_valid)
+                align_deskew[product_lane] <= !lanes_seen[product_lane] ? 5'd0
+                                              : (scaled > 16'd31) ? 5'd31 : scaled[4:0];
+
+            if (issuing) begin
+                lane_index <= lane_index + 3'd1;
+                if (lane_index == 3'(LANES - 1)) issuing <= 1'b0;
             end
 
             // Steps of the analysis
@@ -247,23 +250,23 @@ module abidqs_coarse_scan #(
                     end
                 end
                 STATE_SHORTEST: begin
-                    shortest <= shortest_next;
-                    state    <= STATE_CENTRE;
+                    shortest       <= shortest_next;
+                    lane_index     <= '0;
+                    issuing        <= 1'b1;
+                    align_position <= '0;
+                    state          <= STATE_CENTRE;
                 end
                 STATE_CENTRE: begin
-                    lane_centre <= centre_next;
-                    state       <= STATE_ALIGN;
-                end
-                STATE_ALIGN: begin
-                    align_position <= align_next;
-                    lane_index     <= '0;
-                    state          <= STATE_DESKEW;
+                    if (centre_valid && lanes_seen[centre_lane] && centre > align_position)
+                        align_position <= centre;
+                    if (centre_valid && centre_lane == 3'(LANES - 1)) begin
+                        lane_index <= '0;
+                        issuing    <= 1'b1;
+                        state      <= STATE_DESKEW;
+                    end
                 end
                 STATE_DESKEW: begin
-                    align_deskew[lane_index] <= !lanes_seen[lane_index] ? 5'd0
-                                                : (scaled > 16'd31) ? 5'd31 : scaled[4:0];
-                    lane_index <= lane_index + 3'd1;
-                    if (lane_index == 3'(LANES - 1)) begin
+                    if (product_valid && product_lane == 3'(LANES - 1)) begin
                         state <= STATE_DONE;
                         done  <= 1'b1;
                     end
@@ -274,6 +277,7 @@ module abidqs_coarse_scan #(
             if (clear) begin
                 state       <= STATE_FOLD;
                 done        <= 1'b0;
+                issuing     <= 1'b0;
                 for (int l = 0; l < LANES; l++) map[l] <= '0;
                 lanes_seen  <= '0;
                 lane_in_run <= '0;

@@ -22,6 +22,7 @@ module abidqs_deskew_search #(
     input  logic                   end_right,
 
     output logic                   last_bit,
+    output logic                   slack_ready,
     output logic [LANES-1:0][4:0]  trial,
     output logic [LANES-1:0]       left_fail,
     output logic [LANES-1:0][4:0]  deskew_code
@@ -40,29 +41,33 @@ module abidqs_deskew_search #(
         end
 
     // ========================================================================
-    // Slack of each lane, one lane a cycle
+    // Slack of each lane, one product bit a cycle
     // ========================================================================
 
     // The left search cannot look past the top code, and where the top code
     // passes on some patterns only it ends one below, so a left code of 30 or
     // 31 is only a bound. The lane's left code then lies its slack above its
     // right code: its eye width from the fine scan less the span of the two
-    // search positions, in deskew codes. The products are taken during the
-    // left search, which lasts far longer than the eight lanes.
+    // search positions, in deskew codes. The products are formed by shift and
+    // add during the left search, which lasts far longer than their 80 cycles.
     logic                   slack_busy;
     logic [2:0]             lane_index;
+    logic [3:0]             product_bit;
+    logic [7:0]             excess;
+    logic [14:0]            slack;
     logic [LANES-1:0][5:0]  half_slack;
     logic [8:0]             width;
-    logic [16:0]            slack;
-    logic [16:0]            rounded;
+    logic [8:0]             width_next;
+    logic [7:0]             excess_next;
+    logic [14:0]            rounded;
 
     always_comb begin
-        width   = {1'b0, eye_right[lane_index]} - {1'b0, eye_left[lane_index]};
-        slack   = '0;
-        if (!width[8] && width[7:0] > search_span)
-            slack = 17'(width[7:0] - search_span) * 17'(deskew_ratio);
-        rounded = (slack + 17'd16) >> 5;
+        width_next  = {1'b0, eye_right[lane_index]} - {1'b0, eye_left[lane_index]};
+        excess_next = (!width[8] && width[7:0] > search_span) ? width[7:0] - search_span : 8'd0;
+        rounded     = (slack + 15'd16) >> 5;
     end
+
+    assign slack_ready = !slack_busy;
 
     // Middle of the two searches, or the right code and half the slack
     logic [LANES-1:0][4:0] middle_code;
@@ -91,6 +96,10 @@ module abidqs_deskew_search #(
             deskew_code  <= '0;
             slack_busy   <= 1'b0;
             lane_index   <= '0;
+            product_bit  <= '0;
+            width        <= '0;
+            excess       <= '0;
+            slack        <= '0;
             half_slack   <= '0;
         end else begin
             if (start) begin
@@ -114,12 +123,27 @@ module abidqs_deskew_search #(
 
             // Half the slack saturates at 63, past any code it can decide
             if (start && left) begin
-                slack_busy <= 1'b1;
-                lane_index <= '0;
+                slack_busy  <= 1'b1;
+                lane_index  <= '0;
+                product_bit <= 4'd9;
             end else if (slack_busy) begin
-                half_slack[lane_index] <= (rounded > 17'd63) ? 6'd63 : 6'(rounded);
-                lane_index <= lane_index + 3'd1;
-                if (lane_index == 3'(LANES - 1)) slack_busy <= 1'b0;
+                if (product_bit == 4'd9) begin
+                    width       <= width_next;
+                    product_bit <= 4'd8;
+                end else if (product_bit == 4'd8) begin
+                    excess      <= excess_next;
+                    slack       <= '0;
+                    product_bit <= '0;
+                end else if (product_bit != 4'd7) begin
+                    if (deskew_ratio[product_bit[2:0]])
+                        slack <= slack + (15'(excess) << product_bit[2:0]);
+                    product_bit <= product_bit + 4'd1;
+                end else begin
+                    half_slack[lane_index] <= (rounded > 15'd63) ? 6'd63 : 6'(rounded);
+                    lane_index  <= lane_index + 3'd1;
+                    product_bit <= 4'd9;
+                    if (lane_index == 3'(LANES - 1)) slack_busy <= 1'b0;
+                end
             end
         end
     end

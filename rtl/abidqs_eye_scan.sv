@@ -14,9 +14,10 @@ module abidqs_eye_scan #(
     input  logic [5:0]             sample,
     input  logic [LANES-1:0]       pass,
 
-    // First four complete eyes of each lane, as first and last sample
+    // First four complete eyes of each lane, as first sample and the sum
+    // of first and last
     output logic [5:0]             eyes_start [LANES][4],
-    output logic [5:0]             eyes_end [LANES][4],
+    output logic [6:0]             eyes_centre [LANES][4],
     output logic [LANES-1:0][2:0]  eyes_count,
 
     // Twice the shortest distance between a lane's first two eye starts
@@ -43,7 +44,7 @@ module abidqs_eye_scan #(
             for (int l = 0; l < LANES; l++)
                 for (int k = 0; k < 4; k++) begin
                     eyes_start[l][k] <= '0;
-                    eyes_end[l][k]   <= '0;
+                    eyes_centre[l][k] <= '0;
                 end
         end else if (clear) begin
             in_run     <= '0;
@@ -53,7 +54,7 @@ module abidqs_eye_scan #(
             for (int l = 0; l < LANES; l++)
                 for (int k = 0; k < 4; k++) begin
                     eyes_start[l][k] <= '0;
-                    eyes_end[l][k]   <= '0;
+                    eyes_centre[l][k] <= '0;
                 end
         end else if (take) begin
             for (int l = 0; l < LANES; l++) begin
@@ -68,7 +69,7 @@ module abidqs_eye_scan #(
                 end
                 if (!pass[l] && in_run[l] && run_start[l] != 6'd0 && eyes_count[l] != 3'd4) begin
                     eyes_start[l][2'(eyes_count[l])] <= run_start[l];
-                    eyes_end[l][2'(eyes_count[l])]   <= sample - 6'd1;
+                    eyes_centre[l][2'(eyes_count[l])] <= 7'(run_start[l]) + 7'(sample - 6'd1);
                     eyes_count[l]                     <= eyes_count[l] + 3'd1;
                 end
             end

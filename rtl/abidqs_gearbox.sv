@@ -47,13 +47,18 @@ module abidqs_gearbox #(
     // Bytes needed for one word
     // ------------------------------------------------------------------------
 
+    // The slips change only between reads, so the byte count is registered
+    // to keep the eight-lane maximum off the slot paths.
     always_comb begin
         slip_max = '0;
         for (int l = 0; l < LANES; l++)
             if (slip[l] > slip_max) slip_max = slip[l];
     end
 
-    assign need = (slip_max == 4'd0) ? 3'd2 : (slip_max <= 4'd8) ? 3'd3 : 3'd4;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) need <= 3'd3;
+        else        need <= (slip_max == 4'd0) ? 3'd2 : (slip_max <= 4'd8) ? 3'd3 : 3'd4;
+    end
 
     // ------------------------------------------------------------------------
     // Pop and slot control

@@ -81,6 +81,7 @@ module abidqs_position_scale (
 
     // The latest tap at or below the position, and the rest in fine steps
     logic [15:1] at_or_below;
+    logic [3:0]  coarse_next;
     logic [8:0]  rest [16];
 
     always_comb begin
@@ -90,18 +91,30 @@ module abidqs_position_scale (
             at_or_below[c] = !rest[c][8];
         end
 
-        coarse = '0;
+        coarse_next = '0;
         for (int c = 1; c < 16; c++)
-            if (at_or_below[c]) coarse = 4'(c);
+            if (at_or_below[c]) coarse_next = 4'(c);
     end
 
     logic [7:0] fine_rest;
+    logic [3:0] fine_next;
 
     always_comb begin
         fine_rest = position;
         for (int c = 1; c < 16; c++)
-            if (coarse == 4'(c)) fine_rest = rest[c][7:0];
-        fine = (fine_rest > 8'd15) ? 4'd15 : fine_rest[3:0];
+            if (coarse_next == 4'(c)) fine_rest = rest[c][7:0];
+        fine_next = (fine_rest > 8'd15) ? 4'd15 : fine_rest[3:0];
+    end
+
+    // Codes a cycle after their position
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse <= '0;
+            fine   <= '0;
+        end else begin
+            coarse <= coarse_next;
+            fine   <= fine_next;
+        end
     end
 
 endmodule

@@ -134,6 +134,11 @@ module abidqs_sequencer #(
     // Strobe positions in fine steps
     logic [7:0]  apply_position;
     logic [7:0]  result_position;
+    logic [7:0]  ahead_position;
+    logic        scan_loaded;
+    logic        scan_converted;
+    logic [3:0]  scan_coarse;
+    logic [3:0]  scan_fine;
 
     // Gate training
     logic [5:0]  gate_trial;
@@ -164,6 +169,9 @@ module abidqs_sequencer #(
     logic [11:0]            ui_fine;
     logic [5:0]             region_first;
     logic [5:0]             region_last;
+    logic [7:0]             region_start;
+    logic [12:0]            region_span;
+    logic [7:0]             search_span;
     logic [7:0]             strobe_right;
     logic [7:0]             strobe_centre;
     logic [7:0]             strobe_position;
@@ -206,11 +214,13 @@ module abidqs_sequencer #(
         .fine            (convert_fine)
     );
 
+    // The codes come a cycle after their position. A scan converts the
+    // position one step ahead, so that its codes are ready when it steps.
     always_comb begin
         convert_position = strobe_position;
         case (step)
             STEP_COARSE: convert_position = (phase == 4'd4) ? trim_position_late : trim_position;
-            STEP_EYE:    convert_position = apply_position;
+            STEP_EYE:    convert_position = scan_loaded ? apply_position : ahead_position;
             default: ;
         endcase
     end
@@ -278,7 +288,7 @@ module abidqs_sequencer #(
     );
 
     logic [5:0]             eyes_start [LANES][4];
-    logic [5:0]             eyes_end [LANES][4];
+    logic [6:0]             eyes_centre [LANES][4];
     logic [LANES-1:0][2:0]  eyes_count;
     logic [6:0]             ui_estimate;
     logic                   ui_valid;
@@ -291,7 +301,7 @@ module abidqs_sequencer #(
         .sample      (result_index[5:0]),
         .pass        (result_pass),
         .eyes_start  (eyes_start),
-        .eyes_end    (eyes_end),
+        .eyes_centre (eyes_centre),
         .eyes_count  (eyes_count),
         .ui_estimate (ui_estimate),
         .ui_valid    (ui_valid)
@@ -313,7 +323,7 @@ module abidqs_sequencer #(
         .rst_n           (rst_n),
         .start           (step == STEP_EYE && phase == 4'd1 && batch_over),
         .eyes_start      (eyes_start),
-        .eyes_end        (eyes_end),
+        .eyes_centre     (eyes_centre),
         .eyes_count      (eyes_count),
         .ui_half_samples (ui_half_samples),
         .ui_valid        (ui_valid),
@@ -341,14 +351,14 @@ module abidqs_sequencer #(
         .eye_stride     (eye_stride),
         .eye_start      (eye_start),
         .eye_end        (eye_end),
-        .clear          (step == STEP_EYE && (phase == 4'd5 || phase == 4'd8)),
+        .clear          (step == STEP_EYE && (phase == 4'd6 || phase == 4'd10)),
         .region_first   (region_first),
-        .right          (phase == 4'd9),
-        .take           (step == STEP_EYE && (phase == 4'd6 || phase == 4'd9) && take),
+        .right          (phase == 4'd11),
+        .take           (step == STEP_EYE && (phase == 4'd7 || phase == 4'd11) && take),
         .position       (result_position),
         .pass           (result_pass),
-        .end_left       (step == STEP_EYE && phase == 4'd7),
-        .end_right      (step == STEP_EYE && phase == 4'd10),
+        .end_left       (step == STEP_EYE && phase == 4'd8),
+        .end_right      (step == STEP_EYE && phase == 4'd12),
         .edge_seen      (edge_seen),
         .eye_left       (eye_left),
         .eye_right      (eye_right),
@@ -374,19 +384,13 @@ module abidqs_sequencer #(
         end
     end
 
-    // First position and read count of a fine region
-    logic [7:0] region_start_position;
+    // Read count of a fine region
     logic [7:0] region_reads;
 
-    always_comb begin
-        logic [12:0] span;
-
-        region_start_position = 8'(region_first * eye_stride);
-        span                  = 13'(region_last - region_first) * 13'(eye_stride) + 13'd1;
-        region_reads          = (span > 13'd255) ? 8'd255 : 8'(span);
-    end
+    assign region_reads = (region_span > 13'd255) ? 8'd255 : 8'(region_span);
 
     logic                   search_last_bit;
+    logic                   slack_ready;
     logic [LANES-1:0][4:0]  search_trial;
     logic [LANES-1:0]       search_fail;
     logic [LANES-1:0][4:0]  deskew_code;
@@ -397,7 +401,7 @@ module abidqs_sequencer #(
         .deskew_ratio (deskew_ratio),
         .eye_left     (eye_left),
         .eye_right    (eye_right),
-        .search_span  (right_guarded - left_guarded),
+        .search_span  (search_span),
         .start        (step == STEP_DESKEW && (phase == 4'd0 || phase == 4'd3)),
         .left         (phase <= 4'd2),
         .take         (step == STEP_DESKEW && (phase == 4'd2 || phase == 4'd5) && take),
@@ -405,8 +409,9 @@ module abidqs_sequencer #(
         .next_bit     (step == STEP_DESKEW && (phase == 4'd2 || phase == 4'd5) && batch_over
                        && !search_last_bit),
         .end_left     (step == STEP_DESKEW && phase == 4'd2 && batch_over && search_last_bit),
-        .end_right    (step == STEP_DESKEW && phase == 4'd5 && batch_over && search_last_bit),
+        .end_right    (step == STEP_DESKEW && phase == 4'd5 && batch_over && search_last_bit && slack_ready),
         .last_bit     (search_last_bit),
+        .slack_ready  (slack_ready),
         .trial        (search_trial),
         .left_fail    (search_fail),
         .deskew_code  (deskew_code)
@@ -507,7 +512,11 @@ module abidqs_sequencer #(
                 trial_coarse = trim_late ? trim_coarse_late : trim_coarse;
                 trial_fine   = trim_late ? trim_fine_late : trim_fine;
             end
-            STEP_EYE, STEP_DESKEW: begin
+            STEP_EYE: begin
+                trial_coarse = scan_coarse;
+                trial_fine   = scan_fine;
+            end
+            STEP_DESKEW: begin
                 trial_coarse = convert_coarse;
                 trial_fine   = convert_fine;
             end
@@ -548,6 +557,11 @@ module abidqs_sequencer #(
             mission_read       <= 1'b0;
             apply_position     <= '0;
             result_position    <= '0;
+            ahead_position     <= '0;
+            scan_loaded        <= 1'b0;
+            scan_converted     <= 1'b0;
+            scan_coarse        <= '0;
+            scan_fine          <= '0;
             gate_trial         <= GATE_FIRST;
             gate_pass          <= '0;
             gate_first_pass    <= '0;
@@ -570,6 +584,9 @@ module abidqs_sequencer #(
             ui_fine            <= '0;
             region_first       <= '0;
             region_last        <= '0;
+            region_start       <= '0;
+            region_span        <= '0;
+            search_span        <= '0;
             strobe_right       <= '0;
             strobe_centre      <= '0;
             strobe_position    <= '0;
@@ -610,9 +627,19 @@ module abidqs_sequencer #(
                 pace <= pace - 4'd1;
             end
 
+            ahead_position <= apply_position + ((step == STEP_EYE && phase <= 4'd1) ? eye_stride : 8'd1);
+            scan_loaded    <= 1'b0;
+            scan_converted <= scan_loaded;
+            if (scan_converted) begin
+                scan_coarse <= convert_coarse;
+                scan_fine   <= convert_fine;
+            end
+
             if (apply && batch_run && (code_index + 8'd1 < batch_size)) begin
                 code_index     <= code_index + 8'd1;
-                apply_position <= apply_position + ((step == STEP_EYE && phase <= 4'd1) ? eye_stride : 8'd1);
+                apply_position <= ahead_position;
+                scan_coarse    <= convert_coarse;
+                scan_fine      <= convert_fine;
             end
 
             if (take) begin
@@ -818,10 +845,11 @@ module abidqs_sequencer #(
                     end
                     // Strobe codes of the trim reads, at the lane's centre
                     // and a coarse step later
-                    4'd3: begin
+                    4'd3: phase <= 4'd4;
+                    4'd4: begin
                         trim_coarse <= convert_coarse;
                         trim_fine   <= convert_fine;
-                        phase       <= 4'd4;
+                        phase       <= 4'd5;
                     end
                     default: begin
                         trim_coarse_late <= convert_coarse;
@@ -886,6 +914,7 @@ module abidqs_sequencer #(
                 case (phase)
                     4'd0: begin
                         apply_position <= '0;
+                        scan_loaded    <= 1'b1;
                         batch_run      <= 1'b1;
                         batch_serial   <= 1'b0;
                         batch_size     <= (eye_samples < EYE_READS) ? eye_samples : EYE_READS;
@@ -917,10 +946,16 @@ module abidqs_sequencer #(
                             phase        <= 4'd5;
                         end
                     end
-                    4'd5, 4'd8: begin
+                    4'd5, 4'd9: begin
+                        region_start <= 8'(region_first * eye_stride);
+                        region_span  <= 13'(region_last - region_first) * 13'(eye_stride) + 13'd1;
+                        phase        <= phase + 4'd1;
+                    end
+                    4'd6, 4'd10: begin
                         // Fine region, one read a fine step
-                        apply_position  <= region_start_position;
-                        result_position <= region_start_position;
+                        apply_position  <= region_start;
+                        result_position <= region_start;
+                        scan_loaded     <= 1'b1;
                         batch_run       <= 1'b1;
                         batch_serial    <= 1'b0;
                         batch_size      <= region_reads;
@@ -929,8 +964,8 @@ module abidqs_sequencer #(
                         result_index    <= '0;
                         phase           <= phase + 4'd1;
                     end
-                    4'd6: if (!batch_run) phase <= 4'd7;
-                    4'd7: begin
+                    4'd7: if (!batch_run) phase <= 4'd8;
+                    4'd8: begin
                         if (edge_seen != {LANES{1'b1}}) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
                             lane_fail  <= ~edge_seen;
@@ -941,11 +976,11 @@ module abidqs_sequencer #(
                             region_first <= end_earliest;
                             region_last  <= (8'(end_latest) + 8'd2 < eye_samples) ? end_latest + 6'd2
                                             : 6'(eye_samples - 8'd1);
-                            phase        <= 4'd8;
+                            phase        <= 4'd9;
                         end
                     end
-                    4'd9: if (!batch_run) phase <= 4'd10;
-                    4'd10: begin
+                    4'd11: if (!batch_run) phase <= 4'd12;
+                    4'd12: begin
                         if (edge_seen != {LANES{1'b1}}) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
                             lane_fail  <= ~edge_seen;
@@ -953,7 +988,7 @@ module abidqs_sequencer #(
                             train_fail <= 1'b1;
                             step       <= STEP_FAIL;
                         end else begin
-                            phase <= 4'd11;
+                            phase <= 4'd13;
                         end
                     end
                     default: begin
@@ -966,6 +1001,7 @@ module abidqs_sequencer #(
                             strobe_right    <= right_guarded;
                             strobe_centre   <= 8'((9'(left_latest) + 9'(right_latest)) >> 1);
                             strobe_position <= left_guarded;
+                            search_span     <= right_guarded - left_guarded;
                             step            <= STEP_DESKEW;
                             phase           <= '0;
                             step_timer      <= '0;
@@ -1000,11 +1036,12 @@ module abidqs_sequencer #(
                             end
                             strobe_position <= strobe_right;
                             phase           <= 4'd3;
-                        end else begin
+                        end else if (slack_ready) begin
                             strobe_position <= strobe_centre;
                             phase           <= 4'd6;
                         end
                     end
+                    4'd6: phase <= 4'd7;
                     default: begin
                         strobe_coarse <= convert_coarse;
                         strobe_fine   <= convert_fine;

@@ -10,7 +10,7 @@ module abidqs_set_choice #(
     input  logic                   start,
 
     input  logic [5:0]             eyes_start [LANES][4],
-    input  logic [5:0]             eyes_end [LANES][4],
+    input  logic [6:0]             eyes_centre [LANES][4],
     input  logic [LANES-1:0][2:0]  eyes_count,
     input  logic [6:0]             ui_half_samples,
     input  logic                   ui_valid,
@@ -77,23 +77,18 @@ module abidqs_set_choice #(
     logic [LANES-1:0][1:0]  nearest_next;
     logic [LANES-1:0][6:0]  nearest_centre_next;
 
+    // A lane's eyes lie in scan order, so their distances to the target fall
+    // and then rise. The nearest is the count of neighbour pairs whose
+    // midpoint lies below the target, and a tie keeps the earlier eye.
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
-            logic [6:0] centre;
-            logic [6:0] distance;
-            logic [6:0] best_distance;
+            logic [2:0] closer;
 
-            nearest_next[l] = '0;
-            best_distance   = 7'h7F;
-            for (int k = 0; k < 4; k++) begin
-                centre   = 7'(eyes_start[l][k]) + 7'(eyes_end[l][k]);
-                distance = (centre > target) ? centre - target : target - centre;
-                if (3'(k) < eyes_count[l] && distance < best_distance) begin
-                    best_distance   = distance;
-                    nearest_next[l] = 2'(k);
-                end
-            end
-            nearest_centre_next[l] = 7'(eyes_start[l][nearest_next[l]]) + 7'(eyes_end[l][nearest_next[l]]);
+            for (int k = 0; k < 3; k++)
+                closer[k] = (3'(k + 1) < eyes_count[l])
+                            && (8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1]) < {target, 1'b0});
+            nearest_next[l]        = closer[2] ? 2'd3 : closer[1] ? 2'd2 : closer[0] ? 2'd1 : 2'd0;
+            nearest_centre_next[l] = eyes_centre[l][nearest_next[l]];
         end
     end
 
@@ -161,7 +156,7 @@ module abidqs_set_choice #(
             target_valid  <= anchor_run && !start;
             target_exists <= ({1'b0, anchor_eye} < eyes_count[anchor_lane]);
             target_last   <= (anchor == 6'(ANCHORS - 1));
-            target        <= 7'(eyes_start[anchor_lane][anchor_eye]) + 7'(eyes_end[anchor_lane][anchor_eye]);
+            target        <= eyes_centre[anchor_lane][anchor_eye];
 
             nearest_valid  <= target_valid;
             nearest_exists <= target_exists;
@@ -182,7 +177,7 @@ module abidqs_set_choice #(
                     best_score <= set_score;
                     for (int l = 0; l < LANES; l++) begin
                         eye_start[l] <= eyes_start[l][spread_chosen[l]];
-                        eye_end[l]   <= eyes_end[l][spread_chosen[l]];
+                        eye_end[l]   <= 6'(eyes_centre[l][spread_chosen[l]] - 7'(eyes_start[l][spread_chosen[l]]));
                     end
                 end
                 if (spread_last) done <= 1'b1;

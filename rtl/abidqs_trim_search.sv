@@ -71,6 +71,8 @@ module abidqs_trim_search #(
 
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
+            coarse_low[l]  = lowest_pass[l];
+            coarse_high[l] = highest_pass[l];
             refined_low[l] = coarse_low[l];
             if (refine_map[l][2]) begin
                 refined_low[l] = coarse_low[l] - 6'd1;
@@ -100,24 +102,24 @@ module abidqs_trim_search #(
 
     // Both trips sit the same distance below the tops of their windows. The
     // distance is the narrower window less the margin kept above its lower
-    // edge, trim_margin sixty-fourths of that window.
-    logic [5:0]            window_low [2][LANES];
-    logic [5:0]            window_high [2][LANES];
-    logic                  trips_busy;
+    // edge, trim_margin sixty-fourths of that window. The rising window is
+    // kept as its top and width, the falling one is still in the search.
+    logic [LANES-1:0][5:0] rise_high;
+    logic [LANES-1:0][5:0] rise_width;
+    logic                  issuing;
     logic [2:0]            lane_index;
-    logic [5:0]            width_rise;
-    logic [5:0]            width_fall;
+    logic                  width_valid;
+    logic                  product_valid;
+    logic [2:0]            width_lane;
+    logic [2:0]            product_lane;
     logic [5:0]            width;
+    logic [5:0]            product_width;
     logic [11:0]           product;
+    logic [5:0]            width_fall;
     logic [5:0]            distance;
 
-    always_comb begin
-        width_rise = window_high[0][lane_index] - window_low[0][lane_index];
-        width_fall = window_high[1][lane_index] - window_low[1][lane_index];
-        width      = (width_rise < width_fall) ? width_rise : width_fall;
-        product    = width * trim_margin + 12'd32;
-        distance   = width - 6'(product >> 6);
-    end
+    assign width_fall = refined_high[lane_index] - refined_low[lane_index];
+    assign distance   = product_width - 6'(product >> 6);
 
     // ========================================================================
     // Registers
@@ -125,29 +127,30 @@ module abidqs_trim_search #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            first_either <= '0;
-            first_both   <= '0;
-            any_either   <= '0;
-            any_both     <= '0;
-            low_either   <= '0;
-            low_both     <= '0;
-            high_either  <= '0;
-            coarse_low   <= '0;
-            coarse_high  <= '0;
-            for (int l = 0; l < LANES; l++) begin
-                refine_map[l]     <= '0;
-                window_low[0][l]  <= '0;
-                window_low[1][l]  <= '0;
-                window_high[0][l] <= '0;
-                window_high[1][l] <= '0;
-            end
-            fail_rise    <= '0;
-            fail_fall    <= '0;
-            trips_busy   <= 1'b0;
-            trips_done   <= 1'b0;
-            lane_index   <= '0;
-            trim_rise    <= '0;
-            trim_fall    <= '0;
+            first_either  <= '0;
+            first_both    <= '0;
+            any_either    <= '0;
+            any_both      <= '0;
+            low_either    <= '0;
+            low_both      <= '0;
+            high_either   <= '0;
+            for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
+            rise_high     <= '0;
+            rise_width    <= '0;
+            fail_rise     <= '0;
+            fail_fall     <= '0;
+            issuing       <= 1'b0;
+            lane_index    <= '0;
+            width_valid   <= 1'b0;
+            product_valid <= 1'b0;
+            width_lane    <= '0;
+            product_lane  <= '0;
+            width         <= '0;
+            product_width <= '0;
+            product       <= '0;
+            trips_done    <= 1'b0;
+            trim_rise     <= '0;
+            trim_fall     <= '0;
         end else begin
             if (clear) begin
                 any_either <= '0;
@@ -173,11 +176,8 @@ module abidqs_trim_search #(
                     end
                 end
 
-            if (end_coarse) begin
-                coarse_low  <= lowest_pass;
-                coarse_high <= highest_pass;
+            if (end_coarse)
                 for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
-            end
 
             // Codes below the window must pass both reads, above it either
             if (take_refine)
@@ -191,24 +191,37 @@ module abidqs_trim_search #(
 
             if (end_side)
                 for (int l = 0; l < LANES; l++) begin
-                    window_low[side][l]  <= refined_low[l];
-                    window_high[side][l] <= refined_high[l];
-                    if (side) fail_fall[l] <= !any_either[l];
-                    else      fail_rise[l] <= !any_either[l];
+                    if (side) begin
+                        fail_fall[l] <= !any_either[l];
+                    end else begin
+                        fail_rise[l]  <= !any_either[l];
+                        rise_high[l]  <= refined_high[l];
+                        rise_width[l] <= refined_high[l] - refined_low[l];
+                    end
                 end
 
-            trips_done <= 1'b0;
+            // Narrower width, its product with the margin, the trips
             if (start_trips) begin
-                trips_busy <= 1'b1;
+                issuing    <= 1'b1;
                 lane_index <= '0;
-            end else if (trips_busy) begin
-                trim_rise[lane_index] <= window_high[0][lane_index] - distance;
-                trim_fall[lane_index] <= window_high[1][lane_index] - distance;
+            end else if (issuing) begin
                 lane_index <= lane_index + 3'd1;
-                if (lane_index == 3'(LANES - 1)) begin
-                    trips_busy <= 1'b0;
-                    trips_done <= 1'b1;
-                end
+                if (lane_index == 3'(LANES - 1)) issuing <= 1'b0;
+            end
+
+            width_valid   <= issuing;
+            width_lane    <= lane_index;
+            width         <= (rise_width[lane_index] < width_fall) ? rise_width[lane_index] : width_fall;
+            product_valid <= width_valid;
+            product_lane  <= width_lane;
+            product_width <= width;
+            product       <= width * trim_margin + 12'd32;
+
+            trips_done <= 1'b0;
+            if (product_valid) begin
+                trim_rise[product_lane] <= rise_high[product_lane] - distance;
+                trim_fall[product_lane] <= refined_high[product_lane] - distance;
+                if (product_lane == 3'(LANES - 1)) trips_done <= 1'b1;
             end
         end
     end
