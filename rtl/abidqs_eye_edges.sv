@@ -44,7 +44,9 @@ module abidqs_eye_edges #(
     logic [8:0]             centre_lowest;
 
     // The left edge is the last failing position at or before the eye's
-    // start, the right edge the first failing one at or after its end.
+    // start, the right edge the first failing one at or after its end. The
+    // sums of the edges are kept one high on every lane, which leaves their
+    // spread unchanged and saves an adder.
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
             left_fail[l]  = !pass[l] && ((whole < 7'(eye_start[l]))
@@ -107,7 +109,7 @@ module abidqs_eye_edges #(
                     end else if (right && right_fail[l]) begin
                         edge_fail[l]    <= position;
                         edge_seen[l]    <= 1'b1;
-                        centre_twice[l] <= {1'b0, eye_left[l]} + {1'b0, position - 8'd1};
+                        centre_twice[l] <= {1'b0, eye_left[l]} + {1'b0, position};
                     end
                 if (!right && left_fail != '0) left_last  <= position;
                 if (right && right_fail != '0) right_last <= position;

@@ -34,7 +34,6 @@ module abidqs_gearbox #(
     logic [2:0]              filled;
     logic [2:0]              filled_next;
     logic [3:0]              words_out;
-    logic [3:0]              slip_max;
     logic [2:0]              need;
     logic                    start;
     logic                    emit;
@@ -47,17 +46,28 @@ module abidqs_gearbox #(
     // Bytes needed for one word
     // ------------------------------------------------------------------------
 
-    // The slips change only between reads, so the byte count is registered
-    // to keep the eight-lane maximum off the slot paths.
+    // A word needs two bytes when no lane slips, three up to a slip of 8 and
+    // four above. Each lane's slip is tested on its own, with no compare
+    // chain across the lanes, and the count is registered because the slips
+    // change only between reads.
+    logic any_slip;
+    logic any_above;
+
     always_comb begin
-        slip_max = '0;
-        for (int l = 0; l < LANES; l++)
-            if (slip[l] > slip_max) slip_max = slip[l];
+        logic [3:0] code;
+
+        any_slip  = 1'b0;
+        any_above = 1'b0;
+        for (int l = 0; l < LANES; l++) begin
+            code = slip[l];
+            if (code != 4'd0)                 any_slip  = 1'b1;
+            if (code[3] && code[2:0] != 3'd0) any_above = 1'b1;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) need <= 3'd3;
-        else        need <= (slip_max == 4'd0) ? 3'd2 : (slip_max <= 4'd8) ? 3'd3 : 3'd4;
+        else        need <= any_above ? 3'd4 : any_slip ? 3'd3 : 3'd2;
     end
 
     // ------------------------------------------------------------------------
