@@ -117,12 +117,17 @@ module abidqs_coarse_scan #(
     logic                   product_valid;
     logic [15:0]            scaled;
 
-    always_comb begin
-        shortest_next = 4'd15;
+    logic [LANES-1:0][3:0]  run_width;
+
+    always_comb
         for (int l = 0; l < LANES; l++)
-            if (lanes_seen[l] && run_high[l] - run_low[l] < shortest_next)
-                shortest_next = run_high[l] - run_low[l];
-    end
+            run_width[l] = run_high[l] - run_low[l];
+
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(4), .LARGEST(1'b0)) shortest_run (
+        .valid   (lanes_seen),
+        .value   (run_width),
+        .extreme (shortest_next)
+    );
 
     always_comb begin
         low_tap  = run_low[lane_index];

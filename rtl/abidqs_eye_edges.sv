@@ -58,14 +58,17 @@ module abidqs_eye_edges #(
     logic [8:0] highest_next;
     logic [8:0] lowest_next;
 
-    always_comb begin
-        highest_next = '0;
-        lowest_next  = 9'h1FF;
-        for (int l = 0; l < LANES; l++) begin
-            if (centre_twice[l] > highest_next) highest_next = centre_twice[l];
-            if (centre_twice[l] < lowest_next)  lowest_next  = centre_twice[l];
-        end
-    end
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(9), .LARGEST(1'b1)) highest_centre (
+        .valid   ({LANES{1'b1}}),
+        .value   (centre_twice),
+        .extreme (highest_next)
+    );
+
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(9), .LARGEST(1'b0)) lowest_centre (
+        .valid   ({LANES{1'b1}}),
+        .value   (centre_twice),
+        .extreme (lowest_next)
+    );
 
     assign centre_spread = centre_highest - centre_lowest;
 

@@ -76,14 +76,18 @@ module abidqs_eye_scan #(
         end
     end
 
-    always_comb begin
-        ui_estimate = 7'h7F;
-        ui_valid    = 1'b0;
+    logic [LANES-1:0] ui_seen;
+
+    always_comb
         for (int l = 0; l < LANES; l++)
-            if (starts[l] >= 2'd2) begin
-                ui_valid = 1'b1;
-                if (lane_ui[l] < ui_estimate) ui_estimate = lane_ui[l];
-            end
-    end
+            ui_seen[l] = (starts[l] >= 2'd2);
+
+    assign ui_valid = (ui_seen != '0);
+
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b0)) shortest_ui (
+        .valid   (ui_seen),
+        .value   (lane_ui),
+        .extreme (ui_estimate)
+    );
 
 endmodule

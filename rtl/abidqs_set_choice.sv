@@ -95,14 +95,17 @@ module abidqs_set_choice #(
     logic [6:0] highest_next;
     logic [6:0] lowest_next;
 
-    always_comb begin
-        highest_next = '0;
-        lowest_next  = 7'h7F;
-        for (int l = 0; l < LANES; l++) begin
-            if (nearest_centre[l] > highest_next) highest_next = nearest_centre[l];
-            if (nearest_centre[l] < lowest_next)  lowest_next  = nearest_centre[l];
-        end
-    end
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b1)) highest_centre (
+        .valid   ({LANES{1'b1}}),
+        .value   (nearest_centre),
+        .extreme (highest_next)
+    );
+
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b0)) lowest_centre (
+        .valid   ({LANES{1'b1}}),
+        .value   (nearest_centre),
+        .extreme (lowest_next)
+    );
 
     logic       set_qualifies;
     logic [6:0] set_score;
@@ -189,17 +192,28 @@ module abidqs_set_choice #(
     // Extent of the chosen set
     // ========================================================================
 
-    always_comb begin
-        start_earliest = 6'd63;
-        start_latest   = '0;
-        end_earliest   = 6'd63;
-        end_latest     = '0;
-        for (int l = 0; l < LANES; l++) begin
-            if (eye_start[l] < start_earliest) start_earliest = eye_start[l];
-            if (eye_start[l] > start_latest)   start_latest   = eye_start[l];
-            if (eye_end[l] < end_earliest)     end_earliest   = eye_end[l];
-            if (eye_end[l] > end_latest)       end_latest     = eye_end[l];
-        end
-    end
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) earliest_start (
+        .valid   ({LANES{1'b1}}),
+        .value   (eye_start),
+        .extreme (start_earliest)
+    );
+
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b1)) latest_start (
+        .valid   ({LANES{1'b1}}),
+        .value   (eye_start),
+        .extreme (start_latest)
+    );
+
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) earliest_end (
+        .valid   ({LANES{1'b1}}),
+        .value   (eye_end),
+        .extreme (end_earliest)
+    );
+
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b1)) latest_end (
+        .valid   ({LANES{1'b1}}),
+        .value   (eye_end),
+        .extreme (end_latest)
+    );
 
 endmodule
