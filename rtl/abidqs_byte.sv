@@ -48,6 +48,7 @@ module abidqs_byte #(
     logic                   deadline;
     logic                   settled;
 
+    logic [3:0]             fifo_level;
     logic [4:0]             level;
     logic                   head_first;
     logic                   next_first;
@@ -74,7 +75,6 @@ module abidqs_byte #(
     logic [4:0]             result_bytes;
     logic [LANES-1:0][7:0]  result_errors;
     logic [LANES-1:0][7:0]  result_transitions;
-    logic [LANES-1:0][31:0] result_capture;
 
     logic                   start_training;
     logic                   read_command;
@@ -134,7 +134,7 @@ module abidqs_byte #(
 
     // The word-clock side takes the raw reset, because wclk is stopped
     // whenever rst_n changes.
-    abidqs_read_fifo #(.WIDTH(8 * LANES), .DEPTH_LOG2(4)) read_fifo (
+    abidqs_read_fifo #(.WIDTH(8 * LANES), .DEPTH_LOG2(3)) read_fifo (
         .wclk       (wclk),
         .wrst_n     (rst_n),
         .quiet      (quiet),
@@ -142,12 +142,14 @@ module abidqs_byte #(
         .clk        (clk),
         .rst_n      (rst_n_sync),
         .pop        (pop),
-        .level      (level),
+        .level      (fifo_level),
         .head_first (head_first),
         .head_data  (head_data),
         .next_first (next_first),
         .next_data  (next_data)
     );
+
+    assign level = 5'(fifo_level);
 
     abidqs_gearbox #(.LANES(LANES)) gearbox (
         .clk        (clk),
@@ -204,13 +206,11 @@ module abidqs_byte #(
         .transitions        (transitions),
         .errors             (errors),
         .marker_ok          (marker_ok),
-        .capture            (capture),
         .result_valid       (result_valid),
         .result_pass        (result_pass),
         .result_bytes       (result_bytes),
         .result_errors      (result_errors),
-        .result_transitions (result_transitions),
-        .result_capture     (result_capture)
+        .result_transitions (result_transitions)
     );
 
     abidqs_sequencer #(.LANES(LANES), .MARKER(MARKER)) sequencer (
@@ -234,7 +234,7 @@ module abidqs_byte #(
         .result_valid    (result_valid),
         .result_pass     (result_pass),
         .result_bytes    (result_bytes),
-        .result_capture  (result_capture),
+        .capture         (capture),
         .full_check      (full_check),
         .marker_check    (marker_check),
         .trip_rise       (trip_rise),

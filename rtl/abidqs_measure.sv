@@ -22,15 +22,13 @@ module abidqs_measure #(
     input  logic [LANES-1:0][7:0]  transitions,
     input  logic [LANES-1:0][7:0]  errors,
     input  logic [LANES-1:0]       marker_ok,
-    input  logic [LANES-1:0][31:0] capture,
 
     // Result
     output logic                   result_valid,
     output logic [LANES-1:0]       result_pass,
     output logic [4:0]             result_bytes,
     output logic [LANES-1:0][7:0]  result_errors,
-    output logic [LANES-1:0][7:0]  result_transitions,
-    output logic [LANES-1:0][31:0] result_capture
+    output logic [LANES-1:0][7:0]  result_transitions
 );
 
     localparam logic [7:0] MIN_TRANSITIONS = 8'd48;
@@ -66,7 +64,6 @@ module abidqs_measure #(
             result_bytes       <= '0;
             result_errors      <= '0;
             result_transitions <= '0;
-            result_capture     <= '0;
         end else begin
             last_word_done <= word_valid && (word_index == 3'd7);
             result_valid   <= latch;
@@ -88,7 +85,6 @@ module abidqs_measure #(
                                       && (marker_ok[l] || !marker_check);
                     result_errors[l]      <= active ? errors[l] : 8'd0;
                     result_transitions[l] <= active ? transitions[l] : 8'd0;
-                    result_capture[l]     <= capture[l];
                 end
             end
         end

@@ -32,7 +32,7 @@ module abidqs_sequencer #(
     input  logic                   result_valid,
     input  logic [LANES-1:0]       result_pass,
     input  logic [4:0]             result_bytes,
-    input  logic [LANES-1:0][31:0] result_capture,
+    input  logic [LANES-1:0][31:0] capture,
     output logic                   full_check,
     output logic                   marker_check,
 
@@ -425,7 +425,7 @@ module abidqs_sequencer #(
         .clk       (clk),
         .rst_n     (rst_n),
         .start     (step == STEP_ALIGN && phase == 4'd1 && batch_over),
-        .capture   (result_capture),
+        .capture   (capture),
         .done      (align_done),
         .lane_bad  (align_bad),
         .slip_code (slip_code)

@@ -19,7 +19,8 @@ module abidqs_word_align #(
     localparam logic [3:0] SLIP_DEFAULT = 4'd8;
 
     // One slip a cycle. A lane must match at exactly one slip, and at most
-    // at the default, since the strobe can only be late.
+    // at the default, since the strobe can only be late. capture holds words
+    // 0 and 1 of the lane checks' last read, and no read runs meanwhile.
     logic [4:0]             align_slip;
     logic                   running;
     logic [LANES-1:0][3:0]  slip_found;
