@@ -11,7 +11,7 @@ strobe path. It turns the deserialised 8-bit words of every lane into one
 16-bit word a lane per logic cycle, and it trains the byte from reset: the
 strobe gate, the trip codes of each receiver, the strobe delay, the per-bit
 deskew and the bit slip. On the link model with the bench-made tables of
-every corner and lanes skewed by up to 150 ps it trains in 34.9 to 36.7 us
+every corner and lanes skewed by up to 150 ps it trains in 35.7 to 37.0 us
 at read latencies of 8 and 24 (section 8), and it reports a trim failure
 when a lane rings beyond the trip range.
 
@@ -23,7 +23,7 @@ when a lane rings beyond the trip range.
 
 dq_deser loads a word on the rising edge of wclk, and the logic takes q on
 the falling edge, 2.5 ns later at full rate. The capture register is the row
-of a 16-entry FIFO (64 data bits and a first-byte flag), so every falling
+of an 8-entry FIFO (64 data bits and a first-byte flag), so every falling
 edge of wclk writes one byte of each lane, including the last edge before
 the gate closes. The logic clock side reads up to two entries a cycle.
 
@@ -126,7 +126,9 @@ Total                                        3,669             3,671
 ======================== ========= ========= ================= ===========
 
 The gate step takes 5 reads at L = 24 and 14 at L = 8, because it scans
-from the longest latency down. The eye scan made 29 sample reads and 37
+from the longest latency down. The table was taken before the analyses
+were folded (section 1.10), which added 25 cycles to the coarse scan, 10 to
+trim, 4 to the eye scan and 1 to deskew. The eye scan made 29 sample reads and 37
 and 31 fine reads in both runs. The settling count includes the two cycles
 of the reset synchroniser.
 
@@ -258,6 +260,64 @@ the latency. A change of the half bit starts training again, because every
 code depends on the rate. An idle request during training waits until
 training has ended.
 
+1.10 Analyses folded as their results arrive
+--------------------------------------------
+
+Each analysis keeps a few registers a lane and updates them as each read's
+result arrives, so that no combinational path has to look at a whole map.
+The steps' decisions then take a few cycles after their last result, and
+a product between lanes is formed by one multiplier, one lane a cycle. The
+sequencer keeps the steps, the read pacing, the time-outs and the codes,
+and the analyses are modules of their own (section 5).
+
+The coarse scan stores each lane's 16-tap map and folds the byte's common
+run as the taps arrive. A tap counts only when all eight lanes pass it
+(one AND of the registered pass bits), and the longest common run is kept
+as its start and length. When the longest run grows, every lane latches
+the start of its own current run, and its end follows while the lane keeps
+passing, which gives each lane's run around the common tap without a
+search. Each lane keeps an "any pass" bit. When a lane never passed, the
+scan walks its 16 taps once more after the last result, counting a tap
+common when every lane that passed somewhere passes it, which is the rule
+of section 1.6 for the retries and for carrying on with some lanes. The
+shortest run is then taken, and the lane centres are formed one lane a
+cycle from the shared tap table, first for the latest centre and then for
+the deskew of each lane.
+
+The trim search keeps, for each lane and side, the first read's result of
+the code in hand, the lowest code that passed in both reads, the lowest and
+highest that passed in either, and the six refine bits. The coarse window
+is read from these registers, so it needs no latch. The rising window is
+kept as its top and width while the falling side is searched, and the
+trips are formed one lane a cycle once both sides are done.
+
+The eye scan reads its samples in rising order of the position scale
+(section 1.7), in which a position converts to the latest tap at or below
+it and at most 15 fine steps more. The line's delay falls back at a coarse
+boundary where the fine range exceeds the coarse step (by at least 18 ps
+at ff), so a scan in raw coarse and fine code order would read an edge in
+that band as pass, fail, fail, pass. Each sample updates the lane's eye
+list, the first sample and the centre (sum of first and last sample) of
+its first four complete runs, and, at the lane's second run start, its
+estimate of one unit interval. The set choice takes one anchor a cycle
+through four registered stages. A lane's eyes lie in scan order, so the
+nearest to the anchor is found by comparing the anchor's centre with the
+midpoints of neighbouring eyes, and a tie keeps the earlier eye as before.
+The fine regions track their position as whole samples and a rest, so the
+comparisons with the chosen eyes' sample edges need no product. The latest
+left and right edges are the positions at which any lane last set one.
+
+Positions convert to strobe codes in a registered converter. The eye scan
+converts the next position one step ahead of each code change, so the codes
+of every read change one cycle after the gate of the read before has
+closed, as before. The byte count of the gearbox comes from a test of each
+lane's slip, with no compare chain across the lanes, and is registered
+because the slips change only between reads.
+
+The fold adds no read and no wait for a read. It adds 40 cycles of
+analysis to a training (25 at the coarse scan, 10 at trim, 4 at the eye
+scan and 1 at deskew), 0.40 us at full rate (section 8).
+
 2 Clock domains
 ===============
 
@@ -370,21 +430,30 @@ passes at every corner with the reset weights (section 8).
 
 The source files are listed below.
 
-======================= =========================================================
-File                    Content
-======================= =========================================================
-abidqs_byte.sv          top level
-abidqs_sync.sv          two-flop synchroniser
-abidqs_reset_sync.sv    reset synchroniser
-abidqs_read_fifo.sv     Gray-pointer FIFO from wclk to clk
-abidqs_gearbox.sv       bytes to words with bit slip
-abidqs_lane_check.sv    marker, PRBS7 and transition check of one lane
-abidqs_gate.sv          gate timing, code change points, deadlines
-abidqs_measure.sv       one result a read
-abidqs_sequencer.sv     training steps, read pacing, codes, idle
-abidqs_regs.sv          register port
-synth.ys                Yosys synthesis check
-======================= =========================================================
+========================= =========================================================
+File                      Content
+========================= =========================================================
+abidqs_byte.sv            top level
+abidqs_sync.sv            two-flop synchroniser
+abidqs_reset_sync.sv      reset synchroniser
+abidqs_read_fifo.sv       Gray-pointer FIFO from wclk to clk, 8 entries
+abidqs_gearbox.sv         bytes to words with bit slip
+abidqs_lane_check.sv      marker, PRBS7 and transition check of one lane
+abidqs_gate.sv            gate timing, code change points, deadlines
+abidqs_measure.sv         one result a read
+abidqs_lane_extreme.sv    largest or smallest value over the lanes, as a tree
+abidqs_position_scale.sv  tap positions, eye-scan samples, position to codes
+abidqs_coarse_scan.sv     coarse scan, common run, lane centres and their deskew
+abidqs_trim_search.sv     trip windows of both sides and the trims
+abidqs_eye_scan.sv        eye list and unit interval of each lane
+abidqs_set_choice.sv      set of eyes, one anchor a cycle
+abidqs_eye_edges.sv       fine edges of the chosen eyes
+abidqs_deskew_search.sv   two binary searches and the deskew codes
+abidqs_word_align.sv      bit slip from the marker
+abidqs_sequencer.sv       training steps, read pacing, time-outs, codes, idle
+abidqs_regs.sv            register port
+synth.ys                  Yosys synthesis check
+========================= =========================================================
 
 6 Verification
 ==============
@@ -394,12 +463,13 @@ synth.ys                Yosys synthesis check
 
 ``make -C rtl lint`` runs ``verilator --lint-only -Wall``, which reports no
 warning. The only waiver covers bits 15 and 14 of reg_wdata, which no
-register uses. It also runs Yosys with read_slang and synth, checks that no
-latch is inferred, and prints the cell count. ``make -C rtl test`` runs the
-Icarus reset test and the sequencer bench and fails if either reports a
-failure. Icarus prints a notice for each constant bit-select in an
-always_comb process, which only widens the process's sensitivity, and the
-Makefile drops those lines.
+register uses. ``make -C rtl synth`` runs Yosys with read_slang and synth,
+checks that no latch is inferred, and prints the cell count. ``make -C rtl
+test`` runs the Icarus reset test and the sequencer bench and fails if
+either reports a failure. Icarus prints a notice for each constant
+bit-select in an always_comb process, which only widens the process's
+sensitivity, and the Makefile drops those lines. The filter hides Icarus's
+exit status, so the old test program is removed before each compile.
 
 The reset test (``tb/reset_test.sv``, Icarus 13, ``-g2012``) holds reset for
 ten cycles with clk and wclk running, q at zero and the register port idle,
@@ -417,7 +487,8 @@ strobe edges, and per lane an eye as a window of sampling phase, a trip
 window on each side and a deskew of 6.5 ps a code. Outside the eye a sample
 is random. A trip below its window flips one bit in 16, and a trip above it
 stops the lane toggling. The bench writes the weights of its uniform line
-(11, 23, 46 and 92 fine steps) after reset release.
+(11, 23, 46 and 92 fine steps) two cycles after reset release, once the
+logic's reset synchroniser has let the register block go.
 
 6.2 Results
 -----------
@@ -450,28 +521,56 @@ Figure                       Value
 ============================ ========
 failures                     0
 trim_fail_reported           2
-training_cycles_latency_8    3,344
-training_cycles_latency_24   3,342
-training_us_latency_24       33.42
+training_cycles_latency_8    3,384
+training_cycles_latency_24   3,382
+training_us_latency_24       33.82
 ============================ ========
 
 The trim failure was reported in two cases, the ringing lane and the lane
-stuck low.
+stuck low. Before the analyses were folded the bench gave 3,344 and 3,342
+cycles, and the 40 cycles between are those of section 1.10.
 
 6.3 Cost
 --------
 
 ``make -C rtl test`` took 35 CPU seconds, nearly all of it the Verilator
-build. The bench itself runs in 0.3 s. Before design change 7, Yosys synth
-of the whole byte logic reported 38,672 generic cells. Of these, 2,893 were
-flip-flops on the rising edge of clk, 2 on its falling edge (gate and quiet)
-and 1,050 in the wclk domain (the FIFO rows, the write pointer and the
-first-byte flag), and the lint target took 69 CPU seconds. With the 64-sample
-eye map the Verilator lint passes with no warning, but Yosys had not
-finished after 5.4 CPU minutes of yosys and 15.8 of ABC, when it was
-stopped, and no cell count exists for the present logic. The eye list is one combinational pass over 64
-samples of eight lanes, and walking the map one sample a cycle after the
-scan would shrink it.
+build. The bench itself runs in 0.3 s. Before the analyses were folded,
+Yosys synth of the byte logic had not finished after 37 CPU minutes.
+
+``make -C rtl synth`` (Yosys 0.69 with read_slang, generic synth and ABC)
+of the present logic took 52 CPU seconds and reported 34,471
+generic cells. A count on sky130hd was taken by one Yosys run with the
+same sources and ``--keep-hierarchy``, synth, dfflibmap and abc on the tt
+Liberty of sky130_fd_sc_hd, which took 69 CPU seconds. It gave 31,591
+cells, against a budget of 15,000 for the stock flow's count before fill
+and taps, so the budget is not met. The cells of each module are listed
+below.
+
+========================= ======= ===========================================
+Module                    Cells   Largest registers
+========================= ======= ===========================================
+abidqs_sequencer          4,658   codes, status, step and read pacing
+abidqs_gearbox            2,758   four byte slots of every lane
+abidqs_trim_search        2,123   windows and refine bits of every lane
+abidqs_eye_scan           2,119   eye list, 32 starts and centres
+abidqs_coarse_scan        2,099   16-tap maps, lane runs
+abidqs_set_choice         2,032   anchor stages, chosen eyes
+abidqs_read_fifo          1,873   8 rows of 65 bits
+abidqs_deskew_search      1,832   search counts, left codes, slack
+abidqs_eye_edges          1,804   edges and edge sums of every lane
+abidqs_position_scale     1,190   tap table
+abidqs_word_align         1,082   slip search
+abidqs_measure            720     errors and transitions of every lane
+abidqs_gate               555     request history
+abidqs_regs               548     settings
+abidqs_lane_check (x 8)   3,976   PRBS7 checker, capture
+========================= ======= ===========================================
+
+The logic outside the analyses comes to about 12,600 cells, so the
+analyses must fall to about 2,400 cells, about as many as their flip-flops
+today. This needs every per-lane fold to run one lane a cycle through one
+shared datapath, with the lanes' state rotating past it, which has not been
+done.
 
 6.4 Not run
 -----------
@@ -480,11 +579,14 @@ No figure of this section comes from the model or a transistor run (the
 link model runs are in section 8). Half-speed mode was not run in the
 sequencer bench. The logic counts cycles, so its
 sequence is the same at 50 MHz, but the stand-in's delays were not scaled.
-The stock OpenROAD flow was not run. The depth of the FIFO (16) was not
-checked against the worst occupancy in a bench, which at two writes and
-up to two reads a cycle is expected to stay below eight. Deskew uses two
-binary searches of five reads, not a sweep of 32 codes, because the
-searches need no ratio between deskew and strobe-delay steps.
+The stock OpenROAD flow was not run as part of this note, and the 10 ns
+clock at the slow corner is not known to close. The analyses still hold
+cross-lane trees of compares (section 1.10) and single-cycle compares of
+up to 9 bits. A probe copy of the read FIFO that reported its fill at every
+write showed at most 5 entries held before a write in every case of the
+logic bench, so the 8 entries leave 2 to spare. Deskew uses two binary
+searches of five reads, not a sweep of 32 codes, because the searches need
+no ratio between deskew and strobe-delay steps.
 
 7 Design changes
 ================
@@ -608,27 +710,82 @@ given.
     went from 21 to 22 sixty-fourths (0.33 to 0.34 of the narrower window),
     which puts such a lane one code higher. The trim bench applies the same
     rule with the same value.
+18. Yosys synth of the byte logic ran 37 CPU minutes without finishing, and
+    paths that walk a whole map in one cycle cannot close 100 MHz at the
+    slow corner. Every analysis now folds its results as they arrive and
+    decides over a few cycles (section 1.10), in a module of its own. The
+    codes are unchanged on every case of both benches and in the comparison
+    of section 8, and training takes 40 cycles longer. Synth takes 52 CPU
+    seconds.
+19. During that work a compile error of Icarus went unseen: the Makefile's
+    filter of Icarus's notices hid its exit status, and vvp ran the program
+    of the previous build, which printed ``reset_unknowns = 0``. The
+    Makefile now removes the program before each compile, so a failed
+    compile stops the reset test and the logic bench. Icarus rejected a
+    select of a packed array indexed by a loop variable (``map[l][2]`` on
+    a packed array), and those arrays are unpacked or read whole.
+20. A new logic-bench case found the trim strobe one fine step from its
+    rule at ff. The harness wrote FINE_PER_COARSE in the first cycle after
+    reset release, while the logic's reset synchroniser still held the
+    register block, so the write was lost and every logic-bench and
+    byte_train run used the reset value 12 at every corner (13 at ss and
+    11 at ff from the tables). Both harnesses now wait two cycles after
+    reset release. The ss and ff runs of section 8 changed with it.
+21. The stock flow found the gearbox's byte count 16.5 ns too slow at the
+    slow corner: the largest slip was found by a chain of seven 4-bit
+    compares, each a ripple of half adders in the flow's adder map. The count
+    now comes from a test of each lane's slip (any slip, any slip above 8)
+    and is registered. The lane maxima and minima of the analyses are
+    balanced trees (abidqs_lane_extreme.sv) in place of compare chains.
+22. The read FIFO is 8 entries deep, down from 16, and the measurement no
+    longer keeps a copy of each lane's first two words, because word
+    alignment reads the lane checks' own capture, which no read changes
+    while the slips are tried. Both benches pass unchanged, and the
+    sky130hd count fell from 33,595 to 31,591 cells.
 
 8 Bench on the link model
 =========================
 
 The logic bench (``make -C rtl logic``, logic bench note) runs the byte
 logic against eight lanes of the link model with the strobe gate, dqs_div
-and the memory's read latency in time. On the synthetic tables all 17 of
-its cases pass, and it trains in 3,273 cycles at a latency of 24 and in
-78.8 us at half speed. On the tables that the lane bench made from the
-schematics at each corner, byte_train trains with lanes skewed by 0, 40,
--30, 150, 20, -60, 90 and 10 ps. The figures below are from those runs.
+and the memory's read latency in time. All 27 of its cases pass, and it
+trains in 3,277 cycles at a latency of 24 and in 79.96 us at half speed on
+the synthetic half-speed tables. On the tables that the lane bench made
+from the schematics at each corner (tests/cases/tables), byte_train trains
+with lanes skewed by 0, 40, -30, 150, 20, -60, 90 and 10 ps.
 
-============================ ========= ========= =========
-Figure                       tt        ss        ff
-============================ ========= ========= =========
-training_us, L = 24          36.69     34.89     35.85
-training_us, L = 8           36.71     34.91     35.87
-crs, fin                     6, 11     3, 7      10, 5
-margin_ui, L = 24            0.571     0.543     0.631
-margin_ui, L = 8             0.565     0.543     0.626
-============================ ========= ========= =========
+The logic before the fold (commit cfad132 of rtl/, built in a folder of
+its own with the same harness, including design change 20) and the present
+logic gave the figures below. Every run printed train_done = 1,
+latency_found equal to L, code_violations = 0, errors 0 on every lane and
+ui_slip 2, equal to ui_slip_from_delay.
 
-The codes of each lane and the model's figures at them are in the logic
-bench note (section 4.2).
+========== ======= ====== ======== ========= ============================================
+Corner, L  Logic   us     crs, fin margin_ui Lanes 0 to 7 (tr/tf/dsk/slip)
+========== ======= ====== ======== ========= ============================================
+tt, 24     before  35.25  6, 10    0.399     15/19/24/6 16/20/17/6 15/17/31/6 17/18/1/6
+                                             14/17/22/6 16/18/31/6 19/20/6/6 16/17/22/6
+tt, 24     folded  35.65  6, 10    0.399     the same
+tt, 8      before  35.27  6, 10    0.398     15/19/24/6 16/20/17/6 15/17/31/6 17/18/1/6
+                                             14/17/22/6 16/18/31/6 19/20/7/6 16/19/20/6
+tt, 8      folded  35.67  6, 10    0.398     the same
+ss, 24     before  35.37  3, 5     0.287     17/15/18/6 14/16/13/6 12/16/25/6 13/16/4/6
+                                             18/17/14/6 13/16/26/6 14/16/7/6 17/15/17/6
+ss, 24     folded  35.77  3, 5     0.287     the same
+ss, 8      before  35.39  3, 5     0.287     16/15/19/6 12/18/11/6 12/16/25/6 13/16/4/6
+                                             18/17/14/6 13/16/26/6 14/16/7/6 17/15/17/6
+ss, 8      folded  35.79  3, 5     0.287     the same
+ff, 24     before  35.85  10, 5    0.497     19/20/26/6 20/19/21/6 21/19/31/6 20/20/4/6
+                                             21/19/23/6 22/19/31/6 24/20/6/6 20/19/24/6
+ff, 24     folded  36.25  10, 5    0.497     the same
+ff, 8      before  36.59  10, 7    0.510     20/20/28/6 19/19/25/6 18/18/31/6 20/21/3/6
+                                             21/19/25/6 20/19/31/6 23/20/12/6 20/19/27/6
+ff, 8      folded  36.99  10, 7    0.510     the same
+========== ======= ====== ======== ========= ============================================
+
+The codes are identical in every run. Every training is 40 cycles (0.40
+us) longer, the cycles of section 1.10, and none adds a read. The longest,
+36.99 us at ff and a latency of 8, leaves 3.0 us to the 40 us of the
+specification. At ff the two latencies train to different codes with
+either logic, which was not looked into further. The model's figures at
+these codes are in the logic bench note (section 4.2).

@@ -13,9 +13,9 @@ strobe pulse by strobe pulse, so that gate training, the read latency, the
 divider start and every code change meet the same timing as on silicon.
 Two programs use it. byte_train trains one byte from reset on the tables of
 one corner and prints the codes and the model's figures at them.
-logic_bench runs the seventeen cases of section 3 and six more on bench-made
+logic_bench runs the 21 cases of section 3 and six more on bench-made
 tables, and prints one line a case. On the lane bench's tables of tt, ss
-and ff (tests/cases/tables) all 23 pass, and both logic faults of section 5
+and ff (tests/cases/tables) all 27 pass, and both logic faults of section 5
 are caught.
 
 1 Design
@@ -85,6 +85,8 @@ builds synthetic tables in the program, and its name then ends in
 ``_synthetic``. The skewed cases run only on a bench-made set. Before
 training, the harness writes FINE_PER_COARSE and COARSE_WEIGHT1 to 3 with
 the weights of the table's coarse bits in fine steps, to the nearest step.
+It releases reset two cycles before its first write, because the logic's
+register block leaves reset through a two-flop synchroniser.
 The synthetic set starts from the model's test tables and takes the block
 figures of the first lane, as listed below.
 
@@ -211,6 +213,16 @@ half_speed_and_back          half-speed tables, MODE written  trains at half spe
 idle_exit                    L = 8 and 24                     en low and gate closed in idle, en rises L - 5
                                                               cycles after the exit read, codes held, the exit
                                                               read delivers its 8 words
+common_taps_skew_150ps_tt,   CORNER tables, lane skews of 0   some lane's longest run of passing taps leaves out
+_ss, _ff                     to 150 ps drawn with a fixed     the byte's longest common run in the logic's own
+                             seed until the model's scan      scan, the trim reads' strobe codes and deskew codes
+                             splits a lane's longest run      equal to the rule applied to that scan, trained,
+                             from the common run              alignment, 4 reads
+ff_edge_in_fallback_band     ff, lane 4 moved in 2 ps steps   lane 4 passes at (c, 15) and fails at (c + 1, 0)
+                             until its left edge lies         at its trained trips, the eye scan's sample reads
+                             between the delays of (c, 15)    rise in line delay, trained, alignment, 4 reads
+                             and (c + 1, 0) for a boundary
+                             where the line falls back
 ============================ ================================ ===================================================
 
 The model is linear, so a bit and its complement see the same excursions
@@ -223,6 +235,17 @@ lower edge counts codes that passed in both reads and the upper edge codes
 that passed in either. ringing_beyond_trim_range scales the neighbours'
 pulses by five, or by more where that is needed for both neighbours' peaks
 to exceed the victim's by 15% (7.3 on the lane bench's tt tables).
+
+The common-taps cases hold the rule of the coarse scan, which a lane-by-lane
+fold of the scan would break: each lane's run is the one around the common
+tap, not the lane's own longest run. The rule is applied in the bench to the
+pass maps of the logic's last scan (the longest common run's middle tap,
+each lane's run around it clipped to the shortest run's length plus one
+tap, the strobe on the latest lane centre through the tap weights, and the
+others' deskew in sixteenths of a code a fine step). The seed draws up to 40
+skew sets, with one lane at 0 and one at 150 ps. The fall-back case checks
+the order in which the eye scan reads the line, since a scan in raw code
+order would read lane 4's edge as pass, fail, fail, pass.
 
 The skewed cases below take their tables from ``--bench-tables DIR`` and
 run only where ``DIR/CORNER`` holds a bench-made set. They are printed as
@@ -252,7 +275,7 @@ below.
 Case                                         Result  Figures
 ============================================ ======= ==================================================
 nominal_tt, nominal_ss, nominal_ff           pass
-latency_8, latency_24                        pass    3,239 and 3,237 cycles, 32.37 us at L = 24
+latency_8, latency_24                        pass    3,279 and 3,277 cycles, 32.77 us at L = 24
 ringing_beyond_trim_range                    pass    trim failure reported
 lane_stuck_low                               pass    trim failure reported
 gate_held_shut                               pass
@@ -266,21 +289,34 @@ gate_drift_1250ps                            pass    gate 5.61 strobe cycles ahe
 unequal_windows                              pass    falling window narrower on all 8 lanes, by 9.0
                                                      codes on average
 ss_200mv                                     pass    scan codes 16 and 8
-half_speed_and_back_synthetic                pass    78.84 us at half speed
+half_speed_and_back_synthetic                pass    79.96 us at half speed
 idle_exit                                    pass
-skewed_tt_latency_8, _24                     pass    35.27 and 35.25 us, margin_ui 0.398 and 0.399,
+common_taps_skew_150ps_tt                    pass    skews 0, 7, 16, 150, 14, 118, 83, 96 ps (first
+                                                     set), 2 lanes off the common run, trim strobe
+                                                     (2, 2) as the rule gives
+common_taps_skew_150ps_ss                    pass    same skews, 8 lanes off the common run, trim
+                                                     strobe (0, 0) as the rule gives
+common_taps_skew_150ps_ff                    pass    skews 86, 0, 91, 13, 150, 124, 0, 14 ps (second
+                                                     set), 6 lanes off the common run, trim strobe
+                                                     (9, 9) as the rule gives
+ff_edge_in_fallback_band                     pass    lane 4 at 2 ps, its edge between (5, 15) and
+                                                     (6, 0), which lie 55.2 ps apart
+skewed_tt_latency_8, _24                     pass    35.67 and 35.65 us, margin_ui 0.398 and 0.399,
                                                      smallest eye 0.689 UI
-skewed_ss_latency_8, _24                     pass    35.63 and 35.61 us, margin_ui 0.250, smallest
-                                                     eye 0.564 UI
-skewed_ff_latency_8, _24                     pass    35.87 and 35.85 us, margin_ui 0.511 and 0.540,
-                                                     smallest eye 0.794 and 0.813 UI
+skewed_ss_latency_8, _24                     pass    35.79 and 35.77 us, margin_ui 0.287, smallest
+                                                     eye 0.599 UI
+skewed_ff_latency_8, _24                     pass    36.99 and 36.25 us, margin_ui 0.510 and 0.497,
+                                                     smallest eye 0.794 and 0.781 UI
 ============================================ ======= ==================================================
 
-The bench printed failures = 0, trim_fail_reported = 2 and 23 passed, 0
-failed, in 6.0 CPU seconds; the Icarus reset test printed reset_unknowns =
-0. Before design changes 13 to 17 of the byte logic note, the same bench
-failed four skewed cases (tt and ss) with no margin at 1e-12 on lane 3 or
-lane 6.
+The bench printed failures = 0, trim_fail_reported = 2 and 27 passed, 0
+failed, in 12 CPU seconds; the Icarus reset test printed reset_unknowns =
+0. The logic before its analyses were folded (byte logic note, design
+change 18) gave the same codes in the common-taps and fall-back cases, run
+with this bench in a folder of its own. With FINE_PER_COARSE lost at reset
+(design change 10), the ff common-taps case failed: the logic read at
+(9, 8) where the rule with the table's weights gives (9, 9), because the
+logic used the reset weight of 12 fine steps.
 
 4.2 byte_train on the lane bench's tables
 -----------------------------------------
@@ -293,11 +329,10 @@ lane, and ui_slip 2, equal to ui_slip_from_delay.
 ======================== ============ ============ ============ ============ ============ ============
 Figure                   tt, L = 24   tt, L = 8    ss, L = 24   ss, L = 8    ff, L = 24   ff, L = 8
 ======================== ============ ============ ============ ============ ============ ============
-training_us              35.25        35.27        35.61        35.63        35.85        35.87
-crs, fin                 6, 10        6, 10        3, 6         3, 6         10, 5        10, 5
-margin_ui                0.399        0.398        0.250        0.250        0.540        0.511
-smallest eye (UI)        0.689        0.689        0.564        0.564        0.813        0.794
-cpu_s                    0.36         0.36         0.25         0.36         0.37         0.32
+training_us              35.65        35.67        35.77        35.79        36.25        36.99
+crs, fin                 6, 10        6, 10        3, 5         3, 5         10, 5        10, 7
+margin_ui                0.399        0.398        0.287        0.287        0.497        0.510
+smallest eye (UI)        0.689        0.689        0.599        0.599        0.781        0.794
 ======================== ============ ============ ============ ============ ============ ============
 
 The codes of each lane at a latency of 24 are listed below as tr/tf/dsk,
@@ -308,32 +343,35 @@ the skews span 210 ps, more than the 150 ps that deskew is built for.
 ====== =================== =================== ===================
 Lane   tt                  ss                  ff
 ====== =================== =================== ===================
-0      15/19/24 .840 .551  16/15/19 .690 .367  20/20/26 .907 .627
-1      16/20/17 .764 .486  16/15/12 .660 .346  20/19/21 .842 .579
-2      15/17/31 .755 .466  12/14/24 .638 .342  21/19/31 .846 .575
-3      17/18/1 .722 .432   18/14/3 .564 .250   20/20/4 .823 .550
-4      14/17/22 .763 .472  19/16/13 .566 .253  21/19/23 .839 .555
+0      15/19/24 .840 .551  17/15/18 .675 .353  19/20/26 .907 .630
+1      16/20/17 .764 .486  14/16/13 .707 .394  20/19/21 .842 .579
+2      15/17/31 .755 .466  12/16/25 .627 .335  21/19/31 .846 .575
+3      17/18/1 .722 .432   13/16/4 .599 .291   20/20/4 .823 .550
+4      14/17/22 .763 .472  18/17/14 .600 .287  21/19/23 .839 .555
 5      16/18/31 .751 .463  13/16/26 .643 .344  22/19/31 .833 .569
-6      19/20/6 .689 .399   18/16/5 .584 .270   22/22/7 .813 .540
+6      19/20/6 .689 .399   14/16/7 .603 .295   24/20/6 .781 .497
 7      16/17/22 .772 .482  17/15/17 .659 .336  20/19/24 .876 .610
 ====== =================== =================== ===================
 
 The margins are the model's estimate at 1e-12 with 10 ps rms of jitter and
 5 mV rms of noise, with the hold windows of the model note (design change
 6 there), which count a false flip only where it reaches the sampler before
-the last sample of its run.
+the last sample of its run. The ss and ff figures differ from those of the
+runs before design change 10, which trained with the reset weight of
+coarse bit 0.
 
 5 Logic faults
 ==============
 
 ``tests/faults/logic_trim_wider_window.patch`` is a deliberate test bug for
-``patch -p1``. It makes the trim take its distance below the window tops
-from the wider window instead of the narrower one, and changes the comment
-above the rule to say so. Applied to a copy of the tree, the logic bench
-printed failures = 6 against 0 on the unchanged tree: unequal_windows (the
-narrower side's trips 26 codes below its top where the narrower window
-gives 18) and five skewed cases with no margin at 1e-12. signoff runs it as
-a [[fault]] on logic_bench.
+``patch -p1``. It makes the trim search (abidqs_trim_search.sv) take its
+distance below the window tops from the wider window instead of the
+narrower one, and changes the comment above the rule to say so. Applied to
+a copy of the tree, the logic bench printed failures = 5 against 0 on the
+unchanged tree: unequal_windows (the narrower side's trips 26 codes below
+its top where the narrower window gives 18) and the four skewed cases at tt
+and ss with no margin at 1e-12. signoff runs it as a [[fault]] on
+logic_bench.
 
 ``tests/faults/logic_trim_fail_from_edges.patch`` judges a trim side failed
 by its window's edges (highest passing code below the lowest) instead of by
@@ -347,11 +385,11 @@ logic_calibration_failure.
 6 Cost
 ======
 
-A byte training costs 0.25 to 0.37 CPU seconds at full rate on the lane
-bench's tables, of which the model takes most. logic_bench runs all 23
-cases in 6.0 CPU seconds.
-A build of the programs after a change of rtl/ took 46 CPU seconds (32 s
-wall), nearly all of it the Verilator build of the library.
+A byte training costs 0.5 to 0.75 CPU seconds at full rate on the lane
+bench's tables, of which the model takes most. logic_bench runs all 27
+cases in 12 CPU seconds. ``python3 bench/logic.py`` took 59 CPU seconds
+after a change of rtl/, nearly all of it the Verilator build of the
+library.
 
 7 Not run
 =========
@@ -411,3 +449,14 @@ The changes below were made after the first runs.
    set's weights before it changes the mode. With the half-speed stride of
    the byte logic note (design change 12) the case also passes without
    those writes, so the failure may have come from the stride alone.
+10. The first logic-bench run of the common-taps cases failed at ff: the
+    trim reads sat one fine step before the rule's position. The harness
+    wrote FINE_PER_COARSE in the first cycle after reset release, while the
+    logic's reset synchroniser still held the register block, so the write
+    was lost, and every run of logic_bench and byte_train until then used
+    the reset weight of 12 fine steps for coarse bit 0 (the tables give 12,
+    13 and 11 at tt, ss and ff). ``release_reset`` now runs two cycles
+    before it returns. At half speed, byte_train's first write is also the
+    weight of coarse bit 0, of the half-speed line, and was lost the same
+    way, so half-speed codes from byte_train before this change used the
+    full-rate reset weight.
