@@ -65,7 +65,9 @@ int run(int argc, char** argv)
     LinkHarness harness(setup);
     harness.run_cycles(4);
     harness.release_reset();
-    harness.write_line(setup.full);
+    // At half speed these are half-speed tables, whose deskew ratio the
+    // harness halves to the full-rate value that the register holds.
+    harness.write_line(setup.full, half);
     if (half)
         harness.write(address::mode, 1);
     long start = harness.cycles();

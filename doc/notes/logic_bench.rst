@@ -460,3 +460,11 @@ The changes below were made after the first runs.
     weight of coarse bit 0, of the half-speed line, and was lost the same
     way, so half-speed codes from byte_train before this change used the
     full-rate reset weight.
+11. byte_train wrote the line of half-speed tables as if they were
+    full-rate ones, so DESKEW_PER_FINE held the half-speed ratio, which the
+    logic doubles again at half speed: twice the ratio of the line. It now
+    passes the half flag, as half_speed_and_back does. On the synthetic
+    half-speed tables with the lane bench's skews at a latency of 24, lane
+    0's deskew code went from 29 to 22 at tt and from 31 to 22 at ss, and
+    stayed 31 at ff. Half-speed figures of byte_train taken before this
+    change used the doubled ratio.
