@@ -51,7 +51,9 @@ module abidqs_coarse_scan #(
 
     // A tap is common when every lane passes it. Once the scan is over and
     // some lane never passed, the walk counts a tap common when every lane
-    // that did pass somewhere passes it.
+    // that did pass somewhere passes it. The taps arrive in order, so each
+    // map is a shift register, and the walk shifts it on to read bit 0. The
+    // walk is the map's last use, so what it shifts in does not matter.
     logic       fold_now;
     logic [3:0] fold_tap;
     logic       fold_common;
@@ -66,7 +68,7 @@ module abidqs_coarse_scan #(
             fold_tap    = walk_tap;
             fold_common = (lanes_seen != '0);
             for (int l = 0; l < LANES; l++)
-                if (lanes_seen[l] && !map[l][walk_tap]) fold_common = 1'b0;
+                if (lanes_seen[l] && !map[l][0]) fold_common = 1'b0;
         end
     end
 
@@ -193,10 +195,12 @@ module abidqs_coarse_scan #(
                 end
             end
 
+            if (fold_now)
+                for (int l = 0; l < LANES; l++) map[l] <= {pass[l], map[l][15:1]};
+
             // Lane maps and runs
             if (take && state == STATE_FOLD) begin
                 for (int l = 0; l < LANES; l++) begin
-                    map[l][tap]    <= pass[l];
                     lanes_seen[l]  <= lanes_seen[l] | pass[l];
                     lane_in_run[l] <= pass[l];
                     if (pass[l] && !lane_in_run[l]) lane_start[l] <= tap;
@@ -283,7 +287,6 @@ module abidqs_coarse_scan #(
                 state       <= STATE_FOLD;
                 done        <= 1'b0;
                 issuing     <= 1'b0;
-                for (int l = 0; l < LANES; l++) map[l] <= '0;
                 lanes_seen  <= '0;
                 lane_in_run <= '0;
                 run_open    <= '0;

@@ -19,7 +19,11 @@ module abidqs_deskew_search #(
     input  logic [LANES-1:0]       pass,
     input  logic                   next_bit,
     input  logic                   end_left,
+    // The codes are formed from the search registers, which hold them
+    // until the next training, so the end of the right search is not needed.
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic                   end_right,
+    /* verilator lint_on UNUSEDSIGNAL */
 
     output logic                   last_bit,
     output logic                   slack_ready,
@@ -28,16 +32,20 @@ module abidqs_deskew_search #(
     output logic [LANES-1:0][4:0]  deskew_code
 );
 
+    // Each search sets one bit of its code a read, from bit 4 down, so a
+    // trial is the code found so far with every lower bit set.
     logic [2:0]             search_bit;
-    logic [LANES-1:0][5:0]  search_count;
-    logic [LANES-1:0][4:0]  deskew_left;
+    logic [4:0]             below_bit;
+    logic [LANES-1:0][4:0]  search_count;
+    logic [LANES-1:0][4:0]  left_count;
 
-    assign last_bit = (search_bit == 3'd0);
+    assign last_bit  = (search_bit == 3'd0);
+    assign below_bit = 5'((6'd1 << search_bit) - 6'd1);
 
     always_comb
         for (int l = 0; l < LANES; l++) begin
-            trial[l]     = 5'(search_count[l] + (6'd1 << search_bit) - 6'd1);
-            left_fail[l] = (search_count[l] == 6'd0);
+            trial[l]     = search_count[l] | below_bit;
+            left_fail[l] = (search_count[l] == 5'd0);
         end
 
     // ========================================================================
@@ -55,7 +63,7 @@ module abidqs_deskew_search #(
     logic [3:0]             product_bit;
     logic [7:0]             excess;
     logic [14:0]            slack;
-    logic [LANES-1:0][5:0]  half_slack;
+    logic [LANES-1:0][4:0]  half_slack;
     logic [8:0]             width;
     logic [8:0]             width_next;
     logic [7:0]             excess_next;
@@ -69,19 +77,19 @@ module abidqs_deskew_search #(
 
     assign slack_ready = !slack_busy;
 
-    // Middle of the two searches, or the right code and half the slack
-    logic [LANES-1:0][4:0] middle_code;
-
+    // Middle of the two searches, or the right code and half the slack. The
+    // left code is one below the left search's count, or 0. The codes are
+    // held in the search registers, which stay put until the next training.
     always_comb
         for (int l = 0; l < LANES; l++) begin
-            logic [6:0] middle;
-            logic [6:0] estimate;
+            logic [5:0] middle;
+            logic [5:0] estimate;
 
-            middle   = 7'((7'(deskew_left[l]) + 7'(search_count[l]) + 7'd1) >> 1);
-            estimate = 7'(search_count[l]) + 7'(half_slack[l]);
-            if (deskew_left[l] >= 5'd30 && estimate > middle)
-                middle = (estimate > 7'd31) ? 7'd31 : estimate;
-            middle_code[l] = (middle > 7'd31) ? 5'd31 : 5'(middle);
+            middle   = (6'(left_count[l]) + 6'(search_count[l]) + 6'(left_count[l] == 5'd0)) >> 1;
+            estimate = 6'(search_count[l]) + 6'(half_slack[l]);
+            if (left_count[l] == 5'd31 && estimate > middle)
+                middle = (estimate > 6'd31) ? 6'd31 : estimate;
+            deskew_code[l] = 5'(middle);
         end
 
     // ========================================================================
@@ -92,8 +100,7 @@ module abidqs_deskew_search #(
         if (!rst_n) begin
             search_bit   <= '0;
             search_count <= '0;
-            deskew_left  <= '0;
-            deskew_code  <= '0;
+            left_count   <= '0;
             slack_busy   <= 1'b0;
             lane_index   <= '0;
             product_bit  <= '0;
@@ -113,15 +120,11 @@ module abidqs_deskew_search #(
             if (take)
                 for (int l = 0; l < LANES; l++)
                     if (pass[l] == left)
-                        search_count[l] <= search_count[l] + (6'd1 << search_bit);
+                        search_count[l] <= search_count[l] | 5'(6'd1 << search_bit);
 
-            if (end_left)
-                for (int l = 0; l < LANES; l++)
-                    deskew_left[l] <= (search_count[l] == 6'd0) ? 5'd0 : 5'(search_count[l] - 6'd1);
+            if (end_left) left_count <= search_count;
 
-            if (end_right) deskew_code <= middle_code;
-
-            // Half the slack saturates at 63, past any code it can decide
+            // Half the slack saturates at 31, past any code it can decide
             if (start && left) begin
                 slack_busy  <= 1'b1;
                 lane_index  <= '0;
@@ -139,7 +142,7 @@ module abidqs_deskew_search #(
                         slack <= slack + (15'(excess) << product_bit[2:0]);
                     product_bit <= product_bit + 4'd1;
                 end else begin
-                    half_slack[lane_index] <= (rounded > 15'd63) ? 6'd63 : 6'(rounded);
+                    half_slack[lane_index] <= (rounded > 15'd31) ? 5'd31 : 5'(rounded);
                     lane_index  <= lane_index + 3'd1;
                     product_bit <= 4'd9;
                     if (lane_index == 3'(LANES - 1)) slack_busy <= 1'b0;

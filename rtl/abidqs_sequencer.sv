@@ -97,16 +97,17 @@ module abidqs_sequencer #(
     localparam int FAIL_CHECK   = 6;
     localparam int FAIL_TIMEOUT = 7;
 
-    function automatic logic [15:0] step_limit(input logic [3:0] step_code);
+    // Settling has no time-out of its own
+    function automatic logic step_over(input logic [3:0] step_code, input logic [11:0] time_spent);
         case (step_code)
-            STEP_GATE:   step_limit = 16'd1400;
-            STEP_COARSE: step_limit = 16'd1000;
-            STEP_TRIM:   step_limit = 16'd2000;
-            STEP_EYE:    step_limit = 16'd3000;
-            STEP_DESKEW: step_limit = 16'd1000;
-            STEP_ALIGN:  step_limit = 16'd300;
-            STEP_FINAL:  step_limit = 16'd200;
-            default:     step_limit = 16'hFFFF;
+            STEP_GATE:   step_over = time_spent >= 12'd1400;
+            STEP_COARSE: step_over = time_spent >= 12'd1000;
+            STEP_TRIM:   step_over = time_spent >= 12'd2000;
+            STEP_EYE:    step_over = time_spent >= 12'd3000;
+            STEP_DESKEW: step_over = time_spent >= 12'd1000;
+            STEP_ALIGN:  step_over = time_spent >= 12'd300;
+            STEP_FINAL:  step_over = time_spent >= 12'd200;
+            default:     step_over = 1'b0;
         endcase
     endfunction
 
@@ -116,7 +117,7 @@ module abidqs_sequencer #(
 
     logic [3:0]  step;
     logic [3:0]  phase;
-    logic [15:0] step_timer;
+    logic [11:0] step_timer;
 
     // Read batches
     logic        batch_run;
@@ -159,7 +160,7 @@ module abidqs_sequencer #(
     logic [3:0]             trim_fine;
     logic [3:0]             trim_coarse_late;
     logic [3:0]             trim_fine_late;
-    logic [LANES-1:0][4:0]  trim_deskew;
+    logic                   trim_aligned;
 
     // Trim
     logic                   side;
@@ -170,7 +171,7 @@ module abidqs_sequencer #(
     logic [5:0]             region_first;
     logic [5:0]             region_last;
     logic [7:0]             region_start;
-    logic [12:0]            region_span;
+    logic [10:0]            region_span;
     logic [7:0]             search_span;
     logic [7:0]             strobe_right;
     logic [7:0]             strobe_centre;
@@ -191,11 +192,15 @@ module abidqs_sequencer #(
 
     logic [15:0][7:0] tap_position;
     logic [7:0]       eye_stride;
+    logic [4:0]       stride;
     logic [7:0]       eye_samples;
     logic [7:0]       convert_position;
     logic [3:0]       convert_coarse;
     logic [3:0]       convert_fine;
     logic [6:0]       deskew_ratio;
+
+    // A stride is at most 16 fine steps
+    assign stride = eye_stride[4:0];
 
     // Half speed doubles the fine steps but not the deskew steps
     assign deskew_ratio = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
@@ -236,6 +241,10 @@ module abidqs_sequencer #(
     logic [3:0]             common_tap;
     logic [7:0]             align_position;
     logic [LANES-1:0][4:0]  align_deskew;
+    logic [3:0]             fallback_tap;
+
+    // Tap of a scan that left some lanes without one
+    assign fallback_tap = (common_found && seen_count > best_lanes) ? common_tap : best_tap;
 
     abidqs_coarse_scan #(.LANES(LANES)) coarse_scan (
         .clk            (clk),
@@ -387,7 +396,7 @@ module abidqs_sequencer #(
     // Read count of a fine region
     logic [7:0] region_reads;
 
-    assign region_reads = (region_span > 13'd255) ? 8'd255 : 8'(region_span);
+    assign region_reads = (region_span > 11'd255) ? 8'd255 : 8'(region_span);
 
     logic                   search_last_bit;
     logic                   slack_ready;
@@ -459,9 +468,13 @@ module abidqs_sequencer #(
 
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
-            logic [6:0] refine_code;
+            logic [5:0] refine_code;
+            logic [3:0] low_step;
+            logic [3:0] high_step;
 
             refine_code     = '0;
+            low_step        = 4'(coarse_low[l] >> 2);
+            high_step       = 4'(coarse_high[l] >> 2);
             trial_rise[l]   = trim_rise[l];
             trial_fall[l]   = trim_fall[l];
             trial_deskew[l] = deskew_code[l];
@@ -473,20 +486,22 @@ module abidqs_sequencer #(
             end
 
             if (step == STEP_TRIM) begin
+                // The coarse edges are multiples of four, so the three codes
+                // on each side of the window need no adder. Codes below
+                // zero are read at 0.
                 if (phase <= 4'd1)
-                    refine_code = {trim_code_index[4:0], 2'b00};
+                    refine_code = trim_code_index[4] ? 6'd0 : {trim_code_index[3:0], 2'b00};
                 else if (trim_code_index < 8'd3)
-                    refine_code = {1'b0, coarse_low[l]} - 7'd3 + 7'(trim_code_index);
+                    refine_code = (low_step == 4'd0) ? 6'd0
+                                  : {low_step - 4'd1, trim_code_index[1:0] + 2'd1};
                 else
-                    refine_code = {1'b0, coarse_high[l]} - 7'd2 + 7'(trim_code_index);
-                if (refine_code[6])
-                    refine_code = '0;
-                trial_rise[l] = side ? scan_used : refine_code[5:0];
-                trial_fall[l] = side ? refine_code[5:0] : scan_used;
+                    refine_code = {high_step, trim_code_index[1:0] + 2'd2};
+                trial_rise[l] = side ? scan_used : refine_code;
+                trial_fall[l] = side ? refine_code : scan_used;
             end
 
             if (step == STEP_TRIM)
-                trial_deskew[l] = trim_deskew[l];
+                trial_deskew[l] = trim_aligned ? align_deskew[l] : 5'd0;
             else if (step <= STEP_EYE)
                 trial_deskew[l] = '0;
             else if (step == STEP_DESKEW && phase <= 4'd5)
@@ -578,7 +593,7 @@ module abidqs_sequencer #(
             trim_fine          <= '0;
             trim_coarse_late   <= '0;
             trim_fine_late     <= '0;
-            trim_deskew        <= '0;
+            trim_aligned       <= 1'b0;
             side               <= 1'b0;
             ui_half_samples    <= '0;
             ui_fine            <= '0;
@@ -650,7 +665,7 @@ module abidqs_sequencer #(
                     batch_run <= 1'b0;
             end
 
-            ui_fine <= (12'(ui_half_samples) * 12'(eye_stride)) >> 1;
+            ui_fine <= 12'(ui_half_samples * stride) >> 1;
 
             // ----------------------------------------------------------------
             // Codes
@@ -689,8 +704,8 @@ module abidqs_sequencer #(
             if (training && train_cycles != 16'hFFFF)
                 train_cycles <= train_cycles + 16'd1;
 
-            step_timer <= step_timer + 16'd1;
-            if (training && step_timer >= step_limit(step)) begin
+            step_timer <= step_timer + 12'd1;
+            if (training && step_over(step, step_timer)) begin
                 fail_flags[FAIL_TIMEOUT] <= 1'b1;
                 fail_step  <= step;
                 train_fail <= 1'b1;
@@ -722,7 +737,7 @@ module abidqs_sequencer #(
             // Reset and bias settling
             STEP_SETTLE: begin
                 en <= 1'b1;
-                if (step_timer >= 16'(SETTLE_CYCLES - 1)) begin
+                if (step_timer >= 12'(SETTLE_CYCLES - 1)) begin
                     step       <= STEP_GATE;
                     phase      <= '0;
                     step_timer <= '0;
@@ -812,7 +827,7 @@ module abidqs_sequencer #(
                             scan_used          <= scan_trial;
                             trim_position      <= align_position;
                             trim_position_late <= align_position + 8'(fine_per_coarse);
-                            trim_deskew        <= align_deskew;
+                            trim_aligned       <= 1'b1;
                             lane_fail          <= '0;
                             phase              <= 4'd3;
                         end else if (scan_try != 2'd2) begin
@@ -827,12 +842,9 @@ module abidqs_sequencer #(
                             // that trim reports the others.
                             scan_used <= (common_found && seen_count > best_lanes) ? scan_trial : best_code;
                             // No alignment for a scan that failed some lanes
-                            trim_position      <= (common_found && seen_count > best_lanes)
-                                                  ? tap_position[common_tap] : tap_position[best_tap];
-                            trim_position_late <= ((common_found && seen_count > best_lanes)
-                                                   ? tap_position[common_tap] : tap_position[best_tap])
-                                                  + 8'(fine_per_coarse);
-                            trim_deskew        <= '0;
+                            trim_position      <= tap_position[fallback_tap];
+                            trim_position_late <= tap_position[fallback_tap] + 8'(fine_per_coarse);
+                            trim_aligned       <= 1'b0;
                             lane_fail          <= ~lanes_seen;
                             phase              <= 4'd3;
                         end else begin
@@ -947,8 +959,8 @@ module abidqs_sequencer #(
                         end
                     end
                     4'd5, 4'd9: begin
-                        region_start <= 8'(region_first * eye_stride);
-                        region_span  <= 13'(region_last - region_first) * 13'(eye_stride) + 13'd1;
+                        region_start <= 8'(region_first * stride);
+                        region_span  <= 11'(region_last - region_first) * 11'(stride) + 11'd1;
                         phase        <= phase + 4'd1;
                     end
                     4'd6, 4'd10: begin

@@ -37,30 +37,22 @@ module abidqs_trim_search #(
     // Coarse window
     // ========================================================================
 
-    // The lower edge counts codes that passed in both reads where any did,
-    // the upper edge those that passed in either.
-    logic [LANES-1:0]       first_either;
-    logic [LANES-1:0]       first_both;
+    // The lower edge is the lowest code that passed in both reads where any
+    // did, else the lowest that passed in either. One register holds it,
+    // because a code that passed in both also passed in either. The upper
+    // edge is the highest code that passed in either read.
+    logic [LANES-1:0]       first_pass;
     logic [LANES-1:0]       any_either;
     logic [LANES-1:0]       any_both;
-    logic [LANES-1:0][3:0]  low_either;
-    logic [LANES-1:0][3:0]  low_both;
-    logic [LANES-1:0][3:0]  high_either;
-    logic [LANES-1:0][5:0]  lowest_pass;
-    logic [LANES-1:0][5:0]  highest_pass;
-
-    always_comb begin
-        for (int l = 0; l < LANES; l++) begin
-            lowest_pass[l]  = any_both[l] ? {low_both[l], 2'b00}
-                              : any_either[l] ? {low_either[l], 2'b00} : 6'd0;
-            highest_pass[l] = any_either[l] ? {high_either[l], 2'b00} : 6'd0;
-        end
-    end
+    logic [LANES-1:0][3:0]  low_step;
+    logic [LANES-1:0][3:0]  high_step;
 
     // ========================================================================
     // Refined window
     // ========================================================================
 
+    // The coarse edges are multiples of four, so an edge moved by up to three
+    // refine codes needs no adder.
     logic [5:0]            refine_map [LANES];
     logic [LANES-1:0][5:0] refined_low;
     logic [LANES-1:0][5:0] refined_high;
@@ -71,28 +63,23 @@ module abidqs_trim_search #(
 
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
-            coarse_low[l]  = lowest_pass[l];
-            coarse_high[l] = highest_pass[l];
-            refined_low[l] = coarse_low[l];
-            if (refine_map[l][2]) begin
-                refined_low[l] = coarse_low[l] - 6'd1;
-                if (refine_map[l][1]) begin
-                    refined_low[l] = coarse_low[l] - 6'd2;
-                    if (refine_map[l][0]) refined_low[l] = coarse_low[l] - 6'd3;
-                end
-            end
+            logic [3:0] low_coarse;
+            logic [3:0] high_coarse;
+            logic [1:0] below;
+            logic [1:0] above;
 
-            refined_high[l] = coarse_high[l];
-            if (refine_map[l][3]) begin
-                refined_high[l] = coarse_high[l] + 6'd1;
-                if (refine_map[l][4]) begin
-                    refined_high[l] = coarse_high[l] + 6'd2;
-                    if (refine_map[l][5]) refined_high[l] = coarse_high[l] + 6'd3;
-                end
-            end
+            low_coarse  = any_either[l] ? low_step[l] : 4'd0;
+            high_coarse = any_either[l] ? high_step[l] : 4'd0;
+            coarse_low[l]  = {low_coarse, 2'b00};
+            coarse_high[l] = {high_coarse, 2'b00};
+
+            below = !refine_map[l][2] ? 2'd0 : !refine_map[l][1] ? 2'd1 : !refine_map[l][0] ? 2'd2 : 2'd3;
+            above = !refine_map[l][3] ? 2'd0 : !refine_map[l][4] ? 2'd1 : !refine_map[l][5] ? 2'd2 : 2'd3;
+            refined_low[l]  = (below == 2'd0) ? {low_coarse, 2'b00} : {low_coarse - 4'd1, 2'd0 - below};
+            refined_high[l] = {high_coarse, above};
 
             // Refine codes below zero are skipped
-            refine_below[l] = (refine_code < 3'd3) && (7'(coarse_low[l]) + 7'(refine_code) < 7'd3);
+            refine_below[l] = (refine_code < 3'd3) && (low_coarse == 4'd0);
         end
     end
 
@@ -104,22 +91,27 @@ module abidqs_trim_search #(
     // distance is the narrower window less the margin kept above its lower
     // edge, trim_margin sixty-fourths of that window. The rising window is
     // kept as its top and width, the falling one is still in the search.
+    // The first lane is picked in the cycle that starts the trips.
     logic [LANES-1:0][5:0] rise_high;
     logic [LANES-1:0][5:0] rise_width;
+    logic                  rise_busy;
+    logic [2:0]            rise_lane;
     logic                  issuing;
     logic [2:0]            lane_index;
+    logic                  pair_valid;
     logic                  width_valid;
     logic                  product_valid;
+    logic [2:0]            pair_lane;
     logic [2:0]            width_lane;
     logic [2:0]            product_lane;
+    logic [5:0]            pair_rise;
+    logic [5:0]            pair_fall;
     logic [5:0]            width;
     logic [5:0]            product_width;
     logic [11:0]           product;
-    logic [5:0]            width_fall;
     logic [5:0]            distance;
 
-    assign width_fall = refined_high[lane_index] - refined_low[lane_index];
-    assign distance   = product_width - 6'(product >> 6);
+    assign distance = product_width - 6'(product >> 6);
 
     // ========================================================================
     // Registers
@@ -127,24 +119,28 @@ module abidqs_trim_search #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            first_either  <= '0;
-            first_both    <= '0;
+            first_pass    <= '0;
             any_either    <= '0;
             any_both      <= '0;
-            low_either    <= '0;
-            low_both      <= '0;
-            high_either   <= '0;
+            low_step      <= '0;
+            high_step     <= '0;
             for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
             rise_high     <= '0;
             rise_width    <= '0;
+            rise_busy     <= 1'b0;
+            rise_lane     <= '0;
             fail_rise     <= '0;
             fail_fall     <= '0;
             issuing       <= 1'b0;
             lane_index    <= '0;
+            pair_valid    <= 1'b0;
             width_valid   <= 1'b0;
             product_valid <= 1'b0;
+            pair_lane     <= '0;
             width_lane    <= '0;
             product_lane  <= '0;
+            pair_rise     <= '0;
+            pair_fall     <= '0;
             width         <= '0;
             product_width <= '0;
             product       <= '0;
@@ -161,17 +157,17 @@ module abidqs_trim_search #(
             if (take_coarse)
                 for (int l = 0; l < LANES; l++) begin
                     if (!coarse_index[0]) begin
-                        first_either[l] <= pass[l];
-                        first_both[l]   <= pass[l];
+                        first_pass[l] <= pass[l];
                     end else begin
-                        if (first_either[l] || pass[l]) begin
-                            if (!any_either[l]) low_either[l] <= coarse_index[4:1];
-                            high_either[l] <= coarse_index[4:1];
-                            any_either[l]  <= 1'b1;
+                        if (first_pass[l] || pass[l]) begin
+                            high_step[l]  <= coarse_index[4:1];
+                            any_either[l] <= 1'b1;
                         end
-                        if (first_both[l] && pass[l] && !any_both[l]) begin
-                            low_both[l] <= coarse_index[4:1];
+                        if (first_pass[l] && pass[l] && !any_both[l]) begin
+                            low_step[l] <= coarse_index[4:1];
                             any_both[l] <= 1'b1;
+                        end else if ((first_pass[l] || pass[l]) && !any_either[l]) begin
+                            low_step[l] <= coarse_index[4:1];
                         end
                     end
                 end
@@ -189,6 +185,8 @@ module abidqs_trim_search #(
                     else
                         refine_map[l][refine_code] <= refine_map[l][refine_code] || pass[l];
 
+            // The rising window's lower edge is kept in place of its width
+            // until the width is formed, one lane a cycle.
             if (end_side)
                 for (int l = 0; l < LANES; l++) begin
                     if (side) begin
@@ -196,22 +194,32 @@ module abidqs_trim_search #(
                     end else begin
                         fail_rise[l]  <= !any_either[l];
                         rise_high[l]  <= refined_high[l];
-                        rise_width[l] <= refined_high[l] - refined_low[l];
+                        rise_width[l] <= refined_low[l];
                     end
                 end
 
-            // Narrower width, its product with the margin, the trips
-            if (start_trips) begin
-                issuing    <= 1'b1;
-                lane_index <= '0;
-            end else if (issuing) begin
-                lane_index <= lane_index + 3'd1;
-                if (lane_index == 3'(LANES - 1)) issuing <= 1'b0;
+            if (end_side && !side) begin
+                rise_busy <= 1'b1;
+                rise_lane <= '0;
+            end else if (rise_busy) begin
+                rise_width[rise_lane] <= rise_high[rise_lane] - rise_width[rise_lane];
+                rise_lane <= rise_lane + 3'd1;
+                if (rise_lane == 3'(LANES - 1)) rise_busy <= 1'b0;
             end
 
-            width_valid   <= issuing;
-            width_lane    <= lane_index;
-            width         <= (rise_width[lane_index] < width_fall) ? rise_width[lane_index] : width_fall;
+            // Both widths, the narrower, its product with the margin, the trips
+            if (start_trips || issuing) begin
+                lane_index <= lane_index + 3'd1;
+                issuing    <= (lane_index != 3'(LANES - 1));
+            end
+
+            pair_valid    <= start_trips || issuing;
+            pair_lane     <= lane_index;
+            pair_rise     <= rise_width[lane_index];
+            pair_fall     <= refined_high[lane_index] - refined_low[lane_index];
+            width_valid   <= pair_valid;
+            width_lane    <= pair_lane;
+            width         <= (pair_rise < pair_fall) ? pair_rise : pair_fall;
             product_valid <= width_valid;
             product_lane  <= width_lane;
             product_width <= width;
