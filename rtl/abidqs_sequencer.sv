@@ -168,6 +168,8 @@ module abidqs_sequencer #(
     // Eye scan
     logic [6:0]             ui_half_samples;
     logic [11:0]            ui_fine;
+    logic [6:0]             stride_factor;
+    logic [11:0]            stride_product;
     logic [5:0]             region_first;
     logic [5:0]             region_last;
     logic [7:0]             region_start;
@@ -392,6 +394,11 @@ module abidqs_sequencer #(
             right_guarded = right_latest - EDGE_GUARD;
         end
     end
+
+    // One multiplier serves the half UI, while the set choice runs, and the
+    // start of each fine region.
+    assign stride_factor  = (phase == 4'd3) ? ui_half_samples : {1'b0, region_first};
+    assign stride_product = 12'(stride_factor * stride);
 
     // Read count of a fine region
     logic [7:0] region_reads;
@@ -665,7 +672,6 @@ module abidqs_sequencer #(
                     batch_run <= 1'b0;
             end
 
-            ui_fine <= 12'(ui_half_samples * stride) >> 1;
 
             // ----------------------------------------------------------------
             // Codes
@@ -940,7 +946,10 @@ module abidqs_sequencer #(
                         ui_half_samples <= ui_estimate;
                         phase           <= 4'd3;
                     end
-                    4'd3: if (set_done) phase <= 4'd4;
+                    4'd3: begin
+                        ui_fine <= stride_product >> 1;
+                        if (set_done) phase <= 4'd4;
+                    end
                     4'd4: begin
                         if (!set_found) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
@@ -959,7 +968,7 @@ module abidqs_sequencer #(
                         end
                     end
                     4'd5, 4'd9: begin
-                        region_start <= 8'(region_first * stride);
+                        region_start <= 8'(stride_product);
                         region_span  <= 11'(region_last - region_first) * 11'(stride) + 11'd1;
                         phase        <= phase + 4'd1;
                     end

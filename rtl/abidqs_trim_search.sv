@@ -91,7 +91,8 @@ module abidqs_trim_search #(
     // distance is the narrower window less the margin kept above its lower
     // edge, trim_margin sixty-fourths of that window. The rising window is
     // kept as its top and width, the falling one is still in the search.
-    // The first lane is picked in the cycle that starts the trips.
+    // The first lane is picked in the cycle that starts the trips. Each
+    // lane's trips replace its rising top and width once both are read.
     logic [LANES-1:0][5:0] rise_high;
     logic [LANES-1:0][5:0] rise_width;
     logic                  rise_busy;
@@ -111,7 +112,9 @@ module abidqs_trim_search #(
     logic [11:0]           product;
     logic [5:0]            distance;
 
-    assign distance = product_width - 6'(product >> 6);
+    assign distance  = product_width - 6'(product >> 6);
+    assign trim_rise = rise_high;
+    assign trim_fall = rise_width;
 
     // ========================================================================
     // Registers
@@ -145,8 +148,6 @@ module abidqs_trim_search #(
             product_width <= '0;
             product       <= '0;
             trips_done    <= 1'b0;
-            trim_rise     <= '0;
-            trim_fall     <= '0;
         end else begin
             if (clear) begin
                 any_either <= '0;
@@ -227,8 +228,8 @@ module abidqs_trim_search #(
 
             trips_done <= 1'b0;
             if (product_valid) begin
-                trim_rise[product_lane] <= rise_high[product_lane] - distance;
-                trim_fall[product_lane] <= refined_high[product_lane] - distance;
+                rise_high[product_lane]  <= rise_high[product_lane] - distance;
+                rise_width[product_lane] <= refined_high[product_lane] - distance;
                 if (product_lane == 3'(LANES - 1)) trips_done <= 1'b1;
             end
         end
