@@ -78,14 +78,16 @@ module abidqs_deskew_search #(
     assign slack_ready = !slack_busy;
 
     // Middle of the two searches, or the right code and half the slack. The
-    // left code is one below the left search's count, or 0. The codes are
-    // held in the search registers, which stay put until the next training.
+    // left code is one below the left search's count, or 0, so the count is
+    // kept with a count of 0 made 1, which gives the rounded middle with no
+    // carry in. The codes are held in the search registers, which stay put
+    // until the next training.
     always_comb
         for (int l = 0; l < LANES; l++) begin
             logic [5:0] middle;
             logic [5:0] estimate;
 
-            middle   = (6'(left_count[l]) + 6'(search_count[l]) + 6'(left_count[l] == 5'd0)) >> 1;
+            middle   = (6'(left_count[l]) + 6'(search_count[l])) >> 1;
             estimate = 6'(search_count[l]) + 6'(half_slack[l]);
             if (left_count[l] == 5'd31 && estimate > middle)
                 middle = (estimate > 6'd31) ? 6'd31 : estimate;
@@ -122,7 +124,9 @@ module abidqs_deskew_search #(
                     if (pass[l] == left)
                         search_count[l] <= search_count[l] | 5'(6'd1 << search_bit);
 
-            if (end_left) left_count <= search_count;
+            if (end_left)
+                for (int l = 0; l < LANES; l++)
+                    left_count[l] <= search_count[l] | 5'(search_count[l] == 5'd0);
 
             // Half the slack saturates at 31, past any code it can decide
             if (start && left) begin

@@ -90,13 +90,11 @@ module abidqs_trim_search #(
     // Both trips sit the same distance below the tops of their windows. The
     // distance is the narrower window less the margin kept above its lower
     // edge, trim_margin sixty-fourths of that window. The rising window is
-    // kept as its top and width, the falling one is still in the search.
-    // The first lane is picked in the cycle that starts the trips. Each
-    // lane's trips replace its rising top and width once both are read.
+    // kept as its edges, the falling one is still in the search. The first
+    // lane is picked in the cycle that starts the trips. Each lane's trips
+    // replace its rising edges once both are read.
     logic [LANES-1:0][5:0] rise_high;
-    logic [LANES-1:0][5:0] rise_width;
-    logic                  rise_busy;
-    logic [2:0]            rise_lane;
+    logic [LANES-1:0][5:0] rise_low;
     logic                  issuing;
     logic [2:0]            lane_index;
     logic                  pair_valid;
@@ -114,7 +112,7 @@ module abidqs_trim_search #(
 
     assign distance  = product_width - 6'(product >> 6);
     assign trim_rise = rise_high;
-    assign trim_fall = rise_width;
+    assign trim_fall = rise_low;
 
     // ========================================================================
     // Registers
@@ -129,9 +127,7 @@ module abidqs_trim_search #(
             high_step     <= '0;
             for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
             rise_high     <= '0;
-            rise_width    <= '0;
-            rise_busy     <= 1'b0;
-            rise_lane     <= '0;
+            rise_low      <= '0;
             fail_rise     <= '0;
             fail_fall     <= '0;
             issuing       <= 1'b0;
@@ -186,8 +182,6 @@ module abidqs_trim_search #(
                     else
                         refine_map[l][refine_code] <= refine_map[l][refine_code] || pass[l];
 
-            // The rising window's lower edge is kept in place of its width
-            // until the width is formed, one lane a cycle.
             if (end_side)
                 for (int l = 0; l < LANES; l++) begin
                     if (side) begin
@@ -195,18 +189,9 @@ module abidqs_trim_search #(
                     end else begin
                         fail_rise[l]  <= !any_either[l];
                         rise_high[l]  <= refined_high[l];
-                        rise_width[l] <= refined_low[l];
+                        rise_low[l]   <= refined_low[l];
                     end
                 end
-
-            if (end_side && !side) begin
-                rise_busy <= 1'b1;
-                rise_lane <= '0;
-            end else if (rise_busy) begin
-                rise_width[rise_lane] <= rise_high[rise_lane] - rise_width[rise_lane];
-                rise_lane <= rise_lane + 3'd1;
-                if (rise_lane == 3'(LANES - 1)) rise_busy <= 1'b0;
-            end
 
             // Both widths, the narrower, its product with the margin, the trips
             if (start_trips || issuing) begin
@@ -216,7 +201,7 @@ module abidqs_trim_search #(
 
             pair_valid    <= start_trips || issuing;
             pair_lane     <= lane_index;
-            pair_rise     <= rise_width[lane_index];
+            pair_rise     <= rise_high[lane_index] - rise_low[lane_index];
             pair_fall     <= refined_high[lane_index] - refined_low[lane_index];
             width_valid   <= pair_valid;
             width_lane    <= pair_lane;
@@ -229,7 +214,7 @@ module abidqs_trim_search #(
             trips_done <= 1'b0;
             if (product_valid) begin
                 rise_high[product_lane]  <= rise_high[product_lane] - distance;
-                rise_width[product_lane] <= refined_high[product_lane] - distance;
+                rise_low[product_lane]   <= refined_high[product_lane] - distance;
                 if (product_lane == 3'(LANES - 1)) trips_done <= 1'b1;
             end
         end
