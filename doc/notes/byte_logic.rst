@@ -271,25 +271,49 @@ sequencer keeps the steps, the read pacing, the time-outs and the codes,
 and the analyses are modules of their own (section 5).
 
 The coarse scan stores each lane's 16-tap map and folds the byte's common
-run as the taps arrive. A tap counts only when all eight lanes pass it
+run as the taps arrive. The taps arrive in order, so each map is a shift
+register with no write decode. A tap counts only when all eight lanes pass it
 (one AND of the registered pass bits), and the longest common run is kept
 as its start and length. When the longest run grows, every lane latches
 the start of its own current run, and its end follows while the lane keeps
 passing, which gives each lane's run around the common tap without a
 search. Each lane keeps an "any pass" bit. When a lane never passed, the
-scan walks its 16 taps once more after the last result, counting a tap
-common when every lane that passed somewhere passes it, which is the rule
+scan walks its 16 taps once more after the last result, shifting the maps
+on and reading their bit 0, and counts a tap common when every lane that
+passed somewhere passes it, which is the rule
 of section 1.6 for the retries and for carrying on with some lanes. The
 shortest run is then taken, and the lane centres are formed one lane a
 cycle from the shared tap table, first for the latest centre and then for
 the deskew of each lane.
 
 The trim search keeps, for each lane and side, the first read's result of
-the code in hand, the lowest code that passed in both reads, the lowest and
-highest that passed in either, and the six refine bits. The coarse window
-is read from these registers, so it needs no latch. The rising window is
-kept as its top and width while the falling side is searched, and the
-trips are formed one lane a cycle once both sides are done.
+the code in hand, the lower and upper edges of the coarse window in coarse
+steps of four codes, and the six refine bits. One lower-edge register is
+enough, because a code that passed in both reads also passed in either: it
+takes the first code that passed in either and is overwritten once by the
+first that passed in both. The coarse edges are multiples of four, so the
+refined edges and the refine codes that the sequencer applies are formed
+by placing the refine count in the two low bits, with no adder. The rising
+window is kept as its two edges while the falling side is searched. The
+trips are then formed through a four-stage pipeline, one lane a cycle,
+which takes its first lane in the cycle that starts it and ends in the same
+cycle as before. Each lane's trips are written over its rising edges,
+which the trim outputs read.
+
+The deskew search sets one bit of each lane's code a read, from bit 4 down,
+so a trial code is the code found so far with every lower bit set, and no
+adder is needed. The left count is kept with a count of 0 made 1, which
+gives the rounded middle of the two searches with a single adder. The
+final codes are formed from the search registers and the half slack,
+which hold them until the next training, so they need no register of
+their own. Half the slack saturates at 31 codes, past any code it can
+decide.
+
+The sequencer takes the trim step's deskew straight from the coarse scan's
+registers, with one bit that says whether the scan aligned the lanes. One
+multiplier by the eye-scan stride (at most 16 fine steps, five bits) forms
+the half UI while the set choice runs and the start of each fine region.
+The step timer is 12 bits, because every time-out is below 4,096 cycles.
 
 The eye scan reads its samples in rising order of the position scale
 (section 1.7), in which a position converts to the latest tap at or below
@@ -587,6 +611,41 @@ write showed at most 5 entries held before a write in every case of the
 logic bench, so the 8 entries leave 2 to spare. Deskew uses two binary
 searches of five reads, not a sweep of 32 codes, because the searches need
 no ratio between deskew and strobe-delay steps.
+
+6.5 Sequencer and searches after the cuts
+-----------------------------------------
+
+The sequencer, the coarse scan, the trim search and the deskew search were
+then narrowed as section 1.10 describes, with no change to any read, code
+or cycle. The same sky130hd count (Yosys with read_slang and
+``--keep-hierarchy``, synth, dfflibmap and abc on the tt Liberty) gave the
+figures below, at a total of 29,604 cells.
+
+========================= ======= =======
+Module                    Before  After
+========================= ======= =======
+abidqs_sequencer          4,658   3,870
+abidqs_coarse_scan        2,099   1,890
+abidqs_trim_search        2,123   1,664
+abidqs_deskew_search      1,832   1,355
+========================= ======= =======
+
+The four come to 8,779 cells, against about 4,500 needed for the budget,
+so the budget is still not met. Their 1,343 flip-flops and their
+enables are most of what is left. The per-lane trial codes of the trim
+step cost about 400 cells of the sequencer (a run with them removed), and
+the slack of the deskew search about 880 (a run without it).
+
+Before and after each change, ``make -C rtl lint test`` passed with
+``reset_unknowns = 0``, and ``bench/logic.py`` printed the same output
+line for line (27 cases passed, ``failures = 0``, ``trim_fail_reported =
+2``). byte_train was run on the tables of ``tests/cases/tables`` at tt, ss
+and ff and latencies 24 and 8 (full rate, lane skews of the lane bench),
+and its output matched the build before the cuts in every line but the
+CPU time, with 3,565, 3,567, 3,577, 3,579, 3,625 and 3,699 training cycles.
+The two logic faults of the trim search were applied to a copy of the
+tree. The wider window gave ``failures = 5`` and the failure judged by
+the edges gave ``trim_fail_reported = 0``, so both are still caught.
 
 7 Design changes
 ================
