@@ -41,6 +41,10 @@ module abidqs_gearbox #(
     logic [2:0]              base;
     logic [1:0]              take;
     logic [LANES-1:0][15:0]  extracted;
+    logic [3:0]              load_next;
+    logic [3:0]              load_head;
+    logic [3:0]              shift;
+    logic [3:0]              hold;
 
     // ------------------------------------------------------------------------
     // Bytes needed for one word
@@ -96,15 +100,17 @@ module abidqs_gearbox #(
     end
 
     always_comb begin
-        slot_next = slot;
-        if (emit) begin
-            slot_next[0] = slot[2];
-            slot_next[1] = slot[3];
+        for (int j = 0; j < 4; j++) begin
+            load_next[j] = (take == 2'd2) && (start || !read_complete) && (base[1:0] + 2'd1 == 2'(j));
+            load_head[j] = (take != 2'd0) && (start || !read_complete) && (base[1:0] == 2'(j))
+                           && !load_next[j];
+            shift[j]     = emit && (j < 2) && !load_head[j] && !load_next[j];
+            hold[j]      = !shift[j] && !load_head[j] && !load_next[j];
+            slot_next[j] = ({8*LANES{load_next[j]}} & next_data)
+                         | ({8*LANES{load_head[j]}} & head_data)
+                         | ({8*LANES{shift[j]}}     & slot[(j + 2) % 4])
+                         | ({8*LANES{hold[j]}}      & slot[j]);
         end
-        if (take != 2'd0 && (start || !read_complete))
-            slot_next[base[1:0]] = head_data;
-        if (take == 2'd2 && (start || !read_complete))
-            slot_next[base[1:0] + 2'd1] = next_data;
 
         if (start)
             filled_next = {1'b0, take};
@@ -120,12 +126,22 @@ module abidqs_gearbox #(
     // Word extraction
     // ------------------------------------------------------------------------
 
+    // A log shifter, one stage a slip bit, keeps each stage to 2:1 muxes.
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
-            logic [31:0] window;
-            window = {slot[3][8*l +: 8], slot[2][8*l +: 8],
-                      slot[1][8*l +: 8], slot[0][8*l +: 8]};
-            extracted[l] = 16'(window >> slip[l]);
+            logic [30:0] window;
+            logic [22:0] by_eight;
+            logic [18:0] by_four;
+            logic [16:0] by_two;
+            logic [3:0]  amount;
+
+            amount   = slip[l];
+            window   = {slot[3][8*l +: 7], slot[2][8*l +: 8],
+                        slot[1][8*l +: 8], slot[0][8*l +: 8]};
+            by_eight = amount[3] ? window[30:8]   : window[22:0];
+            by_four  = amount[2] ? by_eight[22:4] : by_eight[18:0];
+            by_two   = amount[1] ? by_four[18:2]  : by_four[16:0];
+            extracted[l] = amount[0] ? by_two[16:1] : by_two[15:0];
         end
     end
 

@@ -22,12 +22,34 @@ module abidqs_lane_check #(
     logic        last_bit;
     logic [6:0]  generator;
     logic [6:0]  generator_next;
+    logic [6:0]  seed;
+    logic [6:0]  state;
+    logic [15:0] expected;
+    logic [15:0] check_mask;
     logic [15:0] edges;
     logic [15:0] misses;
-    logic [4:0]  edge_count;
-    logic [4:0]  miss_count;
-    logic [8:0]  transitions_sum;
-    logic [8:0]  errors_sum;
+    logic [6:0]  edge_total;
+    logic [6:0]  miss_total;
+
+    // ------------------------------------------------------------------------
+    // PRBS7 steps, x^7 + x^6 + 1
+    // ------------------------------------------------------------------------
+
+    // state[0] holds the newest bit. Every step is a fixed XOR network.
+    function automatic logic [6:0] prbs_back(input logic [6:0] s, input int steps);
+        for (int k = 0; k < steps; k++)
+            s = {s[0] ^ s[6], s[6:1]};
+        return s;
+    endfunction
+
+    function automatic logic [15:0] prbs_bits(input logic [6:0] s);
+        logic [15:0] bits;
+        for (int i = 0; i < 16; i++) begin
+            bits[i] = s[6] ^ s[5];
+            s       = {s[5:0], bits[i]};
+        end
+        return bits;
+    endfunction
 
     // ------------------------------------------------------------------------
     // Transitions
@@ -39,80 +61,76 @@ module abidqs_lane_check #(
     end
 
     // ------------------------------------------------------------------------
-    // PRBS7 generator, x^7 + x^6 + 1
+    // PRBS7 check
     // ------------------------------------------------------------------------
 
     // The generator loads seven received bits of word 1 and then runs free,
     // so each wrong bit counts once. The scan windows seed at bit 24 and stop
     // at bit 119, which keeps the marker and the postamble out of the check
     // for any stream shift of up to eight bits before the slip is trained.
+    // The seven seed bits are run back to the state before word 1, so that
+    // word 1 is checked by the same 16-bit step as the words after it. The
+    // seed bits then match by construction and count no error.
     always_comb begin
-        logic [6:0] state;
-        logic [3:0] seed_offset;
-        logic [7:0] last_position;
-        logic [7:0] position;
-        logic       expected;
+        seed  = full_check ? prbs_back({word[0], word[1], word[2], word[3],
+                                        word[4], word[5], word[6]}, 7)
+                           : prbs_back({word[8], word[9], word[10], word[11],
+                                        word[12], word[13], word[14]}, 15);
+        state = (word_index == 3'd1) ? seed : generator;
 
-        state         = generator;
-        seed_offset   = full_check ? 4'd0 : 4'd8;
-        last_position = full_check ? 8'd127 : 8'd119;
-        misses        = '0;
-        expected      = 1'b0;
+        expected       = prbs_bits(state);
+        generator_next = (word_index == 3'd0) ? generator
+                                              : {expected[9], expected[10], expected[11], expected[12],
+                                                 expected[13], expected[14], expected[15]};
 
-        for (int i = 0; i < 16; i++) begin
-            position = {1'b0, word_index, 4'(i)};
-            if (word_index == 3'd1 && 5'(i) >= {1'b0, seed_offset}
-                                   && 5'(i) <  {1'b0, seed_offset} + 5'd7) begin
-                state = {state[5:0], word[i]};
-            end else if (word_index >= 3'd2
-                         || (word_index == 3'd1 && 5'(i) >= {1'b0, seed_offset} + 5'd7)) begin
-                expected  = state[6] ^ state[5];
-                misses[i] = (word[i] != expected) && (position <= last_position);
-                state     = {state[5:0], expected};
-            end
-        end
+        case (word_index)
+            3'd0:    check_mask = 16'h0000;
+            3'd1:    check_mask = full_check ? 16'hFFFF : 16'h8000;
+            3'd7:    check_mask = full_check ? 16'hFFFF : 16'h00FF;
+            default: check_mask = 16'hFFFF;
+        endcase
 
-        generator_next = state;
+        misses = (word ^ expected) & check_mask;
     end
 
     // ------------------------------------------------------------------------
     // Counts
     // ------------------------------------------------------------------------
 
-    always_comb begin
-        edge_count = '0;
-        miss_count = '0;
-        for (int i = 0; i < 16; i++) begin
-            edge_count = edge_count + {4'd0, edges[i]};
-            miss_count = miss_count + {4'd0, misses[i]};
-        end
-    end
+    function automatic logic [4:0] popcount(input logic [15:0] bits);
+        logic [7:0][1:0] pairs;
+        logic [3:0][2:0] quads;
+        logic [1:0][3:0] octets;
+        for (int i = 0; i < 8; i++) pairs[i]  = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+        for (int i = 0; i < 4; i++) quads[i]  = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+        for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
+        return {1'b0, octets[0]} + {1'b0, octets[1]};
+    endfunction
 
-    assign transitions_sum = {1'b0, transitions} + {4'd0, edge_count};
-    assign errors_sum      = {1'b0, errors} + {4'd0, miss_count};
-
+    // A read brings at most 128 bits, so both counts stay below 128 and
+    // need neither an eighth bit nor saturation.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            words       <= '0;
-            transitions <= '0;
-            errors      <= '0;
-            marker_ok   <= 1'b0;
-            capture     <= '0;
-            last_bit    <= 1'b0;
-            generator   <= '0;
+            words      <= '0;
+            edge_total <= '0;
+            miss_total <= '0;
+            marker_ok  <= 1'b0;
+            capture    <= '0;
+            last_bit   <= 1'b0;
+            generator  <= '0;
         end else if (read_start) begin
-            words       <= '0;
-            transitions <= '0;
-            errors      <= '0;
-            marker_ok   <= 1'b0;
-            last_bit    <= 1'b0;
-            generator   <= '0;
+            words      <= '0;
+            edge_total <= '0;
+            miss_total <= '0;
+            marker_ok  <= 1'b0;
+            last_bit   <= 1'b0;
+            generator  <= '0;
         end else if (word_valid) begin
-            words       <= words + 4'd1;
-            transitions <= transitions_sum[8] ? 8'hFF : transitions_sum[7:0];
-            errors      <= errors_sum[8] ? 8'hFF : errors_sum[7:0];
-            last_bit    <= word[15];
-            generator   <= generator_next;
+            words      <= words + 4'd1;
+            edge_total <= edge_total + 7'(popcount(edges));
+            miss_total <= miss_total + 7'(popcount(misses));
+            last_bit   <= word[15];
+            generator  <= generator_next;
             if (word_index == 3'd0) begin
                 marker_ok     <= (word == MARKER);
                 capture[15:0] <= word;
@@ -121,5 +139,8 @@ module abidqs_lane_check #(
                 capture[31:16] <= word;
         end
     end
+
+    assign transitions = {1'b0, edge_total};
+    assign errors      = {1'b0, miss_total};
 
 endmodule

@@ -32,6 +32,9 @@ them at each lane's bit slip (0 to 15). Words leave for all lanes together,
 as soon as the lane with the largest slip has its bytes, so the eight lanes
 of rd_data always belong to the same burst position. The first byte of a
 read restarts the gearbox, which resets the word framing at every read.
+Each lane's word is cut by a log shifter of four 2:1 stages, one for each
+bit of the slip, and every slot byte is loaded through one AND-OR of its
+four sources (hold, shift down by two, FIFO head, FIFO next).
 
 1.2 Read frame and word framing
 -------------------------------
@@ -90,6 +93,13 @@ generator from bits 24 to 30 and compares bits 31 to 119, which keeps the
 marker and the postamble out of the check for any stream shift of up to
 eight bits. After word alignment it seeds from bits 16 to 22, compares bits
 23 to 127 and also requires the marker at word 0.
+
+The checker runs the seven seed bits back to the generator state before
+word 1, so word 1 and the words after it share one 16-bit PRBS7 step and the
+seed bits compare equal by construction. A read brings at most 128 bits, so
+the transition and error counts are 7 bits wide, read back with a zero
+eighth bit, and never saturate. Both counts add a balanced popcount of the
+word.
 
 A read's result is taken at its eighth word, at the first byte of the next
 read, or at a deadline 7.5 cycles after its gate closes when it brought no
