@@ -19,7 +19,9 @@ module abidqs_gate #(
     output logic       settled
 );
 
-    localparam int LINE = 64;
+    // The latest tap is the deadline at the highest position (32 + 17), so
+    // the line ends there.
+    localparam int LINE = 32 + OPEN_CYCLES + DEADLINE_DELAY;
 
     logic [LINE-1:0] request_line;
     logic [4:0]      cycle;
@@ -103,7 +105,10 @@ module abidqs_gate #(
 
     // Taps move with the position, so it may only change once every read
     // has passed its deadline tap.
-    assign in_flight = request_line << (6'd63 - deadline_tap);
-    assign settled   = (in_flight == '0);
+    always_comb
+        for (int j = 0; j < LINE; j++)
+            in_flight[j] = request_line[j] && (6'(j) <= deadline_tap);
+
+    assign settled = (in_flight == '0);
 
 endmodule

@@ -32,8 +32,6 @@ module abidqs_read_fifo #(
     logic [DEPTH_LOG2:0]   write_gray_sync;
     logic [DEPTH_LOG2:0]   write_synced;
     logic [DEPTH_LOG2:0]   read_binary;
-    logic [DEPTH_LOG2-1:0] head_address;
-    logic [DEPTH_LOG2-1:0] next_address;
 
     // ------------------------------------------------------------------------
     // Write side, falling edge of wclk
@@ -88,11 +86,24 @@ module abidqs_read_fifo #(
         else        read_binary <= read_binary + {{(DEPTH_LOG2-1){1'b0}}, pop};
     end
 
-    assign level        = write_synced - read_binary;
-    assign head_address = read_binary[DEPTH_LOG2-1:0];
-    assign next_address = head_address + 1'b1;
+    assign level = write_synced - read_binary;
 
-    assign {head_first, head_data} = memory[head_address];
-    assign {next_first, next_data} = memory[next_address];
+    // Even and odd rows are read as two banks of one port each. The head
+    // comes from one bank and the entry after it from the other, so the two
+    // outputs cost one half-depth mux a bank and a swap.
+    logic [DEPTH_LOG2-1:0] head_address;
+    logic [DEPTH_LOG2-2:0] even_row;
+    logic [DEPTH_LOG2-2:0] odd_row;
+    logic [WIDTH:0]        even_entry;
+    logic [WIDTH:0]        odd_entry;
+
+    assign head_address = read_binary[DEPTH_LOG2-1:0];
+    assign even_row     = head_address[DEPTH_LOG2-1:1] + (DEPTH_LOG2-1)'(head_address[0]);
+    assign odd_row      = head_address[DEPTH_LOG2-1:1];
+    assign even_entry   = memory[{even_row, 1'b0}];
+    assign odd_entry    = memory[{odd_row, 1'b1}];
+
+    assign {head_first, head_data} = head_address[0] ? odd_entry  : even_entry;
+    assign {next_first, next_data} = head_address[0] ? even_entry : odd_entry;
 
 endmodule

@@ -119,6 +119,9 @@ module abidqs_regs #(
     // ------------------------------------------------------------------------
 
     always_comb begin
+        logic [2:0] lane;
+
+        lane      = '0;
         reg_rdata = '0;
         case (reg_addr)
             ADDR_MODE:       reg_rdata = {14'd0, idle_request, half};
@@ -136,17 +139,20 @@ module abidqs_regs #(
             ADDR_WEIGHT2:    reg_rdata = {8'd0, coarse_weight[2]};
             ADDR_WEIGHT3:    reg_rdata = {8'd0, coarse_weight[3]};
             ADDR_DESKEW_FINE: reg_rdata = {10'd0, deskew_per_fine};
-            default: begin
-                for (int l = 0; l < LANES; l++) begin
-                    if (reg_addr == ADDR_TRIP + 8'(l))
-                        reg_rdata = {2'd0, trip_fall[l], 2'd0, trip_rise[l]};
-                    if (reg_addr == ADDR_DESKEW + 8'(l))
-                        reg_rdata = {4'd0, slip[l], 3'd0, deskew[l]};
-                    if (reg_addr == ADDR_CHECK + 8'(l))
-                        reg_rdata = {lane_transitions[l], lane_errors[l]};
-                end
-            end
+            default: ;
         endcase
+
+        // Per-lane registers sit in groups of eight, so the low address bits
+        // pick the lane and the group bits pick the field.
+        if (reg_addr[7:6] == 2'd0) begin
+            lane = reg_addr[2:0];
+            case (reg_addr[5:3])
+                ADDR_TRIP[5:3]:   reg_rdata = {2'd0, trip_fall[lane], 2'd0, trip_rise[lane]};
+                ADDR_DESKEW[5:3]: reg_rdata = {4'd0, slip[lane], 3'd0, deskew[lane]};
+                ADDR_CHECK[5:3]:  reg_rdata = {lane_transitions[lane], lane_errors[lane]};
+                default:          ;
+            endcase
+        end
     end
 
 endmodule

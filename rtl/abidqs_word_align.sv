@@ -28,6 +28,22 @@ module abidqs_word_align #(
 
     assign done = running && (align_slip == 5'd16);
 
+    // Each lane's capture is copied at the start and moves down one bit a
+    // cycle, so the marker is compared at a fixed place. The copy also moves
+    // while idle, because only the start loads it for use.
+    logic [LANES-1:0][30:0] window;
+    logic [LANES-1:0]       marker_seen;
+
+    for (genvar l = 0; l < LANES; l++) begin : lane
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)     window[l] <= '0;
+            else if (start) window[l] <= capture[l][30:0];
+            else            window[l] <= {1'b0, window[l][30:1]};
+        end
+
+        assign marker_seen[l] = (window[l][15:0] == MARKER);
+    end
+
     always_comb
         for (int l = 0; l < LANES; l++)
             lane_bad[l] = (match_count[l] != 2'd1) || (slip_found[l] > SLIP_DEFAULT);
@@ -49,7 +65,7 @@ module abidqs_word_align #(
             slip_code <= slip_found;
         end else if (running) begin
             for (int l = 0; l < LANES; l++)
-                if (16'(capture[l] >> align_slip) == MARKER) begin
+                if (marker_seen[l]) begin
                     if (match_count[l] == 2'd0) slip_found[l] <= align_slip[3:0];
                     if (match_count[l] != 2'd3) match_count[l] <= match_count[l] + 2'd1;
                 end

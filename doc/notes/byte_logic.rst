@@ -23,9 +23,12 @@ when a lane rings beyond the trip range.
 
 dq_deser loads a word on the rising edge of wclk, and the logic takes q on
 the falling edge, 2.5 ns later at full rate. The capture register is the row
-of a 16-entry FIFO (64 data bits and a first-byte flag), so every falling
+of an 8-entry FIFO (64 data bits and a first-byte flag), so every falling
 edge of wclk writes one byte of each lane, including the last edge before
-the gate closes. The logic clock side reads up to two entries a cycle.
+the gate closes. The logic clock side reads up to two entries a cycle. The
+even and odd rows form two banks with one read port each, so the head comes
+from one bank, the entry after it from the other, and a swap puts them in
+order.
 
 The gearbox holds four bytes of every lane and cuts a 16-bit word out of
 them at each lane's bit slip (0 to 15). Words leave for all lanes together,
@@ -73,6 +76,8 @@ the memory samples read_req, and the gate stays open for 10.5 cycles, so it
 closes 21 grid steps later, in the static postamble. Two registers make the
 grid: one on the rising edge, and a copy of a second one retimed on the
 falling edge. Their OR is gate_en, and rx_rst and div_rst are its inverse.
+The request history is 50 cycles long, because the latest tap (the
+deadline at position 63) is 49 cycles after read_req.
 The two never change on the same edge, so the OR cannot glitch.
 
 Gate training finds the latest position at which a read brings all 17
@@ -251,7 +256,9 @@ training with the deskew flag.
 
 One read with every slip at 0 captures the first 32 bits of each lane. The
 logic looks for the marker at slips 0 to 15 and takes the only match, which
-must be 8 or less so that the eighth word still arrives. A second read with
+must be 8 or less so that the eighth word still arrives. A copy of each
+lane's capture moves down one bit a cycle for the 16 cycles of the search,
+so the marker is compared at one fixed place. A second read with
 the new slips must show the marker at word 0 on every lane. The final check
 is one more read with the full window and the marker. Any failure in these
 steps ends training with the alignment or the check flag and the failing
@@ -333,7 +340,9 @@ train_fail     out   1            training failed, see STATUS
 ===========
 
 The registers are listed below. Code registers can be written only while
-no training runs, and training overwrites them.
+no training runs, and training overwrites them. The per-lane registers sit
+in groups of eight, so address bits 2 to 0 select the lane and bits 5 to 3
+the group.
 
 ======= =============== ==== ======= ==========================================
 Address Name            Mode Reset   Content
