@@ -170,10 +170,11 @@ module abidqs_gearbox #(
             else if (emit)
                 words_out <= words_out + 4'd1;
 
-            if (emit) begin
-                word_index <= words_out[2:0];
-                word       <= extracted;
-            end
+            if (emit) word_index <= words_out[2:0];
+
+            // rd_data is defined only with rd_valid, so the word register
+            // needs no hold.
+            word <= extracted;
 
             if (start)
                 read_bytes <= {3'd0, take};

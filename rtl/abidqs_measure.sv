@@ -42,6 +42,7 @@ module abidqs_measure #(
     logic       deadline_due;
     logic       latch;
     logic [7:0] deadline_lag;
+    logic       take_counts;
 
     assign pending      = (issued != latched);
     assign deadline_lag = deadlines - latched;
@@ -51,6 +52,9 @@ module abidqs_measure #(
     // read, or by its deadline if neither came.
     assign latch = pending && ((active && (last_word_done || read_start))
                                || (deadline && deadline_due));
+
+    // A read closed by its deadline alone reports zero counts.
+    assign take_counts = latch && active;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -83,9 +87,14 @@ module abidqs_measure #(
                                       && (transitions[l] >= MIN_TRANSITIONS)
                                       && (errors[l] == 8'd0)
                                       && (marker_ok[l] || !marker_check);
-                    result_errors[l]      <= active ? errors[l] : 8'd0;
-                    result_transitions[l] <= active ? transitions[l] : 8'd0;
                 end
+            end
+
+            for (int l = 0; l < LANES; l++) begin
+                result_errors[l]      <= (errors[l] & {8{take_counts}})
+                                       | (result_errors[l] & {8{!latch}});
+                result_transitions[l] <= (transitions[l] & {8{take_counts}})
+                                       | (result_transitions[l] & {8{!latch}});
             end
         end
     end

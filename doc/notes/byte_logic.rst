@@ -37,7 +37,9 @@ of rd_data always belong to the same burst position. The first byte of a
 read restarts the gearbox, which resets the word framing at every read.
 Each lane's word is cut by a log shifter of four 2:1 stages, one for each
 bit of the slip, and every slot byte is loaded through one AND-OR of its
-four sources (hold, shift down by two, FIFO head, FIFO next).
+four sources (hold, shift down by two, FIFO head, FIFO next). The word
+register loads in every cycle, so rd_data is defined only while rd_valid is
+high.
 
 1.2 Read frame and word framing
 -------------------------------
