@@ -28,20 +28,21 @@ module abidqs_word_align #(
 
     assign done = running && (align_slip == 5'd16);
 
-    // Each lane's capture is copied at the start and moves down one bit a
-    // cycle, so the marker is compared at a fixed place. The copy also moves
-    // while idle, because only the start loads it for use.
-    logic [LANES-1:0][30:0] window;
+    // Each lane's first 16 bits are copied at the start, and every cycle the
+    // copy moves down one bit and takes the next capture bit on top, so the
+    // marker is compared at a fixed place. The copy also moves while idle,
+    // because only the start loads it for use.
+    logic [LANES-1:0][15:0] window;
     logic [LANES-1:0]       marker_seen;
 
     for (genvar l = 0; l < LANES; l++) begin : lane
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n)     window[l] <= '0;
-            else if (start) window[l] <= capture[l][30:0];
-            else            window[l] <= {1'b0, window[l][30:1]};
+            else if (start) window[l] <= capture[l][15:0];
+            else            window[l] <= {capture[l][5'd16 + {1'b0, align_slip[3:0]}], window[l][15:1]};
         end
 
-        assign marker_seen[l] = (window[l][15:0] == MARKER);
+        assign marker_seen[l] = (window[l] == MARKER);
     end
 
     always_comb

@@ -258,9 +258,10 @@ training with the deskew flag.
 
 One read with every slip at 0 captures the first 32 bits of each lane. The
 logic looks for the marker at slips 0 to 15 and takes the only match, which
-must be 8 or less so that the eighth word still arrives. A copy of each
-lane's capture moves down one bit a cycle for the 16 cycles of the search,
-so the marker is compared at one fixed place. A second read with
+must be 8 or less so that the eighth word still arrives. A 16-bit copy of
+each lane's capture moves down one bit a cycle for the 16 cycles of the
+search and takes the next capture bit on top, so the marker is compared at
+one fixed place. A second read with
 the new slips must show the marker at word 0 on every lane. The final check
 is one more read with the full window and the marker. Any failure in these
 steps ends training with the alignment or the check flag and the failing
