@@ -123,24 +123,26 @@ module abidqs_regs #(
 
         lane      = '0;
         reg_rdata = '0;
-        case (reg_addr)
-            ADDR_MODE:       reg_rdata = {14'd0, idle_request, half};
-            ADDR_STATUS:     reg_rdata = {fail_step, fail_flags, idle, training, train_fail, train_done};
-            ADDR_LANE_FAIL:  reg_rdata = 16'(lane_fail);
-            ADDR_TRIM_FAIL:  reg_rdata = {8'(trim_fail_fall), 8'(trim_fail_rise)};
-            ADDR_SCAN_CODE:  reg_rdata = {10'd0, scan_code};
-            ADDR_MARGIN:     reg_rdata = {10'd0, trim_margin};
-            ADDR_FINE_STEPS: reg_rdata = {11'd0, fine_per_coarse};
-            ADDR_LATENCY:    reg_rdata = {11'd0, latency};
-            ADDR_CYCLES:     reg_rdata = train_cycles;
-            ADDR_GATE:       reg_rdata = {10'd0, gate_position};
-            ADDR_STROBE:     reg_rdata = {8'd0, fine, coarse};
-            ADDR_WEIGHT1:    reg_rdata = {8'd0, coarse_weight[1]};
-            ADDR_WEIGHT2:    reg_rdata = {8'd0, coarse_weight[2]};
-            ADDR_WEIGHT3:    reg_rdata = {8'd0, coarse_weight[3]};
-            ADDR_DESKEW_FINE: reg_rdata = {10'd0, deskew_per_fine};
-            default: ;
-        endcase
+        if (reg_addr[7:4] == 4'd0) begin
+            case (reg_addr[3:0])
+                ADDR_MODE[3:0]:        reg_rdata = {14'd0, idle_request, half};
+                ADDR_STATUS[3:0]:      reg_rdata = {fail_step, fail_flags, idle, training, train_fail, train_done};
+                ADDR_LANE_FAIL[3:0]:   reg_rdata = 16'(lane_fail);
+                ADDR_TRIM_FAIL[3:0]:   reg_rdata = {8'(trim_fail_fall), 8'(trim_fail_rise)};
+                ADDR_SCAN_CODE[3:0]:   reg_rdata = {10'd0, scan_code};
+                ADDR_MARGIN[3:0]:      reg_rdata = {10'd0, trim_margin};
+                ADDR_FINE_STEPS[3:0]:  reg_rdata = {11'd0, fine_per_coarse};
+                ADDR_LATENCY[3:0]:     reg_rdata = {11'd0, latency};
+                ADDR_CYCLES[3:0]:      reg_rdata = train_cycles;
+                ADDR_GATE[3:0]:        reg_rdata = {10'd0, gate_position};
+                ADDR_STROBE[3:0]:      reg_rdata = {8'd0, fine, coarse};
+                ADDR_WEIGHT1[3:0]:     reg_rdata = {8'd0, coarse_weight[1]};
+                ADDR_WEIGHT2[3:0]:     reg_rdata = {8'd0, coarse_weight[2]};
+                ADDR_WEIGHT3[3:0]:     reg_rdata = {8'd0, coarse_weight[3]};
+                ADDR_DESKEW_FINE[3:0]: reg_rdata = {10'd0, deskew_per_fine};
+                default:               ;
+            endcase
+        end
 
         // Per-lane registers sit in groups of eight, so the low address bits
         // pick the lane and the group bits pick the field.
