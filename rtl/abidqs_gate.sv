@@ -19,8 +19,8 @@ module abidqs_gate #(
     output logic       settled
 );
 
-    // The latest tap is the deadline at the highest position (32 + 17), so
-    // the line ends there.
+    // The latest tap is the deadline of the highest position (open_a = 32),
+    // so the line ends there.
     localparam int LINE = 32 + OPEN_CYCLES + DEADLINE_DELAY;
 
     logic [LINE-1:0] request_line;
