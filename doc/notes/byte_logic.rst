@@ -78,9 +78,9 @@ the memory samples read_req, and the gate stays open for 10.5 cycles, so it
 closes 21 grid steps later, in the static postamble. Two registers make the
 grid: one on the rising edge, and a copy of a second one retimed on the
 falling edge. Their OR is gate_en, and rx_rst and div_rst are its inverse.
-The request history is 50 cycles long, because the latest tap (the
-deadline at position 63) is 49 cycles after read_req.
-The two never change on the same edge, so the OR cannot glitch.
+The two never change on the same edge, so the OR cannot glitch. The request
+history is 50 cycles long, because the latest tap (the deadline at position
+63) is 49 cycles after read_req.
 
 Gate training finds the latest position at which a read brings all 17
 bytes. It starts at position 56 and steps down by three until a read passes,
@@ -261,11 +261,10 @@ logic looks for the marker at slips 0 to 15 and takes the only match, which
 must be 8 or less so that the eighth word still arrives. A 16-bit copy of
 each lane's capture moves down one bit a cycle for the 16 cycles of the
 search and takes the next capture bit on top, so the marker is compared at
-one fixed place. A second read with
-the new slips must show the marker at word 0 on every lane. The final check
-is one more read with the full window and the marker. Any failure in these
-steps ends training with the alignment or the check flag and the failing
-lanes in LANE_FAIL.
+one fixed place. A second read with the new slips must show the marker at
+word 0 on every lane. The final check is one more read with the full window
+and the marker. Any failure in these steps ends training with the alignment
+or the check flag and the failing lanes in LANE_FAIL.
 
 1.9 Idle and mode
 -----------------
