@@ -25,13 +25,21 @@ dq_deser loads a word on the rising edge of wclk, and the logic takes q on
 the falling edge, 2.5 ns later at full rate. The capture register is the row
 of an 8-entry FIFO (64 data bits and a first-byte flag), so every falling
 edge of wclk writes one byte of each lane, including the last edge before
-the gate closes. The logic clock side reads up to two entries a cycle.
+the gate closes. The logic clock side reads up to two entries a cycle. The
+even and odd rows form two banks with one read port each, so the head comes
+from one bank, the entry after it from the other, and a swap puts them in
+order.
 
 The gearbox holds four bytes of every lane and cuts a 16-bit word out of
 them at each lane's bit slip (0 to 15). Words leave for all lanes together,
 as soon as the lane with the largest slip has its bytes, so the eight lanes
 of rd_data always belong to the same burst position. The first byte of a
 read restarts the gearbox, which resets the word framing at every read.
+Each lane's word is cut by a log shifter of four 2:1 stages, one for each
+bit of the slip, and every slot byte is loaded through one AND-OR of its
+four sources (hold, shift down by two, FIFO head, FIFO next). The word
+register loads in every cycle, so rd_data is defined only while rd_valid is
+high.
 
 1.2 Read frame and word framing
 -------------------------------
@@ -70,7 +78,9 @@ the memory samples read_req, and the gate stays open for 10.5 cycles, so it
 closes 21 grid steps later, in the static postamble. Two registers make the
 grid: one on the rising edge, and a copy of a second one retimed on the
 falling edge. Their OR is gate_en, and rx_rst and div_rst are its inverse.
-The two never change on the same edge, so the OR cannot glitch.
+The two never change on the same edge, so the OR cannot glitch. The request
+history is 50 cycles long, because the latest tap (the deadline at position
+63) is 49 cycles after read_req.
 
 Gate training finds the latest position at which a read brings all 17
 bytes. It starts at position 56 and steps down by three until a read passes,
@@ -90,6 +100,13 @@ generator from bits 24 to 30 and compares bits 31 to 119, which keeps the
 marker and the postamble out of the check for any stream shift of up to
 eight bits. After word alignment it seeds from bits 16 to 22, compares bits
 23 to 127 and also requires the marker at word 0.
+
+The checker runs the seven seed bits back to the generator state before
+word 1, so word 1 and the words after it share one 16-bit PRBS7 step and the
+seed bits compare equal by construction. A read brings at most 128 bits, so
+the transition and error counts are 7 bits wide, read back with a zero
+eighth bit, and never saturate. Both counts add a balanced popcount of the
+word.
 
 A read's result is taken at its eighth word, at the first byte of the next
 read, or at a deadline 7.5 cycles after its gate closes when it brought no
@@ -243,11 +260,13 @@ training with the deskew flag.
 
 One read with every slip at 0 captures the first 32 bits of each lane. The
 logic looks for the marker at slips 0 to 15 and takes the only match, which
-must be 8 or less so that the eighth word still arrives. A second read with
-the new slips must show the marker at word 0 on every lane. The final check
-is one more read with the full window and the marker. Any failure in these
-steps ends training with the alignment or the check flag and the failing
-lanes in LANE_FAIL.
+must be 8 or less so that the eighth word still arrives. A 16-bit copy of
+each lane's capture moves down one bit a cycle for the 16 cycles of the
+search and takes the next capture bit on top, so the marker is compared at
+one fixed place. A second read with the new slips must show the marker at
+word 0 on every lane. The final check is one more read with the full window
+and the marker. Any failure in these steps ends training with the alignment
+or the check flag and the failing lanes in LANE_FAIL.
 
 1.9 Idle and mode
 -----------------
@@ -407,7 +426,9 @@ train_fail     out   1            training failed, see STATUS
 ===========
 
 The registers are listed below. Code registers can be written only while
-no training runs, and training overwrites them.
+no training runs, and training overwrites them. The per-lane registers sit
+in groups of eight, so address bits 2 to 0 select the lane and bits 5 to 3
+the group.
 
 ======= =============== ==== ======= ==========================================
 Address Name            Mode Reset   Content
