@@ -18,6 +18,25 @@ module abidqs_position_scale (
     output logic [3:0]        fine
 );
 
+    // a >= b, written as logic so that synthesis does not map a carry chain
+    function automatic logic at_least(input logic [7:0] a, input logic [7:0] b);
+        logic result;
+
+        result = 1'b1;
+        for (int i = 0; i < 8; i++)
+            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
+        return result;
+    endfunction
+
+    function automatic int top_bit(input int c);
+        int top;
+
+        top = 0;
+        for (int b = 0; b < 4; b++)
+            if (c[b]) top = b;
+        return top;
+    endfunction
+
     // ========================================================================
     // Tap positions
     // ========================================================================
@@ -25,8 +44,18 @@ module abidqs_position_scale (
     // The binary weights of the coarse taps are not exactly 1:2:4:8, so each
     // coarse bit has its own weight in fine steps. One count for every tap
     // would put taps 7 and 8 out of order. The settings are static during
-    // training, so the table is registered to keep its adders off the paths.
-    logic [7:0] last_position;
+    // training, so the table is registered, and each tap adds the weight of
+    // its top bit to the registered tap below it. A new setting takes three
+    // cycles to reach tap 15.
+    logic [3:0][7:0]  weight;
+    logic [15:1][7:0] tap_next;
+    logic [7:0]       last_position;
+
+    assign weight = {coarse_weight, 8'(fine_per_coarse)};
+
+    always_comb
+        for (int c = 1; c < 16; c++)
+            tap_next[c] = tap_position[c - (1 << top_bit(c))] + weight[top_bit(c)];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -34,11 +63,7 @@ module abidqs_position_scale (
             last_position <= '0;
             eye_stride    <= '0;
         end else begin
-            for (int c = 0; c < 16; c++)
-                tap_position[c] <= (c[0] ? 8'(fine_per_coarse) : 8'd0)
-                                   + (c[1] ? coarse_weight[1] : 8'd0)
-                                   + (c[2] ? coarse_weight[2] : 8'd0)
-                                   + (c[3] ? coarse_weight[3] : 8'd0);
+            tap_position[15:1] <= tap_next;
             last_position <= tap_position[15] + 8'd15;
 
             // Samples about 70 ps apart at both rates, since half speed
@@ -53,7 +78,7 @@ module abidqs_position_scale (
 
     // Number of stride multiples at or below the last position, at most 64.
     // The count runs again and again by repeated addition, so a change of
-    // the settings shows within 65 cycles, well inside bias settling.
+    // the settings shows within 70 cycles, well inside bias settling.
     logic [6:0]  sample_count;
     logic [11:0] sample_reach;
     logic [11:0] next_reach;
@@ -79,31 +104,33 @@ module abidqs_position_scale (
     // Position to codes
     // ========================================================================
 
-    // The latest tap at or below the position, and the rest in fine steps
-    logic [15:1] at_or_below;
+    // The latest tap at or below the position, and the rest in fine steps.
+    // The compares are plain logic and the tap is picked by a one-hot
+    // select, so that no carry chain or priority chain is mapped in series.
+    logic [15:0] at_or_below;
+    logic [15:0] latest;
+    logic [7:0]  tap_below;
+    logic [7:0]  rest;
     logic [3:0]  coarse_next;
-    logic [8:0]  rest [16];
+    logic [3:0]  fine_next;
 
     always_comb begin
-        rest[0] = {1'b0, position};
+        at_or_below[0] = 1'b1;
+        for (int c = 1; c < 16; c++)
+            at_or_below[c] = at_least(position, tap_position[c]);
+
+        for (int c = 0; c < 16; c++)
+            latest[c] = at_or_below[c] && !(|(at_or_below >> (c + 1)));
+
+        tap_below   = '0;
+        coarse_next = '0;
         for (int c = 1; c < 16; c++) begin
-            rest[c]        = {1'b0, position} - {1'b0, tap_position[c]};
-            at_or_below[c] = !rest[c][8];
+            tap_below   = tap_below | (latest[c] ? tap_position[c] : 8'd0);
+            coarse_next = coarse_next | (latest[c] ? 4'(c) : 4'd0);
         end
 
-        coarse_next = '0;
-        for (int c = 1; c < 16; c++)
-            if (at_or_below[c]) coarse_next = 4'(c);
-    end
-
-    logic [7:0] fine_rest;
-    logic [3:0] fine_next;
-
-    always_comb begin
-        fine_rest = position;
-        for (int c = 1; c < 16; c++)
-            if (coarse_next == 4'(c)) fine_rest = rest[c][7:0];
-        fine_next = (fine_rest > 8'd15) ? 4'd15 : fine_rest[3:0];
+        rest      = position - tap_below;
+        fine_next = (rest[7:4] != 4'd0) ? 4'd15 : rest[3:0];
     end
 
     // Codes a cycle after their position
