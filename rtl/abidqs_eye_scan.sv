@@ -25,69 +25,101 @@ module abidqs_eye_scan #(
     output logic                   ui_valid
 );
 
+    // ========================================================================
+    // Runs
+    // ========================================================================
+
     // An eye is complete when it starts after the first sample and a failing
-    // sample follows it. A run still open at the last sample is dropped.
-    logic [LANES-1:0]       in_run;
-    logic [LANES-1:0][5:0]  run_start;
-    logic [LANES-1:0][1:0]  starts;
-    logic [LANES-1:0][5:0]  start_first;
-    logic [LANES-1:0][6:0]  lane_ui;
+    // sample follows it. A run still open at the last sample is dropped. A
+    // run writes its start into the slot of the next eye as it begins, so
+    // the slot holds it if the run completes.
+    logic [LANES-1:0]  in_run;
+    logic [LANES-1:0]  run_valid;
+    logic [LANES-1:0]  run_begins;
+    logic [LANES-1:0]  eye_ends;
+    logic [LANES-1:0]  list_full;
+    logic [1:0]        slot [LANES];
+    logic [6:0]        centre [LANES];
+    logic [5:0]        last_sample;
+
+    assign last_sample = sample - 6'd1;
+
+    always_comb
+        for (int l = 0; l < LANES; l++) begin
+            logic [2:0] count;
+
+            count         = eyes_count[l];
+            list_full[l]  = count[2];
+            slot[l]       = count[1:0];
+            centre[l]     = 7'(eyes_start[l][slot[l]]) + 7'(last_sample);
+            run_begins[l] = take && pass[l] && !in_run[l] && !list_full[l];
+            eye_ends[l]   = take && !pass[l] && in_run[l] && run_valid[l] && !list_full[l];
+        end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            in_run      <= '0;
-            run_start   <= '0;
-            starts      <= '0;
-            start_first <= '0;
-            lane_ui     <= '1;
-            eyes_count  <= '0;
-            for (int l = 0; l < LANES; l++)
-                for (int k = 0; k < 4; k++) begin
-                    eyes_start[l][k] <= '0;
-                    eyes_centre[l][k] <= '0;
-                end
+            in_run     <= '0;
+            run_valid  <= '0;
+            eyes_count <= '0;
         end else if (clear) begin
             in_run     <= '0;
-            starts     <= '0;
-            lane_ui    <= '1;
             eyes_count <= '0;
-            for (int l = 0; l < LANES; l++)
-                for (int k = 0; k < 4; k++) begin
-                    eyes_start[l][k] <= '0;
-                    eyes_centre[l][k] <= '0;
-                end
         end else if (take) begin
             for (int l = 0; l < LANES; l++) begin
                 in_run[l] <= pass[l];
-                if (pass[l] && !in_run[l]) begin
-                    run_start[l] <= sample;
-                    if (sample != 6'd0) begin
-                        if (starts[l] == 2'd0) start_first[l] <= sample;
-                        if (starts[l] == 2'd1) lane_ui[l]     <= {sample - start_first[l], 1'b0};
-                        if (starts[l] != 2'd3) starts[l]      <= starts[l] + 2'd1;
-                    end
-                end
-                if (!pass[l] && in_run[l] && run_start[l] != 6'd0 && eyes_count[l] != 3'd4) begin
-                    eyes_start[l][2'(eyes_count[l])] <= run_start[l];
-                    eyes_centre[l][2'(eyes_count[l])] <= 7'(run_start[l]) + 7'(sample - 6'd1);
-                    eyes_count[l]                     <= eyes_count[l] + 3'd1;
-                end
+                if (pass[l] && !in_run[l]) run_valid[l] <= (sample != 6'd0);
+                if (eye_ends[l]) eyes_count[l] <= eyes_count[l] + 3'd1;
             end
         end
     end
 
-    logic [LANES-1:0] ui_seen;
+    // ========================================================================
+    // Eye list
+    // ========================================================================
+
+    // The list has no reset, since no entry at or above a lane's count is
+    // ever used.
+    always_ff @(posedge clk)
+        for (int l = 0; l < LANES; l++)
+            for (int k = 0; k < 4; k++) begin
+                if (run_begins[l] && slot[l] == 2'(k))
+                    eyes_start[l][k] <= sample;
+                if (eye_ends[l] && slot[l] == 2'(k))
+                    eyes_centre[l][k] <= centre[l];
+            end
+
+    // ========================================================================
+    // Unit interval
+    // ========================================================================
+
+    // A lane's first two run starts are the starts of its eyes 0 and 1, since
+    // a run that does not complete is the last of the scan. The estimate is
+    // registered, a cycle after the last sample.
+    logic [LANES-1:0]       ui_seen;
+    logic [LANES-1:0][5:0]  lane_ui;
+    logic [5:0]             shortest;
 
     always_comb
-        for (int l = 0; l < LANES; l++)
-            ui_seen[l] = (starts[l] >= 2'd2);
+        for (int l = 0; l < LANES; l++) begin
+            ui_seen[l] = (eyes_count[l] >= 3'd2)
+                         || (eyes_count[l] == 3'd1 && in_run[l] && run_valid[l]);
+            lane_ui[l] = eyes_start[l][1] - eyes_start[l][0];
+        end
 
-    assign ui_valid = (ui_seen != '0);
-
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b0)) shortest_ui (
+    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) shortest_ui (
         .valid   (ui_seen),
         .value   (lane_ui),
-        .extreme (ui_estimate)
+        .extreme (shortest)
     );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ui_estimate <= '1;
+            ui_valid    <= 1'b0;
+        end else begin
+            ui_estimate <= (ui_seen != '0) ? {shortest, 1'b0} : '1;
+            ui_valid    <= (ui_seen != '0);
+        end
+    end
 
 endmodule
