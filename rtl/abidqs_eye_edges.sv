@@ -30,61 +30,120 @@ module abidqs_eye_edges #(
     output logic [8:0]             centre_spread
 );
 
-    // The position is tracked as a whole number of samples and a rest, so
-    // the comparisons with the eyes' sample edges need no product.
+    // a >= b, written as logic so that synthesis maps no carry chain
+    function automatic logic at_least(input logic [8:0] a, input logic [8:0] b);
+        logic result;
+
+        result = 1'b1;
+        for (int i = 0; i < 9; i++)
+            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
+        return result;
+    endfunction
+
+    // ========================================================================
+    // Lane round
+    // ========================================================================
+
+    // A read's result arrives at most once every 12 cycles, so after each
+    // result, and after a clear, one lane a cycle is brought up to date for
+    // the next result. The round finds, for each lane, whether the next
+    // position lies at or before its eye's start and at or after its end,
+    // and the centres of all lanes, taking a lane without a right edge yet
+    // to fail at the next position. The round before the last read of the
+    // right region thus holds the centres that the read leaves, unless a lane
+    // stays without an edge, which fails the step anyway.
+    logic [2:0]             lane;
+    logic                   round_run;
     logic [6:0]             whole;
     logic [7:0]             part;
-    logic [LANES-1:0][7:0]  edge_fail;
-    logic [LANES-1:0]       left_fail;
-    logic [LANES-1:0]       right_fail;
-    logic [7:0]             left_last;
-    logic [7:0]             right_last;
-    logic [LANES-1:0][8:0]  centre_twice;
-    logic [8:0]             centre_highest;
-    logic [8:0]             centre_lowest;
+    logic [LANES-1:0]       before_start;
+    logic [LANES-1:0]       after_end;
 
-    // The left edge is the last failing position at or before the eye's
-    // start, the right edge the first failing one at or after its end. The
-    // sums of the edges are kept one high on every lane, which leaves their
-    // spread unchanged and saves an adder.
+    logic [7:0]             lane_left;
+    logic [7:0]             lane_right;
+    logic [7:0]             lane_fail;
+    logic [8:0]             lane_centre;
+    logic                   lane_crossed;
+
+    logic [8:0]             highest_sum;
+    logic [8:0]             lowest_sum;
+    logic                   crossed_sum;
+    logic [8:0]             round_highest;
+    logic [8:0]             round_lowest;
+    logic                   round_crossed;
+
+    // The sums of the edges are kept one high on every lane, which leaves
+    // their spread unchanged and saves an adder.
     always_comb begin
-        for (int l = 0; l < LANES; l++) begin
-            left_fail[l]  = !pass[l] && ((whole < 7'(eye_start[l]))
-                                         || (whole == 7'(eye_start[l]) && part == 8'd0));
-            right_fail[l] = !pass[l] && !edge_seen[l] && (whole >= 7'(eye_end[l]));
+        lane_left    = eye_left[lane];
+        lane_right   = edge_seen[lane] ? eye_right[lane] : position - 8'd1;
+        lane_fail    = edge_seen[lane] ? eye_right[lane] + 8'd1 : position;
+        lane_centre  = {1'b0, lane_left} + {1'b0, lane_fail};
+        lane_crossed = !at_least({1'b0, lane_right}, {1'b0, lane_left});
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lane          <= '0;
+            round_run     <= 1'b0;
+            before_start  <= '0;
+            after_end     <= '0;
+            highest_sum   <= '0;
+            lowest_sum    <= '0;
+            crossed_sum   <= 1'b0;
+            round_highest <= '0;
+            round_lowest  <= '0;
+            round_crossed <= 1'b0;
+        end else if (clear || take) begin
+            lane      <= '0;
+            round_run <= 1'b1;
+        end else if (round_run) begin
+            lane <= lane + 3'd1;
+            if (lane == 3'(LANES - 1)) round_run <= 1'b0;
+
+            before_start[lane] <= !at_least({2'b0, whole}, {3'b0, eye_start[lane]})
+                                  || (whole == 7'(eye_start[lane]) && part == 8'd0);
+            after_end[lane]    <= at_least({2'b0, whole}, {3'b0, eye_end[lane]});
+
+            if (lane == 3'd0 || at_least(lane_centre, highest_sum)) highest_sum <= lane_centre;
+            if (lane == 3'd0 || at_least(lowest_sum, lane_centre))  lowest_sum  <= lane_centre;
+            crossed_sum <= (lane != 3'd0 && crossed_sum) || lane_crossed;
+
+            if (lane == 3'(LANES - 1)) begin
+                round_highest <= at_least(lane_centre, highest_sum) ? lane_centre : highest_sum;
+                round_lowest  <= at_least(lowest_sum, lane_centre) ? lane_centre : lowest_sum;
+                round_crossed <= crossed_sum || lane_crossed;
+            end
         end
     end
 
-    logic [8:0] highest_next;
-    logic [8:0] lowest_next;
+    // ========================================================================
+    // Edges
+    // ========================================================================
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(9), .LARGEST(1'b1)) highest_centre (
-        .valid   ({LANES{1'b1}}),
-        .value   (centre_twice),
-        .extreme (highest_next)
-    );
+    // The left edge is the last failing position at or before the eye's
+    // start, the right edge the first failing one at or after its end. The
+    // latest edge of all lanes is where any lane last set one.
+    logic [LANES-1:0] left_fail;
+    logic [LANES-1:0] right_fail;
+    logic [7:0]       left_last;
+    logic [7:0]       right_last;
+    logic [8:0]       centre_highest;
+    logic [8:0]       centre_lowest;
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(9), .LARGEST(1'b0)) lowest_centre (
-        .valid   ({LANES{1'b1}}),
-        .value   (centre_twice),
-        .extreme (lowest_next)
-    );
-
+    assign left_fail     = ~pass & before_start;
+    assign right_fail    = ~pass & ~edge_seen & after_end;
     assign centre_spread = centre_highest - centre_lowest;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             whole          <= '0;
             part           <= '0;
-            edge_fail      <= '0;
             edge_seen      <= '0;
             left_last      <= '0;
             right_last     <= '0;
-            eye_left       <= '0;
-            eye_right      <= '0;
             left_latest    <= '0;
             right_latest   <= '0;
-            centre_twice   <= '0;
             centre_highest <= '0;
             centre_lowest  <= '0;
             edges_complete <= 1'b0;
@@ -92,7 +151,6 @@ module abidqs_eye_edges #(
             if (clear) begin
                 whole      <= 7'(region_first);
                 part       <= '0;
-                edge_fail  <= '0;
                 edge_seen  <= '0;
                 left_last  <= '0;
                 right_last <= '0;
@@ -104,37 +162,30 @@ module abidqs_eye_edges #(
                     part <= part + 8'd1;
                 end
 
-                // The latest edge of all lanes is where any lane last set one
-                for (int l = 0; l < LANES; l++)
-                    if (!right && left_fail[l]) begin
-                        edge_fail[l] <= position;
-                        edge_seen[l] <= 1'b1;
-                    end else if (right && right_fail[l]) begin
-                        edge_fail[l]    <= position;
-                        edge_seen[l]    <= 1'b1;
-                        centre_twice[l] <= {1'b0, eye_left[l]} + {1'b0, position};
-                    end
+                if (!right) edge_seen <= edge_seen | left_fail;
+                else        edge_seen <= edge_seen | right_fail;
                 if (!right && left_fail != '0) left_last  <= position;
                 if (right && right_fail != '0) right_last <= position;
             end
 
-            if (end_left) begin
-                for (int l = 0; l < LANES; l++)
-                    eye_left[l] <= edge_fail[l] + 8'd1;
-                left_latest <= left_last + 8'd1;
-            end
+            if (end_left) left_latest <= left_last + 8'd1;
 
             if (end_right) begin
-                edges_complete <= 1'b1;
-                for (int l = 0; l < LANES; l++) begin
-                    eye_right[l] <= edge_fail[l] - 8'd1;
-                    if (edge_fail[l] - 8'd1 < eye_left[l]) edges_complete <= 1'b0;
-                end
                 right_latest   <= right_last - 8'd1;
-                centre_highest <= highest_next;
-                centre_lowest  <= lowest_next;
+                centre_highest <= round_highest;
+                centre_lowest  <= round_lowest;
+                edges_complete <= !round_crossed;
             end
         end
     end
+
+    // The edges have no reset, since the deskew step reads them only after
+    // both regions have set an edge on every lane.
+    always_ff @(posedge clk)
+        if (take)
+            for (int l = 0; l < LANES; l++) begin
+                if (!right && left_fail[l]) eye_left[l]  <= position + 8'd1;
+                if (right && right_fail[l]) eye_right[l] <= position - 8'd1;
+            end
 
 endmodule
