@@ -30,8 +30,10 @@ module abidqs_set_choice #(
     // The anchor names one lane's eye. Every lane takes its eye nearest to
     // that centre, and the set counts if all centres lie within half a UI.
     // Of those, the set whose latest centre is nearest half a UI is kept.
-    // The anchors pass through four registered stages.
+    // The anchors pass through four registered stages, the first on the
+    // start cycle itself, and the extent of the set chosen takes one more.
     logic [5:0]             anchor;
+    logic [5:0]             anchor_now;
     logic                   anchor_run;
     logic                   all_lanes;
 
@@ -57,6 +59,8 @@ module abidqs_set_choice #(
     logic [6:0]             lowest;
 
     logic [6:0]             best_score;
+    logic [LANES-1:0][1:0]  chosen;
+    logic                   chosen_last;
 
     always_comb begin
         all_lanes = 1'b1;
@@ -71,8 +75,9 @@ module abidqs_set_choice #(
     logic [2:0] anchor_lane;
     logic [1:0] anchor_eye;
 
-    assign anchor_lane = anchor[4:2];
-    assign anchor_eye  = anchor[1:0];
+    assign anchor_now  = start ? 6'd0 : anchor;
+    assign anchor_lane = anchor_now[4:2];
+    assign anchor_eye  = anchor_now[1:0];
 
     logic [LANES-1:0][1:0]  nearest_next;
     logic [LANES-1:0][6:0]  nearest_centre_next;
@@ -141,12 +146,12 @@ module abidqs_set_choice #(
             lowest         <= '0;
             best_score     <= '1;
             set_found      <= 1'b0;
+            chosen         <= '0;
+            chosen_last    <= 1'b0;
             done           <= 1'b0;
-            eye_start      <= '0;
-            eye_end        <= '0;
         end else begin
             if (start) begin
-                anchor     <= '0;
+                anchor     <= 6'd1;
                 anchor_run <= 1'b1;
                 set_found  <= 1'b0;
                 best_score <= '1;
@@ -156,9 +161,9 @@ module abidqs_set_choice #(
                 if (anchor == 6'(ANCHORS - 1)) anchor_run <= 1'b0;
             end
 
-            target_valid  <= anchor_run && !start;
+            target_valid  <= start || anchor_run;
             target_exists <= ({1'b0, anchor_eye} < eyes_count[anchor_lane]);
-            target_last   <= (anchor == 6'(ANCHORS - 1));
+            target_last   <= (anchor_now == 6'(ANCHORS - 1));
             target        <= eyes_centre[anchor_lane][anchor_eye];
 
             nearest_valid  <= target_valid;
@@ -174,17 +179,13 @@ module abidqs_set_choice #(
             highest       <= highest_next;
             lowest        <= lowest_next;
 
-            if (spread_valid) begin
-                if (set_qualifies && (!set_found || set_score < best_score)) begin
-                    set_found  <= 1'b1;
-                    best_score <= set_score;
-                    for (int l = 0; l < LANES; l++) begin
-                        eye_start[l] <= eyes_start[l][spread_chosen[l]];
-                        eye_end[l]   <= 6'(eyes_centre[l][spread_chosen[l]] - 7'(eyes_start[l][spread_chosen[l]]));
-                    end
-                end
-                if (spread_last) done <= 1'b1;
+            chosen_last <= spread_valid && spread_last;
+            if (spread_valid && set_qualifies && (!set_found || set_score < best_score)) begin
+                set_found  <= 1'b1;
+                best_score <= set_score;
+                chosen     <= spread_chosen;
             end
+            if (chosen_last) done <= 1'b1;
         end
     end
 
@@ -192,28 +193,59 @@ module abidqs_set_choice #(
     // Extent of the chosen set
     // ========================================================================
 
+    // The eyes of the set are read from the list, which holds still until
+    // the next scan. The starts' extent is registered, since the next step
+    // reads it as soon as the choice is done. The ends' extent is needed only
+    // after the left region has been read, so it is found one lane a cycle.
+    always_comb
+        for (int l = 0; l < LANES; l++) begin
+            eye_start[l] = eyes_start[l][chosen[l]];
+            eye_end[l]   = 6'(eyes_centre[l][chosen[l]] - 7'(eyes_start[l][chosen[l]]));
+        end
+
+    logic [5:0] earliest_next;
+    logic [5:0] latest_next;
+
     abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) earliest_start (
         .valid   ({LANES{1'b1}}),
         .value   (eye_start),
-        .extreme (start_earliest)
+        .extreme (earliest_next)
     );
 
     abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b1)) latest_start (
         .valid   ({LANES{1'b1}}),
         .value   (eye_start),
-        .extreme (start_latest)
+        .extreme (latest_next)
     );
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) earliest_end (
-        .valid   ({LANES{1'b1}}),
-        .value   (eye_end),
-        .extreme (end_earliest)
-    );
+    logic [2:0] end_lane;
+    logic       end_run;
+    logic [5:0] lane_end;
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b1)) latest_end (
-        .valid   ({LANES{1'b1}}),
-        .value   (eye_end),
-        .extreme (end_latest)
-    );
+    assign lane_end = eye_end[end_lane];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_earliest <= '0;
+            start_latest   <= '0;
+            end_lane       <= '0;
+            end_run        <= 1'b0;
+            end_earliest   <= '0;
+            end_latest     <= '0;
+        end else begin
+            start_earliest <= earliest_next;
+            start_latest   <= latest_next;
+
+            if (chosen_last) begin
+                end_lane <= '0;
+                end_run  <= 1'b1;
+            end else if (end_run) begin
+                end_lane <= end_lane + 3'd1;
+                if (end_lane == 3'(LANES - 1)) end_run <= 1'b0;
+                if (end_lane == 3'd0 || lane_end < end_earliest) end_earliest <= lane_end;
+                if (end_lane == 3'd0 || lane_end > end_latest)   end_latest   <= lane_end;
+            end
+        end
+    end
 
 endmodule
