@@ -298,21 +298,50 @@ boundary where the fine range exceeds the coarse step (by at least 18 ps
 at ff), so a scan in raw coarse and fine code order would read an edge in
 that band as pass, fail, fail, pass. Each sample updates the lane's eye
 list, the first sample and the centre (sum of first and last sample) of
-its first four complete runs, and, at the lane's second run start, its
-estimate of one unit interval. The set choice takes one anchor a cycle
-through four registered stages. A lane's eyes lie in scan order, so the
-nearest to the anchor is found by comparing the anchor's centre with the
-midpoints of neighbouring eyes, and a tie keeps the earlier eye as before.
-The fine regions track their position as whole samples and a rest, so the
-comparisons with the chosen eyes' sample edges need no product. The latest
-left and right edges are the positions at which any lane last set one.
+its first four complete runs. A run writes its first sample into the slot
+of the next eye as it begins, and the slot counts once a failing sample
+ends the run. A run that does not complete is the last of the scan, so a
+lane's first two run starts are the starts of its eyes 0 and 1, and the
+unit interval is taken from them and registered one cycle after the last
+sample. The list has no reset and no clear, because no slot at or above a
+lane's count is ever read.
 
-Positions convert to strobe codes in a registered converter. The eye scan
-converts the next position one step ahead of each code change, so the codes
-of every read change one cycle after the gate of the read before has
-closed, as before. The byte count of the gearbox comes from a test of each
-lane's slip, with no compare chain across the lanes, and is registered
-because the slips change only between reads.
+The set choice takes one anchor a cycle through four registered stages,
+the first on the cycle that starts it. A lane's eyes lie in scan order, so
+the nearest to the anchor is found by comparing the anchor's centre with
+the midpoints of neighbouring eyes, and a tie keeps the earlier eye as
+before. All eight lanes are compared in the same cycle. One lane a cycle
+would take 8 cycles an anchor, 256 for the 32 anchors, against the 36
+that the step's decision takes today, so the lanes are not serial. The set
+kept is held as the index of each lane's eye in the list, and the eyes'
+starts and ends are read from the list. The extent of the starts is
+registered a cycle after the last anchor, when the set is done, and the
+extent of the ends, read only after the left region, is found one lane a
+cycle.
+
+The fine regions track their position as whole samples and a rest, so the
+comparisons with the chosen eyes' sample edges need no product. A lane's
+edge is written as the read that finds it arrives. A read's result arrives
+at most once every 12 cycles, so after each result, and after each clear,
+one lane a cycle is brought up to date for the next result: whether the
+next position lies at or before the lane's eye start or at or after its
+end, and the lane's centre. A lane that has no right edge yet is taken to
+fail at the next position, so the round before the last read of the right
+region holds the centres of every lane, unless a lane is left without an
+edge, which fails the step anyway. The latest left and right edges are the
+positions at which any lane last set one.
+
+Positions convert to strobe codes in a registered converter. The position
+is compared with every tap as plain logic, the latest tap at or below it
+is picked one-hot, and the rest is one subtraction, so no carry chain or
+priority chain lies in series. The tap table is registered, each tap the
+tap below plus the weight of its top bit, and a new weight reaches tap 15
+within three cycles. The eye scan converts the next position one step
+ahead of each code change, so the codes of every read change one cycle
+after the gate of the read before has closed, as before. The byte count of
+the gearbox comes from a test of each lane's slip, with no compare chain
+across the lanes, and is registered because the slips change only between
+reads. The lane maxima and minima compare as plain logic too.
 
 The fold adds no read and no wait for a read. It adds 40 cycles of
 analysis to a training (25 at the coarse scan, 10 at trim, 4 at the eye
@@ -552,19 +581,28 @@ Module                    Cells   Largest registers
 abidqs_sequencer          4,658   codes, status, step and read pacing
 abidqs_gearbox            2,758   four byte slots of every lane
 abidqs_trim_search        2,123   windows and refine bits of every lane
-abidqs_eye_scan           2,119   eye list, 32 starts and centres
+abidqs_eye_scan           1,226   eye list, 32 starts and centres
 abidqs_coarse_scan        2,099   16-tap maps, lane runs
-abidqs_set_choice         2,032   anchor stages, chosen eyes
+abidqs_set_choice         2,095   anchor stages, chosen eyes
 abidqs_read_fifo          1,873   8 rows of 65 bits
 abidqs_deskew_search      1,832   search counts, left codes, slack
-abidqs_eye_edges          1,804   edges and edge sums of every lane
-abidqs_position_scale     1,190   tap table
+abidqs_eye_edges          1,098   edges of every lane
+abidqs_position_scale     455     tap table
 abidqs_word_align         1,082   slip search
 abidqs_measure            720     errors and transitions of every lane
 abidqs_gate               555     request history
 abidqs_regs               548     settings
 abidqs_lane_check (x 8)   3,976   PRBS7 checker, capture
 ========================= ======= ===========================================
+
+The rows of the eye scan, set choice, eye edges and position scale come
+from the same count after the changes of section 1.10 (60 CPU seconds),
+which gave 28,316 cells in all with the other rows as listed. The counts
+exclude the instances of abidqs_lane_extreme, which came to 2,082 cells
+in these four modules before those changes and to 1,003 after. With
+those changes, ``make -C rtl lint test``, the logic bench and byte_train
+on the tables of tt, ss and ff at latencies of 24 and 8 printed the same
+figures, codes and cycle counts as before them, apart from CPU time.
 
 The logic outside the analyses comes to about 12,600 cells, so the
 analyses must fall to about 2,400 cells, about as many as their flip-flops
@@ -742,6 +780,16 @@ given.
     alignment reads the lane checks' own capture, which no read changes
     while the slips are tried. Both benches pass unchanged, and the
     sky130hd count fell from 33,595 to 31,591 cells.
+23. The stock flow found the eye edges' lowest centre 26.7 ns too slow at
+    the slow corner: a tree of 9-bit compares over the lanes, each mapped
+    as a ripple of half adders, 170 cells deep. The position-to-code
+    converter, with 15 subtractions, a priority chain and a 16-way select
+    in one cycle, was among the long paths. The centres are now folded one
+    lane a cycle between reads, and the converter and the lane maxima
+    compare as plain logic, so synthesis maps no carry chain there. After
+    a generic Yosys map to two-input gates (ltp), the longest path fell
+    from 35 to 29 gates in the eye edges and from 52 to 27 in the position
+    scale. The codes and training cycles of both benches are unchanged.
 
 8 Bench on the link model
 =========================
