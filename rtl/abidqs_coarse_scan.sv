@@ -149,22 +149,42 @@ module abidqs_coarse_scan #(
     // Registers
     // ========================================================================
 
+    // Maps, lane runs and deskews have no reset, because each is written
+    // before it is read: a map by the 16 taps of its scan, a run start when
+    // its lane starts to pass, every lane's run when the common run first
+    // grows, and the deskews before the scan reports that it is done.
+    always_ff @(posedge clk) begin
+        if (product_valid)
+            align_deskew[product_lane] <= !lanes_seen[product_lane] ? 5'd0
+                                          : (scaled > 16'd31) ? 5'd31 : scaled[4:0];
+
+        if (fold_now)
+            for (int l = 0; l < LANES; l++) map[l] <= {pass[l], map[l][15:1]};
+
+        if (take && state == STATE_FOLD)
+            for (int l = 0; l < LANES; l++) begin
+                if (pass[l] && !lane_in_run[l]) lane_start[l] <= tap;
+                if (extends_best) begin
+                    run_low[l]  <= lane_in_run[l] ? lane_start[l] : tap;
+                    run_high[l] <= tap;
+                end else if (run_open[l] && pass[l]) begin
+                    run_high[l] <= tap;
+                end
+            end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state            <= STATE_DONE;
             done             <= 1'b0;
             walk_tap         <= '0;
             lane_index       <= '0;
-            for (int l = 0; l < LANES; l++) map[l] <= '0;
             lanes_seen       <= '0;
             run_start        <= '0;
             run_length       <= '0;
             best_start       <= '0;
             best_length      <= '0;
             lane_in_run      <= '0;
-            lane_start       <= '0;
-            run_low          <= '0;
-            run_high         <= '0;
             run_open         <= '0;
             shortest         <= '0;
             centre           <= '0;
@@ -178,7 +198,6 @@ module abidqs_coarse_scan #(
             difference_valid <= 1'b0;
             product_valid    <= 1'b0;
             align_position   <= '0;
-            align_deskew     <= '0;
         end else begin
 
             // Common run
@@ -195,23 +214,15 @@ module abidqs_coarse_scan #(
                 end
             end
 
-            if (fold_now)
-                for (int l = 0; l < LANES; l++) map[l] <= {pass[l], map[l][15:1]};
-
-            // Lane maps and runs
+            // Lane flags
             if (take && state == STATE_FOLD) begin
                 for (int l = 0; l < LANES; l++) begin
                     lanes_seen[l]  <= lanes_seen[l] | pass[l];
                     lane_in_run[l] <= pass[l];
-                    if (pass[l] && !lane_in_run[l]) lane_start[l] <= tap;
-                    if (extends_best) begin
-                        run_low[l]  <= lane_in_run[l] ? lane_start[l] : tap;
-                        run_high[l] <= tap;
+                    if (extends_best)
                         run_open[l] <= 1'b1;
-                    end else if (run_open[l]) begin
-                        if (pass[l]) run_high[l] <= tap;
-                        else         run_open[l] <= 1'b0;
-                    end
+                    else if (run_open[l] && !pass[l])
+                        run_open[l] <= 1'b0;
                 end
             end
 
@@ -226,9 +237,6 @@ module abidqs_coarse_scan #(
             product_lane     <= difference_lane;
             product_valid    <= difference_valid;
 
-            if (product_valid)
-                align_deskew[product_lane] <= !lanes_seen[product_lane] ? 5'd0
-                                              : (scaled > 16'd31) ? 5'd31 : scaled[4:0];
 
             if (issuing) begin
                 lane_index <= lane_index + 3'd1;

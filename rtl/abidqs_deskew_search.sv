@@ -98,18 +98,26 @@ module abidqs_deskew_search #(
     // Registers
     // ========================================================================
 
+    // The left counts and half slacks have no reset, because both are
+    // written before the right search ends, and no code reads them before.
+    always_ff @(posedge clk) begin
+        if (end_left)
+            for (int l = 0; l < LANES; l++)
+                left_count[l] <= search_count[l] | 5'(search_count[l] == 5'd0);
+        if (slack_busy && product_bit == 4'd7)
+            half_slack[lane_index] <= (rounded > 15'd31) ? 5'd31 : 5'(rounded);
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             search_bit   <= '0;
             search_count <= '0;
-            left_count   <= '0;
             slack_busy   <= 1'b0;
             lane_index   <= '0;
             product_bit  <= '0;
             width        <= '0;
             excess       <= '0;
             slack        <= '0;
-            half_slack   <= '0;
         end else begin
             if (start) begin
                 search_bit   <= 3'd4;
@@ -123,10 +131,6 @@ module abidqs_deskew_search #(
                 for (int l = 0; l < LANES; l++)
                     if (pass[l] == left)
                         search_count[l] <= search_count[l] | 5'(6'd1 << search_bit);
-
-            if (end_left)
-                for (int l = 0; l < LANES; l++)
-                    left_count[l] <= search_count[l] | 5'(search_count[l] == 5'd0);
 
             // Half the slack saturates at 31, past any code it can decide
             if (start && left) begin
@@ -146,7 +150,6 @@ module abidqs_deskew_search #(
                         slack <= slack + (15'(excess) << product_bit[2:0]);
                     product_bit <= product_bit + 4'd1;
                 end else begin
-                    half_slack[lane_index] <= (rounded > 15'd31) ? 5'd31 : 5'(rounded);
                     lane_index  <= lane_index + 3'd1;
                     product_bit <= 4'd9;
                     if (lane_index == 3'(LANES - 1)) slack_busy <= 1'b0;

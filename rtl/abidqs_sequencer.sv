@@ -563,6 +563,41 @@ module abidqs_sequencer #(
     // Sequencer
     // ========================================================================
 
+    // Positions, codes and spans that a step forms for a later one have no
+    // reset, because each is written before it is read. Some are written
+    // again in a step that then retries or fails, which does no harm.
+    always_ff @(posedge clk) begin
+        if (step == STEP_COARSE && phase == 4'd2 && coarse_done) begin
+            if (common_found && seen_count == 4'(LANES)) begin
+                trim_position      <= align_position;
+                trim_position_late <= align_position + 8'(fine_per_coarse);
+            end else begin
+                trim_position      <= tap_position[fallback_tap];
+                trim_position_late <= tap_position[fallback_tap] + 8'(fine_per_coarse);
+            end
+        end
+        if (step == STEP_COARSE && phase == 4'd4) begin
+            trim_coarse <= convert_coarse;
+            trim_fine   <= convert_fine;
+        end
+        if (step == STEP_COARSE && phase >= 4'd5) begin
+            trim_coarse_late <= convert_coarse;
+            trim_fine_late   <= convert_fine;
+        end
+
+        if (step == STEP_EYE && phase == 4'd2) ui_half_samples <= ui_estimate;
+        if (step == STEP_EYE && phase == 4'd3) ui_fine <= stride_product >> 1;
+        if (step == STEP_EYE && (phase == 4'd5 || phase == 4'd9)) begin
+            region_start <= 8'(stride_product);
+            region_span  <= 11'(region_last - region_first) * 11'(stride) + 11'd1;
+        end
+        if (step == STEP_EYE && phase >= 4'd13) begin
+            strobe_right  <= right_guarded;
+            strobe_centre <= 8'((9'(left_latest) + 9'(right_latest)) >> 1);
+            search_span   <= right_guarded - left_guarded;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step               <= STEP_SETTLE;
@@ -594,23 +629,10 @@ module abidqs_sequencer #(
             best_lanes         <= '0;
             best_code          <= '0;
             best_tap           <= '0;
-            trim_position      <= '0;
-            trim_position_late <= '0;
-            trim_coarse        <= '0;
-            trim_fine          <= '0;
-            trim_coarse_late   <= '0;
-            trim_fine_late     <= '0;
             trim_aligned       <= 1'b0;
             side               <= 1'b0;
-            ui_half_samples    <= '0;
-            ui_fine            <= '0;
             region_first       <= '0;
             region_last        <= '0;
-            region_start       <= '0;
-            region_span        <= '0;
-            search_span        <= '0;
-            strobe_right       <= '0;
-            strobe_centre      <= '0;
             strobe_position    <= '0;
             strobe_coarse      <= '0;
             strobe_fine        <= '0;
@@ -831,8 +853,6 @@ module abidqs_sequencer #(
                         end
                         if (common_found && seen_count == 4'(LANES)) begin
                             scan_used          <= scan_trial;
-                            trim_position      <= align_position;
-                            trim_position_late <= align_position + 8'(fine_per_coarse);
                             trim_aligned       <= 1'b1;
                             lane_fail          <= '0;
                             phase              <= 4'd3;
@@ -848,8 +868,6 @@ module abidqs_sequencer #(
                             // that trim reports the others.
                             scan_used <= (common_found && seen_count > best_lanes) ? scan_trial : best_code;
                             // No alignment for a scan that failed some lanes
-                            trim_position      <= tap_position[fallback_tap];
-                            trim_position_late <= tap_position[fallback_tap] + 8'(fine_per_coarse);
                             trim_aligned       <= 1'b0;
                             lane_fail          <= ~lanes_seen;
                             phase              <= 4'd3;
@@ -864,14 +882,8 @@ module abidqs_sequencer #(
                     // Strobe codes of the trim reads, at the lane's centre
                     // and a coarse step later
                     4'd3: phase <= 4'd4;
-                    4'd4: begin
-                        trim_coarse <= convert_coarse;
-                        trim_fine   <= convert_fine;
-                        phase       <= 4'd5;
-                    end
+                    4'd4: phase <= 4'd5;
                     default: begin
-                        trim_coarse_late <= convert_coarse;
-                        trim_fine_late   <= convert_fine;
                         step             <= STEP_TRIM;
                         phase            <= '0;
                         step_timer       <= '0;
@@ -942,14 +954,8 @@ module abidqs_sequencer #(
                         phase          <= 4'd1;
                     end
                     4'd1: if (!batch_run) phase <= 4'd2;
-                    4'd2: begin
-                        ui_half_samples <= ui_estimate;
-                        phase           <= 4'd3;
-                    end
-                    4'd3: begin
-                        ui_fine <= stride_product >> 1;
-                        if (set_done) phase <= 4'd4;
-                    end
+                    4'd2: phase <= 4'd3;
+                    4'd3: if (set_done) phase <= 4'd4;
                     4'd4: begin
                         if (!set_found) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
@@ -967,11 +973,7 @@ module abidqs_sequencer #(
                             phase        <= 4'd5;
                         end
                     end
-                    4'd5, 4'd9: begin
-                        region_start <= 8'(stride_product);
-                        region_span  <= 11'(region_last - region_first) * 11'(stride) + 11'd1;
-                        phase        <= phase + 4'd1;
-                    end
+                    4'd5, 4'd9: phase <= phase + 4'd1;
                     4'd6, 4'd10: begin
                         // Fine region, one read a fine step
                         apply_position  <= region_start;
@@ -1019,10 +1021,7 @@ module abidqs_sequencer #(
                             train_fail <= 1'b1;
                             step       <= STEP_FAIL;
                         end else begin
-                            strobe_right    <= right_guarded;
-                            strobe_centre   <= 8'((9'(left_latest) + 9'(right_latest)) >> 1);
                             strobe_position <= left_guarded;
-                            search_span     <= right_guarded - left_guarded;
                             step            <= STEP_DESKEW;
                             phase           <= '0;
                             step_timer      <= '0;

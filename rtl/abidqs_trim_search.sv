@@ -118,14 +118,39 @@ module abidqs_trim_search #(
     // Registers
     // ========================================================================
 
+    // The first results, edges and refine bits have no reset. Each is
+    // written before it is read: the edges where a code has passed, and
+    // the refine bits at the end of the coarse sweep.
+    always_ff @(posedge clk) begin
+        if (take_coarse && !coarse_index[0]) first_pass <= pass;
+
+        if (take_coarse && coarse_index[0])
+            for (int l = 0; l < LANES; l++) begin
+                if (first_pass[l] || pass[l]) high_step[l] <= coarse_index[4:1];
+                if (first_pass[l] && pass[l] && !any_both[l])
+                    low_step[l] <= coarse_index[4:1];
+                else if ((first_pass[l] || pass[l]) && !any_either[l])
+                    low_step[l] <= coarse_index[4:1];
+            end
+
+        if (end_coarse)
+            for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
+
+        // Codes below the window must pass both reads, above it either
+        if (take_refine)
+            for (int l = 0; l < LANES; l++)
+                if (!refine_index[0])
+                    refine_map[l][refine_code] <= pass[l] && !refine_below[l];
+                else if (refine_code < 3'd3)
+                    refine_map[l][refine_code] <= refine_map[l][refine_code] && pass[l];
+                else
+                    refine_map[l][refine_code] <= refine_map[l][refine_code] || pass[l];
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            first_pass    <= '0;
             any_either    <= '0;
             any_both      <= '0;
-            low_step      <= '0;
-            high_step     <= '0;
-            for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
             rise_high     <= '0;
             rise_low      <= '0;
             fail_rise     <= '0;
@@ -150,37 +175,12 @@ module abidqs_trim_search #(
                 any_both   <= '0;
             end
 
-            // First read of a code, then the second
-            if (take_coarse)
+            // Second read of a code
+            if (take_coarse && coarse_index[0])
                 for (int l = 0; l < LANES; l++) begin
-                    if (!coarse_index[0]) begin
-                        first_pass[l] <= pass[l];
-                    end else begin
-                        if (first_pass[l] || pass[l]) begin
-                            high_step[l]  <= coarse_index[4:1];
-                            any_either[l] <= 1'b1;
-                        end
-                        if (first_pass[l] && pass[l] && !any_both[l]) begin
-                            low_step[l] <= coarse_index[4:1];
-                            any_both[l] <= 1'b1;
-                        end else if ((first_pass[l] || pass[l]) && !any_either[l]) begin
-                            low_step[l] <= coarse_index[4:1];
-                        end
-                    end
+                    if (first_pass[l] || pass[l]) any_either[l] <= 1'b1;
+                    if (first_pass[l] && pass[l]) any_both[l] <= 1'b1;
                 end
-
-            if (end_coarse)
-                for (int l = 0; l < LANES; l++) refine_map[l] <= '0;
-
-            // Codes below the window must pass both reads, above it either
-            if (take_refine)
-                for (int l = 0; l < LANES; l++)
-                    if (!refine_index[0])
-                        refine_map[l][refine_code] <= pass[l] && !refine_below[l];
-                    else if (refine_code < 3'd3)
-                        refine_map[l][refine_code] <= refine_map[l][refine_code] && pass[l];
-                    else
-                        refine_map[l][refine_code] <= refine_map[l][refine_code] || pass[l];
 
             if (end_side)
                 for (int l = 0; l < LANES; l++) begin

@@ -315,6 +315,15 @@ multiplier by the eye-scan stride (at most 16 fine steps, five bits) forms
 the half UI while the set choice runs and the start of each fine region.
 The step timer is 12 bits, because every time-out is below 4,096 cycles.
 
+Registers that are always written before they are read have no reset: the
+coarse maps, lane runs and alignment deskews, the trim search's first
+results, coarse edges and refine bits, the deskew search's left counts and
+half slacks, and the positions, codes and spans that the sequencer forms
+for a later step. They map to enable flip-flops without a reset, one cell
+each in place of a flip-flop and a multiplexer. The sequencer writes some
+of them again in a step that then retries or fails, which does no harm,
+because the next use follows a new write.
+
 The eye scan reads its samples in rising order of the position scale
 (section 1.7), in which a position converts to the latest tap at or below
 it and at most 15 fine steps more. The line's delay falls back at a coarse
@@ -619,20 +628,20 @@ The sequencer, the coarse scan, the trim search and the deskew search were
 then narrowed as section 1.10 describes, with no change to any read, code
 or cycle. The same sky130hd count (Yosys with read_slang and
 ``--keep-hierarchy``, synth, dfflibmap and abc on the tt Liberty) gave the
-figures below, at a total of 29,604 cells.
+figures below, at a total of 28,963 cells.
 
 ========================= ======= =======
 Module                    Before  After
 ========================= ======= =======
-abidqs_sequencer          4,658   3,870
-abidqs_coarse_scan        2,099   1,890
-abidqs_trim_search        2,123   1,664
-abidqs_deskew_search      1,832   1,355
+abidqs_sequencer          4,658   3,772
+abidqs_coarse_scan        2,099   1,655
+abidqs_trim_search        2,123   1,527
+abidqs_deskew_search      1,832   1,224
 ========================= ======= =======
 
-The four come to 8,779 cells, against about 4,500 needed for the budget,
-so the budget is still not met. Their 1,343 flip-flops and their
-enables are most of what is left. The per-lane trial codes of the trim
+The four come to 8,178 cells, against about 4,500 needed for the budget,
+so the budget is still not met. Their flip-flops and enables are most of
+what is left. The per-lane trial codes of the trim
 step cost about 400 cells of the sequencer (a run with them removed), and
 the slack of the deskew search about 880 (a run without it).
 
@@ -643,8 +652,10 @@ line for line (27 cases passed, ``failures = 0``, ``trim_fail_reported =
 and ff and latencies 24 and 8 (full rate, lane skews of the lane bench),
 and its output matched the build before the cuts in every line but the
 CPU time, with 3,565, 3,567, 3,577, 3,579, 3,625 and 3,699 training cycles.
-The two logic faults of the trim search were applied to a copy of the
-tree. The wider window gave ``failures = 5`` and the failure judged by
+A copy of the logic in which every register without a reset started from
+an arbitrary pattern (Verilog initial values in the Verilated model) gave
+the same byte_train output and the same logic-bench output. The two logic
+faults of the trim search were applied to a copy of the tree. The wider window gave ``failures = 5`` and the failure judged by
 the edges gave ``trim_fail_reported = 0``, so both are still caught.
 
 7 Design changes
