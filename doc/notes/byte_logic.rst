@@ -272,16 +272,16 @@ and the analyses are modules of their own (section 5).
 
 The coarse scan stores each lane's 16-tap map and folds the byte's common
 run as the taps arrive. The taps arrive in order, so each map is a shift
-register with no write decode. A tap counts only when all eight lanes pass it
-(one AND of the registered pass bits), and the longest common run is kept
+register with no write decode. A tap counts only when all eight lanes pass
+it (one AND of the registered pass bits), and the longest common run is kept
 as its start and length. When the longest run grows, every lane latches
 the start of its own current run, and its end follows while the lane keeps
 passing, which gives each lane's run around the common tap without a
 search. Each lane keeps an "any pass" bit. When a lane never passed, the
 scan walks its 16 taps once more after the last result, shifting the maps
 on and reading their bit 0, and counts a tap common when every lane that
-passed somewhere passes it, which is the rule
-of section 1.6 for the retries and for carrying on with some lanes. The
+passed somewhere passes it, which is the rule of section 1.6 for the
+retries and for carrying on with some lanes. The
 shortest run is then taken, and the lane centres are formed one lane a
 cycle from the shared tap table, first for the latest centre and then for
 the deskew of each lane.
@@ -641,9 +641,10 @@ abidqs_deskew_search      1,832   1,224
 
 The four come to 8,178 cells, against about 4,500 needed for the budget,
 so the budget is still not met. Their flip-flops and enables are most of
-what is left. The per-lane trial codes of the trim
-step cost about 400 cells of the sequencer (a run with them removed), and
-the slack of the deskew search about 880 (a run without it).
+what is left. The per-lane trial codes of the trim step cost about 400
+cells of the sequencer (a run with them removed), and the slack of the
+deskew search about 880 (a run without it). The 40 cycles of section 1.10
+are not won back.
 
 Before and after each change, ``make -C rtl lint test`` passed with
 ``reset_unknowns = 0``, and ``bench/logic.py`` printed the same output
@@ -652,11 +653,15 @@ line for line (27 cases passed, ``failures = 0``, ``trim_fail_reported =
 and ff and latencies 24 and 8 (full rate, lane skews of the lane bench),
 and its output matched the build before the cuts in every line but the
 CPU time, with 3,565, 3,567, 3,577, 3,579, 3,625 and 3,699 training cycles.
-A copy of the logic in which every register without a reset started from
-an arbitrary pattern (Verilog initial values in the Verilated model) gave
-the same byte_train output and the same logic-bench output. The two logic
-faults of the trim search were applied to a copy of the tree. The wider window gave ``failures = 5`` and the failure judged by
-the edges gave ``trim_fail_reported = 0``, so both are still caught.
+byte_train refused these tables at half speed (a UI of 1,250 ps), so half
+speed was covered by the logic bench's half-speed case only. A copy of the
+logic in which every register without a reset started from an arbitrary
+pattern (Verilog initial values in the Verilated model) gave the same
+byte_train output and the same logic-bench output. The two logic faults of
+the trim search were applied to a copy of the tree. The wider window gave
+``failures = 5`` and the failure judged by the edges gave
+``trim_fail_reported = 0``, so both are still caught. ``make -C rtl synth``
+reported no latch and 32,882 generic cells.
 
 7 Design changes
 ================
