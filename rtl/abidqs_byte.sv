@@ -43,6 +43,7 @@ module abidqs_byte #(
     // ========================================================================
 
     logic                   rst_n_sync;
+    logic                   rst_n_fall;
     logic                   quiet;
     logic                   apply;
     logic                   deadline;
@@ -110,22 +111,30 @@ module abidqs_byte #(
         .rst_n_sync (rst_n_sync)
     );
 
+    // Release for the gate's falling-edge registers
+    abidqs_reset_sync #(.FALLING_EDGE(1'b1)) reset_sync_fall (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .rst_n_sync (rst_n_fall)
+    );
+
     // ========================================================================
     // Gate and read timing
     // ========================================================================
 
     abidqs_gate gate (
-        .clk      (clk),
-        .rst_n    (rst_n_sync),
-        .read_req (read_req),
-        .position (gate_position),
-        .gate_en  (gate_en),
-        .rx_rst   (rx_rst),
-        .div_rst  (div_rst),
-        .quiet    (quiet),
-        .apply    (apply),
-        .deadline (deadline),
-        .settled  (settled)
+        .clk        (clk),
+        .rst_n      (rst_n_sync),
+        .rst_n_fall (rst_n_fall),
+        .read_req   (read_req),
+        .position   (gate_position),
+        .gate_en    (gate_en),
+        .rx_rst     (rx_rst),
+        .div_rst    (div_rst),
+        .quiet      (quiet),
+        .apply      (apply),
+        .deadline   (deadline),
+        .settled    (settled)
     );
 
     // ========================================================================

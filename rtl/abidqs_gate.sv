@@ -8,6 +8,7 @@ module abidqs_gate #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       rst_n_fall,
     input  logic       read_req,
     input  logic [5:0] position,
     output logic       gate_en,
@@ -75,17 +76,22 @@ module abidqs_gate #(
         end
     end
 
+    // The falling-edge registers take a reset released on the falling edge.
+    // The main reset tree reaches thousands of flops and cannot meet half a
+    // cycle, and both registers hold their reset values until a read is
+    // requested, so the release order does not matter.
+
     // window_b retimed to the falling edge opens and closes half a cycle
     // after window_a's grid, so the gate moves in steps of half a cycle.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) gate_b <= 1'b0;
+    always_ff @(negedge clk or negedge rst_n_fall) begin
+        if (!rst_n_fall) gate_b <= 1'b0;
         else        gate_b <= window_b;
     end
 
     // quiet rises half a cycle after the gate has closed and falls no later
     // than the gate opens, also between reads twelve cycles apart.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) quiet <= 1'b1;
+    always_ff @(negedge clk or negedge rst_n_fall) begin
+        if (!rst_n_fall) quiet <= 1'b1;
         else        quiet <= !(window_a || window_b || gate_b);
     end
 

@@ -30,6 +30,11 @@ module abidqs_lane_check #(
     logic [15:0] misses;
     logic [6:0]  edge_total;
     logic [6:0]  miss_total;
+    logic [4:0]  edge_count;
+    logic [4:0]  miss_count;
+    logic [6:0]  edge_sum;
+    logic [6:0]  miss_sum;
+    logic        full;
 
     // ------------------------------------------------------------------------
     // PRBS7 steps, x^7 + x^6 + 1
@@ -52,6 +57,17 @@ module abidqs_lane_check #(
     endfunction
 
     // ------------------------------------------------------------------------
+    // Local copy of the check mode
+    // ------------------------------------------------------------------------
+
+    // full_check is decoded from the step far away in the sequencer. It only
+    // changes between reads, so a local register adds nothing but a cycle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) full <= 1'b0;
+        else        full <= full_check;
+    end
+
+    // ------------------------------------------------------------------------
     // Transitions
     // ------------------------------------------------------------------------
 
@@ -72,7 +88,7 @@ module abidqs_lane_check #(
     // word 1 is checked by the same 16-bit step as the words after it. The
     // seed bits then match by construction and count no error.
     always_comb begin
-        seed  = full_check ? prbs_back({word[0], word[1], word[2], word[3],
+        seed  = full ? prbs_back({word[0], word[1], word[2], word[3],
                                         word[4], word[5], word[6]}, 7)
                            : prbs_back({word[8], word[9], word[10], word[11],
                                         word[12], word[13], word[14]}, 15);
@@ -85,8 +101,8 @@ module abidqs_lane_check #(
 
         case (word_index)
             3'd0:    check_mask = 16'h0000;
-            3'd1:    check_mask = full_check ? 16'hFFFF : 16'h8000;
-            3'd7:    check_mask = full_check ? 16'hFFFF : 16'h00FF;
+            3'd1:    check_mask = full ? 16'hFFFF : 16'h8000;
+            3'd7:    check_mask = full ? 16'hFFFF : 16'h00FF;
             default: check_mask = 16'hFFFF;
         endcase
 
@@ -107,28 +123,42 @@ module abidqs_lane_check #(
         return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
 
-    // A read brings at most 128 bits, so both counts stay below 128 and
-    // need neither an eighth bit nor saturation.
+    // A word's popcounts are registered and added to the totals in the next
+    // cycle. The counts are the totals plus that last popcount, so they are
+    // complete in the cycle after each word as before. A read brings at most
+    // 128 bits, so the counts stay below 128 and need neither an eighth bit
+    // nor saturation.
+    assign edge_sum = edge_total + 7'(edge_count);
+    assign miss_sum = miss_total + 7'(miss_count);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edge_count <= '0;
+            miss_count <= '0;
+            edge_total <= '0;
+            miss_total <= '0;
+        end else begin
+            edge_count <= (word_valid && !read_start) ? popcount(edges)  : 5'd0;
+            miss_count <= (word_valid && !read_start) ? popcount(misses) : 5'd0;
+            edge_total <= read_start ? 7'd0 : edge_sum;
+            miss_total <= read_start ? 7'd0 : miss_sum;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             words      <= '0;
-            edge_total <= '0;
-            miss_total <= '0;
             marker_ok  <= 1'b0;
             capture    <= '0;
             last_bit   <= 1'b0;
             generator  <= '0;
         end else if (read_start) begin
             words      <= '0;
-            edge_total <= '0;
-            miss_total <= '0;
             marker_ok  <= 1'b0;
             last_bit   <= 1'b0;
             generator  <= '0;
         end else if (word_valid) begin
             words      <= words + 4'd1;
-            edge_total <= edge_total + 7'(popcount(edges));
-            miss_total <= miss_total + 7'(popcount(misses));
             last_bit   <= word[15];
             generator  <= generator_next;
             if (word_index == 3'd0) begin
@@ -140,7 +170,7 @@ module abidqs_lane_check #(
         end
     end
 
-    assign transitions = {1'b0, edge_total};
-    assign errors      = {1'b0, miss_total};
+    assign transitions = {1'b0, edge_sum};
+    assign errors      = {1'b0, miss_sum};
 
 endmodule

@@ -43,6 +43,7 @@ module abidqs_measure #(
     logic       latch;
     logic [7:0] deadline_lag;
     logic       take_counts;
+    logic       marker_needed;
 
     assign pending      = (issued != latched);
     assign deadline_lag = deadlines - latched;
@@ -63,6 +64,7 @@ module abidqs_measure #(
             deadlines          <= '0;
             active             <= 1'b0;
             last_word_done     <= 1'b0;
+            marker_needed      <= 1'b0;
             result_valid       <= 1'b0;
             result_pass        <= '0;
             result_bytes       <= '0;
@@ -70,6 +72,10 @@ module abidqs_measure #(
             result_transitions <= '0;
         end else begin
             last_word_done <= word_valid && (word_index == 3'd7);
+
+            // marker_check is decoded in the sequencer and changes only
+            // between reads, so it is taken through a local register.
+            marker_needed  <= marker_check;
             result_valid   <= latch;
 
             if (read_issue) issued    <= issued + 8'd1;
@@ -86,7 +92,7 @@ module abidqs_measure #(
                                       && (words[l] == 4'd8)
                                       && (transitions[l] >= MIN_TRANSITIONS)
                                       && (errors[l] == 8'd0)
-                                      && (marker_ok[l] || !marker_check);
+                                      && (marker_ok[l] || !marker_needed);
                 end
             end
 

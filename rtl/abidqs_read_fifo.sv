@@ -27,6 +27,8 @@ module abidqs_read_fifo #(
 
     logic [WIDTH:0]        memory [DEPTH];
     logic                  first;
+    logic [DEPTH-1:0]      row_state;
+    logic [DEPTH-1:0]      write_row;
     logic [DEPTH_LOG2:0]   write_binary;
     logic [DEPTH_LOG2:0]   write_gray;
     logic [DEPTH_LOG2:0]   write_gray_sync;
@@ -46,19 +48,28 @@ module abidqs_read_fifo #(
         else       first <= 1'b0;
     end
 
+    // A one-hot row pointer enables the rows, so no address decode sits
+    // between the pointer and the row flops within the wclk cycle. Row 0's
+    // bit is held inverted, so the pointer resets to all zeros like the
+    // binary pointer and needs no set flop.
+    assign write_row = row_state ^ DEPTH'(1);
+
     always_ff @(negedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
             for (int i = 0; i < DEPTH; i++) memory[i] <= '0;
         end else begin
-            memory[write_binary[DEPTH_LOG2-1:0]] <= {first, q};
+            for (int i = 0; i < DEPTH; i++)
+                if (write_row[i]) memory[i] <= {first, q};
         end
     end
 
     always_ff @(negedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
+            row_state    <= '0;
             write_binary <= '0;
             write_gray   <= '0;
         end else begin
+            row_state    <= {write_row[DEPTH-2:0], write_row[DEPTH-1]} ^ DEPTH'(1);
             write_binary <= write_binary + 1'b1;
             write_gray   <= (write_binary + 1'b1) ^ ((write_binary + 1'b1) >> 1);
         end
