@@ -51,7 +51,8 @@ module abidqs_eye_edges #(
     // and the centres of all lanes, taking a lane without a right edge yet
     // to fail at the next position. The round before the last read of the
     // right region thus holds the centres that the read leaves, unless a lane
-    // stays without an edge, which fails the step anyway.
+    // stays without an edge, which fails the step anyway. The round after
+    // that read finds the same centres, so the result holds still.
     logic [2:0]             lane;
     logic                   round_run;
     logic [6:0]             whole;
@@ -128,12 +129,11 @@ module abidqs_eye_edges #(
     logic [LANES-1:0] right_fail;
     logic [7:0]       left_last;
     logic [7:0]       right_last;
-    logic [8:0]       centre_highest;
-    logic [8:0]       centre_lowest;
 
     assign left_fail     = ~pass & before_start;
     assign right_fail    = ~pass & ~edge_seen & after_end;
-    assign centre_spread = centre_highest - centre_lowest;
+    assign centre_spread  = round_highest - round_lowest;
+    assign edges_complete = !round_crossed;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -144,9 +144,6 @@ module abidqs_eye_edges #(
             right_last     <= '0;
             left_latest    <= '0;
             right_latest   <= '0;
-            centre_highest <= '0;
-            centre_lowest  <= '0;
-            edges_complete <= 1'b0;
         end else begin
             if (clear) begin
                 whole      <= 7'(region_first);
@@ -170,12 +167,7 @@ module abidqs_eye_edges #(
 
             if (end_left) left_latest <= left_last + 8'd1;
 
-            if (end_right) begin
-                right_latest   <= right_last - 8'd1;
-                centre_highest <= round_highest;
-                centre_lowest  <= round_lowest;
-                edges_complete <= !round_crossed;
-            end
+            if (end_right) right_latest <= right_last - 8'd1;
         end
     end
 

@@ -27,6 +27,16 @@ module abidqs_set_choice #(
 
     localparam int ANCHORS = 4 * LANES;
 
+    // a >= b, written as logic so that synthesis maps no carry chain
+    function automatic logic at_least(input logic [6:0] a, input logic [6:0] b);
+        logic result;
+
+        result = 1'b1;
+        for (int i = 0; i < 7; i++)
+            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
+        return result;
+    endfunction
+
     // The anchor names one lane's eye. Every lane takes its eye nearest to
     // that centre, and the set counts if all centres lie within half a UI.
     // Of those, the set whose latest centre is nearest half a UI is kept.
@@ -84,15 +94,20 @@ module abidqs_set_choice #(
 
     // A lane's eyes lie in scan order, so their distances to the target fall
     // and then rise. The nearest is the count of neighbour pairs whose
-    // midpoint lies below the target, and a tie keeps the earlier eye.
+    // midpoint lies below the target, and a tie keeps the earlier eye. The
+    // pairs below the target are always the first ones, so the count is
+    // read from them as a thermometer code.
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
             logic [2:0] closer;
 
-            for (int k = 0; k < 3; k++)
-                closer[k] = (3'(k + 1) < eyes_count[l])
-                            && (8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1]) < {target, 1'b0});
-            nearest_next[l]        = closer[2] ? 2'd3 : closer[1] ? 2'd2 : closer[0] ? 2'd1 : 2'd0;
+            for (int k = 0; k < 3; k++) begin
+                logic [6:0] midpoint;
+
+                midpoint  = 7'((8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1])) >> 1);
+                closer[k] = (3'(k + 1) < eyes_count[l]) && !at_least(midpoint, target);
+            end
+            nearest_next[l]        = {closer[1], closer[0] ^ closer[1] ^ closer[2]};
             nearest_centre_next[l] = eyes_centre[l][nearest_next[l]];
         end
     end
