@@ -37,6 +37,31 @@ module abidqs_set_choice #(
         return result;
     endfunction
 
+    // Largest and smallest over the lanes. One compare orders each pair of
+    // lanes, and the pairs' larger and smaller values then go through a
+    // tree each, which saves a compare a pair against two separate trees.
+    localparam int PAIRS = LANES / 2;
+
+    function automatic logic [13:0] lane_range(input logic [LANES-1:0][6:0] value);
+        logic [6:0] high [PAIRS];
+        logic [6:0] low [PAIRS];
+
+        for (int i = 0; i < PAIRS; i++)
+            if (at_least(value[2*i], value[2*i+1])) begin
+                high[i] = value[2*i];
+                low[i]  = value[2*i+1];
+            end else begin
+                high[i] = value[2*i+1];
+                low[i]  = value[2*i];
+            end
+        for (int step = 1; step < PAIRS; step = step * 2)
+            for (int i = 0; i + step < PAIRS; i = i + 2 * step) begin
+                if (!at_least(high[i], high[i+step])) high[i] = high[i+step];
+                if (at_least(low[i], low[i+step]))   low[i]  = low[i+step];
+            end
+        return {high[0], low[0]};
+    endfunction
+
     // The anchor names one lane's eye. Every lane takes its eye nearest to
     // that centre, and the set counts if all centres lie within half a UI.
     // Of those, the set whose latest centre is nearest half a UI is kept.
@@ -115,17 +140,7 @@ module abidqs_set_choice #(
     logic [6:0] highest_next;
     logic [6:0] lowest_next;
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b1)) highest_centre (
-        .valid   ({LANES{1'b1}}),
-        .value   (nearest_centre),
-        .extreme (highest_next)
-    );
-
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b0)) lowest_centre (
-        .valid   ({LANES{1'b1}}),
-        .value   (nearest_centre),
-        .extreme (lowest_next)
-    );
+    assign {highest_next, lowest_next} = lane_range(nearest_centre);
 
     logic       set_qualifies;
     logic [6:0] set_score;
@@ -221,17 +236,21 @@ module abidqs_set_choice #(
     logic [5:0] earliest_next;
     logic [5:0] latest_next;
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) earliest_start (
-        .valid   ({LANES{1'b1}}),
-        .value   (eye_start),
-        .extreme (earliest_next)
-    );
+    // The starts are widened to the centres' width, so the top bit of
+    // their extent is always zero.
+    logic [LANES-1:0][6:0] eye_start_wide;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [6:0]            earliest_wide;
+    logic [6:0]            latest_wide;
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b1)) latest_start (
-        .valid   ({LANES{1'b1}}),
-        .value   (eye_start),
-        .extreme (latest_next)
-    );
+    always_comb
+        for (int l = 0; l < LANES; l++)
+            eye_start_wide[l] = 7'(eye_start[l]);
+
+    assign {latest_wide, earliest_wide} = lane_range(eye_start_wide);
+    assign earliest_next = 6'(earliest_wide);
+    assign latest_next   = 6'(latest_wide);
 
     logic [2:0] end_lane;
     logic       end_run;
