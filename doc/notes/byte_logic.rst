@@ -317,7 +317,10 @@ kept is held as the index of each lane's eye in the list, and the eyes'
 starts and ends are read from the list. The extent of the starts is
 registered a cycle after the last anchor, when the set is done, and the
 extent of the ends, read only after the left region, is found one lane a
-cycle.
+cycle. The largest and smallest centre of a set, and the extent of the
+starts, order each pair of lanes with one compare and take the pairs'
+larger and smaller values through a tree each, and the compares are plain
+logic.
 
 The fine regions track their position as whole samples and a rest, so the
 comparisons with the chosen eyes' sample edges need no product. A lane's
@@ -583,10 +586,10 @@ abidqs_gearbox            2,758   four byte slots of every lane
 abidqs_trim_search        2,123   windows and refine bits of every lane
 abidqs_eye_scan           1,226   eye list, 32 starts and centres
 abidqs_coarse_scan        2,099   16-tap maps, lane runs
-abidqs_set_choice         2,095   anchor stages, chosen eyes
+abidqs_set_choice         2,550   anchor stages, chosen eyes
 abidqs_read_fifo          1,873   8 rows of 65 bits
 abidqs_deskew_search      1,832   search counts, left codes, slack
-abidqs_eye_edges          1,098   edges of every lane
+abidqs_eye_edges          1,019   edges of every lane
 abidqs_position_scale     455     tap table
 abidqs_word_align         1,082   slip search
 abidqs_measure            720     errors and transitions of every lane
@@ -597,9 +600,11 @@ abidqs_lane_check (x 8)   3,976   PRBS7 checker, capture
 
 The rows of the eye scan, set choice, eye edges and position scale come
 from the same count after the changes of section 1.10 (60 CPU seconds),
-which gave 28,316 cells in all with the other rows as listed. The counts
+which gave 27,706 cells in all with the other rows as listed. The counts
 exclude the instances of abidqs_lane_extreme, which came to 2,082 cells
-in these four modules before those changes and to 1,003 after. With
+in these four modules before those changes and to 190 after. The set
+choice finds its largest and smallest values itself, within its own count.
+With
 those changes, ``make -C rtl lint test``, the logic bench and byte_train
 on the tables of tt, ss and ff at latencies of 24 and 8 printed the same
 figures, codes and cycle counts as before them, apart from CPU time.
