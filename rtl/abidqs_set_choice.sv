@@ -83,7 +83,6 @@ module abidqs_set_choice #(
     logic                   nearest_exists;
     logic                   nearest_last;
     logic [LANES-1:0][1:0]  nearest;
-    logic [LANES-1:0][6:0]  nearest_centre;
 
     // Stage 3: spread of the set
     logic                   spread_valid;
@@ -115,7 +114,6 @@ module abidqs_set_choice #(
     assign anchor_eye  = anchor_now[1:0];
 
     logic [LANES-1:0][1:0]  nearest_next;
-    logic [LANES-1:0][6:0]  nearest_centre_next;
 
     // A lane's eyes lie in scan order, so their distances to the target fall
     // and then rise. The nearest is the count of neighbour pairs whose
@@ -132,13 +130,19 @@ module abidqs_set_choice #(
                 midpoint  = 7'((8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1])) >> 1);
                 closer[k] = (3'(k + 1) < eyes_count[l]) && !at_least(midpoint, target);
             end
-            nearest_next[l]        = {closer[1], closer[0] ^ closer[1] ^ closer[2]};
-            nearest_centre_next[l] = eyes_centre[l][nearest_next[l]];
+            nearest_next[l] = {closer[1], closer[0] ^ closer[1] ^ closer[2]};
         end
     end
 
     logic [6:0] highest_next;
     logic [6:0] lowest_next;
+
+    // The centres are read from the list again with the registered choice
+    logic [LANES-1:0][6:0] nearest_centre;
+
+    always_comb
+        for (int l = 0; l < LANES; l++)
+            nearest_centre[l] = eyes_centre[l][nearest[l]];
 
     assign {highest_next, lowest_next} = lane_range(nearest_centre);
 
@@ -167,7 +171,6 @@ module abidqs_set_choice #(
             nearest_exists <= 1'b0;
             nearest_last   <= 1'b0;
             nearest        <= '0;
-            nearest_centre <= '0;
             spread_valid   <= 1'b0;
             spread_exists  <= 1'b0;
             spread_last    <= 1'b0;
@@ -200,7 +203,6 @@ module abidqs_set_choice #(
             nearest_exists <= target_exists;
             nearest_last   <= target_last;
             nearest        <= nearest_next;
-            nearest_centre <= nearest_centre_next;
 
             spread_valid  <= nearest_valid;
             spread_exists <= nearest_exists;
