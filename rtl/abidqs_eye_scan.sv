@@ -32,7 +32,8 @@ module abidqs_eye_scan #(
     // An eye is complete when it starts after the first sample and a failing
     // sample follows it. A run still open at the last sample is dropped. A
     // run writes its start into the slot of the next eye as it begins, so
-    // the slot holds it if the run completes.
+    // the slot holds it if the run completes. A copy of the start, kept for
+    // the centre's adder, saves a slot select on every lane.
     logic [LANES-1:0]  in_run;
     logic [LANES-1:0]  run_valid;
     logic [LANES-1:0]  run_begins;
@@ -40,6 +41,7 @@ module abidqs_eye_scan #(
     logic [LANES-1:0]  list_full;
     logic [1:0]        slot [LANES];
     logic [6:0]        centre [LANES];
+    logic [5:0]        run_start [LANES];
     logic [5:0]        last_sample;
 
     assign last_sample = sample - 6'd1;
@@ -51,7 +53,7 @@ module abidqs_eye_scan #(
             count         = eyes_count[l];
             list_full[l]  = count[2];
             slot[l]       = count[1:0];
-            centre[l]     = 7'(eyes_start[l][slot[l]]) + 7'(last_sample);
+            centre[l]     = 7'(run_start[l]) + 7'(last_sample);
             run_begins[l] = take && pass[l] && !in_run[l] && !list_full[l];
             eye_ends[l]   = take && !pass[l] && in_run[l] && run_valid[l] && !list_full[l];
         end
@@ -80,13 +82,15 @@ module abidqs_eye_scan #(
     // The list has no reset, since no entry at or above a lane's count is
     // ever used.
     always_ff @(posedge clk)
-        for (int l = 0; l < LANES; l++)
+        for (int l = 0; l < LANES; l++) begin
+            if (run_begins[l]) run_start[l] <= sample;
             for (int k = 0; k < 4; k++) begin
                 if (run_begins[l] && slot[l] == 2'(k))
                     eyes_start[l][k] <= sample;
                 if (eye_ends[l] && slot[l] == 2'(k))
                     eyes_centre[l][k] <= centre[l];
             end
+        end
 
     // ========================================================================
     // Unit interval
