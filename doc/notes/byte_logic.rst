@@ -584,7 +584,7 @@ Module                    Cells   Largest registers
 abidqs_sequencer          4,658   codes, status, step and read pacing
 abidqs_gearbox            2,758   four byte slots of every lane
 abidqs_trim_search        2,123   windows and refine bits of every lane
-abidqs_eye_scan           1,219   eye list, 32 starts and centres
+abidqs_eye_scan           1,038   eye list, 32 starts and centres
 abidqs_coarse_scan        2,099   16-tap maps, lane runs
 abidqs_set_choice         2,360   anchor stages, chosen eyes
 abidqs_read_fifo          1,873   8 rows of 65 bits
@@ -600,7 +600,7 @@ abidqs_lane_check (x 8)   3,976   PRBS7 checker, capture
 
 The rows of the eye scan, set choice, eye edges and position scale come
 from the same count after the changes of section 1.10 (60 CPU seconds),
-which gave 27,687 cells in all with the other rows as listed. The counts
+which gave 27,380 cells in all with the other rows as listed. The counts
 exclude the instances of abidqs_lane_extreme, which came to 2,082 cells
 in these four modules before those changes and to 190 after. The set
 choice finds its largest and smallest values itself, within its own count.
