@@ -604,10 +604,10 @@ which gave 27,380 cells in all with the other rows as listed. The counts
 exclude the instances of abidqs_lane_extreme, which came to 2,082 cells
 in these four modules before those changes and to 190 after. The set
 choice finds its largest and smallest values itself, within its own count.
-With
-those changes, ``make -C rtl lint test``, the logic bench and byte_train
-on the tables of tt, ss and ff at latencies of 24 and 8 printed the same
-figures, codes and cycle counts as before them, apart from CPU time.
+With those changes, ``make -C rtl lint test``, the logic bench and
+byte_train on the tables of tt, ss and ff at latencies of 24 and 8 printed
+the same figures, codes and cycle counts as before them, apart from CPU
+time.
 
 The logic outside the analyses comes to about 12,600 cells, so the
 analyses must fall to about 2,400 cells, about as many as their flip-flops
