@@ -27,6 +27,41 @@ module abidqs_set_choice #(
 
     localparam int ANCHORS = 4 * LANES;
 
+    // a >= b, written as logic so that synthesis maps no carry chain
+    function automatic logic at_least(input logic [6:0] a, input logic [6:0] b);
+        logic result;
+
+        result = 1'b1;
+        for (int i = 0; i < 7; i++)
+            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
+        return result;
+    endfunction
+
+    // Largest and smallest over the lanes. One compare orders each pair of
+    // lanes, and the pairs' larger and smaller values then go through a
+    // tree each, which saves a compare a pair against two separate trees.
+    localparam int PAIRS = LANES / 2;
+
+    function automatic logic [13:0] lane_range(input logic [LANES-1:0][6:0] value);
+        logic [6:0] high [PAIRS];
+        logic [6:0] low [PAIRS];
+
+        for (int i = 0; i < PAIRS; i++)
+            if (at_least(value[2*i], value[2*i+1])) begin
+                high[i] = value[2*i];
+                low[i]  = value[2*i+1];
+            end else begin
+                high[i] = value[2*i+1];
+                low[i]  = value[2*i];
+            end
+        for (int step = 1; step < PAIRS; step = step * 2)
+            for (int i = 0; i + step < PAIRS; i = i + 2 * step) begin
+                if (!at_least(high[i], high[i+step])) high[i] = high[i+step];
+                if (at_least(low[i], low[i+step]))   low[i]  = low[i+step];
+            end
+        return {high[0], low[0]};
+    endfunction
+
     // The anchor names one lane's eye. Every lane takes its eye nearest to
     // that centre, and the set counts if all centres lie within half a UI.
     // Of those, the set whose latest centre is nearest half a UI is kept.
@@ -48,7 +83,6 @@ module abidqs_set_choice #(
     logic                   nearest_exists;
     logic                   nearest_last;
     logic [LANES-1:0][1:0]  nearest;
-    logic [LANES-1:0][6:0]  nearest_centre;
 
     // Stage 3: spread of the set
     logic                   spread_valid;
@@ -80,37 +114,37 @@ module abidqs_set_choice #(
     assign anchor_eye  = anchor_now[1:0];
 
     logic [LANES-1:0][1:0]  nearest_next;
-    logic [LANES-1:0][6:0]  nearest_centre_next;
 
     // A lane's eyes lie in scan order, so their distances to the target fall
     // and then rise. The nearest is the count of neighbour pairs whose
-    // midpoint lies below the target, and a tie keeps the earlier eye.
+    // midpoint lies below the target, and a tie keeps the earlier eye. The
+    // pairs below the target are always the first ones, so the count is
+    // read from them as a thermometer code.
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
             logic [2:0] closer;
 
-            for (int k = 0; k < 3; k++)
-                closer[k] = (3'(k + 1) < eyes_count[l])
-                            && (8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1]) < {target, 1'b0});
-            nearest_next[l]        = closer[2] ? 2'd3 : closer[1] ? 2'd2 : closer[0] ? 2'd1 : 2'd0;
-            nearest_centre_next[l] = eyes_centre[l][nearest_next[l]];
+            for (int k = 0; k < 3; k++) begin
+                logic [6:0] midpoint;
+
+                midpoint  = 7'((8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1])) >> 1);
+                closer[k] = (3'(k + 1) < eyes_count[l]) && !at_least(midpoint, target);
+            end
+            nearest_next[l] = {closer[1], closer[0] ^ closer[1] ^ closer[2]};
         end
     end
 
     logic [6:0] highest_next;
     logic [6:0] lowest_next;
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b1)) highest_centre (
-        .valid   ({LANES{1'b1}}),
-        .value   (nearest_centre),
-        .extreme (highest_next)
-    );
+    // The centres are read from the list again with the registered choice
+    logic [LANES-1:0][6:0] nearest_centre;
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(7), .LARGEST(1'b0)) lowest_centre (
-        .valid   ({LANES{1'b1}}),
-        .value   (nearest_centre),
-        .extreme (lowest_next)
-    );
+    always_comb
+        for (int l = 0; l < LANES; l++)
+            nearest_centre[l] = eyes_centre[l][nearest[l]];
+
+    assign {highest_next, lowest_next} = lane_range(nearest_centre);
 
     logic       set_qualifies;
     logic [6:0] set_score;
@@ -137,7 +171,6 @@ module abidqs_set_choice #(
             nearest_exists <= 1'b0;
             nearest_last   <= 1'b0;
             nearest        <= '0;
-            nearest_centre <= '0;
             spread_valid   <= 1'b0;
             spread_exists  <= 1'b0;
             spread_last    <= 1'b0;
@@ -170,7 +203,6 @@ module abidqs_set_choice #(
             nearest_exists <= target_exists;
             nearest_last   <= target_last;
             nearest        <= nearest_next;
-            nearest_centre <= nearest_centre_next;
 
             spread_valid  <= nearest_valid;
             spread_exists <= nearest_exists;
@@ -206,17 +238,21 @@ module abidqs_set_choice #(
     logic [5:0] earliest_next;
     logic [5:0] latest_next;
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) earliest_start (
-        .valid   ({LANES{1'b1}}),
-        .value   (eye_start),
-        .extreme (earliest_next)
-    );
+    // The starts are widened to the centres' width, so the top bit of
+    // their extent is always zero.
+    logic [LANES-1:0][6:0] eye_start_wide;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [6:0]            earliest_wide;
+    logic [6:0]            latest_wide;
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b1)) latest_start (
-        .valid   ({LANES{1'b1}}),
-        .value   (eye_start),
-        .extreme (latest_next)
-    );
+    always_comb
+        for (int l = 0; l < LANES; l++)
+            eye_start_wide[l] = 7'(eye_start[l]);
+
+    assign {latest_wide, earliest_wide} = lane_range(eye_start_wide);
+    assign earliest_next = 6'(earliest_wide);
+    assign latest_next   = 6'(latest_wide);
 
     logic [2:0] end_lane;
     logic       end_run;
