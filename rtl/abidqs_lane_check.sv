@@ -22,8 +22,9 @@ module abidqs_lane_check #(
     logic        last_bit;
     logic [6:0]  generator;
     logic [6:0]  generator_next;
-    logic [6:0]  seed;
-    logic [6:0]  state;
+    logic [15:0] from_generator;
+    logic [15:0] seeded_full;
+    logic [15:0] seeded_scan;
     logic [15:0] expected;
     logic [15:0] check_mask;
     logic [15:0] edges;
@@ -55,6 +56,42 @@ module abidqs_lane_check #(
         end
         return bits;
     endfunction
+
+    // Both steps are linear, so each expected bit is one XOR of a fixed set
+    // of generator or word bits. The sets are found at elaboration, which
+    // keeps the XOR trees balanced instead of chained step by step.
+    function automatic logic [16*7-1:0] state_masks();
+        logic [16*7-1:0] masks;
+        logic [15:0]      bits;
+        for (int b = 0; b < 7; b++) begin
+            bits = prbs_bits(7'(1) << b);
+            for (int i = 0; i < 16; i++) masks[7*i + b] = bits[i];
+        end
+        return masks;
+    endfunction
+
+    // The seed takes word bits 6 to 0 in full checks and 14 to 8 in scans,
+    // the lowest word bit as the oldest state bit.
+    function automatic logic [16*16-1:0] word_masks(input bit full_mode);
+        logic [16*16-1:0] masks;
+        logic [15:0]       bits;
+        masks = '0;
+        for (int b = 0; b < 16; b++) begin
+            if (full_mode && b < 7)
+                bits = prbs_bits(prbs_back(7'(1) << (6 - b), 7));
+            else if (!full_mode && b >= 8 && b < 15)
+                bits = prbs_bits(prbs_back(7'(1) << (14 - b), 15));
+            else
+                bits = '0;
+            for (int i = 0; i < 16; i++) masks[16*i + b] = bits[i];
+        end
+        return masks;
+    endfunction
+
+    // Mask of expected bit i at [7i+6:7i] and [16i+15:16i]
+    localparam logic [16*7-1:0]  STATE_MASK = state_masks();
+    localparam logic [16*16-1:0] FULL_MASK  = word_masks(1'b1);
+    localparam logic [16*16-1:0] SCAN_MASK  = word_masks(1'b0);
 
     // ------------------------------------------------------------------------
     // Local copy of the check mode
@@ -88,13 +125,15 @@ module abidqs_lane_check #(
     // word 1 is checked by the same 16-bit step as the words after it. The
     // seed bits then match by construction and count no error.
     always_comb begin
-        seed  = full ? prbs_back({word[0], word[1], word[2], word[3],
-                                        word[4], word[5], word[6]}, 7)
-                           : prbs_back({word[8], word[9], word[10], word[11],
-                                        word[12], word[13], word[14]}, 15);
-        state = (word_index == 3'd1) ? seed : generator;
+        for (int i = 0; i < 16; i++) begin
+            from_generator[i] = ^(generator & STATE_MASK[7*i +: 7]);
+            seeded_full[i]    = ^(word & FULL_MASK[16*i +: 16]);
+            seeded_scan[i]    = ^(word & SCAN_MASK[16*i +: 16]);
+        end
 
-        expected       = prbs_bits(state);
+        if (word_index == 3'd1) expected = full ? seeded_full : seeded_scan;
+        else                    expected = from_generator;
+
         generator_next = (word_index == 3'd0) ? generator
                                               : {expected[9], expected[10], expected[11], expected[12],
                                                  expected[13], expected[14], expected[15]};
