@@ -25,7 +25,10 @@ dq_deser loads a word on the rising edge of wclk, and the logic takes q on
 the falling edge, 2.5 ns later at full rate. The capture register is the row
 of an 8-entry FIFO (64 data bits and a first-byte flag), so every falling
 edge of wclk writes one byte of each lane, including the last edge before
-the gate closes. The logic clock side reads up to two entries a cycle. The
+the gate closes. A one-hot row pointer enables the row to be written, so
+no address decode lies between the write pointer and the 520 row flops. Row
+0's bit of the pointer is held inverted, so the pointer resets to all
+zeros. The logic clock side reads up to two entries a cycle. The
 even and odd rows form two banks with one read port each, so the head comes
 from one bank, the entry after it from the other, and a swap puts them in
 order.
@@ -86,7 +89,13 @@ Gate training finds the latest position at which a read brings all 17
 bytes. It starts at position 56 and steps down by three until a read passes,
 then tries the next two positions upward, and opens the gate two grid steps
 before the latest pass. This puts the opening five to nine strobe cycles
-before the first toggle. The latency register is set to (h - 3) / 2 from
+before the first toggle.
+
+The falling-edge registers (gate_b and quiet) are reset by a synchroniser
+of their own, which releases on the falling edge of clk. The main reset
+tree reaches about 4,000 flops and cannot meet the half cycle to a falling
+edge. Both registers hold their reset values until the first read request,
+so the order of the two releases has no effect. The latency register is set to (h - 3) / 2 from
 the latest pass h, which equals L for a flight time of up to about 4 ns
 from the memory's clock edge to the pad.
 
@@ -103,10 +112,16 @@ eight bits. After word alignment it seeds from bits 16 to 22, compares bits
 
 The checker runs the seven seed bits back to the generator state before
 word 1, so word 1 and the words after it share one 16-bit PRBS7 step and the
-seed bits compare equal by construction. A read brings at most 128 bits, so
+seed bits compare equal by construction. Both runs are linear, so every expected
+bit is one XOR of a fixed set of generator bits, or of word bits for word
+1, and the sets are found at elaboration. A read brings at most 128 bits, so
 the transition and error counts are 7 bits wide, read back with a zero
-eighth bit, and never saturate. Both counts add a balanced popcount of the
-word.
+eighth bit, and never saturate. The balanced popcounts of each word are
+registered, and the counts are the running totals plus the last
+registered popcount, so a count is complete in the cycle after its word as
+before. Each lane check and the measurement keep a registered copy of the
+check mode (full_check, marker_check), which the sequencer decodes from its
+step and changes only between reads.
 
 A read's result is taken at its eighth word, at the first byte of the next
 read, or at a deadline 7.5 cycles after its gate closes when it brought no
@@ -296,6 +311,9 @@ FIFO rows                        wclk, clk      read only where the synchronised
 quiet                            clk, wclk      asynchronous set of the
                                                 first-byte flag
 rst_n                            pin, clk       abidqs_reset_sync
+rst_n                            pin, clk fall  abidqs_reset_sync released on
+                                                the falling edge, gate_b and
+                                                quiet only
 rst_n                            pin, wclk      direct, wclk is stopped while
                                                 rst_n changes
 ================================ ============== ==============================
@@ -629,6 +647,25 @@ given.
     went from 21 to 22 sixty-fourths (0.33 to 0.34 of the narrower window),
     which puts such a lane one code higher. The trim bench applies the same
     rule with the same value.
+18. After clock tree synthesis in the stock flow, at the slow corner,
+    four groups of paths failed: the sequencer's step decode to the lane
+    checks' error counts (-17.95 ns), through five repeaters across the die
+    and a ripple of six full adders; the FIFO rows to the gearbox slots
+    (-8.29 ns against the 10 ns storage bound); the reset release to the
+    gate's falling-edge quiet register (-4.83 ns recovery, half a cycle for
+    a tree of about 4,000 flops); and the FIFO write pointer's row decode
+    to the row flops (-2.24 ns in one wclk period). The check mode is now
+    registered in every lane check and in the measurement, the word
+    popcounts are registered before they are added, the falling-edge
+    registers have their own release (section 1.3), the rows are enabled
+    by a one-hot pointer (section 1.1), and each expected PRBS7 bit is one
+    balanced XOR instead of a chain of 16 generator steps. The codes and training
+    cycles of byte_train are unchanged.
+19. The first one-hot row pointer reset to row 0 set and failed eight of
+    nine byte bench cases in gate training. In the bench rst_n starts low,
+    so the write-side reset sees no edge while wclk is stopped, and
+    Verilator starts the pointer at zero, which enables no row. The pointer
+    now stores row 0's bit inverted, so zero is its reset state.
 
 8 Bench on the link model
 =========================
