@@ -113,6 +113,23 @@ module abidqs_set_choice #(
     assign anchor_lane = anchor_now[4:2];
     assign anchor_eye  = anchor_now[1:0];
 
+    // The anchor's lane, then its eye
+    logic [6:0] anchor_row [4];
+    logic [6:0] anchor_centre;
+    logic [2:0] anchor_count;
+
+    always_comb begin
+        for (int k = 0; k < 4; k++) begin
+            anchor_row[k] = '0;
+            for (int l = 0; l < LANES; l++)
+                anchor_row[k] = anchor_row[k] | ((anchor_lane == 3'(l)) ? eyes_centre[l][k] : 7'd0);
+        end
+        anchor_count = '0;
+        for (int l = 0; l < LANES; l++)
+            anchor_count = anchor_count | ((anchor_lane == 3'(l)) ? eyes_count[l] : 3'd0);
+        anchor_centre = anchor_row[anchor_eye];
+    end
+
     logic [LANES-1:0][1:0]  nearest_next;
 
     // A lane's eyes lie in scan order, so their distances to the target fall
@@ -195,9 +212,9 @@ module abidqs_set_choice #(
             end
 
             target_valid  <= start || anchor_run;
-            target_exists <= ({1'b0, anchor_eye} < eyes_count[anchor_lane]);
+            target_exists <= ({1'b0, anchor_eye} < anchor_count);
             target_last   <= (anchor_now == 6'(ANCHORS - 1));
-            target        <= eyes_centre[anchor_lane][anchor_eye];
+            target        <= anchor_centre;
 
             nearest_valid  <= target_valid;
             nearest_exists <= target_exists;
