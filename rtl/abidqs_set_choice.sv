@@ -71,6 +71,8 @@ module abidqs_set_choice #(
     logic [5:0]             anchor_now;
     logic                   anchor_run;
     logic                   all_lanes;
+    logic [2:0]             end_lane;
+    logic                   end_run;
 
     // Stage 1: the anchor's centre
     logic                   target_valid;
@@ -109,7 +111,10 @@ module abidqs_set_choice #(
     logic [2:0] anchor_lane;
     logic [1:0] anchor_eye;
 
-    assign anchor_now  = start ? 6'd0 : anchor;
+    // After the last anchor the same select reads the chosen eyes' centres
+    assign anchor_now  = start   ? 6'd0
+                       : end_run ? {1'b0, end_lane, chosen[end_lane]}
+                       : anchor;
     assign anchor_lane = anchor_now[4:2];
     assign anchor_eye  = anchor_now[1:0];
 
@@ -244,13 +249,12 @@ module abidqs_set_choice #(
 
     // The eyes of the set are read from the list, which holds still until
     // the next scan. The starts' extent is registered, since the next step
-    // reads it as soon as the choice is done. The ends' extent is needed only
-    // after the left region has been read, so it is found one lane a cycle.
+    // reads it as soon as the choice is done. The ends are needed only after
+    // the left region has been read, so they and their extent are found one
+    // lane a cycle through the anchor's select. The ends have no reset.
     always_comb
-        for (int l = 0; l < LANES; l++) begin
+        for (int l = 0; l < LANES; l++)
             eye_start[l] = eyes_start[l][chosen[l]];
-            eye_end[l]   = 6'(eyes_centre[l][chosen[l]] - 7'(eyes_start[l][chosen[l]]));
-        end
 
     logic [5:0] earliest_next;
     logic [5:0] latest_next;
@@ -271,11 +275,12 @@ module abidqs_set_choice #(
     assign earliest_next = 6'(earliest_wide);
     assign latest_next   = 6'(latest_wide);
 
-    logic [2:0] end_lane;
-    logic       end_run;
     logic [5:0] lane_end;
 
-    assign lane_end = eye_end[end_lane];
+    assign lane_end = 6'(anchor_centre - 7'(eye_start[end_lane]));
+
+    always_ff @(posedge clk)
+        if (end_run) eye_end[end_lane] <= lane_end;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
