@@ -314,10 +314,10 @@ before. All eight lanes are compared in the same cycle. One lane a cycle
 would take 8 cycles an anchor, 256 for the 32 anchors, against the 36
 that the step's decision takes today, so the lanes are not serial. The set
 kept is held as the index of each lane's eye in the list, and the eyes'
-starts and ends are read from the list. The extent of the starts is
-registered a cycle after the last anchor, when the set is done, and the
-extent of the ends, read only after the left region, is found one lane a
-cycle. The largest and smallest centre of a set, and the extent of the
+starts are read from the list. The extent of the starts is registered a
+cycle after the last anchor, when the set is done. The ends and their
+extent, read only after the left region, are formed one lane a cycle
+through the anchor's select. The largest and smallest centre of a set, and the extent of the
 starts, order each pair of lanes with one compare and take the pairs'
 larger and smaller values through a tree each, and the compares are plain
 logic.
@@ -586,11 +586,11 @@ abidqs_gearbox            2,758   four byte slots of every lane
 abidqs_trim_search        2,123   windows and refine bits of every lane
 abidqs_eye_scan           1,038   eye list, 32 starts and centres
 abidqs_coarse_scan        2,099   16-tap maps, lane runs
-abidqs_set_choice         2,360   anchor stages, chosen eyes
+abidqs_set_choice         2,112   anchor stages, chosen eyes
 abidqs_read_fifo          1,873   8 rows of 65 bits
 abidqs_deskew_search      1,832   search counts, left codes, slack
 abidqs_eye_edges          1,019   edges of every lane
-abidqs_position_scale     441     tap table
+abidqs_position_scale     455     tap table
 abidqs_word_align         1,082   slip search
 abidqs_measure            720     errors and transitions of every lane
 abidqs_gate               555     request history
@@ -600,7 +600,7 @@ abidqs_lane_check (x 8)   3,976   PRBS7 checker, capture
 
 The rows of the eye scan, set choice, eye edges and position scale come
 from the same count after the changes of section 1.10 (60 CPU seconds),
-which gave 27,380 cells in all with the other rows as listed. The counts
+which gave 27,257 cells in all with the other rows as listed. The counts
 exclude the instances of abidqs_lane_extreme, which came to 2,082 cells
 in these four modules before those changes and to 190 after. The set
 choice finds its largest and smallest values itself, within its own count.
