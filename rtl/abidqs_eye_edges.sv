@@ -65,6 +65,10 @@ module abidqs_eye_edges #(
     logic [7:0]             lane_fail;
     logic [8:0]             lane_centre;
     logic                   lane_crossed;
+    logic [7:0]             lane_right_edge;
+    logic                   lane_seen;
+    logic [5:0]             lane_start;
+    logic [5:0]             lane_end;
 
     logic [8:0]             highest_sum;
     logic [8:0]             lowest_sum;
@@ -73,12 +77,25 @@ module abidqs_eye_edges #(
     logic [8:0]             round_lowest;
     logic                   round_crossed;
 
-    // The sums of the edges are kept one high on every lane, which leaves
-    // their spread unchanged and saves an adder.
+    // The lane in hand is selected as an AND-OR of the lanes. The sums of
+    // the edges are kept one high on every lane, which leaves their spread
+    // unchanged and saves an adder.
     always_comb begin
-        lane_left    = eye_left[lane];
-        lane_right   = edge_seen[lane] ? eye_right[lane] : position - 8'd1;
-        lane_fail    = edge_seen[lane] ? eye_right[lane] + 8'd1 : position;
+        lane_left       = '0;
+        lane_right_edge = '0;
+        lane_seen       = 1'b0;
+        lane_start      = '0;
+        lane_end        = '0;
+        for (int l = 0; l < LANES; l++)
+            if (lane == 3'(l)) begin
+                lane_left       = lane_left | eye_left[l];
+                lane_right_edge = lane_right_edge | eye_right[l];
+                lane_seen       = lane_seen | edge_seen[l];
+                lane_start      = lane_start | eye_start[l];
+                lane_end        = lane_end | eye_end[l];
+            end
+        lane_right   = lane_seen ? lane_right_edge : position - 8'd1;
+        lane_fail    = lane_seen ? lane_right_edge + 8'd1 : position;
         lane_centre  = {1'b0, lane_left} + {1'b0, lane_fail};
         lane_crossed = !at_least({1'b0, lane_right}, {1'b0, lane_left});
     end
@@ -102,9 +119,9 @@ module abidqs_eye_edges #(
             lane <= lane + 3'd1;
             if (lane == 3'(LANES - 1)) round_run <= 1'b0;
 
-            before_start[lane] <= !at_least({2'b0, whole}, {3'b0, eye_start[lane]})
-                                  || (whole == 7'(eye_start[lane]) && part == 8'd0);
-            after_end[lane]    <= at_least({2'b0, whole}, {3'b0, eye_end[lane]});
+            before_start[lane] <= !at_least({2'b0, whole}, {3'b0, lane_start})
+                                  || (whole == 7'(lane_start) && part == 8'd0);
+            after_end[lane]    <= at_least({2'b0, whole}, {3'b0, lane_end});
 
             if (lane == 3'd0 || at_least(lane_centre, highest_sum)) highest_sum <= lane_centre;
             if (lane == 3'd0 || at_least(lowest_sum, lane_centre))  lowest_sum  <= lane_centre;
