@@ -589,7 +589,7 @@ abidqs_coarse_scan        2,099   16-tap maps, lane runs
 abidqs_set_choice         2,112   anchor stages, chosen eyes
 abidqs_read_fifo          1,873   8 rows of 65 bits
 abidqs_deskew_search      1,832   search counts, left codes, slack
-abidqs_eye_edges          1,019   edges of every lane
+abidqs_eye_edges          955     edges of every lane
 abidqs_position_scale     455     tap table
 abidqs_word_align         1,082   slip search
 abidqs_measure            720     errors and transitions of every lane
@@ -600,7 +600,7 @@ abidqs_lane_check (x 8)   3,976   PRBS7 checker, capture
 
 The rows of the eye scan, set choice, eye edges and position scale come
 from the same count after the changes of section 1.10 (60 CPU seconds),
-which gave 27,257 cells in all with the other rows as listed. The counts
+which gave 27,052 cells in all with the other rows as listed. The counts
 exclude the instances of abidqs_lane_extreme, which came to 2,082 cells
 in these four modules before those changes and to 190 after. The set
 choice finds its largest and smallest values itself, within its own count.
