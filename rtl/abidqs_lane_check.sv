@@ -22,9 +22,9 @@ module abidqs_lane_check #(
     logic        last_bit;
     logic [6:0]  generator;
     logic [6:0]  generator_next;
-    logic [15:0] from_generator;
-    logic [15:0] seeded_full;
-    logic [15:0] seeded_scan;
+    logic [6:0]  seed_full;
+    logic [6:0]  seed_scan;
+    logic [6:0]  state;
     logic [15:0] expected;
     logic [15:0] check_mask;
     logic [15:0] edges;
@@ -57,12 +57,12 @@ module abidqs_lane_check #(
         return bits;
     endfunction
 
-    // Both steps are linear, so each expected bit is one XOR of a fixed set
-    // of generator or word bits. The sets are found at elaboration, which
-    // keeps the XOR trees balanced instead of chained step by step.
+    // Both steps are linear, so every seed and expected bit is one XOR of a
+    // fixed set of word or state bits. The sets are found at elaboration,
+    // which keeps the XOR trees balanced instead of chained step by step.
     function automatic logic [16*7-1:0] state_masks();
         logic [16*7-1:0] masks;
-        logic [15:0]      bits;
+        logic [15:0]     bits;
         for (int b = 0; b < 7; b++) begin
             bits = prbs_bits(7'(1) << b);
             for (int i = 0; i < 16; i++) masks[7*i + b] = bits[i];
@@ -72,26 +72,26 @@ module abidqs_lane_check #(
 
     // The seed takes word bits 6 to 0 in full checks and 14 to 8 in scans,
     // the lowest word bit as the oldest state bit.
-    function automatic logic [16*16-1:0] word_masks(input bit full_mode);
-        logic [16*16-1:0] masks;
-        logic [15:0]       bits;
+    function automatic logic [7*16-1:0] seed_masks(input bit full_mode);
+        logic [7*16-1:0] masks;
+        logic [6:0]      bits;
         masks = '0;
         for (int b = 0; b < 16; b++) begin
             if (full_mode && b < 7)
-                bits = prbs_bits(prbs_back(7'(1) << (6 - b), 7));
+                bits = prbs_back(7'(1) << (6 - b), 7);
             else if (!full_mode && b >= 8 && b < 15)
-                bits = prbs_bits(prbs_back(7'(1) << (14 - b), 15));
+                bits = prbs_back(7'(1) << (14 - b), 15);
             else
                 bits = '0;
-            for (int i = 0; i < 16; i++) masks[16*i + b] = bits[i];
+            for (int j = 0; j < 7; j++) masks[16*j + b] = bits[j];
         end
         return masks;
     endfunction
 
-    // Mask of expected bit i at [7i+6:7i] and [16i+15:16i]
-    localparam logic [16*7-1:0]  STATE_MASK = state_masks();
-    localparam logic [16*16-1:0] FULL_MASK  = word_masks(1'b1);
-    localparam logic [16*16-1:0] SCAN_MASK  = word_masks(1'b0);
+    // Mask of state bit j at [16j+15:16j], of expected bit i at [7i+6:7i]
+    localparam logic [7*16-1:0] FULL_SEED_MASK = seed_masks(1'b1);
+    localparam logic [7*16-1:0] SCAN_SEED_MASK = seed_masks(1'b0);
+    localparam logic [16*7-1:0] STATE_MASK     = state_masks();
 
     // ------------------------------------------------------------------------
     // Local copy of the check mode
@@ -125,14 +125,16 @@ module abidqs_lane_check #(
     // word 1 is checked by the same 16-bit step as the words after it. The
     // seed bits then match by construction and count no error.
     always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            from_generator[i] = ^(generator & STATE_MASK[7*i +: 7]);
-            seeded_full[i]    = ^(word & FULL_MASK[16*i +: 16]);
-            seeded_scan[i]    = ^(word & SCAN_MASK[16*i +: 16]);
+        for (int j = 0; j < 7; j++) begin
+            seed_full[j] = ^(word & FULL_SEED_MASK[16*j +: 16]);
+            seed_scan[j] = ^(word & SCAN_SEED_MASK[16*j +: 16]);
         end
 
-        if (word_index == 3'd1) expected = full ? seeded_full : seeded_scan;
-        else                    expected = from_generator;
+        if (word_index == 3'd1) state = full ? seed_full : seed_scan;
+        else                    state = generator;
+
+        for (int i = 0; i < 16; i++)
+            expected[i] = ^(state & STATE_MASK[7*i +: 7]);
 
         generator_next = (word_index == 3'd0) ? generator
                                               : {expected[9], expected[10], expected[11], expected[12],

@@ -112,9 +112,9 @@ eight bits. After word alignment it seeds from bits 16 to 22, compares bits
 
 The checker runs the seven seed bits back to the generator state before
 word 1, so word 1 and the words after it share one 16-bit PRBS7 step and the
-seed bits compare equal by construction. Both runs are linear, so every expected
-bit is one XOR of a fixed set of generator bits, or of word bits for word
-1, and the sets are found at elaboration. A read brings at most 128 bits, so
+seed bits compare equal by construction. Both runs are linear, so every seed bit
+is one XOR of a fixed set of word bits and every expected bit one XOR of
+a fixed set of state bits. The sets are found at elaboration. A read brings at most 128 bits, so
 the transition and error counts are 7 bits wide, read back with a zero
 eighth bit, and never saturate. The balanced popcounts of each word are
 registered, and the counts are the running totals plus the last
