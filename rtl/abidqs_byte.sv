@@ -51,6 +51,8 @@ module abidqs_byte #(
 
     logic [3:0]             fifo_level;
     logic [4:0]             level;
+    logic                   not_empty;
+    logic                   two_ready;
     logic                   head_first;
     logic                   next_first;
     logic [8*LANES-1:0]     head_data;
@@ -152,6 +154,8 @@ module abidqs_byte #(
         .rst_n      (rst_n_sync),
         .pop        (pop),
         .level      (fifo_level),
+        .not_empty  (not_empty),
+        .two_ready  (two_ready),
         .head_first (head_first),
         .head_data  (head_data),
         .next_first (next_first),
@@ -164,6 +168,8 @@ module abidqs_byte #(
         .clk        (clk),
         .rst_n      (rst_n_sync),
         .level      (level),
+        .not_empty  (not_empty),
+        .two_ready  (two_ready),
         .head_first (head_first),
         .head_data  (head_data),
         .next_first (next_first),

@@ -8,8 +8,13 @@ module abidqs_gearbox #(
     input  logic                   clk,
     input  logic                   rst_n,
 
-    // FIFO head
+    // FIFO head. level is kept for the port list, and the two flags
+    // below replace its tests.
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [4:0]             level,
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic                   not_empty,
+    input  logic                   two_ready,
     input  logic                   head_first,
     input  logic [8*LANES-1:0]     head_data,
     input  logic                   next_first,
@@ -78,7 +83,7 @@ module abidqs_gearbox #(
     // Pop and slot control
     // ------------------------------------------------------------------------
 
-    assign start         = (level != 5'd0) && head_first;
+    assign start         = not_empty && head_first;
     assign read_complete = (words_out == 4'(WORDS_PER_READ));
     assign emit          = !start && !read_complete && (filled >= need);
 
@@ -87,12 +92,12 @@ module abidqs_gearbox #(
     always_comb begin
         base = start ? 3'd0 : (emit ? filled - 3'd2 : filled);
 
-        if (level == 5'd0)
+        if (!not_empty)
             take = 2'd0;
         else if (start)
-            take = (level >= 5'd2 && !next_first) ? 2'd2 : 2'd1;
+            take = (two_ready && !next_first) ? 2'd2 : 2'd1;
         else if (read_complete || base <= 3'd2)
-            take = (level >= 5'd2 && !next_first) ? 2'd2 : 2'd1;
+            take = (two_ready && !next_first) ? 2'd2 : 2'd1;
         else if (base == 3'd3)
             take = 2'd1;
         else

@@ -17,6 +17,8 @@ module abidqs_read_fifo #(
     input  logic                rst_n,
     input  logic [1:0]          pop,
     output logic [DEPTH_LOG2:0] level,
+    output logic                not_empty,
+    output logic                two_ready,
     output logic                head_first,
     output logic [WIDTH-1:0]    head_data,
     output logic                next_first,
@@ -34,6 +36,9 @@ module abidqs_read_fifo #(
     logic [DEPTH_LOG2:0]   write_gray_sync;
     logic [DEPTH_LOG2:0]   write_synced;
     logic [DEPTH_LOG2:0]   read_binary;
+    logic [DEPTH_LOG2:0]   read_binary_next;
+    logic [DEPTH_LOG2:0]   read_gray;
+    logic [DEPTH_LOG2:0]   read_gray_ahead;
 
     // ------------------------------------------------------------------------
     // Write side, falling edge of wclk
@@ -92,12 +97,27 @@ module abidqs_read_fifo #(
             write_synced[i] = write_synced[i+1] ^ write_gray_sync[i];
     end
 
+    assign read_binary_next = read_binary + {{(DEPTH_LOG2-1){1'b0}}, pop};
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) read_binary <= '0;
-        else        read_binary <= read_binary + {{(DEPTH_LOG2-1){1'b0}}, pop};
+        if (!rst_n) begin
+            read_binary     <= '0;
+            read_gray       <= '0;
+            read_gray_ahead <= (DEPTH_LOG2+1)'(1);
+        end else begin
+            read_binary     <= read_binary_next;
+            read_gray       <= read_binary_next ^ (read_binary_next >> 1);
+            read_gray_ahead <= (read_binary_next + 1'b1) ^ ((read_binary_next + 1'b1) >> 1);
+        end
     end
 
     assign level = write_synced - read_binary;
+
+    // The level never exceeds the depth, so the gearbox's two tests are
+    // equalities of Gray pointers, which need neither the Gray decode nor
+    // the subtraction of the level.
+    assign not_empty = (write_gray_sync != read_gray);
+    assign two_ready = not_empty && (write_gray_sync != read_gray_ahead);
 
     // Even and odd rows are read as two banks of one port each. The head
     // comes from one bank and the entry after it from the other, so the two

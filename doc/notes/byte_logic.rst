@@ -31,7 +31,11 @@ no address decode lies between the write pointer and the 520 row flops. Row
 zeros. The logic clock side reads up to two entries a cycle. The
 even and odd rows form two banks with one read port each, so the head comes
 from one bank, the entry after it from the other, and a swap puts them in
-order.
+order. The gearbox needs to know only whether one entry and whether two
+entries are present. The FIFO keeps the read pointer and the pointer one
+ahead in Gray code, and both tests compare them with the synchronised
+write pointer, so the level's Gray decode and subtraction stay off the
+path to the slots.
 
 The gearbox holds four bytes of every lane and cuts a 16-bit word out of
 them at each lane's bit slip (0 to 15). Words leave for all lanes together,
@@ -659,7 +663,11 @@ given.
     popcounts are registered before they are added, the falling-edge
     registers have their own release (section 1.3), the rows are enabled
     by a one-hot pointer (section 1.1), and each expected PRBS7 bit is one
-    balanced XOR instead of a chain of 16 generator steps. The codes and training
+    balanced XOR instead of a chain of 16 generator steps. In a trial
+    synthesis at the slow corner the gearbox's slot loads then led, from
+    the synchronised write pointer through the Gray decode and the level
+    subtraction, and the FIFO now flags one and two entries by Gray
+    pointer compares (section 1.1). The codes and training
     cycles of byte_train are unchanged.
 19. The first one-hot row pointer reset to row 0 set and failed eight of
     nine byte bench cases in gate training. In the bench rst_n starts low,
