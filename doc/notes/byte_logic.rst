@@ -93,15 +93,15 @@ Gate training finds the latest position at which a read brings all 17
 bytes. It starts at position 56 and steps down by three until a read passes,
 then tries the next two positions upward, and opens the gate two grid steps
 before the latest pass. This puts the opening five to nine strobe cycles
-before the first toggle.
+before the first toggle. The latency register is set to (h - 3) / 2 from
+the latest pass h, which equals L for a flight time of up to about 4 ns
+from the memory's clock edge to the pad.
 
 The falling-edge registers (gate_b and quiet) are reset by a synchroniser
 of their own, which releases on the falling edge of clk. The main reset
 tree reaches about 4,000 flops and cannot meet the half cycle to a falling
 edge. Both registers hold their reset values until the first read request,
-so the order of the two releases has no effect. The latency register is set to (h - 3) / 2 from
-the latest pass h, which equals L for a flight time of up to about 4 ns
-from the memory's clock edge to the pad.
+so the order of the two releases has no effect.
 
 1.4 Measurements
 ----------------
@@ -116,11 +116,11 @@ eight bits. After word alignment it seeds from bits 16 to 22, compares bits
 
 The checker runs the seven seed bits back to the generator state before
 word 1, so word 1 and the words after it share one 16-bit PRBS7 step and the
-seed bits compare equal by construction. Both runs are linear, so every seed bit
-is one XOR of a fixed set of word bits and every expected bit one XOR of
-a fixed set of state bits. The sets are found at elaboration. A read brings at most 128 bits, so
-the transition and error counts are 7 bits wide, read back with a zero
-eighth bit, and never saturate. The balanced popcounts of each word are
+seed bits compare equal by construction. Both runs are linear, so every
+seed bit is one XOR of a fixed set of word bits and every expected bit one
+XOR of a fixed set of state bits. The sets are found at elaboration. A
+read brings at most 128 bits, so the transition and error counts are 7
+bits wide, read back with a zero eighth bit, and never saturate. The balanced popcounts of each word are
 registered, and the counts are the running totals plus the last
 registered popcount, so a count is complete in the cycle after its word as
 before. Each lane check and the measurement keep a registered copy of the
@@ -667,8 +667,13 @@ given.
     synthesis at the slow corner the gearbox's slot loads then led, from
     the synchronised write pointer through the Gray decode and the level
     subtraction, and the FIFO now flags one and two entries by Gray
-    pointer compares (section 1.1). The codes and training
-    cycles of byte_train are unchanged.
+    pointer compares (section 1.1). The codes and training cycles of
+    byte_train are unchanged. The trial synthesis (Yosys and ABC on the
+    ss_n40C_1v60 Liberty, buffered, no wires, 5% derate) still showed
+    -2.29 ns on the lane checks' popcount path and -1.14 ns on the
+    gearbox's slot path, against -5.28 and -0.48 ns before these
+    changes. The gearbox's own figure moves by about 1.5 ns between
+    synthesis runs.
 19. The first one-hot row pointer reset to row 0 set and failed eight of
     nine byte bench cases in gate training. In the bench rst_n starts low,
     so the write-side reset sees no edge while wclk is stopped, and
