@@ -43,12 +43,16 @@ module abidqs_byte #(
     // ========================================================================
 
     logic                   rst_n_sync;
+    logic                   rst_n_fall;
     logic                   quiet;
     logic                   apply;
     logic                   deadline;
     logic                   settled;
 
+    logic [3:0]             fifo_level;
     logic [4:0]             level;
+    logic                   not_empty;
+    logic                   two_ready;
     logic                   head_first;
     logic                   next_first;
     logic [8*LANES-1:0]     head_data;
@@ -74,7 +78,6 @@ module abidqs_byte #(
     logic [4:0]             result_bytes;
     logic [LANES-1:0][7:0]  result_errors;
     logic [LANES-1:0][7:0]  result_transitions;
-    logic [LANES-1:0][31:0] result_capture;
 
     logic                   start_training;
     logic                   read_command;
@@ -110,22 +113,30 @@ module abidqs_byte #(
         .rst_n_sync (rst_n_sync)
     );
 
+    // Release for the gate's falling-edge registers
+    abidqs_reset_sync #(.FALLING_EDGE(1'b1)) reset_sync_fall (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .rst_n_sync (rst_n_fall)
+    );
+
     // ========================================================================
     // Gate and read timing
     // ========================================================================
 
     abidqs_gate gate (
-        .clk      (clk),
-        .rst_n    (rst_n_sync),
-        .read_req (read_req),
-        .position (gate_position),
-        .gate_en  (gate_en),
-        .rx_rst   (rx_rst),
-        .div_rst  (div_rst),
-        .quiet    (quiet),
-        .apply    (apply),
-        .deadline (deadline),
-        .settled  (settled)
+        .clk        (clk),
+        .rst_n      (rst_n_sync),
+        .rst_n_fall (rst_n_fall),
+        .read_req   (read_req),
+        .position   (gate_position),
+        .gate_en    (gate_en),
+        .rx_rst     (rx_rst),
+        .div_rst    (div_rst),
+        .quiet      (quiet),
+        .apply      (apply),
+        .deadline   (deadline),
+        .settled    (settled)
     );
 
     // ========================================================================
@@ -134,7 +145,7 @@ module abidqs_byte #(
 
     // The word-clock side takes the raw reset, because wclk is stopped
     // whenever rst_n changes.
-    abidqs_read_fifo #(.WIDTH(8 * LANES), .DEPTH_LOG2(4)) read_fifo (
+    abidqs_read_fifo #(.WIDTH(8 * LANES), .DEPTH_LOG2(3)) read_fifo (
         .wclk       (wclk),
         .wrst_n     (rst_n),
         .quiet      (quiet),
@@ -142,17 +153,23 @@ module abidqs_byte #(
         .clk        (clk),
         .rst_n      (rst_n_sync),
         .pop        (pop),
-        .level      (level),
+        .level      (fifo_level),
+        .not_empty  (not_empty),
+        .two_ready  (two_ready),
         .head_first (head_first),
         .head_data  (head_data),
         .next_first (next_first),
         .next_data  (next_data)
     );
 
+    assign level = 5'(fifo_level);
+
     abidqs_gearbox #(.LANES(LANES)) gearbox (
         .clk        (clk),
         .rst_n      (rst_n_sync),
         .level      (level),
+        .not_empty  (not_empty),
+        .two_ready  (two_ready),
         .head_first (head_first),
         .head_data  (head_data),
         .next_first (next_first),
@@ -204,13 +221,11 @@ module abidqs_byte #(
         .transitions        (transitions),
         .errors             (errors),
         .marker_ok          (marker_ok),
-        .capture            (capture),
         .result_valid       (result_valid),
         .result_pass        (result_pass),
         .result_bytes       (result_bytes),
         .result_errors      (result_errors),
-        .result_transitions (result_transitions),
-        .result_capture     (result_capture)
+        .result_transitions (result_transitions)
     );
 
     abidqs_sequencer #(.LANES(LANES), .MARKER(MARKER)) sequencer (
@@ -234,7 +249,7 @@ module abidqs_byte #(
         .result_valid    (result_valid),
         .result_pass     (result_pass),
         .result_bytes    (result_bytes),
-        .result_capture  (result_capture),
+        .capture         (capture),
         .full_check      (full_check),
         .marker_check    (marker_check),
         .trip_rise       (trip_rise),

@@ -8,8 +8,13 @@ module abidqs_gearbox #(
     input  logic                   clk,
     input  logic                   rst_n,
 
-    // FIFO head
+    // FIFO head. level is kept for the port list, and the two flags
+    // below replace its tests.
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [4:0]             level,
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic                   not_empty,
+    input  logic                   two_ready,
     input  logic                   head_first,
     input  logic [8*LANES-1:0]     head_data,
     input  logic                   next_first,
@@ -34,7 +39,6 @@ module abidqs_gearbox #(
     logic [2:0]              filled;
     logic [2:0]              filled_next;
     logic [3:0]              words_out;
-    logic [3:0]              slip_max;
     logic [2:0]              need;
     logic                    start;
     logic                    emit;
@@ -42,24 +46,44 @@ module abidqs_gearbox #(
     logic [2:0]              base;
     logic [1:0]              take;
     logic [LANES-1:0][15:0]  extracted;
+    logic [3:0]              load_next;
+    logic [3:0]              load_head;
+    logic [3:0]              shift;
+    logic [3:0]              hold;
 
     // ------------------------------------------------------------------------
     // Bytes needed for one word
     // ------------------------------------------------------------------------
 
+    // A word needs two bytes when no lane slips, three up to a slip of 8 and
+    // four above. Each lane's slip is tested on its own, with no compare
+    // chain across the lanes, and the count is registered because the slips
+    // change only between reads.
+    logic any_slip;
+    logic any_above;
+
     always_comb begin
-        slip_max = '0;
-        for (int l = 0; l < LANES; l++)
-            if (slip[l] > slip_max) slip_max = slip[l];
+        logic [3:0] code;
+
+        any_slip  = 1'b0;
+        any_above = 1'b0;
+        for (int l = 0; l < LANES; l++) begin
+            code = slip[l];
+            if (code != 4'd0)                 any_slip  = 1'b1;
+            if (code[3] && code[2:0] != 3'd0) any_above = 1'b1;
+        end
     end
 
-    assign need = (slip_max == 4'd0) ? 3'd2 : (slip_max <= 4'd8) ? 3'd3 : 3'd4;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) need <= 3'd3;
+        else        need <= any_above ? 3'd4 : any_slip ? 3'd3 : 3'd2;
+    end
 
     // ------------------------------------------------------------------------
     // Pop and slot control
     // ------------------------------------------------------------------------
 
-    assign start         = (level != 5'd0) && head_first;
+    assign start         = not_empty && head_first;
     assign read_complete = (words_out == 4'(WORDS_PER_READ));
     assign emit          = !start && !read_complete && (filled >= need);
 
@@ -68,12 +92,12 @@ module abidqs_gearbox #(
     always_comb begin
         base = start ? 3'd0 : (emit ? filled - 3'd2 : filled);
 
-        if (level == 5'd0)
+        if (!not_empty)
             take = 2'd0;
         else if (start)
-            take = (level >= 5'd2 && !next_first) ? 2'd2 : 2'd1;
+            take = (two_ready && !next_first) ? 2'd2 : 2'd1;
         else if (read_complete || base <= 3'd2)
-            take = (level >= 5'd2 && !next_first) ? 2'd2 : 2'd1;
+            take = (two_ready && !next_first) ? 2'd2 : 2'd1;
         else if (base == 3'd3)
             take = 2'd1;
         else
@@ -81,15 +105,17 @@ module abidqs_gearbox #(
     end
 
     always_comb begin
-        slot_next = slot;
-        if (emit) begin
-            slot_next[0] = slot[2];
-            slot_next[1] = slot[3];
+        for (int j = 0; j < 4; j++) begin
+            load_next[j] = (take == 2'd2) && (start || !read_complete) && (base[1:0] + 2'd1 == 2'(j));
+            load_head[j] = (take != 2'd0) && (start || !read_complete) && (base[1:0] == 2'(j))
+                           && !load_next[j];
+            shift[j]     = emit && (j < 2) && !load_head[j] && !load_next[j];
+            hold[j]      = !shift[j] && !load_head[j] && !load_next[j];
+            slot_next[j] = ({8*LANES{load_next[j]}} & next_data)
+                         | ({8*LANES{load_head[j]}} & head_data)
+                         | ({8*LANES{shift[j]}}     & slot[(j + 2) % 4])
+                         | ({8*LANES{hold[j]}}      & slot[j]);
         end
-        if (take != 2'd0 && (start || !read_complete))
-            slot_next[base[1:0]] = head_data;
-        if (take == 2'd2 && (start || !read_complete))
-            slot_next[base[1:0] + 2'd1] = next_data;
 
         if (start)
             filled_next = {1'b0, take};
@@ -105,12 +131,22 @@ module abidqs_gearbox #(
     // Word extraction
     // ------------------------------------------------------------------------
 
+    // A log shifter, one stage a slip bit, keeps each stage to 2:1 muxes.
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
-            logic [31:0] window;
-            window = {slot[3][8*l +: 8], slot[2][8*l +: 8],
-                      slot[1][8*l +: 8], slot[0][8*l +: 8]};
-            extracted[l] = 16'(window >> slip[l]);
+            logic [30:0] window;
+            logic [22:0] by_eight;
+            logic [18:0] by_four;
+            logic [16:0] by_two;
+            logic [3:0]  amount;
+
+            amount   = slip[l];
+            window   = {slot[3][8*l +: 7], slot[2][8*l +: 8],
+                        slot[1][8*l +: 8], slot[0][8*l +: 8]};
+            by_eight = amount[3] ? window[30:8]   : window[22:0];
+            by_four  = amount[2] ? by_eight[22:4] : by_eight[18:0];
+            by_two   = amount[1] ? by_four[18:2]  : by_four[16:0];
+            extracted[l] = amount[0] ? by_two[16:1] : by_two[15:0];
         end
     end
 
@@ -139,10 +175,11 @@ module abidqs_gearbox #(
             else if (emit)
                 words_out <= words_out + 4'd1;
 
-            if (emit) begin
-                word_index <= words_out[2:0];
-                word       <= extracted;
-            end
+            if (emit) word_index <= words_out[2:0];
+
+            // rd_data is defined only with rd_valid, so the word register
+            // needs no hold.
+            word <= extracted;
 
             if (start)
                 read_bytes <= {3'd0, take};

@@ -22,15 +22,13 @@ module abidqs_measure #(
     input  logic [LANES-1:0][7:0]  transitions,
     input  logic [LANES-1:0][7:0]  errors,
     input  logic [LANES-1:0]       marker_ok,
-    input  logic [LANES-1:0][31:0] capture,
 
     // Result
     output logic                   result_valid,
     output logic [LANES-1:0]       result_pass,
     output logic [4:0]             result_bytes,
     output logic [LANES-1:0][7:0]  result_errors,
-    output logic [LANES-1:0][7:0]  result_transitions,
-    output logic [LANES-1:0][31:0] result_capture
+    output logic [LANES-1:0][7:0]  result_transitions
 );
 
     localparam logic [7:0] MIN_TRANSITIONS = 8'd48;
@@ -44,6 +42,8 @@ module abidqs_measure #(
     logic       deadline_due;
     logic       latch;
     logic [7:0] deadline_lag;
+    logic       take_counts;
+    logic       marker_needed;
 
     assign pending      = (issued != latched);
     assign deadline_lag = deadlines - latched;
@@ -54,6 +54,9 @@ module abidqs_measure #(
     assign latch = pending && ((active && (last_word_done || read_start))
                                || (deadline && deadline_due));
 
+    // A read closed by its deadline alone reports zero counts.
+    assign take_counts = latch && active;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             issued             <= '0;
@@ -61,14 +64,18 @@ module abidqs_measure #(
             deadlines          <= '0;
             active             <= 1'b0;
             last_word_done     <= 1'b0;
+            marker_needed      <= 1'b0;
             result_valid       <= 1'b0;
             result_pass        <= '0;
             result_bytes       <= '0;
             result_errors      <= '0;
             result_transitions <= '0;
-            result_capture     <= '0;
         end else begin
             last_word_done <= word_valid && (word_index == 3'd7);
+
+            // marker_check is decoded in the sequencer and changes only
+            // between reads, so it is taken through a local register.
+            marker_needed  <= marker_check;
             result_valid   <= latch;
 
             if (read_issue) issued    <= issued + 8'd1;
@@ -85,11 +92,15 @@ module abidqs_measure #(
                                       && (words[l] == 4'd8)
                                       && (transitions[l] >= MIN_TRANSITIONS)
                                       && (errors[l] == 8'd0)
-                                      && (marker_ok[l] || !marker_check);
-                    result_errors[l]      <= active ? errors[l] : 8'd0;
-                    result_transitions[l] <= active ? transitions[l] : 8'd0;
-                    result_capture[l]     <= capture[l];
+                                      && (marker_ok[l] || !marker_needed);
                 end
+            end
+
+            for (int l = 0; l < LANES; l++) begin
+                result_errors[l]      <= (errors[l] & {8{take_counts}})
+                                       | (result_errors[l] & {8{!latch}});
+                result_transitions[l] <= (transitions[l] & {8{take_counts}})
+                                       | (result_transitions[l] & {8{!latch}});
             end
         end
     end
