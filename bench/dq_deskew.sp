@@ -55,9 +55,12 @@ Vd4 d4 0 0
 * Device under test, loaded by the sampler with its strobe parked low
 * ----------------------------------------------------------------------------
 XDUT in out d0 d1 d2 d3 d4 vdd vss dq_deskew
-* energy=0 skips the PRBS7 energy run when only the delay table is wanted
-.param energy=1
+* energy=0 skips the PRBS7 energy run when only the delay table is wanted.
+* bits=1 runs codes 0, 1, 2, 4, 8, 16 and 31 alone, for a table summed from
+* the bits, and leaves out the step, which needs every code.
+.param energy=1 bits=0
 .csparam energy={energy}
+.csparam bits={bits}
 Vclk  clk_src  0 0
 Vclkb clkb_src 0 {vdd}
 Rclk  clk_src  clk  100
@@ -130,7 +133,19 @@ while code lt 32
   let prev = delay
   let rise_prev = rise
   let fall_prev = fall
-  let code = code + 1
+  if bits = 1
+    if code = 0
+      let code = 1
+    else
+      if code = 16
+        let code = 31
+      else
+        let code = 2*code
+      end
+    end
+  else
+    let code = code + 1
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -156,7 +171,9 @@ let monotonic = mono
 let min_delay_ps = first
 let skew_ps = skew_max
 echo "range_ps = $&range_ps"
-echo "step_ps = $&step_ps"
+if bits = 0
+  echo "step_ps = $&step_ps"
+end
 echo "monotonic = $&monotonic"
 echo "min_delay_ps = $&min_delay_ps"
 echo "skew_ps = $&skew_ps"

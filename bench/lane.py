@@ -64,6 +64,16 @@ PULSE_START_S = 1e-9
 SWEEP_GAP_S = 1.0e-9
 SWEEP_CYCLES = 2
 
+# DQ path run: dq_rx leaves reset at DQ_RELEASE_S, the burst follows the four
+# toggling preamble cycles, and the run stops DQ_TAIL_UI after the last bit
+DQ_RELEASE_S = 0.5e-9
+DQ_TAIL_UI = 2
+
+# Strobe front run: the gate opens two cycles before the first toggle, and
+# the run stops FRONT_STOP_CYCLES after it, at least 1.7 ns after the last
+# timed DQS_t edge (edge 8) at either rate
+FRONT_STOP_CYCLES = 10
+
 
 class Link:
     """Rate, swing and mode of one bench."""
@@ -113,11 +123,13 @@ def dq_path(corner, link, deck="lane_rx.sp", code=None):
     """The training frame through pads and channel into dq_rx at the scan
     code (or another); returns the frame, the waveform file and the run folder."""
     code = link.scan_code if code is None else code
-    train = frame(link, corner.dir / "train", TRAIN_SEEDS, TRAIN_WORDS)
-    params = link.params(t_burst=train["burst_start_s"],
-                         t_open=train["first_toggle_s"] - GATE_LEAD_CYCLES * link.cycle_s,
-                         t_clk=train["first_toggle_s"], t_stop=train["frame_end_s"], dsk_code=0,
-                         tr_code=code, tf_code=code)
+    # The static parts carry no DQ edge and start from the operating point,
+    # so the run holds the toggling preamble and the burst alone
+    train = frame(link, corner.dir / "train", TRAIN_SEEDS, TRAIN_WORDS, static=0, start_ps=0)
+    burst_end = train["burst_start_s"] + train["bits"] * link.ui_ps * 1e-12
+    params = link.params(t_burst=train["burst_start_s"], t_open=DQ_RELEASE_S,
+                         t_clk=train["first_toggle_s"], t_stop=burst_end + DQ_TAIL_UI * link.ui_ps * 1e-12,
+                         dsk_code=0, tr_code=code, tf_code=code)
     folder = corner.dir / "dq"
     corner.ngspice(corner.deck(deck, folder, params, keep=train["files"]))
     return train, folder / "rx.txt", folder
@@ -130,11 +142,21 @@ def difference(link, train, wave, folder, *extra):
 
 
 def deskew_table(corner):
-    """Rising and falling delay of every code."""
-    deck = corner.deck("dq_deskew.sp", corner.dir / "deskew", {"energy": 0})
+    """Rising and falling delay of every code, summed from the steps of the
+    five bits, each measured alone. Code 31 is measured as a check, and the
+    larger of its two differences from the sum is returned."""
+    deck = corner.deck("dq_deskew.sp", corner.dir / "deskew", {"energy": 0, "bits": 1})
     found = corner.ngspice(deck)
-    return [(need(found, f"rise_ps_{code}", "deskew"), need(found, f"fall_ps_{code}", "deskew"))
-            for code in range(DESKEW_CODES)]
+    measured = {code: (need(found, f"rise_ps_{code}", "deskew"), need(found, f"fall_ps_{code}", "deskew"))
+                for code in (0, 1, 2, 4, 8, 16, DESKEW_CODES - 1)}
+
+    def summed(code, side):
+        base = measured[0][side]
+        return base + sum(measured[1 << b][side] - base for b in range(5) if code >> b & 1)
+
+    table = [(summed(code, 0), summed(code, 1)) for code in range(DESKEW_CODES)]
+    error = max(abs(table[-1][side] - measured[DESKEW_CODES - 1][side]) for side in (0, 1))
+    return table, error
 
 
 # ----------------------------------------------------------------------------
@@ -142,10 +164,10 @@ def deskew_table(corner):
 # ----------------------------------------------------------------------------
 def strobe_front(corner, link):
     """Driver to clk and clkb at coarse 0 and fine 0, with the lane's loads."""
-    strobe = frame(link, corner.dir / "strobe_frame", TRAIN_SEEDS, 1, static=4)
+    strobe = frame(link, corner.dir / "strobe_frame", TRAIN_SEEDS, 1, static=2)
     run_params = link.params(crs_code=0, fin_code=0,
                              t_open=strobe["first_toggle_s"] - 2 * link.cycle_s,
-                             t_stop=strobe["first_toggle_s"] + 16 * link.cycle_s)
+                             t_stop=strobe["first_toggle_s"] + FRONT_STOP_CYCLES * link.cycle_s)
     deck = corner.deck("lane_strobe.sp", corner.dir / "strobe", run_params, keep=strobe["files"])
     found = corner.ngspice(deck)
     return (need(found, "strobe_delay_ps", "strobe"), need(found, "strobe_delay_b_ps", "strobe"),
@@ -194,13 +216,16 @@ def strobe_sweep(link, codes, lengths, vdd):
 def strobe_table(corner, link):
     """Driver to sampler clock at every code: the front at coarse 0 fine 0
     with the lane's loads, plus the delay line's own steps from a code sweep
-    of dqs_delay alone. Every fine code is measured. The coarse sections are
+    of dqs_delay alone. The even fine codes and fine 15 are measured, and an
+    odd code lies midway between its neighbours (within 0.5 ps of a sweep of
+    every code at tt, against 12 ps steps). The coarse sections are
     binary-weighted and follow one another, so each coarse bit is measured
     alone and a coarse code's step is the sum of its bits' steps. Coarse 15
     is measured too, and its difference from the sum is printed."""
     front_r, front_f, spread = strobe_front(corner, link)
     weights = [1, 2, 4, 8]
-    codes = ([(0, fine) for fine in range(FINE_CODES)] + [(w, 0) for w in weights]
+    fines = list(range(0, FINE_CODES, 2)) + [FINE_CODES - 1]
+    codes = ([(0, fine) for fine in fines] + [(w, 0) for w in weights]
              + [(COARSE_CODES - 1, 0)])
 
     # A bound on each code's delay through the line, from the front's delay
@@ -221,6 +246,9 @@ def strobe_table(corner, link):
         if not 0 < rise < 10000 or not 0 < fall < 10000:
             raise BenchError(f"strobe table: code {code} delay {rise:.1f} / {fall:.1f} ps, a pulse was lost")
         line_r[code], line_f[code] = rise, fall
+    for line in (line_r, line_f):
+        for fine in range(1, FINE_CODES - 1, 2):
+            line[(0, fine)] = (line[(0, fine - 1)] + line[(0, fine + 1)]) / 2
 
     def summed(line, coarse, fine):
         base = line[(0, 0)]
@@ -381,7 +409,7 @@ def measure(corner, link, out):
 
     # Deskew and strobe delay tables
     progress("deskew and strobe tables")
-    deskew_edges = deskew_table(corner)
+    deskew_edges, out["deskew_sum_error_ps"] = deskew_table(corner)
     out["deskew_range_ps"] = sum(deskew_edges[-1]) / 2 - sum(deskew_edges[0]) / 2
     _, strobe_edges, summary = strobe_table(corner, link)
     out.update(summary)
