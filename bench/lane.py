@@ -344,9 +344,16 @@ def model_tables(corner, link, folder, trips, rx_delay, deskew, strobe_edges, sa
                       clkb[(coarse, fine)] + ramp_half - arrival)
                      for coarse in range(COARSE_CODES) for fine in range(FINE_CODES)])
 
-    # the model reads the arrival from the pulse tables, with any strobe table
+    # The model reads the arrival from the pulse tables, with any strobe table.
+    # It must sum the pulses at the bench's own unit interval: half-speed
+    # pulses summed at the full rate make a step of twice the swing, whose
+    # arrival lies 265 ps late at ss.
     strobe(0.0)
-    arrival = need(tool("link_model", "--tables", folder, "--corner", corner.name), "arrival_ps", "link_model")
+    channel = tool("link_model", "--tables", folder, "--corner", corner.name, "--ui-ps", link.ui_ps)
+    arrival = need(channel, "arrival_ps", "link_model")
+    swing_mv = need(channel, "swing_mv", "link_model")
+    if abs(swing_mv - 1e3 * link.swing) > 0.1e3 * link.swing:
+        raise BenchError(f"link_model: the pulse tables step to {swing_mv:.1f} mV, not {1e3 * link.swing:.0f} mV")
     strobe(arrival)
     return arrival
 

@@ -65,7 +65,7 @@ int run(int argc, char** argv)
     LinkHarness harness(setup);
     harness.run_cycles(4);
     harness.release_reset();
-    harness.write_line(setup.full);
+    harness.write_line(setup.full, half);
     if (half)
         harness.write(address::mode, 1);
     long start = harness.cycles();
