@@ -28,27 +28,30 @@ idle             idle, exit, preamble and 2 words         tt, ss, ff   idle_exit
 ====================
 
 Every deck loads its block as the lane does, so that the tables describe the
-lane and not a lighter bench. The steps are listed below with the CPU time of
-the tt lane run of the final tree.
+lane and not a lighter bench. The steps are listed below. The CPU seconds of
+the DQ path, the deskew table and the strobe decks come from one tt run of
+each deck on the present tree, taken in turn with the former deck on a host
+shared with three other runs (section 3); the others are older figures.
 
 ======================== ===================== ==================================================
 Step                     Deck                  Result
 ======================== ===================== ==================================================
 Trip tables              ``dq_rx_trip.sp``     all 64 codes of each side, DC, about 18 s
-DQ path                  ``lane_rx.sp``        training frame (8 words, seeds 0x5A, 0x13, 0x6C)
-                                               through pads and the coupled trace into dq_rx at
-                                               the scan code, dq_deskew and a clocked
-                                               dq_sampler: first peaks, hold excursions, and the
-                                               receiver delay against overdrive, about 45 s
-Deskew table             ``dq_deskew.sp``      rising and falling delay of all 32 codes, the
-                                               energy run left out, about 15 s
+DQ path                  ``lane_rx.sp``        toggling preamble and training burst (8 words,
+                                               seeds 0x5A, 0x13, 0x6C) through pads and the
+                                               coupled trace into dq_rx at the scan code,
+                                               dq_deskew and a clocked dq_sampler: first peaks,
+                                               hold excursions, and the receiver delay against
+                                               overdrive, 144 s
+Deskew table             ``dq_deskew.sp``      rising and falling delay of codes 0, 1, 2, 4, 8,
+                                               16 and 31, the energy run left out, 19 s
 Strobe front             ``lane_strobe.sp``    memory driver to clk and clkb at code 0, through
                                                the strobe trace, dqs_rx and dqs_gate, with the
                                                lane's own sampler, deserialiser and divider on
-                                               clk, mean of 8 strobe cycles, 30 to 60 s
-Strobe code sweep        ``lane_dqs_table.sp`` dqs_delay alone behind dqs_gate: every fine code
-                                               and each coarse bit in one transient, codes
-                                               changed in static gaps, about 35 s
+                                               clk, mean of 4 strobe cycles, 82 s
+Strobe code sweep        ``lane_dqs_table.sp`` dqs_delay alone behind dqs_gate: the even fine
+                                               codes, fine 15 and each coarse bit in one
+                                               transient, codes changed in static gaps, 28 s
 Sampler window           ``dq_sampler.sp``     setup and hold of a captured zero and one,
                                                even flop only, about 25 s
 Pulse responses          ``model_pulse.sp``    one bit on the victim and on each neighbour, pad
@@ -58,10 +61,45 @@ Pulse responses          ``model_pulse.sp``    one bit on the victim and on each
 The receiver delay is taken from each edge of the DQ path run, from the
 difference crossing its trip to the mid-supply crossing of dq_rx out, and
 fitted on each side as a + b ln(overdrive), the law of a regenerating
-comparator. The coarse sections of dqs_delay are binary-weighted and follow
-one another, so each coarse bit is measured alone and the table sums their
-steps. Coarse 15 is measured as a check, and the sum differs from it by less
-than 0.3 ps at every corner.
+comparator. The DQ path run starts at the toggling preamble with dq_rx leaving
+reset 0.5 ns in, as the trim bench's run does, and stops two unit intervals
+after the last bit. DQ is low through every static part of the frame, so the
+static parts add nothing but simulated time.
+
+The coarse sections of dqs_delay are binary-weighted and follow one another,
+so each coarse bit is measured alone and the table sums their steps. Coarse
+15 is measured as a check, and the sum differs from it by less than 0.3 ps at
+every corner. The fine loads are not additive in the same way (the sum of
+the four fine bits misses fine 15 by 7.2 and 8.3 ps on the two edges at tt),
+so the fine codes are interpolated instead: the even codes and fine 15 are
+measured, and an odd code lies midway between its neighbours. The deskew
+loads add to within 2 ps, and the deskew table is the sum of its five bits,
+each measured alone, with code 31 measured as a check
+(``deskew_sum_error_ps``).
+
+The tables keep the resolution that the logic and the model need, as the
+full sweeps of the former decks show. Each table was rebuilt from the full
+sweep of the same run, and the table below gives the largest difference from
+the measured value over all codes.
+
+==================== ================= ========== ========== ====================
+Table                Rule              tt (full)  ss (half)  Step of one code
+==================== ================= ========== ========== ====================
+Deskew               sum of five bits  1.1 ps     1.8 ps     5 to 8 ps
+Fine strobe delay    odd codes midway  0.5 ps     1.3 ps     12 ps, 30 ps at half
+==================== ================= ========== ========== ====================
+
+Both differences are below a fifth of a step and below the 1.3 ps that the
+simulator's 5 ps step moves a delay (architecture, section 9). The logic
+chooses the deskew code by pass and fail in whole codes and the strobe
+position in whole fine steps, so an error of a fifth of a step can move a
+choice by one code at most, where the pass region ends within it. The eight
+front edges that the former run averaged differed by 0.21 ps at tt and
+0.24 ps at ss in half-speed mode, so four cycles give the same mean. The
+trip tables, the sampler window and the pulse responses were left as they
+were. The trip deck already stops each sweep at the fold, the window search
+stops at 0.7 ps, and the victim's difference still moves 6 mV 12 ns after
+its bit at tt, so the pulse windows cannot be shortened.
 
 2 Training and the transistor run
 =================================
@@ -89,7 +127,51 @@ run a corner serves both latencies; the logic bench checks the timing of en
 at latencies 8 and 24. ``first_bit_ns`` runs from the rise of en to the
 strobe edge that samples the burst's first bit.
 
-3 Problems met
+3 CPU time
+==========
+
+The benches of this script are the bulk of the CPU budget of the
+architecture (section 9, 200 CPU minutes for all benches and faults). Each
+bench prints ``cpu_s``, and ``cpu_blocks_s`` for the block measurements and
+training ahead of any transistor lane. The transistor frames are not
+shortened. Their static preamble is the frame's 12 strobe cycles, 1 ns lies
+before it, and each run stops 6 cycles and 1 ns after the last toggle, where
+the gate closes. The idle bench's 50 ns from the rise of en to the static
+preamble stays as well: in the idle run at tt the supply current of the DQ
+path was still 16 % from its final value 30 ns after the rise of en and
+2.6 % at 40 ns, so a shorter lead would change the exit that the idle_exit
+row judges. The savings therefore come from the block measurements of
+section 1, which every one of the eleven bench runs repeats at its corner.
+
+The four changed decks were run in turn with the decks of commit cfad132, on
+the same host and in the same 15 minutes, at tt and full rate (cpu_s of each
+deck). The table below gives the result.
+
+================== ========== ========== ==========
+Deck               Former     Present    Saved
+================== ========== ========== ==========
+DQ path            197.7 s    144.1 s    53.6 s
+Deskew table       80.5 s     19.2 s     61.3 s
+Strobe front       129.1 s    81.5 s     47.6 s
+Strobe code sweep  40.5 s     28.1 s     12.4 s
+Sum                447.8 s    272.9 s    174.9 s
+================== ========== ========== ==========
+
+The host of these runs was shared with three other sets of runs and was
+about 1.6 times slower than the CI host: the idle bench at tt took 18.6 CPU
+minutes here against 11.5 in the CI run of commit 859c42b, with the same
+tree. CPU seconds here also move with the load. The transistor part of the
+idle bench at tt, which no change touched, took 632.8 s and 473.1 s in two
+runs 30 minutes apart. Scaled by the ratio of the block measurements (288 s
+of the model bench at tt in the CI run against 484 s here), the saving is
+about 104 CPU seconds a full-rate bench run at tt, and about 17 CPU minutes
+over the ten full-rate runs of a CI run, plus the half bench. This sum is an
+estimate from the paired deck runs, not a CI figure. The bench runs below
+were made on the present tree (commit d24125d) and on commit cfad132.
+
+BENCH_TABLE
+
+4 Problems met
 ==============
 
 1. ngspice 45 has no file form of the PWL source, so the frame is written as
@@ -140,10 +222,48 @@ strobe edge that samples the burst's first bit.
     opening, on the reset branch, whose edge fell on the frame's grid of
     unit intervals. The gate's edges now sit 37 ps off that grid, which
     moves them by 3% of a strobe cycle.
-12. At half speed the lane samples about 230 ps late of the eye's centre
-    (ss, eye 0.90 UI of 1250 ps, so about 330 ps remain to the eye's
-    edge). The training on the half-speed tables places the strobe there;
-    the cause is not found yet.
+12. At half speed the lane sampled 177 to 192 ps late of the eye's centre
+    (half bench at ss, 0 errors, eye 0.89 UI), against -10 to +5 ps at full
+    rate. The model, read at the same codes (coarse 5, fine 6, deskew 26),
+    placed its sampling instant 59 ps early of the centre, so model and
+    transistors disagreed by about 240 ps at half speed. The cause was the
+    arrival that moves the strobe table to the model's time origin. The
+    bench read it from the link model without the bench's unit interval,
+    so the half-speed pulse responses were summed every 625 ps into a step
+    of twice the swing (803 mV), whose arrival came out at 550.8 ps instead
+    of 286.2 ps. Every strobe delay of the half-speed table was therefore
+    265 ps short, and training chose a strobe that much later. The bench
+    now passes its unit interval, and it stops where the summed step is
+    more than a tenth away from the swing. A fault of the training harness
+    was found on the way, which changed no code of lane 0 once the strobe
+    table was right. byte_train wrote
+    the deskew-per-fine register from the half-speed tables without
+    halving it, so the logic, which doubles the register at half speed,
+    used twice the half-speed ratio of deskew codes to fine steps. The
+    harness now writes the full-rate value, as the logic bench does. The
+    attempts are listed below (half bench at ss, offsets from the eye's
+    centre, late positive).
+
+    ============================================= ============ ==========================
+    Attempt                                       Codes        Sampling offset
+    ============================================= ============ ==========================
+    Former tree, transistor run                   c5 f6 d26    +177 / +192 ps (clk / clkb)
+    Former tree, model read                       c5 f6 d26    -59 ps
+    Deskew register halved, tables unchanged      c5 f6 d21    -18 ps, model
+    Strobe table at the true arrival              c4 f9 d20    -11 ps, model
+    Both, transistor run on commit d24125d        c4 f9 d20    -22.9 / -29.3 ps, eye
+                                                               0.890 UI, 0 of 262 bits
+    ============================================= ============ ==========================
+
+    The model rows are reads of the former half run's own tables by
+    byte_train and link_model, with the table or the harness changed, and
+    not transistor runs. Adding the change of strobe and deskew delay of the
+    last codes to the former transistor offset predicted -27 ps before the
+    run. The present lane samples 23 to 29 ps early, within 30 ps of the
+    centre, with 526 ps and 579 ps left to the eye's edges. The model places
+    the same codes 11 ps early, so 12 to 18 ps of difference between model
+    and transistors remain at half speed, in the direction of the 9 ps at
+    full rate and tt (model 1 ps early, lane 10 ps early).
 13. With the trip-DAC fault (bits 4 and 5 of the rising DAC swapped), code
     16 switched sixteen units, the comparator missed a transition of the DQ
     path at ss, and the bench stopped without a figure. The DQ path is now
