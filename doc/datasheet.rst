@@ -234,7 +234,11 @@ model. One such run proves no error rate. Model figures are estimates with
 The lane samples 10 ps early of the eye centre at tt, 0 to 5 ps late at ss
 and 0 to 6 ps early at ff (clk and clkb). At 200 mV it samples 26 to 36 ps
 early at ss, and at half speed 177 to 192 ps late of the centre of a
-0.89 UI eye. The first bit after idle exit is 71.1 to 71.4 ns after the
+0.89 UI eye. That half-speed offset came from a strobe table moved by an
+arrival read at the full-rate unit interval. With the arrival read at the
+half-speed unit interval the half bench at ss samples 22.9 and 29.3 ps early
+(clk and clkb) of the centre of a 0.890 UI eye with 0 errors in 262 bits
+(half bench on commit d24125d, not a CI run). The first bit after idle exit is 71.1 to 71.4 ns after the
 rise of en at every corner.
 
 5 Block results
@@ -519,8 +523,9 @@ note with its best figure.
 * The stock OpenROAD flow of the byte logic.
 * The CPU budget of the benches: 174.3 CPU minutes of benches and about
   191 with the faults in the CI run of commit 859c42b, but about 206 and 212
-  in the two runs before it, against 200.
-* The sampling offset at half speed (177 to 192 ps late at ss).
+  in the two runs before it, against 200. The block measurements of the
+  lane benches have since been shortened (lane note, section 3), which no CI
+  run has measured yet.
 * The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).
 * The untrimmed offset of dq_rx on its extraction: sigma 11.98 mV on 20

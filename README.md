@@ -129,6 +129,14 @@ stops each sweep at the fold, and the trim bench searches only the edges of
 the trim windows: on the extraction the former bench took 100 to 159 CPU
 seconds a sample, the present one 38 to 61.
 
+In the CI run of commit 859c42b the lane sampled 177 to 192 ps late of the
+eye's centre at half speed, because the half-speed strobe table was moved by an arrival read
+at the full-rate unit interval. On the present tree the half bench at ss
+samples 22.9 ps (clk) and 29.3 ps (clkb) early of the centre of a 0.890 UI
+eye, with 0 errors in 262 bits (`signoff sim signoff/abidqs.toml half
+--corner ss` on commit d24125d, extracted dq_rx); the lane note gives the
+cause (problem 12).
+
 The clean-clone CI run of commit 859c42b took 2,701 s (45 minutes) on 8
 cores: 1,898 s for the abidqs benches (set by the half bench), 690 s for
 their faults and under a minute for dq_rx.toml. It ended `SIGNOFF OPEN` for
@@ -158,9 +166,10 @@ signoff/dq_rx.toml. The runs of commits 77a2b80 and 5f29c33 took 2,790 and
   20 CPU minutes on the present sequencer.
 - The CPU budget is not held with margin: the benches and faults summed
   about 191 CPU minutes in the last CI run and 206 and 212 in the two before
-  it, against the plan's 200 (section Benches).
-- At half speed the lane samples 177 to 192 ps late of the eye's centre
-  (0 errors, eye 0.89 UI at ss).
+  it, against the plan's 200 (section Benches). The block measurements of
+  the lane benches have since been shortened, by about 17 CPU minutes a CI
+  run by an estimate from paired deck runs (lane note, section 3); no CI run
+  has measured the present tree yet.
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
   duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
   present dq_rx was not run at the crossings.
