@@ -169,7 +169,41 @@ over the ten full-rate runs of a CI run, plus the half bench. This sum is an
 estimate from the paired deck runs, not a CI figure. The bench runs below
 were made on the present tree (commit d24125d) and on commit cfad132.
 
-BENCH_TABLE
+The bench runs are listed below, in CPU minutes (cpu_s / 60). The first
+column is the clean-clone CI run of commit 859c42b, the same tree as
+cfad132 for every bench here. The other columns are ``signoff sim
+signoff/abidqs.toml BENCH --corner C`` on the host above, on commit cfad132
+(before) and on commit d24125d (after), on 21 December 2026 between 01:25
+and 03:30; "blocks" is ``cpu_blocks_s`` of the same run.
+
+======== ====== ======== ====================== ====================== =========================
+Bench    Corner CI run   Before, this host      After, this host       Rows of the after run
+======== ====== ======== ====================== ====================== =========================
+lane     tt     18.9                            cpu_s not kept         all met, 0 of 262, 0.765 UI
+lane     ss     19.7                            31.3, blocks 6.7       all met, 0 of 262, 0.707 UI
+lane     ff     20.1                            LANE_FF
+model    tt     4.8                             7.9, blocks 7.9        met, 35.25 us, 0.512 UI
+model    ss     4.6                             MODEL_SS
+model    ff     5.2                             MODEL_FF
+rx200    ss     16.8                            RX200_SS
+half     ss     31.5     blocks about 14,       50.8, blocks 10.6      met, 0 of 262
+                         run stopped in its
+                         transistor part
+idle     tt     11.5     18.6, blocks 8.1       14.7, blocks 6.8       met, 71.2 ns, 0 of 38
+idle     ss     11.2                            15.5, blocks 6.4       met, 71.4 ns, 0 of 38
+idle     ff     11.9                            16.2, blocks 7.1       met, 71.1 ns, 0 of 38
+======== ====== ======== ====================== ====================== =========================
+
+The lane bench at tt printed its rows, but its full printout was lost to a
+later run in the same folder, so only its wall time of 30.0 minutes is
+known. The before run of the half bench was stopped after its block
+measurements to free its place for the after run, and its block time is the
+wall time between its folder's files. Only idle at tt has a before and an
+after run on this host, and its 3.9 CPU minutes of difference hold 1.3 of
+the blocks and 2.7 of the unchanged transistor part, which shows how far
+the load moves a figure. The training time and the timing margin of the
+model bench are printed by every bench at latency 24, and they are the same
+as in the CI run at every corner that ran.
 
 4 Problems met
 ==============

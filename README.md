@@ -130,12 +130,12 @@ the trim windows: on the extraction the former bench took 100 to 159 CPU
 seconds a sample, the present one 38 to 61.
 
 In the CI run of commit 859c42b the lane sampled 177 to 192 ps late of the
-eye's centre at half speed, because the half-speed strobe table was moved by an arrival read
-at the full-rate unit interval. On the present tree the half bench at ss
-samples 22.9 ps (clk) and 29.3 ps (clkb) early of the centre of a 0.890 UI
-eye, with 0 errors in 262 bits (`signoff sim signoff/abidqs.toml half
---corner ss` on commit d24125d, extracted dq_rx); the lane note gives the
-cause (problem 12).
+eye's centre at half speed, because the half-speed strobe table was moved by
+an arrival read at the full-rate unit interval. On the present tree the half
+bench at ss samples 22.9 ps (clk) and 29.3 ps (clkb) early of the centre of
+a 0.890 UI eye, with 0 errors in 262 bits (`signoff sim signoff/abidqs.toml
+half --corner ss` on commit d24125d, extracted dq_rx); the lane note gives
+the cause (problem 12).
 
 The clean-clone CI run of commit 859c42b took 2,701 s (45 minutes) on 8
 cores: 1,898 s for the abidqs benches (set by the half bench), 690 s for
