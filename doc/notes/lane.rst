@@ -145,7 +145,8 @@ section 1, which every one of the eleven bench runs repeats at its corner.
 
 The four changed decks were run in turn with the decks of commit cfad132, on
 the same host and in the same 15 minutes, at tt and full rate (cpu_s of each
-deck). The table below gives the result.
+deck). The sweep's figures are those of its step less the front run that
+the step holds. The table below gives the result.
 
 ================== ========== ========== ==========
 Deck               Former     Present    Saved
@@ -166,8 +167,7 @@ runs 30 minutes apart. Scaled by the ratio of the block measurements (288 s
 of the model bench at tt in the CI run against 484 s here), the saving is
 about 104 CPU seconds a full-rate bench run at tt, and about 17 CPU minutes
 over the ten full-rate runs of a CI run, plus the half bench. This sum is an
-estimate from the paired deck runs, not a CI figure. The bench runs below
-were made on the present tree (commit d24125d) and on commit cfad132.
+estimate from the paired deck runs, not a CI figure.
 
 The bench runs are listed below, in CPU minutes (cpu_s / 60). The first
 column is the clean-clone CI run of commit 859c42b, the same tree as
@@ -183,8 +183,8 @@ lane     tt     18.9                            cpu_s not kept         all met, 
 lane     ss     19.7                            31.3, blocks 6.7       all met, 0 of 262, 0.707 UI
 lane     ff     20.1                            LANE_FF
 model    tt     4.8                             7.9, blocks 7.9        met, 35.25 us, 0.512 UI
-model    ss     4.6                             MODEL_SS
-model    ff     5.2                             MODEL_FF
+model    ss     4.6                             7.3, blocks 7.3        met, 36.33 us, 0.433 UI
+model    ff     5.2                             7.7, blocks 7.7        met, 35.85 us, 0.542 UI
 rx200    ss     16.8                            RX200_SS
 half     ss     31.5     blocks about 14,       50.8, blocks 10.6      met, 0 of 262
                          run stopped in its
@@ -202,8 +202,8 @@ wall time between its folder's files. Only idle at tt has a before and an
 after run on this host, and its 3.9 CPU minutes of difference hold 1.3 of
 the blocks and 2.7 of the unchanged transistor part, which shows how far
 the load moves a figure. The training time and the timing margin of the
-model bench are printed by every bench at latency 24, and they are the same
-as in the CI run at every corner that ran.
+model bench are printed by every bench at latency 24. At every corner they
+are the CI run's training times and margins to within 0.001 UI.
 
 4 Problems met
 ==============
