@@ -185,7 +185,7 @@ lane     ff     20.1                            LANE_FF
 model    tt     4.8                             7.9, blocks 7.9        met, 35.25 us, 0.512 UI
 model    ss     4.6                             7.3, blocks 7.3        met, 36.33 us, 0.433 UI
 model    ff     5.2                             7.7, blocks 7.7        met, 35.85 us, 0.542 UI
-rx200    ss     16.8                            RX200_SS
+rx200    ss     16.8                            26.9, blocks 6.1       met, 0 of 262
 half     ss     31.5     blocks about 14,       50.8, blocks 10.6      met, 0 of 262
                          run stopped in its
                          transistor part
