@@ -174,14 +174,14 @@ column is the clean-clone CI run of commit 859c42b, the same tree as
 cfad132 for every bench here. The other columns are ``signoff sim
 signoff/abidqs.toml BENCH --corner C`` on the host above, on commit cfad132
 (before) and on commit d24125d (after), on 21 December 2026 between 01:25
-and 03:30; "blocks" is ``cpu_blocks_s`` of the same run.
+and 03:33; "blocks" is ``cpu_blocks_s`` of the same run.
 
 ======== ====== ======== ====================== ====================== =========================
 Bench    Corner CI run   Before, this host      After, this host       Rows of the after run
 ======== ====== ======== ====================== ====================== =========================
 lane     tt     18.9                            cpu_s not kept         all met, 0 of 262, 0.765 UI
 lane     ss     19.7                            31.3, blocks 6.7       all met, 0 of 262, 0.707 UI
-lane     ff     20.1                            LANE_FF
+lane     ff     20.1                            32.6, blocks 8.1       all met, 0 of 262, 0.751 UI
 model    tt     4.8                             7.9, blocks 7.9        met, 35.25 us, 0.512 UI
 model    ss     4.6                             7.3, blocks 7.3        met, 36.33 us, 0.433 UI
 model    ff     5.2                             7.7, blocks 7.7        met, 35.85 us, 0.542 UI
