@@ -34,6 +34,7 @@ module abidqs_coarse_scan #(
     localparam logic [2:0] STATE_CENTRE   = 3'd3;
     localparam logic [2:0] STATE_DESKEW   = 3'd4;
     localparam logic [2:0] STATE_DONE     = 3'd5;
+    localparam logic [2:0] STATE_WIDTH    = 3'd6;
 
     logic [2:0]  state;
     logic [3:0]  walk_tap;
@@ -104,8 +105,12 @@ module abidqs_coarse_scan #(
     // common tap than the shortest run of any lane is long.
     logic [3:0]             shortest;
     logic [3:0]             shortest_next;
+    logic [3:0]             low_tap_next;
+    logic [3:0]             high_tap_next;
     logic [3:0]             low_tap;
     logic [3:0]             high_tap;
+    logic [2:0]             tap_lane;
+    logic                   tap_valid;
     logic [7:0]             centre_next;
     logic [7:0]             centre;
     logic [7:0]             difference;
@@ -121,9 +126,11 @@ module abidqs_coarse_scan #(
 
     logic [LANES-1:0][3:0]  run_width;
 
-    always_comb
+    // Widths are registered on every cycle, and STATE_WIDTH takes their
+    // minimum a cycle after the runs are final.
+    always_ff @(posedge clk)
         for (int l = 0; l < LANES; l++)
-            run_width[l] = run_high[l] - run_low[l];
+            run_width[l] <= run_high[l] - run_low[l];
 
     abidqs_lane_extreme #(.LANES(LANES), .WIDTH(4), .LARGEST(1'b0)) shortest_run (
         .valid   (lanes_seen),
@@ -131,15 +138,18 @@ module abidqs_coarse_scan #(
         .extreme (shortest_next)
     );
 
+    // Run ends are clamped a cycle ahead of the centre, which reads the
+    // tap positions from registered taps.
     always_comb begin
-        low_tap  = run_low[lane_index];
-        high_tap = run_high[lane_index];
-        if (5'(common_tap) - 5'(low_tap) > 5'(shortest) + 5'd1)
-            low_tap = common_tap - shortest - 4'd1;
-        if (5'(high_tap) - 5'(common_tap) > 5'(shortest) + 5'd1)
-            high_tap = common_tap + shortest + 4'd1;
-        centre_next = 8'((9'(tap_position[low_tap]) + 9'(tap_position[high_tap]) + 9'd1) >> 1);
+        low_tap_next  = run_low[lane_index];
+        high_tap_next = run_high[lane_index];
+        if (5'(common_tap) - 5'(low_tap_next) > 5'(shortest) + 5'd1)
+            low_tap_next = common_tap - shortest - 4'd1;
+        if (5'(high_tap_next) - 5'(common_tap) > 5'(shortest) + 5'd1)
+            high_tap_next = common_tap + shortest + 4'd1;
     end
+
+    assign centre_next = 8'((9'(tap_position[low_tap]) + 9'(tap_position[high_tap]) + 9'd1) >> 1);
 
     // Each earlier lane's data is delayed by deskew_ratio sixteenths of a
     // deskew code for each fine step.
@@ -187,6 +197,10 @@ module abidqs_coarse_scan #(
             lane_in_run      <= '0;
             run_open         <= '0;
             shortest         <= '0;
+            low_tap          <= '0;
+            high_tap         <= '0;
+            tap_lane         <= '0;
+            tap_valid        <= 1'b0;
             centre           <= '0;
             difference       <= '0;
             product          <= '0;
@@ -226,10 +240,15 @@ module abidqs_coarse_scan #(
                 end
             end
 
-            // Centre of one lane, its distance to the alignment, the product
+            // Run ends of one lane, its centre, its distance to the
+            // alignment, the product
+            low_tap          <= low_tap_next;
+            high_tap         <= high_tap_next;
+            tap_lane         <= lane_index;
+            tap_valid        <= issuing;
             centre           <= centre_next;
-            centre_lane      <= lane_index;
-            centre_valid     <= issuing;
+            centre_lane      <= tap_lane;
+            centre_valid     <= tap_valid;
             difference       <= align_position - centre;
             difference_lane  <= centre_lane;
             difference_valid <= centre_valid && state == STATE_DESKEW;
@@ -266,7 +285,8 @@ module abidqs_coarse_scan #(
                         done  <= 1'b1;
                     end
                 end
-                STATE_SHORTEST: begin
+                STATE_SHORTEST: state <= STATE_WIDTH;
+                STATE_WIDTH: begin
                     shortest       <= shortest_next;
                     lane_index     <= '0;
                     issuing        <= 1'b1;

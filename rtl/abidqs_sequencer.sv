@@ -226,7 +226,7 @@ module abidqs_sequencer #(
     always_comb begin
         convert_position = strobe_position;
         case (step)
-            STEP_COARSE: convert_position = (phase == 4'd4) ? trim_position_late : trim_position;
+            STEP_COARSE: convert_position = (phase == 4'd5) ? trim_position_late : trim_position;
             STEP_EYE:    convert_position = scan_loaded ? apply_position : ahead_position;
             default: ;
         endcase
@@ -243,10 +243,6 @@ module abidqs_sequencer #(
     logic [3:0]             common_tap;
     logic [7:0]             align_position;
     logic [LANES-1:0][4:0]  align_deskew;
-    logic [3:0]             fallback_tap;
-
-    // Tap of a scan that left some lanes without one
-    assign fallback_tap = (common_found && seen_count > best_lanes) ? common_tap : best_tap;
 
     abidqs_coarse_scan #(.LANES(LANES)) coarse_scan (
         .clk            (clk),
@@ -567,20 +563,17 @@ module abidqs_sequencer #(
     // reset, because each is written before it is read. Some are written
     // again in a step that then retries or fails, which does no harm.
     always_ff @(posedge clk) begin
-        if (step == STEP_COARSE && phase == 4'd2 && coarse_done) begin
-            if (common_found && seen_count == 4'(LANES)) begin
-                trim_position      <= align_position;
-                trim_position_late <= align_position + 8'(fine_per_coarse);
-            end else begin
-                trim_position      <= tap_position[fallback_tap];
-                trim_position_late <= tap_position[fallback_tap] + 8'(fine_per_coarse);
-            end
-        end
-        if (step == STEP_COARSE && phase == 4'd4) begin
+        // Phase 3 reads the flag and taps that phase 2 registered, so the
+        // scan's comparisons stay out of the position select.
+        if (step == STEP_COARSE && phase == 4'd3)
+            trim_position <= trim_aligned ? align_position : tap_position[best_tap];
+        if (step == STEP_COARSE && phase == 4'd4)
+            trim_position_late <= trim_position + 8'(fine_per_coarse);
+        if (step == STEP_COARSE && phase == 4'd5) begin
             trim_coarse <= convert_coarse;
             trim_fine   <= convert_fine;
         end
-        if (step == STEP_COARSE && phase >= 4'd5) begin
+        if (step == STEP_COARSE && phase >= 4'd6) begin
             trim_coarse_late <= convert_coarse;
             trim_fine_late   <= convert_fine;
         end
@@ -883,6 +876,7 @@ module abidqs_sequencer #(
                     // and a coarse step later
                     4'd3: phase <= 4'd4;
                     4'd4: phase <= 4'd5;
+                    4'd5: phase <= 4'd6;
                     default: begin
                         step             <= STEP_TRIM;
                         phase            <= '0;
