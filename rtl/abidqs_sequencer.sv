@@ -200,12 +200,23 @@ module abidqs_sequencer #(
     logic [3:0]       convert_coarse;
     logic [3:0]       convert_fine;
     logic [6:0]       deskew_ratio;
+    logic [5:0]       margin;
 
     // A stride is at most 16 fine steps
     assign stride = eye_stride[4:0];
 
-    // Half speed doubles the fine steps but not the deskew steps
-    assign deskew_ratio = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
+    // Half speed doubles the fine steps but not the deskew steps. The ratio
+    // and the trim margin are registered because both feed multipliers and
+    // neither changes while training runs.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            deskew_ratio <= '0;
+            margin       <= '0;
+        end else begin
+            deskew_ratio <= half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
+            margin       <= trim_margin;
+        end
+    end
 
     abidqs_position_scale scale (
         .clk             (clk),
@@ -275,7 +286,7 @@ module abidqs_sequencer #(
         .clk          (clk),
         .rst_n        (rst_n),
         .side         (side),
-        .trim_margin  (trim_margin),
+        .trim_margin  (margin),
         .clear        (step == STEP_TRIM && phase == 4'd0),
         .take_coarse  (step == STEP_TRIM && phase == 4'd1 && take),
         .coarse_index (result_index[4:0]),
