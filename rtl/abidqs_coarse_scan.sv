@@ -114,6 +114,10 @@ module abidqs_coarse_scan #(
     logic [7:0]             centre_next;
     logic [7:0]             centre;
     logic [7:0]             difference;
+    logic [11:0]            partial_low;
+    logic [10:0]            partial_high;
+    logic [2:0]             partial_lane;
+    logic                   partial_valid;
     logic [14:0]            product;
     logic [2:0]             centre_lane;
     logic [2:0]             difference_lane;
@@ -203,6 +207,10 @@ module abidqs_coarse_scan #(
             tap_valid        <= 1'b0;
             centre           <= '0;
             difference       <= '0;
+            partial_low      <= '0;
+            partial_high     <= '0;
+            partial_lane     <= '0;
+            partial_valid    <= 1'b0;
             product          <= '0;
             centre_lane      <= '0;
             difference_lane  <= '0;
@@ -241,7 +249,7 @@ module abidqs_coarse_scan #(
             end
 
             // Run ends of one lane, its centre, its distance to the
-            // alignment, the product
+            // alignment, the product in two halves of the ratio
             low_tap          <= low_tap_next;
             high_tap         <= high_tap_next;
             tap_lane         <= lane_index;
@@ -252,9 +260,13 @@ module abidqs_coarse_scan #(
             difference       <= align_position - centre;
             difference_lane  <= centre_lane;
             difference_valid <= centre_valid && state == STATE_DESKEW;
-            product          <= 15'(difference) * 15'(deskew_ratio);
-            product_lane     <= difference_lane;
-            product_valid    <= difference_valid;
+            partial_low      <= 12'(difference) * 12'(deskew_ratio[3:0]);
+            partial_high     <= 11'(difference) * 11'(deskew_ratio[6:4]);
+            partial_lane     <= difference_lane;
+            partial_valid    <= difference_valid;
+            product          <= 15'(partial_low) + (15'(partial_high) << 4);
+            product_lane     <= partial_lane;
+            product_valid    <= partial_valid;
 
 
             if (issuing) begin
