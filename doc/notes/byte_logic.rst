@@ -941,6 +941,30 @@ given.
     so the write-side reset sees no edge while wclk is stopped, and
     Verilator starts the pointer at zero, which enables no row. The pointer
     now stores row 0's bit inverted, so zero is its reset state.
+26. A trial synthesis at the slow corner (Yosys and ABC on the
+    ss_n40C_1v60 Liberty, buffered, no wires, ideal clocks, 5% derate)
+    found the coarse scan's lane centre at -5.43 ns, the sequencer's late
+    trim position at -4.39 ns and its trim position at -1.59 ns. The
+    centre clamped a lane's run ends against the common tap and read two
+    tap positions in one cycle, and the trim positions waited on the
+    scan's lane count, its common run and a 16-way tap select. The run
+    ends and the lane widths are now registered a cycle before the centre
+    and the shortest run, the trim position is taken in phase 3 from the
+    flag and tap that phase 2 registered, and the late position in phase
+    4 from the trim position. The deskew product is formed from two
+    registered partial products, and the deskew ratio and the trim margin
+    are registered ahead of their multipliers. Training is 5 cycles
+    longer (4 in each coarse scan, 1 in the sequencer), with no read
+    added: byte_train on tests/cases/tables gave 3,570, 3,572, 3,582,
+    3,584, 3,630 and 3,704 cycles (tt, ss, ff at latencies 24 and 8) with
+    every code as before, and the logic bench 3,284 and 3,282 cycles with
+    every case as before. The same trial synthesis then gave 0.95 ns on
+    the lane centre, 0.92 ns on the shortest run, and no failing path to
+    either trim position or the deskew product. The sequencer's step
+    state, timer and strobe position (down to -1.24 ns) are still reached
+    from the eye edges' round registers, and its region span (-0.95 ns)
+    from the region bounds through a multiply. Figures move by about 1 ns
+    between synthesis runs.
 
 8 Bench on the link model
 =========================
