@@ -392,6 +392,7 @@ module abidqs_sequencer #(
     // passes there only on some patterns.
     logic [7:0] left_guarded;
     logic [7:0] right_guarded;
+    logic       spread_fail;
 
     always_comb begin
         left_guarded  = left_latest;
@@ -596,6 +597,7 @@ module abidqs_sequencer #(
             region_span  <= 11'(region_last - region_first) * 11'(stride) + 11'd1;
         end
         if (step == STEP_EYE && phase >= 4'd13) begin
+            spread_fail   <= !edges_complete || 12'(centre_spread) > ui_fine;
             strobe_right  <= right_guarded;
             strobe_centre <= 8'((9'(left_latest) + 9'(right_latest)) >> 1);
             search_span   <= right_guarded - left_guarded;
@@ -1019,8 +1021,10 @@ module abidqs_sequencer #(
                             phase <= 4'd13;
                         end
                     end
+                    // Phase 13 registers the spread check
+                    4'd13: phase <= 4'd14;
                     default: begin
-                        if (!edges_complete || 12'(centre_spread) > ui_fine) begin
+                        if (spread_fail) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
                             fail_step  <= step;
                             train_fail <= 1'b1;
