@@ -953,18 +953,21 @@ given.
     flag and tap that phase 2 registered, and the late position in phase
     4 from the trim position. The deskew product is formed from two
     registered partial products, and the deskew ratio and the trim margin
-    are registered ahead of their multipliers. Training is 5 cycles
-    longer (4 in each coarse scan, 1 in the sequencer), with no read
-    added: byte_train on tests/cases/tables gave 3,570, 3,572, 3,582,
-    3,584, 3,630 and 3,704 cycles (tt, ss, ff at latencies 24 and 8) with
-    every code as before, and the logic bench 3,284 and 3,282 cycles with
-    every case as before. The same trial synthesis then gave 0.95 ns on
-    the lane centre, 0.92 ns on the shortest run, and no failing path to
-    either trim position or the deskew product. The sequencer's step
-    state, timer and strobe position (down to -1.24 ns) are still reached
-    from the eye edges' round registers, and its region span (-0.95 ns)
-    from the region bounds through a multiply. Figures move by about 1 ns
-    between synthesis runs.
+    are registered ahead of their multipliers. The eye scan's spread
+    check, which the sequencer's step, timer and strobe position reached
+    from the eye edges' round registers, is registered in a phase 13 of
+    its own. Training is 6 cycles longer (4 in each coarse scan, 2 in the
+    sequencer), with no read added: byte_train on tests/cases/tables gave
+    3,571, 3,573, 3,583, 3,585, 3,631 and 3,705 cycles (tt, ss, ff at
+    latencies 24 and 8) with every code as before, and the logic bench
+    3,285 and 3,283 cycles with every case as before. The same trial
+    synthesis then showed no failing path to the lane centre, either trim
+    position, the deskew product or the sequencer's step state. Below
+    +2.0 ns in these files it still showed the eye scan's fine UI
+    (-1.26 ns, a multiply from the UI estimate), the region span and start
+    (-0.64 and -0.18 ns, multiplies by the stride), the deskew search's
+    slack (-0.64 ns) and the shortest run (-0.16 ns). Figures move by
+    about 1 ns between synthesis runs.
 
 8 Bench on the link model
 =========================
