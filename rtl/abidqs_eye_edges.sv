@@ -52,7 +52,9 @@ module abidqs_eye_edges #(
     // to fail at the next position. The round before the last read of the
     // right region thus holds the centres that the read leaves, unless a lane
     // stays without an edge, which fails the step anyway. The round after
-    // that read finds the same centres, so the result holds still.
+    // that read finds the same centres, so the result holds still. Each
+    // lane's centre passes two registers before it is compared, so a round
+    // ends ten cycles after it starts.
     logic [2:0]             lane;
     logic                   round_run;
     logic [6:0]             whole;
@@ -61,14 +63,25 @@ module abidqs_eye_edges #(
     logic [LANES-1:0]       after_end;
 
     logic [7:0]             lane_left;
-    logic [7:0]             lane_right;
     logic [7:0]             lane_fail;
-    logic [8:0]             lane_centre;
     logic                   lane_crossed;
     logic [7:0]             lane_right_edge;
     logic                   lane_seen;
     logic [5:0]             lane_start;
     logic [5:0]             lane_end;
+
+    // Lane in hand, then its centre
+    logic                   hand_run;
+    logic                   hand_first;
+    logic                   hand_last;
+    logic [7:0]             hand_left;
+    logic [7:0]             hand_fail;
+    logic                   hand_crossed;
+    logic                   sum_run;
+    logic                   sum_first;
+    logic                   sum_last;
+    logic [8:0]             sum_centre;
+    logic                   sum_crossed;
 
     logic [8:0]             highest_sum;
     logic [8:0]             lowest_sum;
@@ -94,16 +107,29 @@ module abidqs_eye_edges #(
                 lane_start      = lane_start | eye_start[l];
                 lane_end        = lane_end | eye_end[l];
             end
-        lane_right   = lane_seen ? lane_right_edge : position - 8'd1;
         lane_fail    = lane_seen ? lane_right_edge + 8'd1 : position;
-        lane_centre  = {1'b0, lane_left} + {1'b0, lane_fail};
-        lane_crossed = !at_least({1'b0, lane_right}, {1'b0, lane_left});
+
+        // A lane without a right edge crosses when the position minus one,
+        // modulo 256, lies below its left edge.
+        lane_crossed = lane_seen ? !at_least({1'b0, lane_right_edge}, {1'b0, lane_left})
+                                 : (position != 8'd0) && at_least({1'b0, lane_left}, {1'b0, position});
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lane          <= '0;
             round_run     <= 1'b0;
+            hand_run      <= 1'b0;
+            hand_first    <= 1'b0;
+            hand_last     <= 1'b0;
+            hand_left     <= '0;
+            hand_fail     <= '0;
+            hand_crossed  <= 1'b0;
+            sum_run       <= 1'b0;
+            sum_first     <= 1'b0;
+            sum_last      <= 1'b0;
+            sum_centre    <= '0;
+            sum_crossed   <= 1'b0;
             before_start  <= '0;
             after_end     <= '0;
             highest_sum   <= '0;
@@ -115,22 +141,41 @@ module abidqs_eye_edges #(
         end else if (clear || take) begin
             lane      <= '0;
             round_run <= 1'b1;
-        end else if (round_run) begin
-            lane <= lane + 3'd1;
-            if (lane == 3'(LANES - 1)) round_run <= 1'b0;
+            hand_run  <= 1'b0;
+            sum_run   <= 1'b0;
+        end else begin
+            if (round_run) begin
+                lane <= lane + 3'd1;
+                if (lane == 3'(LANES - 1)) round_run <= 1'b0;
 
-            before_start[lane] <= !at_least({2'b0, whole}, {3'b0, lane_start})
-                                  || (whole == 7'(lane_start) && part == 8'd0);
-            after_end[lane]    <= at_least({2'b0, whole}, {3'b0, lane_end});
+                before_start[lane] <= !at_least({2'b0, whole}, {3'b0, lane_start})
+                                      || (whole == 7'(lane_start) && part == 8'd0);
+                after_end[lane]    <= at_least({2'b0, whole}, {3'b0, lane_end});
+            end
 
-            if (lane == 3'd0 || at_least(lane_centre, highest_sum)) highest_sum <= lane_centre;
-            if (lane == 3'd0 || at_least(lowest_sum, lane_centre))  lowest_sum  <= lane_centre;
-            crossed_sum <= (lane != 3'd0 && crossed_sum) || lane_crossed;
+            hand_run     <= round_run;
+            hand_first   <= (lane == 3'd0);
+            hand_last    <= (lane == 3'(LANES - 1));
+            hand_left    <= lane_left;
+            hand_fail    <= lane_fail;
+            hand_crossed <= lane_crossed;
 
-            if (lane == 3'(LANES - 1)) begin
-                round_highest <= at_least(lane_centre, highest_sum) ? lane_centre : highest_sum;
-                round_lowest  <= at_least(lowest_sum, lane_centre) ? lane_centre : lowest_sum;
-                round_crossed <= crossed_sum || lane_crossed;
+            sum_run     <= hand_run;
+            sum_first   <= hand_first;
+            sum_last    <= hand_last;
+            sum_centre  <= {1'b0, hand_left} + {1'b0, hand_fail};
+            sum_crossed <= hand_crossed;
+
+            if (sum_run) begin
+                if (sum_first || at_least(sum_centre, highest_sum)) highest_sum <= sum_centre;
+                if (sum_first || at_least(lowest_sum, sum_centre))  lowest_sum  <= sum_centre;
+                crossed_sum <= (!sum_first && crossed_sum) || sum_crossed;
+
+                if (sum_last) begin
+                    round_highest <= at_least(sum_centre, highest_sum) ? sum_centre : highest_sum;
+                    round_lowest  <= at_least(lowest_sum, sum_centre) ? sum_centre : lowest_sum;
+                    round_crossed <= crossed_sum || sum_crossed;
+                end
             end
         end
     end

@@ -80,10 +80,16 @@ module abidqs_eye_scan #(
     // ========================================================================
 
     // The list has no reset, since no entry at or above a lane's count is
-    // ever used.
+    // ever used. The distance between a lane's first two starts is taken as
+    // the second one is written, which keeps the subtraction off the path
+    // of the estimate.
+    logic [LANES-1:0][5:0] lane_ui;
+
     always_ff @(posedge clk)
         for (int l = 0; l < LANES; l++) begin
             if (run_begins[l]) run_start[l] <= sample;
+            if (run_begins[l] && slot[l] == 2'd1)
+                lane_ui[l] <= sample - eyes_start[l][0];
             for (int k = 0; k < 4; k++) begin
                 if (run_begins[l] && slot[l] == 2'(k))
                     eyes_start[l][k] <= sample;
@@ -100,15 +106,12 @@ module abidqs_eye_scan #(
     // a run that does not complete is the last of the scan. The estimate is
     // registered, a cycle after the last sample.
     logic [LANES-1:0]       ui_seen;
-    logic [LANES-1:0][5:0]  lane_ui;
     logic [5:0]             shortest;
 
     always_comb
-        for (int l = 0; l < LANES; l++) begin
+        for (int l = 0; l < LANES; l++)
             ui_seen[l] = (eyes_count[l] >= 3'd2)
                          || (eyes_count[l] == 3'd1 && in_run[l] && run_valid[l]);
-            lane_ui[l] = eyes_start[l][1] - eyes_start[l][0];
-        end
 
     abidqs_lane_extreme #(.LANES(LANES), .WIDTH(6), .LARGEST(1'b0)) shortest_ui (
         .valid   (ui_seen),

@@ -12,13 +12,14 @@ module abidqs_lane_extreme #(
     output logic [WIDTH-1:0]            extreme
 );
 
-    // Pairs of lanes, then pairs of pairs, so that the depth grows with the
-    // logarithm of the lane count and not with the count. A lane that is not
-    // valid takes the value that never wins.
-    localparam int LEVELS = $clog2(LANES);
-    localparam int SPAN   = 1 << LEVELS;
-
-    logic [WIDTH-1:0] level [LEVELS+1][SPAN];
+    // Every pair of lanes is compared at once and the extreme is picked by
+    // a one-hot select, so that only one compare lies in series. The
+    // largest is the last lane that no other exceeds, the smallest the first
+    // lane that exceeds no other, which keeps the select one-hot when lanes
+    // tie. A lane that is not valid takes the value that never wins.
+    logic [LANES-1:0][WIDTH-1:0] entry;
+    logic [LANES*LANES-1:0]      above;
+    logic [LANES-1:0]            wins;
 
     // a > b, written as logic so that synthesis maps no carry chain
     function automatic logic greater(input logic [WIDTH-1:0] a, input logic [WIDTH-1:0] b);
@@ -31,16 +32,26 @@ module abidqs_lane_extreme #(
     endfunction
 
     always_comb begin
-        for (int i = 0; i < SPAN; i++)
-            level[0][i] = (i < LANES && valid[i]) ? value[i] : (LARGEST ? '0 : '1);
-        for (int k = 0; k < LEVELS; k++)
-            for (int i = 0; i < SPAN; i++)
-                if (i < (SPAN >> (k + 1)))
-                    level[k+1][i] = (greater(level[k][2*i], level[k][2*i+1]) == LARGEST)
-                                    ? level[k][2*i] : level[k][2*i+1];
-                else
-                    level[k+1][i] = '0;
-        extreme = level[LEVELS][0];
+        for (int i = 0; i < LANES; i++)
+            entry[i] = valid[i] ? value[i] : (LARGEST ? '0 : '1);
+
+        above = '0;
+        for (int i = 0; i < LANES; i++)
+            for (int j = 0; j < LANES; j++)
+                if (j > i) above[i*LANES+j] = greater(entry[i], entry[j]);
+
+        for (int i = 0; i < LANES; i++) begin
+            wins[i] = 1'b1;
+            for (int j = 0; j < LANES; j++)
+                if (j < i)
+                    wins[i] = wins[i] && (LARGEST ? !above[j*LANES+i] : above[j*LANES+i]);
+                else if (j > i)
+                    wins[i] = wins[i] && (LARGEST ? above[i*LANES+j] : !above[i*LANES+j]);
+        end
+
+        extreme = '0;
+        for (int i = 0; i < LANES; i++)
+            extreme = extreme | (wins[i] ? entry[i] : '0);
     end
 
 endmodule

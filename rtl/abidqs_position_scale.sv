@@ -18,16 +18,6 @@ module abidqs_position_scale (
     output logic [3:0]        fine
 );
 
-    // a >= b, written as logic so that synthesis does not map a carry chain
-    function automatic logic at_least(input logic [7:0] a, input logic [7:0] b);
-        logic result;
-
-        result = 1'b1;
-        for (int i = 0; i < 8; i++)
-            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
-        return result;
-    endfunction
-
     function automatic int top_bit(input int c);
         int top;
 
@@ -105,32 +95,33 @@ module abidqs_position_scale (
     // ========================================================================
 
     // The latest tap at or below the position, and the rest in fine steps.
-    // The compares are plain logic and the tap is picked by a one-hot
-    // select, so that no carry chain or priority chain is mapped in series.
-    logic [15:0] at_or_below;
-    logic [15:0] latest;
-    logic [7:0]  tap_below;
-    logic [7:0]  rest;
-    logic [3:0]  coarse_next;
-    logic [3:0]  fine_next;
+    // The position is subtracted from every tap at once, the borrow is the
+    // compare, and the tap is picked by a one-hot select, so that only one
+    // subtraction lies in series.
+    logic [15:0]      at_or_below;
+    logic [15:0]      latest;
+    logic [15:0][3:0] tap_fine;
+    logic [3:0]       coarse_next;
+    logic [3:0]       fine_next;
 
     always_comb begin
-        at_or_below[0] = 1'b1;
-        for (int c = 1; c < 16; c++)
-            at_or_below[c] = at_least(position, tap_position[c]);
+        for (int c = 0; c < 16; c++) begin
+            logic [8:0] rest;
+
+            rest           = {1'b0, position} - {1'b0, (c == 0) ? 8'd0 : tap_position[c]};
+            at_or_below[c] = !rest[8];
+            tap_fine[c]    = (rest[7:4] != 4'd0) ? 4'd15 : rest[3:0];
+        end
 
         for (int c = 0; c < 16; c++)
             latest[c] = at_or_below[c] && !(|(at_or_below >> (c + 1)));
 
-        tap_below   = '0;
         coarse_next = '0;
-        for (int c = 1; c < 16; c++) begin
-            tap_below   = tap_below | (latest[c] ? tap_position[c] : 8'd0);
+        fine_next   = '0;
+        for (int c = 0; c < 16; c++) begin
             coarse_next = coarse_next | (latest[c] ? 4'(c) : 4'd0);
+            fine_next   = fine_next | (latest[c] ? tap_fine[c] : 4'd0);
         end
-
-        rest      = position - tap_below;
-        fine_next = (rest[7:4] != 4'd0) ? 4'd15 : rest[3:0];
     end
 
     // Codes a cycle after their position

@@ -37,36 +37,50 @@ module abidqs_set_choice #(
         return result;
     endfunction
 
-    // Largest and smallest over the lanes. One compare orders each pair of
-    // lanes, and the pairs' larger and smaller values then go through a
-    // tree each, which saves a compare a pair against two separate trees.
-    localparam int PAIRS = LANES / 2;
-
+    // Largest and smallest over the lanes. Every pair of lanes is compared
+    // at once, and each extreme is picked by a one-hot select, so that only
+    // one compare lies in series. The largest is the first lane that no
+    // other exceeds, the smallest the last lane that exceeds no other,
+    // which keeps each select one-hot when lanes tie.
     function automatic logic [13:0] lane_range(input logic [LANES-1:0][6:0] value);
-        logic [6:0] high [PAIRS];
-        logic [6:0] low [PAIRS];
+        logic [LANES*LANES-1:0]      order;
+        logic [LANES-1:0]            top;
+        logic [LANES-1:0]            bottom;
+        logic [6:0]                  high;
+        logic [6:0]                  low;
 
-        for (int i = 0; i < PAIRS; i++)
-            if (at_least(value[2*i], value[2*i+1])) begin
-                high[i] = value[2*i];
-                low[i]  = value[2*i+1];
-            end else begin
-                high[i] = value[2*i+1];
-                low[i]  = value[2*i];
-            end
-        for (int step = 1; step < PAIRS; step = step * 2)
-            for (int i = 0; i + step < PAIRS; i = i + 2 * step) begin
-                if (!at_least(high[i], high[i+step])) high[i] = high[i+step];
-                if (at_least(low[i], low[i+step]))   low[i]  = low[i+step];
-            end
-        return {high[0], low[0]};
+        order = '0;
+        for (int i = 0; i < LANES; i++)
+            for (int j = 0; j < LANES; j++)
+                if (j > i) order[i*LANES+j] = at_least(value[i], value[j]);
+
+        for (int i = 0; i < LANES; i++) begin
+            top[i]    = 1'b1;
+            bottom[i] = 1'b1;
+            for (int j = 0; j < LANES; j++)
+                if (j < i) begin
+                    top[i]    = top[i] && !order[j*LANES+i];
+                    bottom[i] = bottom[i] && order[j*LANES+i];
+                end else if (j > i) begin
+                    top[i]    = top[i] && order[i*LANES+j];
+                    bottom[i] = bottom[i] && !order[i*LANES+j];
+                end
+        end
+
+        high = '0;
+        low  = '0;
+        for (int i = 0; i < LANES; i++) begin
+            high = high | (top[i] ? value[i] : 7'd0);
+            low  = low | (bottom[i] ? value[i] : 7'd0);
+        end
+        return {high, low};
     endfunction
 
     // The anchor names one lane's eye. Every lane takes its eye nearest to
     // that centre, and the set counts if all centres lie within half a UI.
     // Of those, the set whose latest centre is nearest half a UI is kept.
-    // The anchors pass through four registered stages, the first on the
-    // start cycle itself, and the extent of the set chosen takes one more.
+    // The anchors pass through six registered stages, the first on the
+    // start cycle itself, and the extent of the set chosen takes two more.
     logic [5:0]             anchor;
     logic [5:0]             anchor_now;
     logic                   anchor_run;
@@ -86,7 +100,14 @@ module abidqs_set_choice #(
     logic                   nearest_last;
     logic [LANES-1:0][1:0]  nearest;
 
-    // Stage 3: spread of the set
+    // Stage 3: centres of the nearest eyes
+    logic                   place_valid;
+    logic                   place_exists;
+    logic                   place_last;
+    logic [LANES-1:0][1:0]  place_chosen;
+    logic [LANES-1:0][6:0]  place_centre;
+
+    // Stage 4: spread of the set
     logic                   spread_valid;
     logic                   spread_exists;
     logic                   spread_last;
@@ -94,9 +115,17 @@ module abidqs_set_choice #(
     logic [6:0]             highest;
     logic [6:0]             lowest;
 
+    // Stage 5: score of the set
+    logic                   score_valid;
+    logic                   score_last;
+    logic                   score_qualifies;
+    logic [6:0]             score;
+    logic [LANES-1:0][1:0]  score_chosen;
+
     logic [6:0]             best_score;
     logic [LANES-1:0][1:0]  chosen;
     logic                   chosen_last;
+    logic                   extent_last;
 
     always_comb begin
         all_lanes = 1'b1;
@@ -111,10 +140,10 @@ module abidqs_set_choice #(
     logic [2:0] anchor_lane;
     logic [1:0] anchor_eye;
 
-    // After the last anchor the same select reads the chosen eyes' centres
-    assign anchor_now  = start   ? 6'd0
-                       : end_run ? {1'b0, end_lane, chosen[end_lane]}
-                       : anchor;
+    // After the last anchor the same select reads the chosen eyes' centres.
+    // The anchor returns to zero as the run ends, so the first anchor needs
+    // no select on start.
+    assign anchor_now  = end_run ? {1'b0, end_lane, chosen[end_lane]} : anchor;
     assign anchor_lane = anchor_now[4:2];
     assign anchor_eye  = anchor_now[1:0];
 
@@ -166,7 +195,7 @@ module abidqs_set_choice #(
         for (int l = 0; l < LANES; l++)
             nearest_centre[l] = eyes_centre[l][nearest[l]];
 
-    assign {highest_next, lowest_next} = lane_range(nearest_centre);
+    assign {highest_next, lowest_next} = lane_range(place_centre);
 
     logic       set_qualifies;
     logic [6:0] set_score;
@@ -193,16 +222,27 @@ module abidqs_set_choice #(
             nearest_exists <= 1'b0;
             nearest_last   <= 1'b0;
             nearest        <= '0;
+            place_valid    <= 1'b0;
+            place_exists   <= 1'b0;
+            place_last     <= 1'b0;
+            place_chosen   <= '0;
+            place_centre   <= '0;
             spread_valid   <= 1'b0;
             spread_exists  <= 1'b0;
             spread_last    <= 1'b0;
             spread_chosen  <= '0;
             highest        <= '0;
-            lowest         <= '0;
+            lowest          <= '0;
+            score_valid     <= 1'b0;
+            score_last      <= 1'b0;
+            score_qualifies <= 1'b0;
+            score           <= '0;
+            score_chosen    <= '0;
             best_score     <= '1;
             set_found      <= 1'b0;
             chosen         <= '0;
             chosen_last    <= 1'b0;
+            extent_last    <= 1'b0;
             done           <= 1'b0;
         end else begin
             if (start) begin
@@ -213,7 +253,10 @@ module abidqs_set_choice #(
                 done       <= 1'b0;
             end else if (anchor_run) begin
                 anchor <= anchor + 6'd1;
-                if (anchor == 6'(ANCHORS - 1)) anchor_run <= 1'b0;
+                if (anchor == 6'(ANCHORS - 1)) begin
+                    anchor     <= '0;
+                    anchor_run <= 1'b0;
+                end
             end
 
             target_valid  <= start || anchor_run;
@@ -226,20 +269,33 @@ module abidqs_set_choice #(
             nearest_last   <= target_last;
             nearest        <= nearest_next;
 
-            spread_valid  <= nearest_valid;
-            spread_exists <= nearest_exists;
-            spread_last   <= nearest_last;
-            spread_chosen <= nearest;
+            place_valid  <= nearest_valid;
+            place_exists <= nearest_exists;
+            place_last   <= nearest_last;
+            place_chosen <= nearest;
+            place_centre <= nearest_centre;
+
+            spread_valid  <= place_valid;
+            spread_exists <= place_exists;
+            spread_last   <= place_last;
+            spread_chosen <= place_chosen;
             highest       <= highest_next;
             lowest        <= lowest_next;
 
-            chosen_last <= spread_valid && spread_last;
-            if (spread_valid && set_qualifies && (!set_found || set_score < best_score)) begin
+            score_valid     <= spread_valid;
+            score_last      <= spread_last;
+            score_qualifies <= set_qualifies;
+            score           <= set_score;
+            score_chosen    <= spread_chosen;
+
+            chosen_last <= score_valid && score_last;
+            if (score_valid && score_qualifies && (!set_found || score < best_score)) begin
                 set_found  <= 1'b1;
-                best_score <= set_score;
-                chosen     <= spread_chosen;
+                best_score <= score;
+                chosen     <= score_chosen;
             end
-            if (chosen_last) done <= 1'b1;
+            extent_last <= chosen_last;
+            if (extent_last) done <= 1'b1;
         end
     end
 
@@ -248,10 +304,11 @@ module abidqs_set_choice #(
     // ========================================================================
 
     // The eyes of the set are read from the list, which holds still until
-    // the next scan. The starts' extent is registered, since the next step
-    // reads it as soon as the choice is done. The ends are needed only after
+    // the next scan. The starts are registered, and their extent a cycle
+    // later, since the next step reads it as soon as the choice is done. The ends are needed only after
     // the left region has been read, so they and their extent are found one
-    // lane a cycle through the anchor's select. The ends have no reset.
+    // lane a cycle through the anchor's select. The centre and the start of
+    // the lane are registered first. The ends have no reset.
     always_comb
         for (int l = 0; l < LANES; l++)
             eye_start[l] = eyes_start[l][chosen[l]];
@@ -267,20 +324,25 @@ module abidqs_set_choice #(
     logic [6:0]            latest_wide;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    always_comb
-        for (int l = 0; l < LANES; l++)
-            eye_start_wide[l] = 7'(eye_start[l]);
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) eye_start_wide <= '0;
+        else
+            for (int l = 0; l < LANES; l++)
+                eye_start_wide[l] <= 7'(eye_start[l]);
 
     assign {latest_wide, earliest_wide} = lane_range(eye_start_wide);
     assign earliest_next = 6'(earliest_wide);
     assign latest_next   = 6'(latest_wide);
 
+    logic [5:0] end_start;
+    logic [2:0] write_lane;
+    logic       write_run;
     logic [5:0] lane_end;
 
-    assign lane_end = 6'(anchor_centre - 7'(eye_start[end_lane]));
+    assign lane_end = 6'(target - 7'(end_start));
 
     always_ff @(posedge clk)
-        if (end_run) eye_end[end_lane] <= lane_end;
+        if (write_run) eye_end[write_lane] <= lane_end;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -288,6 +350,9 @@ module abidqs_set_choice #(
             start_latest   <= '0;
             end_lane       <= '0;
             end_run        <= 1'b0;
+            end_start      <= '0;
+            write_lane     <= '0;
+            write_run      <= 1'b0;
             end_earliest   <= '0;
             end_latest     <= '0;
         end else begin
@@ -300,8 +365,14 @@ module abidqs_set_choice #(
             end else if (end_run) begin
                 end_lane <= end_lane + 3'd1;
                 if (end_lane == 3'(LANES - 1)) end_run <= 1'b0;
-                if (end_lane == 3'd0 || lane_end < end_earliest) end_earliest <= lane_end;
-                if (end_lane == 3'd0 || lane_end > end_latest)   end_latest   <= lane_end;
+            end
+
+            end_start  <= eye_start[end_lane];
+            write_lane <= end_lane;
+            write_run  <= end_run;
+            if (write_run) begin
+                if (write_lane == 3'd0 || lane_end < end_earliest) end_earliest <= lane_end;
+                if (write_lane == 3'd0 || lane_end > end_latest)   end_latest   <= lane_end;
             end
         end
     end

@@ -374,10 +374,11 @@ of the next eye as it begins, and the slot counts once a failing sample
 ends the run. A run that does not complete is the last of the scan, so a
 lane's first two run starts are the starts of its eyes 0 and 1, and the
 unit interval is taken from them and registered one cycle after the last
-sample. The list has no reset and no clear, because no slot at or above a
+sample. The distance between the two starts is stored as the second
+start is written. The list has no reset and no clear, because no slot at or above a
 lane's count is ever read.
 
-The set choice takes one anchor a cycle through four registered stages,
+The set choice takes one anchor a cycle through six registered stages,
 the first on the cycle that starts it. A lane's eyes lie in scan order, so
 the nearest to the anchor is found by comparing the anchor's centre with
 the midpoints of neighbouring eyes, and a tie keeps the earlier eye as
@@ -385,13 +386,12 @@ before. All eight lanes are compared in the same cycle. One lane a cycle
 would take 8 cycles an anchor, 256 for the 32 anchors, against the 36
 that the step's decision takes today, so the lanes are not serial. The set
 kept is held as the index of each lane's eye in the list, and the eyes'
-starts are read from the list. The extent of the starts is registered a
-cycle after the last anchor, when the set is done. The ends and their
-extent, read only after the left region, are formed one lane a cycle
-through the anchor's select. The largest and smallest centre of a set, and the extent of the
-starts, order each pair of lanes with one compare and take the pairs'
-larger and smaller values through a tree each, and the compares are plain
-logic.
+starts are read from the list and registered, and their extent is
+registered two cycles after the last anchor, when the set is done. The
+ends and their extent, read only after the left region, are formed one
+lane a cycle through the anchor's select. The largest and smallest centre
+of a set, and the extent of the starts, compare every pair of lanes at
+once and pick each extreme one-hot, and the compares are plain logic.
 
 The fine regions track their position as whole samples and a rest, so the
 comparisons with the chosen eyes' sample edges need no product. A lane's
@@ -402,13 +402,16 @@ next position lies at or before the lane's eye start or at or after its
 end, and the lane's centre. A lane that has no right edge yet is taken to
 fail at the next position, so the round before the last read of the right
 region holds the centres of every lane, unless a lane is left without an
-edge, which fails the step anyway. The latest left and right edges are the
+edge, which fails the step anyway. Each lane's selected edges and its
+centre are registered before the compare, so a round ends ten cycles
+after it starts. The latest left and right edges are the
 positions at which any lane last set one.
 
 Positions convert to strobe codes in a registered converter. The position
 is compared with every tap as plain logic, the latest tap at or below it
-is picked one-hot, and the rest is one subtraction, so no carry chain or
-priority chain lies in series. The tap table is registered, each tap the
+is picked one-hot, and the rest above every tap is formed beside its
+compare and picked by the same select, so no carry chain or priority
+chain lies in series. The tap table is registered, each tap the
 tap below plus the weight of its top bit, and a new weight reaches tap 15
 within three cycles. The eye scan converts the next position one step
 ahead of each code change, so the codes of every read change one cycle
@@ -549,7 +552,7 @@ abidqs_gearbox.sv         bytes to words with bit slip
 abidqs_lane_check.sv      marker, PRBS7 and transition check of one lane
 abidqs_gate.sv            gate timing, code change points, deadlines
 abidqs_measure.sv         one result a read
-abidqs_lane_extreme.sv    largest or smallest value over the lanes, as a tree
+abidqs_lane_extreme.sv    largest or smallest value over the lanes, one-hot
 abidqs_position_scale.sv  tap positions, eye-scan samples, position to codes
 abidqs_coarse_scan.sv     coarse scan, common run, lane centres and their deskew
 abidqs_trim_search.sv     trip windows of both sides and the trims
