@@ -18,35 +18,42 @@ module abidqs_lane_extreme #(
     // lane that exceeds no other, which keeps the select one-hot when lanes
     // tie. A lane that is not valid takes the value that never wins.
     logic [LANES-1:0][WIDTH-1:0] entry;
-    logic [LANES*LANES-1:0]      above;
+    logic [LANES*LANES-1:0]      order;
     logic [LANES-1:0]            wins;
 
-    // a > b, written as logic so that synthesis maps no carry chain
+    // a > b, written as logic in a tree so that synthesis maps no carry
+    // chain
     function automatic logic greater(input logic [WIDTH-1:0] a, input logic [WIDTH-1:0] b);
-        logic result;
+        logic [WIDTH-1:0] above;
+        logic [WIDTH-1:0] same;
 
-        result = 1'b0;
-        for (int i = 0; i < WIDTH; i++)
-            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
-        return result;
+        above = a & ~b;
+        same  = ~(a ^ b);
+        for (int step = 1; step < WIDTH; step = step * 2)
+            for (int i = 0; i < WIDTH; i++)
+                if (i % (2 * step) == 0 && i + step < WIDTH) begin
+                    above[i] = above[i + step] || (same[i + step] && above[i]);
+                    same[i]  = same[i + step] && same[i];
+                end
+        return above[0];
     endfunction
 
     always_comb begin
         for (int i = 0; i < LANES; i++)
             entry[i] = valid[i] ? value[i] : (LARGEST ? '0 : '1);
 
-        above = '0;
+        order = '0;
         for (int i = 0; i < LANES; i++)
             for (int j = 0; j < LANES; j++)
-                if (j > i) above[i*LANES+j] = greater(entry[i], entry[j]);
+                if (j > i) order[i*LANES+j] = greater(entry[i], entry[j]);
 
         for (int i = 0; i < LANES; i++) begin
             wins[i] = 1'b1;
             for (int j = 0; j < LANES; j++)
                 if (j < i)
-                    wins[i] = wins[i] && (LARGEST ? !above[j*LANES+i] : above[j*LANES+i]);
+                    wins[i] = wins[i] && (LARGEST ? !order[j*LANES+i] : order[j*LANES+i]);
                 else if (j > i)
-                    wins[i] = wins[i] && (LARGEST ? above[i*LANES+j] : !above[i*LANES+j]);
+                    wins[i] = wins[i] && (LARGEST ? order[i*LANES+j] : !order[i*LANES+j]);
         end
 
         extreme = '0;

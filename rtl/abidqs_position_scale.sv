@@ -18,6 +18,38 @@ module abidqs_position_scale (
     output logic [3:0]        fine
 );
 
+    // a >= b, written as logic in a tree so that synthesis maps no carry
+    // chain
+    function automatic logic at_least(input logic [7:0] a, input logic [7:0] b);
+        logic [7:0] above;
+        logic [7:0] same;
+
+        above = a & ~b;
+        same  = ~(a ^ b);
+        for (int step = 1; step < 8; step = step * 2)
+            for (int i = 0; i < 8; i++)
+                if (i % (2 * step) == 0 && i + step < 8) begin
+                    above[i] = above[i + step] || (same[i + step] && above[i]);
+                    same[i]  = same[i + step] && same[i];
+                end
+        return above[0] || same[0];
+    endfunction
+
+    function automatic logic at_least9(input logic [8:0] a, input logic [8:0] b);
+        logic [8:0] above;
+        logic [8:0] same;
+
+        above = a & ~b;
+        same  = ~(a ^ b);
+        for (int step = 1; step < 9; step = step * 2)
+            for (int i = 0; i < 9; i++)
+                if (i % (2 * step) == 0 && i + step < 9) begin
+                    above[i] = above[i + step] || (same[i + step] && above[i]);
+                    same[i]  = same[i + step] && same[i];
+                end
+        return above[0] || same[0];
+    endfunction
+
     function automatic int top_bit(input int c);
         int top;
 
@@ -95,9 +127,11 @@ module abidqs_position_scale (
     // ========================================================================
 
     // The latest tap at or below the position, and the rest in fine steps.
-    // The position is subtracted from every tap at once, the borrow is the
-    // compare, and the tap is picked by a one-hot select, so that only one
-    // subtraction lies in series.
+    // The compares are plain logic and the tap is picked by a one-hot
+    // select, so that no carry chain or priority chain is mapped in series.
+    // The rest above every tap is formed beside its compare and picked by
+    // the same select. It saturates when the position reaches 16 past the
+    // tap, so only its low four bits are subtracted.
     logic [15:0]      at_or_below;
     logic [15:0]      latest;
     logic [15:0][3:0] tap_fine;
@@ -106,11 +140,15 @@ module abidqs_position_scale (
 
     always_comb begin
         for (int c = 0; c < 16; c++) begin
-            logic [8:0] rest;
+            logic [7:0] tap;
+            logic [8:0] tap_far;
+            logic [3:0] rest;
 
-            rest           = {1'b0, position} - {1'b0, (c == 0) ? 8'd0 : tap_position[c]};
-            at_or_below[c] = !rest[8];
-            tap_fine[c]    = (rest[7:4] != 4'd0) ? 4'd15 : rest[3:0];
+            tap            = (c == 0) ? 8'd0 : tap_position[c];
+            tap_far        = 9'(tap) + 9'd16;
+            rest           = position[3:0] - tap[3:0];
+            at_or_below[c] = (c == 0) || at_least(position, tap);
+            tap_fine[c]    = at_least9({1'b0, position}, tap_far) ? 4'd15 : rest;
         end
 
         for (int c = 0; c < 16; c++)

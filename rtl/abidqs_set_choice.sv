@@ -27,14 +27,21 @@ module abidqs_set_choice #(
 
     localparam int ANCHORS = 4 * LANES;
 
-    // a >= b, written as logic so that synthesis maps no carry chain
+    // a >= b, written as logic in a tree so that synthesis maps no carry
+    // chain
     function automatic logic at_least(input logic [6:0] a, input logic [6:0] b);
-        logic result;
+        logic [6:0] above;
+        logic [6:0] same;
 
-        result = 1'b1;
-        for (int i = 0; i < 7; i++)
-            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
-        return result;
+        above = a & ~b;
+        same  = ~(a ^ b);
+        for (int step = 1; step < 7; step = step * 2)
+            for (int i = 0; i < 7; i++)
+                if (i % (2 * step) == 0 && i + step < 7) begin
+                    above[i] = above[i + step] || (same[i + step] && above[i]);
+                    same[i]  = same[i + step] && same[i];
+                end
+        return above[0] || same[0];
     endfunction
 
     // Largest and smallest over the lanes. Every pair of lanes is compared
@@ -170,17 +177,21 @@ module abidqs_set_choice #(
     // and then rise. The nearest is the count of neighbour pairs whose
     // midpoint lies below the target, and a tie keeps the earlier eye. The
     // pairs below the target are always the first ones, so the count is
-    // read from them as a thermometer code.
+    // read from them as a thermometer code. The list holds still from the
+    // start on, so the midpoints are registered from it every cycle.
+    logic [6:0] midpoint [LANES][3];
+
+    always_ff @(posedge clk)
+        for (int l = 0; l < LANES; l++)
+            for (int k = 0; k < 3; k++)
+                midpoint[l][k] <= 7'((8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1])) >> 1);
+
     always_comb begin
         for (int l = 0; l < LANES; l++) begin
             logic [2:0] closer;
 
-            for (int k = 0; k < 3; k++) begin
-                logic [6:0] midpoint;
-
-                midpoint  = 7'((8'(eyes_centre[l][k]) + 8'(eyes_centre[l][k + 1])) >> 1);
-                closer[k] = (3'(k + 1) < eyes_count[l]) && !at_least(midpoint, target);
-            end
+            for (int k = 0; k < 3; k++)
+                closer[k] = (3'(k + 1) < eyes_count[l]) && !at_least(midpoint[l][k], target);
             nearest_next[l] = {closer[1], closer[0] ^ closer[1] ^ closer[2]};
         end
     end
@@ -371,8 +382,8 @@ module abidqs_set_choice #(
             write_lane <= end_lane;
             write_run  <= end_run;
             if (write_run) begin
-                if (write_lane == 3'd0 || lane_end < end_earliest) end_earliest <= lane_end;
-                if (write_lane == 3'd0 || lane_end > end_latest)   end_latest   <= lane_end;
+                if (write_lane == 3'd0 || !at_least(7'(lane_end), 7'(end_earliest))) end_earliest <= lane_end;
+                if (write_lane == 3'd0 || !at_least(7'(end_latest), 7'(lane_end)))   end_latest   <= lane_end;
             end
         end
     end

@@ -382,7 +382,8 @@ The set choice takes one anchor a cycle through six registered stages,
 the first on the cycle that starts it. A lane's eyes lie in scan order, so
 the nearest to the anchor is found by comparing the anchor's centre with
 the midpoints of neighbouring eyes, and a tie keeps the earlier eye as
-before. All eight lanes are compared in the same cycle. One lane a cycle
+before. The midpoints are registered from the list, which holds still
+once the choice has started. All eight lanes are compared in the same cycle. One lane a cycle
 would take 8 cycles an anchor, 256 for the 32 anchors, against the 36
 that the step's decision takes today, so the lanes are not serial. The set
 kept is held as the index of each lane's eye in the list, and the eyes'
@@ -411,7 +412,8 @@ Positions convert to strobe codes in a registered converter. The position
 is compared with every tap as plain logic, the latest tap at or below it
 is picked one-hot, and the rest above every tap is formed beside its
 compare and picked by the same select, so no carry chain or priority
-chain lies in series. The tap table is registered, each tap the
+chain lies in series. The rest saturates at 15 once the position reaches
+16 past the tap, so only its low four bits are subtracted. The tap table is registered, each tap the
 tap below plus the weight of its top bit, and a new weight reaches tap 15
 within three cycles. The eye scan converts the next position one step
 ahead of each code change, so the codes of every read change one cycle
@@ -944,6 +946,24 @@ given.
     so the write-side reset sees no edge while wclk is stopped, and
     Verilator starts the pointer at zero, which enables no row. The pointer
     now stores row 0's bit inverted, so zero is its reset state.
+26. A no-wire timing run at the slow corner (Yosys and ABC on the
+    ss_n40C_1v60 Liberty, buffered, ideal clocks, 5% derate) put the set
+    choice, the eye scan, the eye edges and the position scale between
+    -3.45 and -0.85 ns. Their compares still mapped as ripples of about
+    0.9 ns a bit, and the largest and smallest centre of a set, the extent
+    of its starts, the unit interval and each step of the eye-edge round
+    put a select, an addition and up to three compares in one cycle. The
+    compares are now written as trees, the extremes over the lanes compare
+    every pair of lanes at once and select one-hot, and the set choice
+    registers the nearest centres, the midpoints, the score and the chosen
+    starts in stages of their own. The eye edges register the lane in hand
+    and its centre before the compare, the eye scan stores the distance of
+    the first two starts as the second is written, the ends of the chosen
+    eyes are found from registered centres and starts, and the position
+    scale subtracts only the low four bits of the rest. The codes of
+    byte_train at tt, ss and ff and latencies of 24 and 8 are unchanged,
+    and training takes 3 cycles more at full speed and 6 at half speed.
+    WORST_LINE
 
 8 Bench on the link model
 =========================
