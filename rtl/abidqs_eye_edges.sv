@@ -102,6 +102,7 @@ module abidqs_eye_edges #(
     // unchanged and saves an adder.
     always_comb begin
         lane_left       = '0;
+        lane_fail       = '0;
         lane_right_edge = '0;
         lane_seen       = 1'b0;
         lane_start      = '0;
@@ -109,12 +110,12 @@ module abidqs_eye_edges #(
         for (int l = 0; l < LANES; l++)
             if (lane == 3'(l)) begin
                 lane_left       = lane_left | eye_left[l];
+                lane_fail       = lane_fail | (edge_seen[l] ? eye_right[l] + 8'd1 : position);
                 lane_right_edge = lane_right_edge | eye_right[l];
                 lane_seen       = lane_seen | edge_seen[l];
                 lane_start      = lane_start | eye_start[l];
                 lane_end        = lane_end | eye_end[l];
             end
-        lane_fail    = lane_seen ? lane_right_edge + 8'd1 : position;
 
         // A lane without a right edge crosses when the position minus one,
         // modulo 256, lies below its left edge.

@@ -319,7 +319,8 @@ module abidqs_set_choice #(
     // later, since the next step reads it as soon as the choice is done. The ends are needed only after
     // the left region has been read, so they and their extent are found one
     // lane a cycle through the anchor's select. The centre and the start of
-    // the lane are registered first. The ends have no reset.
+    // the lane are registered first, and each end again before its compare.
+    // The ends have no reset.
     always_comb
         for (int l = 0; l < LANES; l++)
             eye_start[l] = eyes_start[l][chosen[l]];
@@ -349,6 +350,9 @@ module abidqs_set_choice #(
     logic [2:0] write_lane;
     logic       write_run;
     logic [5:0] lane_end;
+    logic       extent_run;
+    logic       extent_first;
+    logic [5:0] extent_end;
 
     assign lane_end = 6'(target - 7'(end_start));
 
@@ -364,6 +368,9 @@ module abidqs_set_choice #(
             end_start      <= '0;
             write_lane     <= '0;
             write_run      <= 1'b0;
+            extent_run     <= 1'b0;
+            extent_first   <= 1'b0;
+            extent_end     <= '0;
             end_earliest   <= '0;
             end_latest     <= '0;
         end else begin
@@ -381,9 +388,12 @@ module abidqs_set_choice #(
             end_start  <= eye_start[end_lane];
             write_lane <= end_lane;
             write_run  <= end_run;
-            if (write_run) begin
-                if (write_lane == 3'd0 || !at_least(7'(lane_end), 7'(end_earliest))) end_earliest <= lane_end;
-                if (write_lane == 3'd0 || !at_least(7'(end_latest), 7'(lane_end)))   end_latest   <= lane_end;
+            extent_run   <= write_run;
+            extent_first <= (write_lane == 3'd0);
+            extent_end   <= lane_end;
+            if (extent_run) begin
+                if (extent_first || !at_least(7'(extent_end), 7'(end_earliest))) end_earliest <= extent_end;
+                if (extent_first || !at_least(7'(end_latest), 7'(extent_end)))   end_latest   <= extent_end;
             end
         end
     end

@@ -963,7 +963,12 @@ given.
     scale subtracts only the low four bits of the rest. The codes of
     byte_train at tt, ss and ff and latencies of 24 and 8 are unchanged,
     and training takes 3 cycles more at full speed and 6 at half speed.
-    WORST_LINE
+    In the same run every register of these modules then showed at least
+    +2.0 ns except three. The position scale's fine code (-1.15 ns) and
+    coarse code (-0.03 ns) wait for the sequencer's converter position,
+    which arrives about 4 ns into the cycle, and the eye edges' lowest
+    centre showed +1.47 ns. These figures move by about 1 ns between
+    synthesis runs. The flow with wires was not run.
 
 8 Bench on the link model
 =========================
