@@ -18,14 +18,36 @@ module abidqs_position_scale (
     output logic [3:0]        fine
 );
 
-    // a >= b, written as logic so that synthesis does not map a carry chain
+    // a >= b, written as logic in a tree so that synthesis maps no carry
+    // chain
     function automatic logic at_least(input logic [7:0] a, input logic [7:0] b);
-        logic result;
+        logic [7:0] above;
+        logic [7:0] same;
 
-        result = 1'b1;
-        for (int i = 0; i < 8; i++)
-            result = (a[i] && !b[i]) || (!(a[i] ^ b[i]) && result);
-        return result;
+        above = a & ~b;
+        same  = ~(a ^ b);
+        for (int step = 1; step < 8; step = step * 2)
+            for (int i = 0; i < 8; i++)
+                if (i % (2 * step) == 0 && i + step < 8) begin
+                    above[i] = above[i + step] || (same[i + step] && above[i]);
+                    same[i]  = same[i + step] && same[i];
+                end
+        return above[0] || same[0];
+    endfunction
+
+    function automatic logic at_least9(input logic [8:0] a, input logic [8:0] b);
+        logic [8:0] above;
+        logic [8:0] same;
+
+        above = a & ~b;
+        same  = ~(a ^ b);
+        for (int step = 1; step < 9; step = step * 2)
+            for (int i = 0; i < 9; i++)
+                if (i % (2 * step) == 0 && i + step < 9) begin
+                    above[i] = above[i + step] || (same[i + step] && above[i]);
+                    same[i]  = same[i + step] && same[i];
+                end
+        return above[0] || same[0];
     endfunction
 
     function automatic int top_bit(input int c);
@@ -107,30 +129,37 @@ module abidqs_position_scale (
     // The latest tap at or below the position, and the rest in fine steps.
     // The compares are plain logic and the tap is picked by a one-hot
     // select, so that no carry chain or priority chain is mapped in series.
-    logic [15:0] at_or_below;
-    logic [15:0] latest;
-    logic [7:0]  tap_below;
-    logic [7:0]  rest;
-    logic [3:0]  coarse_next;
-    logic [3:0]  fine_next;
+    // The rest above every tap is formed beside its compare and picked by
+    // the same select. It saturates when the position reaches 16 past the
+    // tap, so only its low four bits are subtracted.
+    logic [15:0]      at_or_below;
+    logic [15:0]      latest;
+    logic [15:0][3:0] tap_fine;
+    logic [3:0]       coarse_next;
+    logic [3:0]       fine_next;
 
     always_comb begin
-        at_or_below[0] = 1'b1;
-        for (int c = 1; c < 16; c++)
-            at_or_below[c] = at_least(position, tap_position[c]);
+        for (int c = 0; c < 16; c++) begin
+            logic [7:0] tap;
+            logic [8:0] tap_far;
+            logic [3:0] rest;
+
+            tap            = (c == 0) ? 8'd0 : tap_position[c];
+            tap_far        = 9'(tap) + 9'd16;
+            rest           = position[3:0] - tap[3:0];
+            at_or_below[c] = (c == 0) || at_least(position, tap);
+            tap_fine[c]    = at_least9({1'b0, position}, tap_far) ? 4'd15 : rest;
+        end
 
         for (int c = 0; c < 16; c++)
             latest[c] = at_or_below[c] && !(|(at_or_below >> (c + 1)));
 
-        tap_below   = '0;
         coarse_next = '0;
-        for (int c = 1; c < 16; c++) begin
-            tap_below   = tap_below | (latest[c] ? tap_position[c] : 8'd0);
+        fine_next   = '0;
+        for (int c = 0; c < 16; c++) begin
             coarse_next = coarse_next | (latest[c] ? 4'(c) : 4'd0);
+            fine_next   = fine_next | (latest[c] ? tap_fine[c] : 4'd0);
         end
-
-        rest      = position - tap_below;
-        fine_next = (rest[7:4] != 4'd0) ? 4'd15 : rest[3:0];
     end
 
     // Codes a cycle after their position
