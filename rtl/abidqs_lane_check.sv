@@ -22,9 +22,9 @@ module abidqs_lane_check #(
     logic        last_bit;
     logic [6:0]  generator;
     logic [6:0]  generator_next;
-    logic [6:0]  seed_full;
-    logic [6:0]  seed_scan;
-    logic [6:0]  state;
+    logic [15:0] expected_full;
+    logic [15:0] expected_scan;
+    logic [15:0] expected_run;
     logic [15:0] expected;
     logic [15:0] check_mask;
     logic [15:0] edges;
@@ -32,7 +32,8 @@ module abidqs_lane_check #(
     logic [6:0]  edge_total;
     logic [6:0]  miss_total;
     logic [4:0]  edge_count;
-    logic [4:0]  miss_count;
+    logic [3:0]  miss_low;
+    logic [3:0]  miss_high;
     logic [6:0]  edge_sum;
     logic [6:0]  miss_sum;
     logic        full;
@@ -88,10 +89,25 @@ module abidqs_lane_check #(
         return masks;
     endfunction
 
-    // Mask of state bit j at [16j+15:16j], of expected bit i at [7i+6:7i]
-    localparam logic [7*16-1:0] FULL_SEED_MASK = seed_masks(1'b1);
-    localparam logic [7*16-1:0] SCAN_SEED_MASK = seed_masks(1'b0);
-    localparam logic [16*7-1:0] STATE_MASK     = state_masks();
+    // Word 1 is checked against its own seed, so its expected bits are
+    // composed straight from word bits rather than through the seed.
+    function automatic logic [16*16-1:0] word_masks(input bit full_mode);
+        logic [16*16-1:0] masks;
+        logic [7*16-1:0]  seed;
+        logic [16*7-1:0]  state;
+        seed  = seed_masks(full_mode);
+        state = state_masks();
+        masks = '0;
+        for (int i = 0; i < 16; i++)
+            for (int j = 0; j < 7; j++)
+                if (state[7*i + j]) masks[16*i +: 16] ^= seed[16*j +: 16];
+        return masks;
+    endfunction
+
+    // Mask of expected bit i at [7i+6:7i] on the state, at [16i+15:16i] on word 1
+    localparam logic [16*7-1:0]  STATE_MASK     = state_masks();
+    localparam logic [16*16-1:0] FULL_WORD_MASK = word_masks(1'b1);
+    localparam logic [16*16-1:0] SCAN_WORD_MASK = word_masks(1'b0);
 
     // ------------------------------------------------------------------------
     // Local copy of the check mode
@@ -125,16 +141,14 @@ module abidqs_lane_check #(
     // word 1 is checked by the same 16-bit step as the words after it. The
     // seed bits then match by construction and count no error.
     always_comb begin
-        for (int j = 0; j < 7; j++) begin
-            seed_full[j] = ^(word & FULL_SEED_MASK[16*j +: 16]);
-            seed_scan[j] = ^(word & SCAN_SEED_MASK[16*j +: 16]);
+        for (int i = 0; i < 16; i++) begin
+            expected_full[i] = ^(word & FULL_WORD_MASK[16*i +: 16]);
+            expected_scan[i] = ^(word & SCAN_WORD_MASK[16*i +: 16]);
+            expected_run[i]  = ^(generator & STATE_MASK[7*i +: 7]);
         end
 
-        if (word_index == 3'd1) state = full ? seed_full : seed_scan;
-        else                    state = generator;
-
-        for (int i = 0; i < 16; i++)
-            expected[i] = ^(state & STATE_MASK[7*i +: 7]);
+        if (word_index == 3'd1) expected = full ? expected_full : expected_scan;
+        else                    expected = expected_run;
 
         generator_next = (word_index == 3'd0) ? generator
                                               : {expected[9], expected[10], expected[11], expected[12],
@@ -164,23 +178,35 @@ module abidqs_lane_check #(
         return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
 
+    function automatic logic [3:0] popcount_half(input logic [7:0] bits);
+        logic [3:0][1:0] pairs;
+        logic [1:0][2:0] quads;
+        for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+        for (int i = 0; i < 2; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
+    endfunction
+
     // A word's popcounts are registered and added to the totals in the next
     // cycle. The counts are the totals plus that last popcount, so they are
     // complete in the cycle after each word as before. A read brings at most
     // 128 bits, so the counts stay below 128 and need neither an eighth bit
     // nor saturation.
+    // The miss popcount is registered as two halves because the word 1
+    // compare already fills most of the cycle before it.
     assign edge_sum = edge_total + 7'(edge_count);
-    assign miss_sum = miss_total + 7'(miss_count);
+    assign miss_sum = miss_total + 7'(miss_low) + 7'(miss_high);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             edge_count <= '0;
-            miss_count <= '0;
+            miss_low   <= '0;
+            miss_high  <= '0;
             edge_total <= '0;
             miss_total <= '0;
         end else begin
             edge_count <= (word_valid && !read_start) ? popcount(edges)  : 5'd0;
-            miss_count <= (word_valid && !read_start) ? popcount(misses) : 5'd0;
+            miss_low   <= (word_valid && !read_start) ? popcount_half(misses[7:0])  : 4'd0;
+            miss_high  <= (word_valid && !read_start) ? popcount_half(misses[15:8]) : 4'd0;
             edge_total <= read_start ? 7'd0 : edge_sum;
             miss_total <= read_start ? 7'd0 : miss_sum;
         end
