@@ -50,6 +50,9 @@ module abidqs_gearbox #(
     logic [3:0]              load_head;
     logic [3:0]              shift;
     logic [3:0]              hold;
+    logic                    emit_run;
+    logic [2:0]              base_run;
+    logic [3:0][8*LANES-1:0] run_slot;
 
     // ------------------------------------------------------------------------
     // Bytes needed for one word
@@ -104,18 +107,29 @@ module abidqs_gearbox #(
             take = 2'd0;
     end
 
+    // The slot selects come from registers only. Head and next bytes are
+    // loaded into the free slots whether or not they are taken, because a
+    // slot at or above filled is never read. The late start only picks the
+    // restart slots in a last 2:1 mux.
     always_comb begin
+        emit_run = !read_complete && (filled >= need);
+        base_run = emit_run ? filled - 3'd2 : filled;
+
         for (int j = 0; j < 4; j++) begin
-            load_next[j] = (take == 2'd2) && (start || !read_complete) && (base[1:0] + 2'd1 == 2'(j));
-            load_head[j] = (take != 2'd0) && (start || !read_complete) && (base[1:0] == 2'(j))
-                           && !load_next[j];
-            shift[j]     = emit && (j < 2) && !load_head[j] && !load_next[j];
+            load_next[j] = !read_complete && (base_run <= 3'd2) && (base_run[1:0] + 2'd1 == 2'(j));
+            load_head[j] = !read_complete && (base_run <= 3'd3) && (base_run[1:0] == 2'(j));
+            shift[j]     = emit_run && (j < 2) && !load_head[j] && !load_next[j];
             hold[j]      = !shift[j] && !load_head[j] && !load_next[j];
-            slot_next[j] = ({8*LANES{load_next[j]}} & next_data)
+            run_slot[j]  = ({8*LANES{load_next[j]}} & next_data)
                          | ({8*LANES{load_head[j]}} & head_data)
                          | ({8*LANES{shift[j]}}     & slot[(j + 2) % 4])
                          | ({8*LANES{hold[j]}}      & slot[j]);
         end
+
+        slot_next[0] = start ? head_data : run_slot[0];
+        slot_next[1] = start ? next_data : run_slot[1];
+        slot_next[2] = start ? slot[2]   : run_slot[2];
+        slot_next[3] = start ? slot[3]   : run_slot[3];
 
         if (start)
             filled_next = {1'b0, take};

@@ -97,7 +97,23 @@ module abidqs_read_fifo #(
             write_synced[i] = write_synced[i+1] ^ write_gray_sync[i];
     end
 
-    assign read_binary_next = read_binary + {{(DEPTH_LOG2-1){1'b0}}, pop};
+    // The pointers one, two and three ahead come from registers only, and
+    // pop, which arrives late from the gearbox, just selects among them.
+    logic [DEPTH_LOG2:0] read_binary_one;
+    logic [DEPTH_LOG2:0] read_binary_two;
+    logic [DEPTH_LOG2:0] read_binary_three;
+
+    assign read_binary_one   = read_binary + (DEPTH_LOG2+1)'(1);
+    assign read_binary_two   = read_binary + (DEPTH_LOG2+1)'(2);
+    assign read_binary_three = read_binary + (DEPTH_LOG2+1)'(3);
+
+    always_comb begin
+        case (pop)
+            2'd0:    read_binary_next = read_binary;
+            2'd1:    read_binary_next = read_binary_one;
+            default: read_binary_next = read_binary_two;
+        endcase
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -105,9 +121,21 @@ module abidqs_read_fifo #(
             read_gray       <= '0;
             read_gray_ahead <= (DEPTH_LOG2+1)'(1);
         end else begin
-            read_binary     <= read_binary_next;
-            read_gray       <= read_binary_next ^ (read_binary_next >> 1);
-            read_gray_ahead <= (read_binary_next + 1'b1) ^ ((read_binary_next + 1'b1) >> 1);
+            read_binary <= read_binary_next;
+            case (pop)
+                2'd0: begin
+                    read_gray       <= read_gray;
+                    read_gray_ahead <= read_gray_ahead;
+                end
+                2'd1: begin
+                    read_gray       <= read_gray_ahead;
+                    read_gray_ahead <= read_binary_two ^ (read_binary_two >> 1);
+                end
+                default: begin
+                    read_gray       <= read_binary_two ^ (read_binary_two >> 1);
+                    read_gray_ahead <= read_binary_three ^ (read_binary_three >> 1);
+                end
+            endcase
         end
     end
 
