@@ -107,7 +107,15 @@ module abidqs_gate #(
 
     assign deadline_tap = open_a + 6'(OPEN_CYCLES + DEADLINE_DELAY - 1);
     assign apply        = request_line[open_a + 6'(OPEN_CYCLES - 1)];
-    assign deadline     = request_line[deadline_tap];
+
+    // The deadline is taken one tap early into a register, so the tap mux
+    // and its adder end here rather than in the measurement. The position
+    // is held while any read is short of its deadline tap, so the early tap
+    // sees the same request.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) deadline <= 1'b0;
+        else        deadline <= request_line[deadline_tap - 6'd1];
+    end
 
     // Taps move with the position, so it may only change once every read
     // has passed its deadline tap.
