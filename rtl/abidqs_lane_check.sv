@@ -23,12 +23,18 @@ module abidqs_lane_check #(
     logic [6:0]  generator;
     logic [6:0]  generator_next;
     logic [15:0] expected_full;
-    logic [15:0] expected_scan;
+    logic [15:9] expected_scan;
     logic [15:0] expected_run;
-    logic [15:0] expected;
-    logic [15:0] check_mask;
+    logic [15:9] expected;
+    logic        count_word;
+    logic        first_full;
+    logic        first_scan;
+    logic        run_all;
+    logic        run_low;
+    logic [15:0] misses_full;
+    logic        miss_scan;
+    logic [15:0] misses_run;
     logic [15:0] edges;
-    logic [15:0] misses;
     logic [6:0]  edge_total;
     logic [6:0]  miss_total;
     logic [4:0]  edge_count;
@@ -143,26 +149,35 @@ module abidqs_lane_check #(
     always_comb begin
         for (int i = 0; i < 16; i++) begin
             expected_full[i] = ^(word & FULL_WORD_MASK[16*i +: 16]);
-            expected_scan[i] = ^(word & SCAN_WORD_MASK[16*i +: 16]);
             expected_run[i]  = ^(generator & STATE_MASK[7*i +: 7]);
         end
 
-        if (word_index == 3'd1) expected = full ? expected_full : expected_scan;
-        else                    expected = expected_run;
+        // A scan checks word 1 at bit 15 only, and the generator takes bits
+        // 9 to 15.
+        for (int i = 9; i < 16; i++)
+            expected_scan[i] = ^(word & SCAN_WORD_MASK[16*i +: 16]);
+
+        if (word_index == 3'd1) expected = full ? expected_full[15:9] : expected_scan[15:9];
+        else                    expected = expected_run[15:9];
 
         generator_next = (word_index == 3'd0) ? generator
                                               : {expected[9], expected[10], expected[11], expected[12],
                                                  expected[13], expected[14], expected[15]};
 
-        case (word_index)
-            3'd0:    check_mask = 16'h0000;
-            3'd1:    check_mask = full ? 16'hFFFF : 16'h8000;
-            3'd7:    check_mask = full ? 16'hFFFF : 16'h00FF;
-            default: check_mask = 16'hFFFF;
-        endcase
-
-        misses = (word ^ expected) & check_mask;
+        misses_full = word ^ expected_full;
+        miss_scan   = word[15] ^ expected_scan[15];
+        misses_run  = word ^ expected_run;
     end
+
+    // Checked bits by word: none of word 0, all of word 1 in full checks
+    // and bit 15 in scans, all of words 2 to 6, all of word 7 in full
+    // checks and its low byte in scans. The selects come from registers and
+    // are applied after the popcounts, off the path of the word bits.
+    assign count_word = word_valid && !read_start;
+    assign first_full = count_word && (word_index == 3'd1) && full;
+    assign first_scan = count_word && (word_index == 3'd1) && !full;
+    assign run_all    = count_word && (word_index >= 3'd2) && (word_index != 3'd7 || full);
+    assign run_low    = count_word && (word_index == 3'd7) && !full;
 
     // ------------------------------------------------------------------------
     // Counts
@@ -192,7 +207,7 @@ module abidqs_lane_check #(
     // 128 bits, so the counts stay below 128 and need neither an eighth bit
     // nor saturation.
     // The miss popcount is registered as two halves because the word 1
-    // compare already fills most of the cycle before it.
+    // compare already fills much of the cycle before it.
     assign edge_sum = edge_total + 7'(edge_count);
     assign miss_sum = miss_total + 7'(miss_low) + 7'(miss_high);
 
@@ -205,8 +220,13 @@ module abidqs_lane_check #(
             miss_total <= '0;
         end else begin
             edge_count <= (word_valid && !read_start) ? popcount(edges)  : 5'd0;
-            miss_low   <= (word_valid && !read_start) ? popcount_half(misses[7:0])  : 4'd0;
-            miss_high  <= (word_valid && !read_start) ? popcount_half(misses[15:8]) : 4'd0;
+            miss_low   <= first_full           ? popcount_half(misses_full[7:0])
+                        : (run_all || run_low) ? popcount_half(misses_run[7:0])
+                        :                        4'd0;
+            miss_high  <= first_full ? popcount_half(misses_full[15:8])
+                        : first_scan ? {3'd0, miss_scan}
+                        : run_all    ? popcount_half(misses_run[15:8])
+                        :              4'd0;
             edge_total <= read_start ? 7'd0 : edge_sum;
             miss_total <= read_start ? 7'd0 : miss_sum;
         end
