@@ -27,6 +27,9 @@ module abidqs_lane_check #(
     logic [15:0] expected_run;
     logic [15:9] expected;
     logic        count_word;
+    logic        index_one;
+    logic        index_run;
+    logic        index_seven;
     logic        first_full;
     logic        first_scan;
     logic        run_all;
@@ -174,10 +177,29 @@ module abidqs_lane_check #(
     // checks and its low byte in scans. The selects come from registers and
     // are applied after the popcounts, off the path of the word bits.
     assign count_word = word_valid && !read_start;
-    assign first_full = count_word && (word_index == 3'd1) && full;
-    assign first_scan = count_word && (word_index == 3'd1) && !full;
-    assign run_all    = count_word && (word_index >= 3'd2) && (word_index != 3'd7 || full);
-    assign run_low    = count_word && (word_index == 3'd7) && !full;
+    assign first_full = count_word && index_one && full;
+    assign first_scan = count_word && index_one && !full;
+    assign run_all    = count_word && (index_run || (index_seven && full));
+    assign run_low    = count_word && index_seven && !full;
+
+    // The next word's index is decoded from the local word count, which
+    // equals word_index whenever a word is valid. The decode is registered
+    // so the selects start at flops in every lane.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            index_one   <= 1'b0;
+            index_run   <= 1'b0;
+            index_seven <= 1'b0;
+        end else if (read_start) begin
+            index_one   <= 1'b0;
+            index_run   <= 1'b0;
+            index_seven <= 1'b0;
+        end else if (word_valid) begin
+            index_one   <= (words == 4'd0);
+            index_run   <= (words >= 4'd1) && (words <= 4'd5);
+            index_seven <= (words == 4'd6);
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Counts
