@@ -27,6 +27,7 @@ module abidqs_lane_check #(
     logic [15:0] expected_run;
     logic [15:9] expected;
     logic        count_word;
+    logic        index_zero;
     logic        index_one;
     logic        index_run;
     logic        index_seven;
@@ -135,7 +136,7 @@ module abidqs_lane_check #(
 
     always_comb begin
         edges = word ^ {word[14:0], last_bit};
-        if (word_index == 3'd0) edges[0] = 1'b0;
+        if (index_zero) edges[0] = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -187,14 +188,17 @@ module abidqs_lane_check #(
     // so the selects start at flops in every lane.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            index_zero  <= 1'b1;
             index_one   <= 1'b0;
             index_run   <= 1'b0;
             index_seven <= 1'b0;
         end else if (read_start) begin
+            index_zero  <= 1'b1;
             index_one   <= 1'b0;
             index_run   <= 1'b0;
             index_seven <= 1'b0;
         end else if (word_valid) begin
+            index_zero  <= 1'b0;
             index_one   <= (words == 4'd0);
             index_run   <= (words >= 4'd1) && (words <= 4'd5);
             index_seven <= (words == 4'd6);
