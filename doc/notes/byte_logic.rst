@@ -941,6 +941,32 @@ given.
     so the write-side reset sees no edge while wclk is stopped, and
     Verilator starts the pointer at zero, which enables no row. The pointer
     now stores row 0's bit inverted, so zero is its reset state.
+26. A no-wire run at the slow corner (Yosys and ABC on the ss_n40C_1v60
+    Liberty, repair_design, ideal clocks, 5% derate, clk and wclk paths
+    cut) showed the lane checks' miss count at -2.38 ns. Word 1 went
+    through the seed and then through the generator step, and the
+    checked-bit mask and the popcount followed in the same cycle. Word 1's
+    expected bits are now XOR sets of word bits found at elaboration, the
+    miss popcount is registered as two 8-bit halves, and the checked-bit
+    select is applied after the popcounts. The index of the next word is
+    decoded into registers of each lane from the lane's own word count,
+    which equals word_index whenever a word is valid, and one of them
+    masks the first transition of a read. With the first changes in place
+    the same run showed the gearbox slot loads at -0.95 ns and the FIFO's
+    read pointer at -0.27 ns. The slot selects are now formed from registers, the head
+    and next bytes load into free slots whether or not they are taken, and
+    the start of a read picks the restart slots in a last 2:1 mux. The read
+    pointers one, two and three ahead are formed from registers and pop
+    only selects among them. The measurement deadline is registered from
+    one tap earlier in the request line. No read or wait was added, and
+    the codes and training cycles of byte_train at tt, ss and ff and
+    latencies of 24 and 8 are unchanged, as are the logic bench results.
+    In the last run the worst flops of these files were the gearbox's fill
+    count (+1.51 ns) and byte count (+1.86 ns), the lane checks'
+    transition count (+1.93 ns) and the FIFO's read pointers (+2.11 ns).
+    Every other endpoint in them was above +2.0 ns. Figures move by about
+    1 ns between synthesis runs. The FIFO storage reached the gearbox in
+    6.55 ns, against the 10 ns bound.
 
 8 Bench on the link model
 =========================
