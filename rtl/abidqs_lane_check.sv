@@ -22,17 +22,28 @@ module abidqs_lane_check #(
     logic        last_bit;
     logic [6:0]  generator;
     logic [6:0]  generator_next;
-    logic [6:0]  seed_full;
-    logic [6:0]  seed_scan;
-    logic [6:0]  state;
-    logic [15:0] expected;
-    logic [15:0] check_mask;
+    logic [15:0] expected_full;
+    logic [15:9] expected_scan;
+    logic [15:0] expected_run;
+    logic [15:9] expected;
+    logic        count_word;
+    logic        index_zero;
+    logic        index_one;
+    logic        index_run;
+    logic        index_seven;
+    logic        first_full;
+    logic        first_scan;
+    logic        run_all;
+    logic        run_low;
+    logic [15:0] misses_full;
+    logic        miss_scan;
+    logic [15:0] misses_run;
     logic [15:0] edges;
-    logic [15:0] misses;
     logic [6:0]  edge_total;
     logic [6:0]  miss_total;
     logic [4:0]  edge_count;
-    logic [4:0]  miss_count;
+    logic [3:0]  miss_low;
+    logic [3:0]  miss_high;
     logic [6:0]  edge_sum;
     logic [6:0]  miss_sum;
     logic        full;
@@ -88,10 +99,25 @@ module abidqs_lane_check #(
         return masks;
     endfunction
 
-    // Mask of state bit j at [16j+15:16j], of expected bit i at [7i+6:7i]
-    localparam logic [7*16-1:0] FULL_SEED_MASK = seed_masks(1'b1);
-    localparam logic [7*16-1:0] SCAN_SEED_MASK = seed_masks(1'b0);
-    localparam logic [16*7-1:0] STATE_MASK     = state_masks();
+    // Word 1 is checked against its own seed, so its expected bits are
+    // composed straight from word bits rather than through the seed.
+    function automatic logic [16*16-1:0] word_masks(input bit full_mode);
+        logic [16*16-1:0] masks;
+        logic [7*16-1:0]  seed;
+        logic [16*7-1:0]  state;
+        seed  = seed_masks(full_mode);
+        state = state_masks();
+        masks = '0;
+        for (int i = 0; i < 16; i++)
+            for (int j = 0; j < 7; j++)
+                if (state[7*i + j]) masks[16*i +: 16] ^= seed[16*j +: 16];
+        return masks;
+    endfunction
+
+    // Mask of expected bit i at [7i+6:7i] on the state, at [16i+15:16i] on word 1
+    localparam logic [16*7-1:0]  STATE_MASK     = state_masks();
+    localparam logic [16*16-1:0] FULL_WORD_MASK = word_masks(1'b1);
+    localparam logic [16*16-1:0] SCAN_WORD_MASK = word_masks(1'b0);
 
     // ------------------------------------------------------------------------
     // Local copy of the check mode
@@ -110,7 +136,7 @@ module abidqs_lane_check #(
 
     always_comb begin
         edges = word ^ {word[14:0], last_bit};
-        if (word_index == 3'd0) edges[0] = 1'b0;
+        if (index_zero) edges[0] = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -125,29 +151,58 @@ module abidqs_lane_check #(
     // word 1 is checked by the same 16-bit step as the words after it. The
     // seed bits then match by construction and count no error.
     always_comb begin
-        for (int j = 0; j < 7; j++) begin
-            seed_full[j] = ^(word & FULL_SEED_MASK[16*j +: 16]);
-            seed_scan[j] = ^(word & SCAN_SEED_MASK[16*j +: 16]);
+        for (int i = 0; i < 16; i++) begin
+            expected_full[i] = ^(word & FULL_WORD_MASK[16*i +: 16]);
+            expected_run[i]  = ^(generator & STATE_MASK[7*i +: 7]);
         end
 
-        if (word_index == 3'd1) state = full ? seed_full : seed_scan;
-        else                    state = generator;
+        // A scan checks word 1 at bit 15 only, and the generator takes bits
+        // 9 to 15.
+        for (int i = 9; i < 16; i++)
+            expected_scan[i] = ^(word & SCAN_WORD_MASK[16*i +: 16]);
 
-        for (int i = 0; i < 16; i++)
-            expected[i] = ^(state & STATE_MASK[7*i +: 7]);
+        if (word_index == 3'd1) expected = full ? expected_full[15:9] : expected_scan[15:9];
+        else                    expected = expected_run[15:9];
 
         generator_next = (word_index == 3'd0) ? generator
                                               : {expected[9], expected[10], expected[11], expected[12],
                                                  expected[13], expected[14], expected[15]};
 
-        case (word_index)
-            3'd0:    check_mask = 16'h0000;
-            3'd1:    check_mask = full ? 16'hFFFF : 16'h8000;
-            3'd7:    check_mask = full ? 16'hFFFF : 16'h00FF;
-            default: check_mask = 16'hFFFF;
-        endcase
+        misses_full = word ^ expected_full;
+        miss_scan   = word[15] ^ expected_scan[15];
+        misses_run  = word ^ expected_run;
+    end
 
-        misses = (word ^ expected) & check_mask;
+    // Checked bits by word: none of word 0, all of word 1 in full checks
+    // and bit 15 in scans, all of words 2 to 6, all of word 7 in full
+    // checks and its low byte in scans. The selects come from registers and
+    // are applied after the popcounts, off the path of the word bits.
+    assign count_word = word_valid && !read_start;
+    assign first_full = count_word && index_one && full;
+    assign first_scan = count_word && index_one && !full;
+    assign run_all    = count_word && (index_run || (index_seven && full));
+    assign run_low    = count_word && index_seven && !full;
+
+    // The next word's index is decoded from the local word count, which
+    // equals word_index whenever a word is valid. The decode is registered
+    // so the selects start at flops in every lane.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            index_zero  <= 1'b1;
+            index_one   <= 1'b0;
+            index_run   <= 1'b0;
+            index_seven <= 1'b0;
+        end else if (read_start) begin
+            index_zero  <= 1'b1;
+            index_one   <= 1'b0;
+            index_run   <= 1'b0;
+            index_seven <= 1'b0;
+        end else if (word_valid) begin
+            index_zero  <= 1'b0;
+            index_one   <= (words == 4'd0);
+            index_run   <= (words >= 4'd1) && (words <= 4'd5);
+            index_seven <= (words == 4'd6);
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -164,23 +219,40 @@ module abidqs_lane_check #(
         return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
 
+    function automatic logic [3:0] popcount_half(input logic [7:0] bits);
+        logic [3:0][1:0] pairs;
+        logic [1:0][2:0] quads;
+        for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+        for (int i = 0; i < 2; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
+    endfunction
+
     // A word's popcounts are registered and added to the totals in the next
     // cycle. The counts are the totals plus that last popcount, so they are
     // complete in the cycle after each word as before. A read brings at most
     // 128 bits, so the counts stay below 128 and need neither an eighth bit
     // nor saturation.
+    // The miss popcount is registered as two halves because the word 1
+    // compare already fills much of the cycle before it.
     assign edge_sum = edge_total + 7'(edge_count);
-    assign miss_sum = miss_total + 7'(miss_count);
+    assign miss_sum = miss_total + 7'(miss_low) + 7'(miss_high);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             edge_count <= '0;
-            miss_count <= '0;
+            miss_low   <= '0;
+            miss_high  <= '0;
             edge_total <= '0;
             miss_total <= '0;
         end else begin
             edge_count <= (word_valid && !read_start) ? popcount(edges)  : 5'd0;
-            miss_count <= (word_valid && !read_start) ? popcount(misses) : 5'd0;
+            miss_low   <= first_full           ? popcount_half(misses_full[7:0])
+                        : (run_all || run_low) ? popcount_half(misses_run[7:0])
+                        :                        4'd0;
+            miss_high  <= first_full ? popcount_half(misses_full[15:8])
+                        : first_scan ? {3'd0, miss_scan}
+                        : run_all    ? popcount_half(misses_run[15:8])
+                        :              4'd0;
             edge_total <= read_start ? 7'd0 : edge_sum;
             miss_total <= read_start ? 7'd0 : miss_sum;
         end
