@@ -200,12 +200,23 @@ module abidqs_sequencer #(
     logic [3:0]       convert_coarse;
     logic [3:0]       convert_fine;
     logic [6:0]       deskew_ratio;
+    logic [5:0]       margin;
 
     // A stride is at most 16 fine steps
     assign stride = eye_stride[4:0];
 
-    // Half speed doubles the fine steps but not the deskew steps
-    assign deskew_ratio = half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
+    // Half speed doubles the fine steps but not the deskew steps. The ratio
+    // and the trim margin are registered because both feed multipliers and
+    // neither changes while training runs.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            deskew_ratio <= '0;
+            margin       <= '0;
+        end else begin
+            deskew_ratio <= half ? {deskew_per_fine, 1'b0} : {1'b0, deskew_per_fine};
+            margin       <= trim_margin;
+        end
+    end
 
     abidqs_position_scale scale (
         .clk             (clk),
@@ -226,7 +237,7 @@ module abidqs_sequencer #(
     always_comb begin
         convert_position = strobe_position;
         case (step)
-            STEP_COARSE: convert_position = (phase == 4'd4) ? trim_position_late : trim_position;
+            STEP_COARSE: convert_position = (phase == 4'd5) ? trim_position_late : trim_position;
             STEP_EYE:    convert_position = scan_loaded ? apply_position : ahead_position;
             default: ;
         endcase
@@ -243,10 +254,6 @@ module abidqs_sequencer #(
     logic [3:0]             common_tap;
     logic [7:0]             align_position;
     logic [LANES-1:0][4:0]  align_deskew;
-    logic [3:0]             fallback_tap;
-
-    // Tap of a scan that left some lanes without one
-    assign fallback_tap = (common_found && seen_count > best_lanes) ? common_tap : best_tap;
 
     abidqs_coarse_scan #(.LANES(LANES)) coarse_scan (
         .clk            (clk),
@@ -279,7 +286,7 @@ module abidqs_sequencer #(
         .clk          (clk),
         .rst_n        (rst_n),
         .side         (side),
-        .trim_margin  (trim_margin),
+        .trim_margin  (margin),
         .clear        (step == STEP_TRIM && phase == 4'd0),
         .take_coarse  (step == STEP_TRIM && phase == 4'd1 && take),
         .coarse_index (result_index[4:0]),
@@ -385,6 +392,7 @@ module abidqs_sequencer #(
     // passes there only on some patterns.
     logic [7:0] left_guarded;
     logic [7:0] right_guarded;
+    logic       spread_fail;
 
     always_comb begin
         left_guarded  = left_latest;
@@ -567,20 +575,17 @@ module abidqs_sequencer #(
     // reset, because each is written before it is read. Some are written
     // again in a step that then retries or fails, which does no harm.
     always_ff @(posedge clk) begin
-        if (step == STEP_COARSE && phase == 4'd2 && coarse_done) begin
-            if (common_found && seen_count == 4'(LANES)) begin
-                trim_position      <= align_position;
-                trim_position_late <= align_position + 8'(fine_per_coarse);
-            end else begin
-                trim_position      <= tap_position[fallback_tap];
-                trim_position_late <= tap_position[fallback_tap] + 8'(fine_per_coarse);
-            end
-        end
-        if (step == STEP_COARSE && phase == 4'd4) begin
+        // Phase 3 reads the flag and taps that phase 2 registered, so the
+        // scan's comparisons stay out of the position select.
+        if (step == STEP_COARSE && phase == 4'd3)
+            trim_position <= trim_aligned ? align_position : tap_position[best_tap];
+        if (step == STEP_COARSE && phase == 4'd4)
+            trim_position_late <= trim_position + 8'(fine_per_coarse);
+        if (step == STEP_COARSE && phase == 4'd5) begin
             trim_coarse <= convert_coarse;
             trim_fine   <= convert_fine;
         end
-        if (step == STEP_COARSE && phase >= 4'd5) begin
+        if (step == STEP_COARSE && phase >= 4'd6) begin
             trim_coarse_late <= convert_coarse;
             trim_fine_late   <= convert_fine;
         end
@@ -592,6 +597,7 @@ module abidqs_sequencer #(
             region_span  <= 11'(region_last - region_first) * 11'(stride) + 11'd1;
         end
         if (step == STEP_EYE && phase >= 4'd13) begin
+            spread_fail   <= !edges_complete || 12'(centre_spread) > ui_fine;
             strobe_right  <= right_guarded;
             strobe_centre <= 8'((9'(left_latest) + 9'(right_latest)) >> 1);
             search_span   <= right_guarded - left_guarded;
@@ -883,6 +889,7 @@ module abidqs_sequencer #(
                     // and a coarse step later
                     4'd3: phase <= 4'd4;
                     4'd4: phase <= 4'd5;
+                    4'd5: phase <= 4'd6;
                     default: begin
                         step             <= STEP_TRIM;
                         phase            <= '0;
@@ -1014,8 +1021,10 @@ module abidqs_sequencer #(
                             phase <= 4'd13;
                         end
                     end
+                    // Phase 13 registers the spread check
+                    4'd13: phase <= 4'd14;
                     default: begin
-                        if (!edges_complete || 12'(centre_spread) > ui_fine) begin
+                        if (spread_fail) begin
                             fail_flags[FAIL_EYE] <= 1'b1;
                             fail_step  <= step;
                             train_fail <= 1'b1;
