@@ -31,6 +31,7 @@ check: tools model
 	$(MAKE) -C model test
 	$(MAKE) -C rtl lint test
 	python3 tests/test_trim.py
+	python3 tests/test_flow.py
 	bash tests/test_channel.sh
 
 # Everything that CI runs

@@ -1,0 +1,46 @@
+# ============================================================================
+# config.mk : stock OpenROAD flow settings of abidqs_byte
+# ============================================================================
+
+export DESIGN_NAME     = abidqs_byte
+export PLATFORM        = sky130hd
+
+# Sources
+# run.sh exports the source list of rtl/Makefile, so a restructured rtl/
+# goes through unchanged.
+export VERILOG_FILES   = $(ABIDQS_SOURCES)
+export SDC_FILE        = $(ABIDQS_SDC)
+
+# Synthesis
+export SYNTH_HDL_FRONTEND = slang
+# Without -noabc the adders on sky130hd become slow ripple chains.
+export SYNTH_ARGS      = -noabc
+
+# Corners
+# ss_n40C_1v60 is slower than ss_100C_1v60 on this design (sky130hd shows
+# temperature inversion at 1.60 V: the worst setup path is longer at -40 C),
+# and both lie below the specification's 1.71 V.
+# ff_n40C_1v95 is the fastest ff view (above 1.89 V, below 0 C) for hold.
+LIB_DIR                = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# Timing repair
+# Hold is repaired with 100 ps over the fast corner, so that the routed
+# parasitics do not eat it.
+export HOLD_SLACK_MARGIN      = 0.1
+# Timing is repaired in post_cts.tcl instead, after the SDC is read again
+# with the clock tree built (propagated clocks and the derate as written).
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(ABIDQS_FLOW)/post_cts.tcl
+
+# Run
+# Two threads, the budget of the flow bench.
+export NUM_CORES       = 2
+# Fixed seed for detailed routing, the flow's only random choice.
+export OR_SEED         = 1
