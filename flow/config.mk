@@ -31,6 +31,9 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # Timing repair
+# The worst path is always repaired, the other violating endpoints only up
+# to a tenth, which keeps a block far from closure within 20 CPU minutes.
+export TNS_END_PERCENT        = 10
 # Hold is repaired with 100 ps over the fast corner, so that the routed
 # parasitics do not eat it.
 export HOLD_SLACK_MARGIN      = 0.1

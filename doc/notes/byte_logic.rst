@@ -632,3 +632,101 @@ margin_ui, L = 8             0.565     0.543     0.626
 
 The codes of each lane and the model's figures at them are in the logic
 bench note (section 4.2).
+
+9 Flow
+======
+
+The byte logic is taken from RTL to a routed block by the stock
+OpenROAD-flow-scripts flow of the kit on sky130hd. ``flow/run.sh`` reads
+the source list of ``rtl/Makefile``, so a changed set of files goes through
+unchanged, and runs the flow's own Makefile with ``flow/config.mk`` in a
+fresh ``build/flow``. The flow bench (``bench/flow.py``) runs that script
+once and then times the routed database with ``flow/report.tcl`` at the
+slow and at the fast corner, each in its own OpenSTA session with that
+corner's Liberty alone, the extracted parasitics of the flow (6_final.spef)
+and the committed SDC. The flow's ``make lvs`` fails on the platform's
+deck, so the script does not call it.
+
+9.1 Settings
+------------
+
+The settings that differ from the platform's defaults are listed below.
+
+======================== ===================== ==============================================
+Setting                  Value                 Reason
+======================== ===================== ==============================================
+SYNTH_HDL_FRONTEND       slang                 the sources are SystemVerilog
+SYNTH_ARGS               -noabc                the flow's adders stay off slow ripple chains
+CORNERS                  slow fast             timing is repaired at both corners
+SLOW_LIB_FILES           ss_n40C_1v60          the slowest ss view that covers 1.71 V
+FAST_LIB_FILES           ff_n40C_1v95          the fastest ff view, for hold
+CORE_UTILIZATION         40                    room for hold buffers and routing
+TNS_END_PERCENT          10                    the worst path is always repaired, the others
+                                               only up to a tenth, for run time
+HOLD_SLACK_MARGIN        0.1                   100 ps over the fast corner, so that routing
+                                               does not eat the hold repair
+SKIP_CTS_REPAIR_TIMING   1                     repair runs in post_cts.tcl instead, after the
+                                               SDC is read again with the tree built
+POST_CTS_TCL             flow/post_cts.tcl     propagated clocks and the derate as written
+                                               before the repair
+NUM_CORES                2                     the bench's budget
+OR_SEED                  1                     fixed seed of the detailed router
+======================== ===================== ==============================================
+
+The SDC reaches the flow twice: as SDC_FILE for synthesis and under the
+name ABIDQS_SDC for ``post_cts.tcl``, because the flow no longer carries
+SDC_FILE at that stage.
+
+Both slow views run at 1.60 V, below the specification's 1.71 V. Of the
+two, ss_n40C_1v60 is the slower one, because sky130hd shows temperature
+inversion at that voltage (section 9.3). ff_n40C_1v95 is the fastest ff
+view, above 1.89 V and below 0 C.
+
+9.2 Constraints
+---------------
+
+``flow/abidqs_byte.sdc`` holds the constraints below. The host inputs are
+reg_addr, reg_wdata and reg_we, the host outputs reg_rdata, rd_data,
+rd_valid, train_done, train_fail and read_req, the gate outputs gate_en,
+rx_rst and div_rst, and the code outputs tr, tf, dsk, crs, fin, half and
+en. Every exception fails the flow if its pins match nothing, because
+OpenSTA would drop it without a message.
+
+==================== ================================================ ==========================================
+Constraint           Value                                            Reason
+==================== ================================================ ==========================================
+clk                  10 ns                                            100 MHz, which covers 50 MHz at half speed
+wclk                 5 ns                                             200 MHz word clock from dqs_div
+Clock groups         none                                             OpenSTA drops a path-delay bound between
+                                                                      asynchronous groups without a message
+Derate               0.95 early and 1.05 late, on cells and nets      the specification's 5%
+q                    input delay on wclk, 0.527 ns max, 0.228 ns min  clock-to-output of dq_deser, launched on
+                                                                      the rising edge and written on the falling
+                                                                      edge, 2.5 ns later
+Host inputs          input delay on clk, 2.0 ns max, 0 min            host logic on clk outside the block
+Host outputs         output delay on clk, 2.0 ns max, 0 min           host logic and the memory on clk
+Gate outputs         output delay on clk, 2.5 ns max, 0 min           a falling-edge register keeps half of its
+                                                                      5 ns grid step to the strobe gate
+Code outputs         output delay on clk, 5.0 ns max, 0 min           codes change in the static gap, at least
+                                                                      15 ns before the next strobe edge, and
+                                                                      leave the analog blocks 10 ns to settle
+Gray write pointer   set_max_delay -ignore_clock_latency 5.0 from     one wclk period to the first stage of the
+                     every wclk register to the synchroniser's D      two-flop synchroniser
+FIFO storage         set_max_delay -ignore_clock_latency 10.0 from    rows are read only after their pointer has
+                     the storage flops' clock pins to every clk       crossed
+                     register's data pin
+rst_n                input delay 0 on clk, set_max_delay              asynchronous, reaches only the reset
+                     -ignore_clock_latency 5.0 from the port          synchroniser and the wclk side, which is
+                                                                      stopped whenever rst_n changes
+quiet                set_max_delay -ignore_clock_latency 5.0 from     both of its edges fall while wclk is
+                     clk registers to the wclk side's asynchronous    stopped
+                     pins
+==================== ================================================ ==========================================
+
+The four bounds carry set_false_path -hold on the same pins, at pin level,
+and no path is cut at clock level. The Gray pointer's bound starts at every wclk register, because synthesis
+merges the top Gray bit with the top bit of the binary count. The q delays
+come from ``bench/sim dq_deser.sp ss`` and ``ff`` on the schematic of this
+tree: q settles 527 ps after the wclk rise at ss, and its earliest edge at
+ff comes 2,685 ps after a wclk fall, which is 228 ps after the next rise
+with the 2,457 ps low phase of that run.
