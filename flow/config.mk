@@ -27,8 +27,11 @@ export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# 40% leaves room for the hold buffers and keeps routing easy.
+export CORE_UTILIZATION  = 40
+# Timing-driven global placement took 14 of the first 25 CPU minutes, so it
+# is left out, and timing is repaired after the clock tree instead.
+export GPL_TIMING_DRIVEN = 0
 
 # Timing repair
 # The worst path is always repaired, the other violating endpoints only up
