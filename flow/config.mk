@@ -13,14 +13,17 @@ export SDC_FILE        = $(ABIDQS_SDC)
 
 # Synthesis
 export SYNTH_HDL_FRONTEND = slang
-# Without -noabc the adders on sky130hd become slow ripple chains.
+# Known to keep sky130hd adders off slow ripple chains (not compared here).
 export SYNTH_ARGS      = -noabc
 
 # Corners
-# ss_n40C_1v60 is slower than ss_100C_1v60 on this design (sky130hd shows
-# temperature inversion at 1.60 V: the worst setup path is longer at -40 C),
-# and both lie below the specification's 1.71 V.
-# ff_n40C_1v95 is the fastest ff view (above 1.89 V, below 0 C) for hold.
+# ss_n40C_1v60 is slower than ss_100C_1v60: sky130hd shows temperature
+# inversion at 1.60 V, and the block after the clock tree had -9.75 ns of
+# setup slack with it against -7.28 ns. Both lie below the specification's
+# 1.71 V.
+# ff_n40C_1v95 is the faster ff view for hold (above 1.89 V, below 0 C):
+# 0.100 ns of hold slack on the same block against 0.130 ns with
+# ff_100C_1v95.
 LIB_DIR                = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

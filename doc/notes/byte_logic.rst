@@ -813,7 +813,7 @@ The settings that differ from the platform's defaults are listed below.
 Setting                  Value                 Reason
 ======================== ===================== ==============================================
 SYNTH_HDL_FRONTEND       slang                 the sources are SystemVerilog
-SYNTH_ARGS               -noabc                the flow's adders stay off slow ripple chains
+SYNTH_ARGS               -noabc                known to keep adders off slow ripple chains
 CORNERS                  slow fast             timing is repaired at both corners
 SLOW_LIB_FILES           ss_n40C_1v60          the slowest ss view that covers 1.71 V
 FAST_LIB_FILES           ff_n40C_1v95          the fastest ff view, for hold
@@ -887,3 +887,102 @@ come from ``bench/sim dq_deser.sp ss`` and ``ff`` on the schematic of this
 tree: q settles 527 ps after the wclk rise at ss, and its earliest edge at
 ff comes 2,685 ps after a wclk fall, which is 228 ps after the next rise
 with the 2,457 ps low phase of that run.
+
+9.3 Results
+-----------
+
+The flow was run on rtl/ at the commit b7f7c4c (branch flow at 7ac5707)
+with ``python3 bench/flow.py``. Synthesis gave 33,865 cells in 166 CPU
+seconds. The run reached global routing, whose repair ended after 26
+minutes, and the process was then stopped by a SIGTERM from outside the
+flow during its metrics report (problem 6), so no routed database exists
+for this commit. The figures below were read by ``flow/report.tcl`` from
+the database after the clock tree and its repair (4_cts.odb), with
+parasitics estimated from placement instead of the extracted ones, one
+corner's Liberty at a time and the committed SDC.
+
+======================= ============ ==========================================
+Figure                  Value        Limit
+======================= ============ ==========================================
+setup_slack_slow_ns     -9.753       0 or more
+hold_slack_slow_ns      0.151        0 or more
+setup_slack_fast_ns     0.741        0 or more
+hold_slack_fast_ns      0.100        0 or more
+unconstrained_endpoints 0            0
+cells                   38,388       15,000 (before fill and taps)
+flip_flops              4,712
+area_um2                379,506
+utilisation             0.47
+CPU minutes             29           20 (to the end of the clock tree stage)
+route_violations        not routed   0
+======================= ============ ==========================================
+
+The worst setup path of each group at the slow corner is listed below.
+Each is a matter of the RTL, and none can be closed by the flow's repair.
+
+=================== ========================================== ============ ========
+Group               Path                                       Bound        Slack
+=================== ========================================== ============ ========
+clk                 sequencer.step[3] to lane[6].check.errors  10 ns        -9.75 ns
+                    (mode decode across the die, then the
+                    error count of a lane)
+FIFO storage        read_fifo.memory[389] to gearbox.slot[249] 10.0 ns      -5.37 ns
+Recovery            reset_sync.rst_n_sync to gate.quiet        5 ns, half   -4.83 ns
+                    (reset tree to a falling-edge register)    a cycle
+wclk                read_fifo.write_binary[2] to               5 ns         -2.24 ns
+                    read_fifo.memory[241]
+=================== ========================================== ============ ========
+
+The crossings met their bounds at both corners: the Gray pointer with
+3.84 ns of slack at the slow corner (4.68 ns at the fast one), rst_n into
+the wclk side with 2.00 ns, quiet into the first-byte flag with 3.99 ns,
+and q into the FIFO with 2.28 ns of setup and 0.66 ns of hold slack at the
+slow corner. The FIFO storage bound is the one crossing that failed, by
+the gearbox logic behind the read port.
+
+On the same database the slow corner gave a setup slack of -9.753 ns with
+ss_n40C_1v60 against -7.281 ns with ss_100C_1v60, which is the temperature
+inversion that chose the slow view, and a hold slack of 0.100 ns with
+ff_n40C_1v95 against 0.130 ns with ff_100C_1v95.
+
+9.4 Problems met
+----------------
+
+1. The port patterns tr* and tf* of the first SDC also matched train_done
+   and train_fail (50 ports instead of 48), which would have given those
+   outputs the code budget. Every bus is now named as NAME[*].
+2. A bound on the Gray pointer written from the write_gray flops by name
+   missed the top bit: synthesis merged write_gray[4] with write_binary[4],
+   so meta[4] was left to the plain clock relation between wclk and clk.
+   The bound now starts at every wclk register and ends at the
+   synchroniser's D pins, so the merge cannot drop a bit.
+3. rst_n, first written as a host input on clk with a minimum delay of 0,
+   failed its removal check at the reset synchroniser by 0.68 ns at the
+   slow corner before placement. rst_n is asynchronous and reaches only
+   the synchroniser and the stopped wclk side, so it is now bounded by
+   set_max_delay -ignore_clock_latency with no hold check, like the other
+   crossings.
+4. On a trial copy of rtl/ with a stub sequencer (11,605 cells after
+   synthesis), the post-CTS repair ran for over 6 minutes without moving
+   the worst slack of -20 ns. The path was the gearbox's eight-lane slip
+   maximum, whose seven chained 4-bit compares the flow's adder map turns
+   into ripple chains of about 3 ns each at the slow corner (26 ns in one
+   cycle, 7.9 ns without the adder map, at 13,541 cells instead of
+   11,605). The path was passed to the RTL. TNS_END_PERCENT went to 10, so
+   that a block far from closure does not spend its CPU budget on repair
+   moves, while the worst path is still repaired.
+5. The first run of the folded logic (rtl/ at 693fc8e) gave 35,777 cells
+   after synthesis and took 25 CPU minutes to the end of placement, 14 of
+   them in timing-driven global placement. After the clock tree the worst
+   setup slack at the slow corner was -26.7 ns (eye_edges, from
+   centre_twice to centre_lowest, a chain of 170 cells of ripple compares),
+   and the run was stopped in its repair for the next RTL commit. Global
+   placement now runs without timing drive.
+6. The run on b7f7c4c was stopped by a SIGTERM from outside the flow at
+   03:10, in the metrics report of global routing, after pin access (13.5
+   minutes) and the post-route repair (10 minutes) had finished. The
+   signal did not come from the flow or its scripts, which hold no
+   time-out. The figures of section 9.3 were therefore taken from the
+   database after the clock tree. Pin access alone shows that the block,
+   at more than twice the budget of cells, cannot route within the
+   flow's 20 CPU minutes.
