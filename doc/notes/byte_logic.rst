@@ -818,6 +818,8 @@ CORNERS                  slow fast             timing is repaired at both corner
 SLOW_LIB_FILES           ss_n40C_1v60          the slowest ss view that covers 1.71 V
 FAST_LIB_FILES           ff_n40C_1v95          the fastest ff view, for hold
 CORE_UTILIZATION         40                    room for hold buffers and routing
+GPL_TIMING_DRIVEN        0                     timing drive took 14 of the first 25 CPU
+                                               minutes, and timing is repaired after the tree
 TNS_END_PERCENT          10                    the worst path is always repaired, the others
                                                only up to a tenth, for run time
 HOLD_SLACK_MARGIN        0.1                   100 ps over the fast corner, so that routing
