@@ -43,6 +43,7 @@ module abidqs_byte #(
     // ========================================================================
 
     logic                   rst_n_sync;
+    logic                   rst_n_fall;
     logic                   quiet;
     logic                   apply;
     logic                   deadline;
@@ -50,6 +51,8 @@ module abidqs_byte #(
 
     logic [3:0]             fifo_level;
     logic [4:0]             level;
+    logic                   not_empty;
+    logic                   two_ready;
     logic                   head_first;
     logic                   next_first;
     logic [8*LANES-1:0]     head_data;
@@ -110,22 +113,30 @@ module abidqs_byte #(
         .rst_n_sync (rst_n_sync)
     );
 
+    // Release for the gate's falling-edge registers
+    abidqs_reset_sync #(.FALLING_EDGE(1'b1)) reset_sync_fall (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .rst_n_sync (rst_n_fall)
+    );
+
     // ========================================================================
     // Gate and read timing
     // ========================================================================
 
     abidqs_gate gate (
-        .clk      (clk),
-        .rst_n    (rst_n_sync),
-        .read_req (read_req),
-        .position (gate_position),
-        .gate_en  (gate_en),
-        .rx_rst   (rx_rst),
-        .div_rst  (div_rst),
-        .quiet    (quiet),
-        .apply    (apply),
-        .deadline (deadline),
-        .settled  (settled)
+        .clk        (clk),
+        .rst_n      (rst_n_sync),
+        .rst_n_fall (rst_n_fall),
+        .read_req   (read_req),
+        .position   (gate_position),
+        .gate_en    (gate_en),
+        .rx_rst     (rx_rst),
+        .div_rst    (div_rst),
+        .quiet      (quiet),
+        .apply      (apply),
+        .deadline   (deadline),
+        .settled    (settled)
     );
 
     // ========================================================================
@@ -143,6 +154,8 @@ module abidqs_byte #(
         .rst_n      (rst_n_sync),
         .pop        (pop),
         .level      (fifo_level),
+        .not_empty  (not_empty),
+        .two_ready  (two_ready),
         .head_first (head_first),
         .head_data  (head_data),
         .next_first (next_first),
@@ -155,6 +168,8 @@ module abidqs_byte #(
         .clk        (clk),
         .rst_n      (rst_n_sync),
         .level      (level),
+        .not_empty  (not_empty),
+        .two_ready  (two_ready),
         .head_first (head_first),
         .head_data  (head_data),
         .next_first (next_first),

@@ -25,13 +25,28 @@ dq_deser loads a word on the rising edge of wclk, and the logic takes q on
 the falling edge, 2.5 ns later at full rate. The capture register is the row
 of an 8-entry FIFO (64 data bits and a first-byte flag), so every falling
 edge of wclk writes one byte of each lane, including the last edge before
-the gate closes. The logic clock side reads up to two entries a cycle.
+the gate closes. A one-hot row pointer enables the row to be written, so
+no address decode lies between the write pointer and the 520 row flops. Row
+0's bit of the pointer is held inverted, so the pointer resets to all
+zeros. The logic clock side reads up to two entries a cycle. The
+even and odd rows form two banks with one read port each, so the head comes
+from one bank, the entry after it from the other, and a swap puts them in
+order. The gearbox needs to know only whether one entry and whether two
+entries are present. The FIFO keeps the read pointer and the pointer one
+ahead in Gray code, and both tests compare them with the synchronised
+write pointer, so the level's Gray decode and subtraction stay off the
+path to the slots.
 
 The gearbox holds four bytes of every lane and cuts a 16-bit word out of
 them at each lane's bit slip (0 to 15). Words leave for all lanes together,
 as soon as the lane with the largest slip has its bytes, so the eight lanes
 of rd_data always belong to the same burst position. The first byte of a
 read restarts the gearbox, which resets the word framing at every read.
+Each lane's word is cut by a log shifter of four 2:1 stages, one for each
+bit of the slip, and every slot byte is loaded through one AND-OR of its
+four sources (hold, shift down by two, FIFO head, FIFO next). The word
+register loads in every cycle, so rd_data is defined only while rd_valid is
+high.
 
 1.2 Read frame and word framing
 -------------------------------
@@ -70,7 +85,9 @@ the memory samples read_req, and the gate stays open for 10.5 cycles, so it
 closes 21 grid steps later, in the static postamble. Two registers make the
 grid: one on the rising edge, and a copy of a second one retimed on the
 falling edge. Their OR is gate_en, and rx_rst and div_rst are its inverse.
-The two never change on the same edge, so the OR cannot glitch.
+The two never change on the same edge, so the OR cannot glitch. The request
+history is 50 cycles long, because the latest tap (the deadline at position
+63) is 49 cycles after read_req.
 
 Gate training finds the latest position at which a read brings all 17
 bytes. It starts at position 56 and steps down by three until a read passes,
@@ -79,6 +96,12 @@ before the latest pass. This puts the opening five to nine strobe cycles
 before the first toggle. The latency register is set to (h - 3) / 2 from
 the latest pass h, which equals L for a flight time of up to about 4 ns
 from the memory's clock edge to the pad.
+
+The falling-edge registers (gate_b and quiet) are reset by a synchroniser
+of their own, which releases on the falling edge of clk. The main reset
+tree reaches about 4,000 flops and cannot meet the half cycle to a falling
+edge. Both registers hold their reset values until the first read request,
+so the order of the two releases has no effect.
 
 1.4 Measurements
 ----------------
@@ -90,6 +113,19 @@ generator from bits 24 to 30 and compares bits 31 to 119, which keeps the
 marker and the postamble out of the check for any stream shift of up to
 eight bits. After word alignment it seeds from bits 16 to 22, compares bits
 23 to 127 and also requires the marker at word 0.
+
+The checker runs the seven seed bits back to the generator state before
+word 1, so word 1 and the words after it share one 16-bit PRBS7 step and the
+seed bits compare equal by construction. Both runs are linear, so every
+seed bit is one XOR of a fixed set of word bits and every expected bit one
+XOR of a fixed set of state bits. The sets are found at elaboration. A
+read brings at most 128 bits, so the transition and error counts are 7
+bits wide, read back with a zero eighth bit, and never saturate. The balanced popcounts of each word are
+registered, and the counts are the running totals plus the last
+registered popcount, so a count is complete in the cycle after its word as
+before. Each lane check and the measurement keep a registered copy of the
+check mode (full_check, marker_check), which the sequencer decodes from its
+step and changes only between reads.
 
 A read's result is taken at its eighth word, at the first byte of the next
 read, or at a deadline 7.5 cycles after its gate closes when it brought no
@@ -243,11 +279,13 @@ training with the deskew flag.
 
 One read with every slip at 0 captures the first 32 bits of each lane. The
 logic looks for the marker at slips 0 to 15 and takes the only match, which
-must be 8 or less so that the eighth word still arrives. A second read with
-the new slips must show the marker at word 0 on every lane. The final check
-is one more read with the full window and the marker. Any failure in these
-steps ends training with the alignment or the check flag and the failing
-lanes in LANE_FAIL.
+must be 8 or less so that the eighth word still arrives. A 16-bit copy of
+each lane's capture moves down one bit a cycle for the 16 cycles of the
+search and takes the next capture bit on top, so the marker is compared at
+one fixed place. A second read with the new slips must show the marker at
+word 0 on every lane. The final check is one more read with the full window
+and the marker. Any failure in these steps ends training with the alignment
+or the check flag and the failing lanes in LANE_FAIL.
 
 1.9 Idle and mode
 -----------------
@@ -271,25 +309,58 @@ sequencer keeps the steps, the read pacing, the time-outs and the codes,
 and the analyses are modules of their own (section 5).
 
 The coarse scan stores each lane's 16-tap map and folds the byte's common
-run as the taps arrive. A tap counts only when all eight lanes pass it
-(one AND of the registered pass bits), and the longest common run is kept
+run as the taps arrive. The taps arrive in order, so each map is a shift
+register with no write decode. A tap counts only when all eight lanes pass
+it (one AND of the registered pass bits), and the longest common run is kept
 as its start and length. When the longest run grows, every lane latches
 the start of its own current run, and its end follows while the lane keeps
 passing, which gives each lane's run around the common tap without a
 search. Each lane keeps an "any pass" bit. When a lane never passed, the
-scan walks its 16 taps once more after the last result, counting a tap
-common when every lane that passed somewhere passes it, which is the rule
-of section 1.6 for the retries and for carrying on with some lanes. The
+scan walks its 16 taps once more after the last result, shifting the maps
+on and reading their bit 0, and counts a tap common when every lane that
+passed somewhere passes it, which is the rule of section 1.6 for the
+retries and for carrying on with some lanes. The
 shortest run is then taken, and the lane centres are formed one lane a
 cycle from the shared tap table, first for the latest centre and then for
 the deskew of each lane.
 
 The trim search keeps, for each lane and side, the first read's result of
-the code in hand, the lowest code that passed in both reads, the lowest and
-highest that passed in either, and the six refine bits. The coarse window
-is read from these registers, so it needs no latch. The rising window is
-kept as its top and width while the falling side is searched, and the
-trips are formed one lane a cycle once both sides are done.
+the code in hand, the lower and upper edges of the coarse window in coarse
+steps of four codes, and the six refine bits. One lower-edge register is
+enough, because a code that passed in both reads also passed in either: it
+takes the first code that passed in either and is overwritten once by the
+first that passed in both. The coarse edges are multiples of four, so the
+refined edges and the refine codes that the sequencer applies are formed
+by placing the refine count in the two low bits, with no adder. The rising
+window is kept as its two edges while the falling side is searched. The
+trips are then formed through a four-stage pipeline, one lane a cycle,
+which takes its first lane in the cycle that starts it and ends in the same
+cycle as before. Each lane's trips are written over its rising edges,
+which the trim outputs read.
+
+The deskew search sets one bit of each lane's code a read, from bit 4 down,
+so a trial code is the code found so far with every lower bit set, and no
+adder is needed. The left count is kept with a count of 0 made 1, which
+gives the rounded middle of the two searches with a single adder. The
+final codes are formed from the search registers and the half slack,
+which hold them until the next training, so they need no register of
+their own. Half the slack saturates at 31 codes, past any code it can
+decide.
+
+The sequencer takes the trim step's deskew straight from the coarse scan's
+registers, with one bit that says whether the scan aligned the lanes. One
+multiplier by the eye-scan stride (at most 16 fine steps, five bits) forms
+the half UI while the set choice runs and the start of each fine region.
+The step timer is 12 bits, because every time-out is below 4,096 cycles.
+
+Registers that are always written before they are read have no reset: the
+coarse maps, lane runs and alignment deskews, the trim search's first
+results, coarse edges and refine bits, the deskew search's left counts and
+half slacks, and the positions, codes and spans that the sequencer forms
+for a later step. They map to enable flip-flops without a reset, one cell
+each in place of a flip-flop and a multiplexer. The sequencer writes some
+of them again in a step that then retries or fails, which does no harm,
+because the next use follows a new write.
 
 The eye scan reads its samples in rising order of the position scale
 (section 1.7), in which a position converts to the latest tap at or below
@@ -298,21 +369,53 @@ boundary where the fine range exceeds the coarse step (by at least 18 ps
 at ff), so a scan in raw coarse and fine code order would read an edge in
 that band as pass, fail, fail, pass. Each sample updates the lane's eye
 list, the first sample and the centre (sum of first and last sample) of
-its first four complete runs, and, at the lane's second run start, its
-estimate of one unit interval. The set choice takes one anchor a cycle
-through four registered stages. A lane's eyes lie in scan order, so the
-nearest to the anchor is found by comparing the anchor's centre with the
-midpoints of neighbouring eyes, and a tie keeps the earlier eye as before.
-The fine regions track their position as whole samples and a rest, so the
-comparisons with the chosen eyes' sample edges need no product. The latest
-left and right edges are the positions at which any lane last set one.
+its first four complete runs. A run writes its first sample into the slot
+of the next eye as it begins, and the slot counts once a failing sample
+ends the run. A run that does not complete is the last of the scan, so a
+lane's first two run starts are the starts of its eyes 0 and 1, and the
+unit interval is taken from them and registered one cycle after the last
+sample. The list has no reset and no clear, because no slot at or above a
+lane's count is ever read.
 
-Positions convert to strobe codes in a registered converter. The eye scan
-converts the next position one step ahead of each code change, so the codes
-of every read change one cycle after the gate of the read before has
-closed, as before. The byte count of the gearbox comes from a test of each
-lane's slip, with no compare chain across the lanes, and is registered
-because the slips change only between reads.
+The set choice takes one anchor a cycle through four registered stages,
+the first on the cycle that starts it. A lane's eyes lie in scan order, so
+the nearest to the anchor is found by comparing the anchor's centre with
+the midpoints of neighbouring eyes, and a tie keeps the earlier eye as
+before. All eight lanes are compared in the same cycle. One lane a cycle
+would take 8 cycles an anchor, 256 for the 32 anchors, against the 36
+that the step's decision takes today, so the lanes are not serial. The set
+kept is held as the index of each lane's eye in the list, and the eyes'
+starts are read from the list. The extent of the starts is registered a
+cycle after the last anchor, when the set is done. The ends and their
+extent, read only after the left region, are formed one lane a cycle
+through the anchor's select. The largest and smallest centre of a set, and the extent of the
+starts, order each pair of lanes with one compare and take the pairs'
+larger and smaller values through a tree each, and the compares are plain
+logic.
+
+The fine regions track their position as whole samples and a rest, so the
+comparisons with the chosen eyes' sample edges need no product. A lane's
+edge is written as the read that finds it arrives. A read's result arrives
+at most once every 12 cycles, so after each result, and after each clear,
+one lane a cycle is brought up to date for the next result: whether the
+next position lies at or before the lane's eye start or at or after its
+end, and the lane's centre. A lane that has no right edge yet is taken to
+fail at the next position, so the round before the last read of the right
+region holds the centres of every lane, unless a lane is left without an
+edge, which fails the step anyway. The latest left and right edges are the
+positions at which any lane last set one.
+
+Positions convert to strobe codes in a registered converter. The position
+is compared with every tap as plain logic, the latest tap at or below it
+is picked one-hot, and the rest is one subtraction, so no carry chain or
+priority chain lies in series. The tap table is registered, each tap the
+tap below plus the weight of its top bit, and a new weight reaches tap 15
+within three cycles. The eye scan converts the next position one step
+ahead of each code change, so the codes of every read change one cycle
+after the gate of the read before has closed, as before. The byte count of
+the gearbox comes from a test of each lane's slip, with no compare chain
+across the lanes, and is registered because the slips change only between
+reads. The lane maxima and minima compare as plain logic too.
 
 The fold adds no read and no wait for a read. It adds 40 cycles of
 analysis to a training (25 at the coarse scan, 10 at trim, 4 at the eye
@@ -337,6 +440,9 @@ FIFO rows                        wclk, clk      read only where the synchronised
 quiet                            clk, wclk      asynchronous set of the
                                                 first-byte flag
 rst_n                            pin, clk       abidqs_reset_sync
+rst_n                            pin, clk fall  abidqs_reset_sync released on
+                                                the falling edge, gate_b and
+                                                quiet only
 rst_n                            pin, wclk      direct, wclk is stopped while
                                                 rst_n changes
 ================================ ============== ==============================
@@ -383,7 +489,9 @@ train_fail     out   1            training failed, see STATUS
 ===========
 
 The registers are listed below. Code registers can be written only while
-no training runs, and training overwrites them.
+no training runs, and training overwrites them. The per-lane registers sit
+in groups of eight, so address bits 2 to 0 select the lane and bits 5 to 3
+the group.
 
 ======= =============== ==== ======= ==========================================
 Address Name            Mode Reset   Content
@@ -552,19 +660,30 @@ Module                    Cells   Largest registers
 abidqs_sequencer          4,658   codes, status, step and read pacing
 abidqs_gearbox            2,758   four byte slots of every lane
 abidqs_trim_search        2,123   windows and refine bits of every lane
-abidqs_eye_scan           2,119   eye list, 32 starts and centres
+abidqs_eye_scan           1,038   eye list, 32 starts and centres
 abidqs_coarse_scan        2,099   16-tap maps, lane runs
-abidqs_set_choice         2,032   anchor stages, chosen eyes
+abidqs_set_choice         2,112   anchor stages, chosen eyes
 abidqs_read_fifo          1,873   8 rows of 65 bits
 abidqs_deskew_search      1,832   search counts, left codes, slack
-abidqs_eye_edges          1,804   edges and edge sums of every lane
-abidqs_position_scale     1,190   tap table
+abidqs_eye_edges          955     edges of every lane
+abidqs_position_scale     455     tap table
 abidqs_word_align         1,082   slip search
 abidqs_measure            720     errors and transitions of every lane
 abidqs_gate               555     request history
 abidqs_regs               548     settings
 abidqs_lane_check (x 8)   3,976   PRBS7 checker, capture
 ========================= ======= ===========================================
+
+The rows of the eye scan, set choice, eye edges and position scale come
+from the same count after the changes of section 1.10 (60 CPU seconds),
+which gave 27,052 cells in all with the other rows as listed. The counts
+exclude the instances of abidqs_lane_extreme, which came to 2,082 cells
+in these four modules before those changes and to 190 after. The set
+choice finds its largest and smallest values itself, within its own count.
+With those changes, ``make -C rtl lint test``, the logic bench and
+byte_train on the tables of tt, ss and ff at latencies of 24 and 8 printed
+the same figures, codes and cycle counts as before them, apart from CPU
+time.
 
 The logic outside the analyses comes to about 12,600 cells, so the
 analyses must fall to about 2,400 cells, about as many as their flip-flops
@@ -587,6 +706,48 @@ write showed at most 5 entries held before a write in every case of the
 logic bench, so the 8 entries leave 2 to spare. Deskew uses two binary
 searches of five reads, not a sweep of 32 codes, because the searches need
 no ratio between deskew and strobe-delay steps.
+
+6.5 Sequencer and searches after the cuts
+-----------------------------------------
+
+The sequencer, the coarse scan, the trim search and the deskew search were
+then narrowed as section 1.10 describes, with no change to any read, code
+or cycle. The same sky130hd count (Yosys with read_slang and
+``--keep-hierarchy``, synth, dfflibmap and abc on the tt Liberty) gave the
+figures below, at a total of 28,963 cells.
+
+========================= ======= =======
+Module                    Before  After
+========================= ======= =======
+abidqs_sequencer          4,658   3,772
+abidqs_coarse_scan        2,099   1,655
+abidqs_trim_search        2,123   1,527
+abidqs_deskew_search      1,832   1,224
+========================= ======= =======
+
+The four come to 8,178 cells, against about 4,500 needed for the budget,
+so the budget is still not met. Their flip-flops and enables are most of
+what is left. The per-lane trial codes of the trim step cost about 400
+cells of the sequencer (a run with them removed), and the slack of the
+deskew search about 880 (a run without it). The 40 cycles of section 1.10
+are not won back.
+
+Before and after each change, ``make -C rtl lint test`` passed with
+``reset_unknowns = 0``, and ``bench/logic.py`` printed the same output
+line for line (27 cases passed, ``failures = 0``, ``trim_fail_reported =
+2``). byte_train was run on the tables of ``tests/cases/tables`` at tt, ss
+and ff and latencies 24 and 8 (full rate, lane skews of the lane bench),
+and its output matched the build before the cuts in every line but the
+CPU time, with 3,565, 3,567, 3,577, 3,579, 3,625 and 3,699 training cycles.
+byte_train refused these tables at half speed (a UI of 1,250 ps), so half
+speed was covered by the logic bench's half-speed case only. A copy of the
+logic in which every register without a reset started from an arbitrary
+pattern (Verilog initial values in the Verilated model) gave the same
+byte_train output and the same logic-bench output. The two logic faults of
+the trim search were applied to a copy of the tree. The wider window gave
+``failures = 5`` and the failure judged by the edges gave
+``trim_fail_reported = 0``, so both are still caught. ``make -C rtl synth``
+reported no latch and 32,882 generic cells.
 
 7 Design changes
 ================
@@ -742,6 +903,44 @@ given.
     alignment reads the lane checks' own capture, which no read changes
     while the slips are tried. Both benches pass unchanged, and the
     sky130hd count fell from 33,595 to 31,591 cells.
+23. The stock flow found the eye edges' lowest centre 26.7 ns too slow at
+    the slow corner: a tree of 9-bit compares over the lanes, each mapped
+    as a ripple of half adders, 170 cells deep. The position-to-code
+    converter, with 15 subtractions, a priority chain and a 16-way select
+    in one cycle, was among the long paths. The centres are now folded one
+    lane a cycle between reads, and the converter and the lane maxima
+    compare as plain logic, so synthesis maps no carry chain there. After
+    a generic Yosys map to two-input gates (ltp), the longest path fell
+    from 35 to 29 gates in the eye edges and from 52 to 27 in the position
+    scale. The codes and training cycles of both benches are unchanged.
+24. After clock tree synthesis in the stock flow, at the slow corner,
+    four groups of paths failed: the sequencer's step decode to the lane
+    checks' error counts (-17.95 ns), through five repeaters across the die
+    and a ripple of six full adders; the FIFO rows to the gearbox slots
+    (-8.29 ns against the 10 ns storage bound); the reset release to the
+    gate's falling-edge quiet register (-4.83 ns recovery, half a cycle for
+    a tree of about 4,000 flops); and the FIFO write pointer's row decode
+    to the row flops (-2.24 ns in one wclk period). The check mode is now
+    registered in every lane check and in the measurement, the word
+    popcounts are registered before they are added, the falling-edge
+    registers have their own release (section 1.3), the rows are enabled
+    by a one-hot pointer (section 1.1), and each expected PRBS7 bit is one
+    balanced XOR instead of a chain of 16 generator steps. In a trial
+    synthesis at the slow corner the gearbox's slot loads then led, from
+    the synchronised write pointer through the Gray decode and the level
+    subtraction, and the FIFO now flags one and two entries by Gray
+    pointer compares (section 1.1). The codes and training cycles of
+    byte_train are unchanged. The trial synthesis (Yosys and ABC on the
+    ss_n40C_1v60 Liberty, buffered, no wires, 5% derate) still showed
+    -2.29 ns on the lane checks' popcount path and -1.14 ns on the
+    gearbox's slot path, against -5.28 and -0.48 ns before these
+    changes. The gearbox's own figure moves by about 1.5 ns between
+    synthesis runs.
+25. The first one-hot row pointer reset to row 0 set and failed eight of
+    nine byte bench cases in gate training. In the bench rst_n starts low,
+    so the write-side reset sees no edge while wclk is stopped, and
+    Verilator starts the pointer at zero, which enables no row. The pointer
+    now stores row 0's bit inverted, so zero is its reset state.
 
 8 Bench on the link model
 =========================
