@@ -1092,56 +1092,54 @@ with the 2,457 ps low phase of that run.
 9.3 Results
 -----------
 
-The flow was run on rtl/ at the commit b7f7c4c (branch flow at 7ac5707)
-with ``python3 bench/flow.py``. Synthesis gave 33,865 cells in 166 CPU
-seconds. The run reached global routing, whose repair ended after 26
-minutes, and the process was then stopped by a SIGTERM from outside the
-flow during its metrics report (problem 6), so no routed database exists
-for this commit. The figures below were read by ``flow/report.tcl`` from
-the database after the clock tree and its repair (4_cts.odb), with
-parasitics estimated from placement instead of the extracted ones, one
-corner's Liberty at a time and the committed SDC.
+The flow was last run on rtl/ at 6ddbc00 (branch flow at 80723b6) with
+``python3 bench/flow.py``. Synthesis gave 23,772 cells in 114 CPU
+seconds. The figures below were read by ``flow/report.tcl`` from the
+database after the clock tree and its repair (4_cts.odb), with parasitics
+estimated from placement instead of the extracted ones, one corner's
+Liberty at a time and the committed SDC. The run was stopped there, after
+22.9 CPU minutes, so no routed database exists for this commit. The
+earlier run on b7f7c4c (33,865 cells after synthesis) gave -9.753 ns of
+setup slack at the slow corner at the same stage, and was stopped in
+global routing (problem 6).
 
 ======================= ============ ==========================================
 Figure                  Value        Limit
 ======================= ============ ==========================================
-setup_slack_slow_ns     -9.753       0 or more
-hold_slack_slow_ns      0.151        0 or more
-setup_slack_fast_ns     0.741        0 or more
-hold_slack_fast_ns      0.100        0 or more
+setup_slack_slow_ns     -6.214       0 or more
+hold_slack_slow_ns      0.239        0 or more
+setup_slack_fast_ns     0.951        0 or more
+hold_slack_fast_ns      0.114        0 or more
 unconstrained_endpoints 0            0
-cells                   38,388       15,000 (before fill and taps)
-flip_flops              4,712
-area_um2                379,506
+cells                   27,231       15,000 (before fill and taps)
+flip_flops              4,374
+area_um2                302,883
 utilisation             0.47
-CPU minutes             29           20 (to the end of the clock tree stage)
+CPU minutes             22.9         20 (to the end of the clock tree stage)
 route_violations        not routed   0
 ======================= ============ ==========================================
 
 The worst setup path of each group at the slow corner is listed below.
-Each is a matter of the RTL, and none can be closed by the flow's repair.
+Each is a matter of the RTL, and none was closed by the flow's repair.
 
-=================== ========================================== ============ ========
-Group               Path                                       Bound        Slack
-=================== ========================================== ============ ========
-clk                 sequencer.step[3] to lane[6].check.errors  10 ns        -9.75 ns
-                    (mode decode across the die, then the
-                    error count of a lane)
-FIFO storage        read_fifo.memory[389] to gearbox.slot[249] 10.0 ns      -5.37 ns
-Recovery            reset_sync.rst_n_sync to gate.quiet        5 ns, half   -4.83 ns
-                    (reset tree to a falling-edge register)    a cycle
-wclk                read_fifo.write_binary[2] to               5 ns         -2.24 ns
-                    read_fifo.memory[241]
-=================== ========================================== ============ ========
+=================== ============================================ ============ ========
+Group               Path                                         Bound        Slack
+=================== ============================================ ============ ========
+clk                 sequencer.coarse_scan.lanes_seen[0] to       10 ns        -6.21 ns
+                    sequencer.trim_position_late[6]
+FIFO storage        read_fifo.memory[64] to gearbox.slot[35]     10.0 ns      -3.79 ns
+wclk                read_fifo.row_state[7] to                    5 ns         -0.55 ns
+                    read_fifo.memory[50]
+=================== ============================================ ============ ========
 
-The crossings met their bounds at both corners: the Gray pointer with
-3.84 ns of slack at the slow corner (4.68 ns at the fast one), rst_n into
-the wclk side with 2.00 ns, quiet into the first-byte flag with 3.99 ns,
-and q into the FIFO with 2.28 ns of setup and 0.66 ns of hold slack at the
-slow corner. The FIFO storage bound is the one crossing that failed, by
-the gearbox logic behind the read port.
+The reset recovery, which failed by 4.83 ns on b7f7c4c, met with 2.80 ns
+once the falling-edge registers got their own reset release. On b7f7c4c
+the other crossings met their bounds at both corners: the Gray pointer
+with 3.84 ns of slack at the slow corner, rst_n into the wclk side with
+2.00 ns, quiet into the first-byte flag with 3.99 ns, and q into the FIFO
+with 2.28 ns of setup and 0.66 ns of hold slack.
 
-On the same database the slow corner gave a setup slack of -9.753 ns with
+On the database of b7f7c4c the slow corner gave a setup slack of -9.753 ns with
 ss_n40C_1v60 against -7.281 ns with ss_100C_1v60, which is the temperature
 inversion that chose the slow view, and a hold slack of 0.100 ns with
 ff_n40C_1v95 against 0.130 ns with ff_100C_1v95.
@@ -1183,7 +1181,7 @@ ff_n40C_1v95 against 0.130 ns with ff_100C_1v95.
    03:10, in the metrics report of global routing, after pin access (13.5
    minutes) and the post-route repair (10 minutes) had finished. The
    signal did not come from the flow or its scripts, which hold no
-   time-out. The figures of section 9.3 were therefore taken from the
+   time-out. The figures of that run were therefore taken from the
    database after the clock tree. Pin access alone shows that the block,
    at more than twice the budget of cells, cannot route within the
    flow's 20 CPU minutes.
