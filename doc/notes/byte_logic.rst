@@ -1069,3 +1069,200 @@ us) longer, the cycles of section 1.10, and none adds a read. The longest,
 specification. At ff the two latencies train to different codes with
 either logic, which was not looked into further. The model's figures at
 these codes are in the logic bench note (section 4.2).
+
+9 Flow
+======
+
+The byte logic is taken from RTL to a routed block by the stock
+OpenROAD-flow-scripts flow of the kit on sky130hd. ``flow/run.sh`` reads
+the source list of ``rtl/Makefile``, so a changed set of files goes through
+unchanged, and runs the flow's own Makefile with ``flow/config.mk`` in a
+fresh ``build/flow``. The flow bench (``bench/flow.py``) runs that script
+once and then times the routed database with ``flow/report.tcl`` at the
+slow and at the fast corner, each in its own OpenSTA session with that
+corner's Liberty alone, the extracted parasitics of the flow (6_final.spef)
+and the committed SDC. The flow's ``make lvs`` fails on the platform's
+deck, so the script does not call it.
+
+9.1 Settings
+------------
+
+The settings that differ from the platform's defaults are listed below.
+
+======================== ===================== ==============================================
+Setting                  Value                 Reason
+======================== ===================== ==============================================
+SYNTH_HDL_FRONTEND       slang                 the sources are SystemVerilog
+SYNTH_ARGS               -noabc                known to keep adders off slow ripple chains
+CORNERS                  slow fast             timing is repaired at both corners
+SLOW_LIB_FILES           ss_n40C_1v60          the slowest ss view that covers 1.71 V
+FAST_LIB_FILES           ff_n40C_1v95          the fastest ff view, for hold
+CORE_UTILIZATION         40                    room for hold buffers and routing
+GPL_TIMING_DRIVEN        0                     timing drive took 14 of the first 25 CPU
+                                               minutes, and timing is repaired after the tree
+TNS_END_PERCENT          10                    the worst path is always repaired, the others
+                                               only up to a tenth, for run time
+HOLD_SLACK_MARGIN        0.1                   100 ps over the fast corner, so that routing
+                                               does not eat the hold repair
+SKIP_CTS_REPAIR_TIMING   1                     repair runs in post_cts.tcl instead, after the
+                                               SDC is read again with the tree built
+POST_CTS_TCL             flow/post_cts.tcl     propagated clocks and the derate as written
+                                               before the repair
+NUM_CORES                2                     the bench's budget
+OR_SEED                  1                     fixed seed of the detailed router
+======================== ===================== ==============================================
+
+The SDC reaches the flow twice: as SDC_FILE for synthesis and under the
+name ABIDQS_SDC for ``post_cts.tcl``, because the flow no longer carries
+SDC_FILE at that stage.
+
+Both slow views run at 1.60 V, below the specification's 1.71 V. Of the
+two, ss_n40C_1v60 is the slower one, because sky130hd shows temperature
+inversion at that voltage (section 9.3). ff_n40C_1v95 is the fastest ff
+view, above 1.89 V and below 0 C.
+
+9.2 Constraints
+---------------
+
+``flow/abidqs_byte.sdc`` holds the constraints below. The host inputs are
+reg_addr, reg_wdata and reg_we, the host outputs reg_rdata, rd_data,
+rd_valid, train_done, train_fail and read_req, the gate outputs gate_en,
+rx_rst and div_rst, and the code outputs tr, tf, dsk, crs, fin, half and
+en. Every exception fails the flow if its pins match nothing, because
+OpenSTA would drop it without a message.
+
+==================== ================================================ ==========================================
+Constraint           Value                                            Reason
+==================== ================================================ ==========================================
+clk                  10 ns                                            100 MHz, which covers 50 MHz at half speed
+wclk                 5 ns                                             200 MHz word clock from dqs_div
+Clock groups         none                                             OpenSTA drops a path-delay bound between
+                                                                      asynchronous groups without a message
+Derate               0.95 early and 1.05 late, on cells and nets      the specification's 5%
+q                    input delay on wclk, 0.527 ns max, 0.228 ns min  clock-to-output of dq_deser, launched on
+                                                                      the rising edge and written on the falling
+                                                                      edge, 2.5 ns later
+Host inputs          input delay on clk, 2.0 ns max, 0 min            host logic on clk outside the block
+Host outputs         output delay on clk, 2.0 ns max, 0 min           host logic and the memory on clk
+Gate outputs         output delay on clk, 2.5 ns max, 0 min           a falling-edge register keeps half of its
+                                                                      5 ns grid step to the strobe gate
+Code outputs         output delay on clk, 5.0 ns max, 0 min           codes change in the static gap, at least
+                                                                      15 ns before the next strobe edge, and
+                                                                      leave the analog blocks 10 ns to settle
+Gray write pointer   set_max_delay -ignore_clock_latency 5.0 from     one wclk period to the first stage of the
+                     every wclk register to the synchroniser's D      two-flop synchroniser
+FIFO storage         set_max_delay -ignore_clock_latency 10.0 from    rows are read only after their pointer has
+                     the storage flops' clock pins to every clk       crossed
+                     register's data pin
+rst_n                input delay 0 on clk, set_max_delay              asynchronous, reaches only the reset
+                     -ignore_clock_latency 5.0 from the port          synchroniser and the wclk side, which is
+                                                                      stopped whenever rst_n changes
+quiet                set_max_delay -ignore_clock_latency 5.0 from     both of its edges fall while wclk is
+                     clk registers to the wclk side's asynchronous    stopped
+                     pins
+==================== ================================================ ==========================================
+
+The four bounds carry set_false_path -hold on the same pins, at pin level,
+and no path is cut at clock level. The Gray pointer's bound starts at every wclk register, because synthesis
+merges the top Gray bit with the top bit of the binary count. The q delays
+come from ``bench/sim dq_deser.sp ss`` and ``ff`` on the schematic of this
+tree: q settles 527 ps after the wclk rise at ss, and its earliest edge at
+ff comes 2,685 ps after a wclk fall, which is 228 ps after the next rise
+with the 2,457 ps low phase of that run.
+
+9.3 Results
+-----------
+
+The flow was last run on rtl/ at 6ddbc00 (branch flow at 80723b6) with
+``python3 bench/flow.py``. Synthesis gave 23,772 cells in 114 CPU
+seconds. The figures below were read by ``flow/report.tcl`` from the
+database after the clock tree and its repair (4_cts.odb), with parasitics
+estimated from placement instead of the extracted ones, one corner's
+Liberty at a time and the committed SDC. The run was stopped there, after
+22.9 CPU minutes, so no routed database exists for this commit. The
+earlier run on b7f7c4c (33,865 cells after synthesis) gave -9.753 ns of
+setup slack at the slow corner at the same stage, and was stopped in
+global routing (problem 6).
+
+======================= ============ ==========================================
+Figure                  Value        Limit
+======================= ============ ==========================================
+setup_slack_slow_ns     -6.214       0 or more
+hold_slack_slow_ns      0.239        0 or more
+setup_slack_fast_ns     0.951        0 or more
+hold_slack_fast_ns      0.114        0 or more
+unconstrained_endpoints 0            0
+cells                   27,231       15,000 (before fill and taps)
+flip_flops              4,374
+area_um2                302,883
+utilisation             0.47
+CPU minutes             22.9         20 (to the end of the clock tree stage)
+route_violations        not routed   0
+======================= ============ ==========================================
+
+The worst setup path of each group at the slow corner is listed below.
+Each is a matter of the RTL, and none was closed by the flow's repair.
+
+=================== ============================================ ============ ========
+Group               Path                                         Bound        Slack
+=================== ============================================ ============ ========
+clk                 sequencer.coarse_scan.lanes_seen[0] to       10 ns        -6.21 ns
+                    sequencer.trim_position_late[6]
+FIFO storage        read_fifo.memory[64] to gearbox.slot[35]     10.0 ns      -3.79 ns
+wclk                read_fifo.row_state[7] to                    5 ns         -0.55 ns
+                    read_fifo.memory[50]
+=================== ============================================ ============ ========
+
+The reset recovery, which failed by 4.83 ns on b7f7c4c, met with 2.80 ns
+once the falling-edge registers got their own reset release. On b7f7c4c
+the other crossings met their bounds at both corners: the Gray pointer
+with 3.84 ns of slack at the slow corner, rst_n into the wclk side with
+2.00 ns, quiet into the first-byte flag with 3.99 ns, and q into the FIFO
+with 2.28 ns of setup and 0.66 ns of hold slack.
+
+On the database of b7f7c4c the slow corner gave a setup slack of -9.753 ns with
+ss_n40C_1v60 against -7.281 ns with ss_100C_1v60, which is the temperature
+inversion that chose the slow view, and a hold slack of 0.100 ns with
+ff_n40C_1v95 against 0.130 ns with ff_100C_1v95.
+
+9.4 Problems met
+----------------
+
+1. The port patterns tr* and tf* of the first SDC also matched train_done
+   and train_fail (50 ports instead of 48), which would have given those
+   outputs the code budget. Every bus is now named as NAME[*].
+2. A bound on the Gray pointer written from the write_gray flops by name
+   missed the top bit: synthesis merged write_gray[4] with write_binary[4],
+   so meta[4] was left to the plain clock relation between wclk and clk.
+   The bound now starts at every wclk register and ends at the
+   synchroniser's D pins, so the merge cannot drop a bit.
+3. rst_n, first written as a host input on clk with a minimum delay of 0,
+   failed its removal check at the reset synchroniser by 0.68 ns at the
+   slow corner before placement. rst_n is asynchronous and reaches only
+   the synchroniser and the stopped wclk side, so it is now bounded by
+   set_max_delay -ignore_clock_latency with no hold check, like the other
+   crossings.
+4. On a trial copy of rtl/ with a stub sequencer (11,605 cells after
+   synthesis), the post-CTS repair ran for over 6 minutes without moving
+   the worst slack of -20 ns. The path was the gearbox's eight-lane slip
+   maximum, whose seven chained 4-bit compares the flow's adder map turns
+   into ripple chains of about 3 ns each at the slow corner (26 ns in one
+   cycle, 7.9 ns without the adder map, at 13,541 cells instead of
+   11,605). The path was passed to the RTL. TNS_END_PERCENT went to 10, so
+   that a block far from closure does not spend its CPU budget on repair
+   moves, while the worst path is still repaired.
+5. The first run of the folded logic (rtl/ at 693fc8e) gave 35,777 cells
+   after synthesis and took 25 CPU minutes to the end of placement, 14 of
+   them in timing-driven global placement. After the clock tree the worst
+   setup slack at the slow corner was -26.7 ns (eye_edges, from
+   centre_twice to centre_lowest, a chain of 170 cells of ripple compares),
+   and the run was stopped in its repair for the next RTL commit. Global
+   placement now runs without timing drive.
+6. The run on b7f7c4c was stopped by a SIGTERM from outside the flow at
+   03:10, in the metrics report of global routing, after pin access (13.5
+   minutes) and the post-route repair (10 minutes) had finished. The
+   signal did not come from the flow or its scripts, which hold no
+   time-out. The figures of that run were therefore taken from the
+   database after the clock tree. Pin access alone shows that the block,
+   at more than twice the budget of cells, cannot route within the
+   flow's 20 CPU minutes.
