@@ -31,7 +31,7 @@ Every deck loads its block as the lane does, so that the tables describe the
 lane and not a lighter bench. The steps are listed below. The CPU seconds of
 the DQ path, the deskew table and the strobe decks come from one tt run of
 each deck on the present tree, taken in turn with the former deck on a host
-shared with three other runs (section 3); the others are older figures.
+shared with three other runs (section 4); the others are older figures.
 
 ======================== ===================== ==================================================
 Step                     Deck                  Result
