@@ -51,6 +51,7 @@ module abidqs_gearbox #(
     logic [3:0]              shift;
     logic [3:0]              hold;
     logic                    emit_run;
+    logic [4:0]              bytes_next;
     logic [2:0]              base_run;
     logic [3:0][8*LANES-1:0] run_slot;
 
@@ -131,12 +132,34 @@ module abidqs_gearbox #(
         slot_next[2] = start ? slot[2]   : run_slot[2];
         slot_next[3] = start ? slot[3]   : run_slot[3];
 
+        // Sums for each take come from registers, and take selects.
         if (start)
             filled_next = {1'b0, take};
         else if (read_complete)
             filled_next = 3'd0;
+        else if (take == 2'd2)
+            filled_next = base_run + 3'd2;
+        else if (take == 2'd1)
+            filled_next = base_run + 3'd1;
         else
-            filled_next = base + {1'b0, take};
+            filled_next = base_run;
+    end
+
+    always_comb begin
+        logic [4:0] plus_one;
+        logic [4:0] plus_two;
+
+        plus_one = read_bytes + 5'd1;
+        plus_two = read_bytes + 5'd2;
+
+        if (start)
+            bytes_next = {3'd0, take};
+        else if (take == 2'd2)
+            bytes_next = (plus_two < 5'd31) ? plus_two : 5'd31;
+        else if (take == 2'd1)
+            bytes_next = (plus_one < 5'd31) ? plus_one : 5'd31;
+        else
+            bytes_next = (read_bytes < 5'd31) ? read_bytes : 5'd31;
     end
 
     assign pop = take;
@@ -195,12 +218,7 @@ module abidqs_gearbox #(
             // needs no hold.
             word <= extracted;
 
-            if (start)
-                read_bytes <= {3'd0, take};
-            else if (read_bytes + {3'd0, take} < 5'd31)
-                read_bytes <= read_bytes + {3'd0, take};
-            else
-                read_bytes <= 5'd31;
+            read_bytes <= bytes_next;
         end
     end
 
