@@ -958,15 +958,17 @@ given.
     the start of a read picks the restart slots in a last 2:1 mux. The read
     pointers one, two and three ahead are formed from registers and pop
     only selects among them. The measurement deadline is registered from
-    one tap earlier in the request line. No read or wait was added, and
+    one tap earlier in the request line. The gearbox's fill and byte counts
+    are formed for each take from registers, and take selects among them.
+    No read or wait was added, and
     the codes and training cycles of byte_train at tt, ss and ff and
     latencies of 24 and 8 are unchanged, as are the logic bench results.
-    In the last run the worst flops of these files were the gearbox's fill
-    count (+1.51 ns) and byte count (+1.86 ns), the lane checks'
-    transition count (+1.93 ns) and the FIFO's read pointers (+2.11 ns).
-    Every other endpoint in them was above +2.0 ns. Figures move by about
-    1 ns between synthesis runs. The FIFO storage reached the gearbox in
-    6.55 ns, against the 10 ns bound.
+    In the last run the worst flops of these files were the gearbox's byte
+    count (+1.73 ns), the lane checks' transition count (+1.81 ns), the
+    gearbox's fill count (+2.02 ns) and the FIFO's read pointers
+    (+2.12 ns). Every other endpoint in them was above +2.3 ns. Figures
+    move by about 1 ns between synthesis runs. In the run before, the FIFO
+    storage reached the gearbox in 6.55 ns, against the 10 ns bound.
 
 8 Bench on the link model
 =========================
