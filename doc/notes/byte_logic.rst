@@ -967,8 +967,8 @@ given.
     count (+1.73 ns), the lane checks' transition count (+1.81 ns), the
     gearbox's fill count (+2.02 ns) and the FIFO's read pointers
     (+2.12 ns). Every other endpoint in them was above +2.3 ns. Figures
-    move by about 1 ns between synthesis runs. In the run before, the FIFO
-    storage reached the gearbox in 6.55 ns, against the 10 ns bound.
+    move by about 1 ns between synthesis runs. The FIFO storage reached
+    the gearbox in 6.20 ns, against the 10 ns bound.
 
 8 Bench on the link model
 =========================
