@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all tools model rtl layout check test lane stress signoff crossed plots clean
+.PHONY: all tools model rtl layout check test lane stress flow signoff crossed plots clean
 
 PYTHON_EXE ?= python3
 
@@ -47,6 +47,11 @@ lane: all
 # Each corner has its own folder, so two corners can run at once.
 stress: all
 	signoff sim bench/stress.toml stress --corner $(CORNER) --out build/signoff/stress-$(CORNER)
+
+# Stock OpenROAD flow of the byte logic with its five figures, outside CI
+# until its cell count and CPU time fit the budget
+flow:
+	python3 bench/flow.py
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

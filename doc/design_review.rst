@@ -223,3 +223,84 @@ Each is listed with the outcome in the present tree.
      - Open two grid steps before the latest passing position.
      - Built in the byte logic. Logic bench gate_drift_1250ps passes, the
        gate opening 4.6 to 6.6 strobe cycles ahead of the first toggle.
+
+3 Review of the revision for the flow
+=====================================
+
+The byte logic first analysed its maps in wide combinational passes, and
+Yosys did not finish them. The plan was revised so that every analysis
+folds its results as they arrive and the logic goes through the stock
+flow with an SDC for its two clocks. A third reading of the revised plan,
+again without simulation, gave the findings below. The status column names
+the runs of this tree; the logic bench and byte_train figures come from the
+model with the corner tables of tests/cases/tables.
+
+.. list-table:: Findings of the review of the revision
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R17
+     - A coarse scan folded lane by lane kept each lane's best run and lost
+       the taps that all lanes share, so the strobe could land outside some
+       lanes' eyes.
+     - serious
+     - Each lane keeps its 16-tap map, the common run is folded on the AND
+       of the eight registered pass bits, and each lane keeps an "any pass"
+       bit for its retries.
+     - Logic bench cases common_taps_skew_150ps_tt, _ss and _ff (eight
+       lanes skewed by up to 150 ps, lanes whose own longest run misses
+       the common run).
+     - The three cases pass on the folded logic, with the codes that the
+       logic before the fold gave on the same tables.
+   * - R18
+     - At ff the line's delay falls back at each coarse boundary, so an eye
+       scan folded in raw code order closes a one-step run at an edge in
+       that band.
+     - serious
+     - The scan is read and folded in the order of the delay-linear
+       position scale.
+     - Logic bench case ff_edge_in_fallback_band (a lane edge between
+       codes (5, 15) and (6, 0)).
+     - Passes.
+   * - R19
+     - An analysis pass after each step would push training past 40 us.
+     - moderate
+     - The fold adds no read and no wait.
+     - training_time at tt, ss and ff (model), byte_train against the
+       logic before the fold.
+     - No read or wait is added and the codes are unchanged, but the fold
+       and its timing stages add 49 cycles at every corner and latency:
+       35.74, 35.86 and 36.34 us at a latency of 24 on the tables of
+       tests/cases (35.25, 35.37 and 35.85 before), 37.08 us at ff and a
+       latency of 8. Within 40 us, more than the few cycles the fix allows.
+   * - R20
+     - set_max_delay -datapath_only is not OpenSTA, and a clock group
+       would have silently dropped the bound on the Gray pointer.
+     - serious
+     - No clock group. The Gray pointer is bounded by set_max_delay
+       -ignore_clock_latency 5.0 to the first synchroniser stage, the
+       storage to the read side by 10.0 at pin level, and the flow bench
+       fails on any unconstrained endpoint.
+     - Flow bench (make flow): unconstrained endpoints, slacks, the FIFO
+       crossing paths in its timing report. tests/test_flow.py for its
+       parser.
+     - The SDC is built as given. On the run of rtl 6ddbc00, stopped after
+       the clock tree, 0 unconstrained endpoints, and the Gray pointer,
+       rst_n, quiet and q met their bounds. No routed run yet.
+   * - R21
+     - A byte logic of about 20,000 cells would take the flow over 20 CPU
+       minutes and CI over its budget.
+     - serious
+     - At most 15,000 cells and 20 CPU minutes for the flow, and 11 CPU
+       minutes won back from the benches before the flow joins CI.
+     - Flow bench prints cells and cpu_s; the README sums the benches.
+     - Not met. The logic maps to 23,082 cells (Yosys with abc on the tt
+       Liberty) and the flow took 22.9 CPU minutes to the clock tree on
+       rtl 6ddbc00, so the flow bench stays out of CI (signoff/pending).
+       The block measurements were shortened (lane note, section 4).

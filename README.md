@@ -96,6 +96,9 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 | `make check` | the unit tests alone: measurement programs, link model, byte logic lint, sequencer and reset tests, trim rule, channel |
 | `make layout` | draws dq_rx into build/layout/dq_rx.gds |
 | `make crossed` | each block's own deck at the crossings of the ranges, outside CI |
+| `make stress CORNER=ss` | the lane bench on the stress frame (long runs, isolated bits, neighbours in phase during a hold, neighbours against every edge, 1010), outside CI |
+| `make flow` | the stock OpenROAD flow of the byte logic on sky130hd (flow/run.sh) with its routed figures, outside CI for now |
+| `make -C rtl synth` | Yosys generic synthesis of the byte logic |
 | `bench/sim DECK CORNER` | runs one block deck by hand at one corner, on the schematics |
 | `signoff sim signoff/dq_rx.toml rx_step --corner tt` | runs one bench at one corner, on the extraction (`--schematic` for the schematic) |
 
@@ -150,20 +153,28 @@ signoff/dq_rx.toml. The runs of commits 77a2b80 and 5f29c33 took 2,790 and
 | --- | --- |
 | spice/ | one subcircuit a block, and the lane top dq_lane.spice |
 | channel/ | the interposer trace model |
-| bench/ | ngspice decks, the lane script (lane.py) with its five modes, the trim and logic benches |
+| bench/ | ngspice decks, the lane script (lane.py) with its six modes (stress outside CI), the trim, logic and flow benches |
 | rtl/ | the byte logic abidqs_byte |
 | tb/ | the Icarus reset test, the sequencer bench, and the harness that closes the logic around the model (byte_train, logic_bench) |
 | model/ | the link model with its tests |
 | tools/ | C++17 stimulus and measurement programs with their tests |
 | layout/ | the klayout.db script that draws dq_rx |
+| flow/ | config.mk, the SDC and run.sh for the stock OpenROAD flow of the byte logic |
 | signoff/ | the signoff configurations (abidqs.toml for the lane and the byte, dq_rx.toml for the drawn receiver), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | test inputs (tests/cases), fault patches (tests/faults), the trim rule and channel tests |
 
 ## Not met
 
-- The stock OpenROAD flow of the byte logic is not built, and Yosys takes over
-  20 CPU minutes on the present sequencer.
+- The byte logic does not close the stock flow yet. Its analyses now fold
+  their results as they arrive (Yosys generic synthesis in about one CPU
+  minute), but it maps to 23,082 sky130hd cells against the plan's 15,000,
+  the flow took 22.9 CPU minutes to the clock tree on an earlier commit, and
+  the slow corner missed setup there by 6.2 ns. The flow bench therefore
+  stays out of CI (`make flow`), and its five rows stay in signoff/pending
+  (byte logic note, section 9).
+- Training takes 49 cycles (0.49 us) longer on the folded logic than before,
+  with the same codes and no read added (review R19).
 - The CPU budget is not held with margin: the benches and faults summed
   about 191 CPU minutes in the last CI run and 206 and 212 in the two before
   it, against the plan's 200 (section Benches). The block measurements of
