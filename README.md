@@ -179,7 +179,7 @@ signoff/dq_rx.toml. The runs of commits 77a2b80 and 5f29c33 took 2,790 and
   about 191 CPU minutes in the last CI run and 206 and 212 in the two before
   it, against the plan's 200 (section Benches). The block measurements of
   the lane benches have since been shortened, by about 17 CPU minutes a CI
-  run by an estimate from paired deck runs (lane note, section 3); no CI run
+  run by an estimate from paired deck runs (lane note, section 4); no CI run
   has measured the present tree yet.
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
   duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
