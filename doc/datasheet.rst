@@ -524,7 +524,7 @@ note with its best figure.
 * The CPU budget of the benches: 174.3 CPU minutes of benches and about
   191 with the faults in the CI run of commit 859c42b, but about 206 and 212
   in the two runs before it, against 200. The block measurements of the
-  lane benches have since been shortened (lane note, section 3), which no CI
+  lane benches have since been shortened (lane note, section 4), which no CI
   run has measured yet.
 * The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).
