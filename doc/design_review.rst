@@ -301,6 +301,9 @@ model with the corner tables of tests/cases/tables.
        minutes won back from the benches before the flow joins CI.
      - Flow bench prints cells and cpu_s; the README sums the benches.
      - Not met. The logic maps to 23,082 cells (Yosys with abc on the tt
-       Liberty) and the flow took 22.9 CPU minutes to the clock tree on
-       rtl 6ddbc00, so the flow bench stays out of CI (signoff/pending).
-       The block measurements were shortened (lane note, section 4).
+       Liberty). On rtl d480a37 the flow used 51.7 CPU minutes to the end
+       of global routing (-2.229 ns of setup slack at the slow corner) and
+       detailed routing was stopped after about 92 more, so the flow bench
+       stays out of CI (signoff/pending). The block measurements were
+       shortened (lane note, section 4), but the CI run of commit 3f5ceec,
+       on a loaded host, summed 303 CPU minutes of benches.

@@ -1227,6 +1227,20 @@ ss_n40C_1v60 against -7.281 ns with ss_100C_1v60, which is the temperature
 inversion that chose the slow view, and a hold slack of 0.100 ns with
 ff_n40C_1v95 against 0.130 ns with ff_100C_1v95.
 
+A later run on rtl/ at d480a37 (after the slow-corner retiming of entries
+26 to 28, one commit before the gearbox change of entry 28's last step),
+again with ``python3 bench/flow.py`` on a host shared with a CI run, went
+further. Synthesis gave 25,281 cells in 141 CPU seconds, the block had
+336,051 um2 of cell area at 47% utilisation after the clock tree, and the
+repair logs gave the worst slow-corner setup slack as -1.905 ns after the
+clock tree and -2.229 ns after global routing, with 864 and 875 violating
+endpoints, because the repair is bounded to a tenth of them. Global routing
+took 37.4 CPU minutes and the stages before it 14.3. Detailed routing had
+used about 92 CPU minutes and reported 14,443 violations at 70% of its first
+iteration when the run was stopped, so this commit has no routed database
+and bench/flow.py printed no figure. The flow is therefore far outside its
+20 CPU minutes at this cell count, and it is not a bench of CI.
+
 9.4 Problems met
 ----------------
 

@@ -363,3 +363,15 @@ are the CI run's training times and margins to within 0.001 UI.
     byte_train, 400 us, as its time. With the fault applied to a copy the
     model bench then gave 400 us at ss (DQ path at code 8, training failed)
     and 38.01 us at ff, and 400 us at tt in the CI run before.
+14. The byte logic's harnesses wrote FINE_PER_COARSE in the first cycle
+    after reset release, while the logic's reset synchroniser still held
+    the register block, so every training before commit 89e760e ran with
+    the reset weight of 12 fine steps instead of the table's (13 at ss, 11
+    at ff). With the write kept, lane 0's codes changed at ss (fine 4 to 3,
+    deskew 16 to 19) and ff (fine 2 to 3, deskew 24 to 25), and in the CI
+    run of commit 3f5ceec the ss lane sampled 35.6 ps (clk) and 41.0 ps
+    (clkb) early of its eye's centre, against 5.3 ps late and 0.1 ps early
+    before, with the same 0.707 UI eye and 0 errors in 262 bits. rx200
+    sampled 34.0 and 44.6 ps early. At ff and a read latency of 8 the
+    model's timing margin of the trained byte was 0 UI, against 0.542 UI at
+    a latency of 24. The cause of either figure has not been traced yet.

@@ -40,14 +40,14 @@ transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit 859c42b on 8
-cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml);
-the runs of commits 77a2b80 and 5f29c33 gave every figure the same. Its lane
-benches simulate the extraction of the drawn dq_rx and the schematics of the
-other blocks ("extracted dq_rx"). The rows marked "all schematics" come from
-`signoff sim signoff/abidqs.toml lane --schematic` on the same circuits, run
-once outside CI. The transistor lane carried 16 words of PRBS7 (256 burst bits
-plus the preamble word) once at each corner, which proves no error rate. Model
+The table below is taken from the clean-clone CI run of commit 3f5ceec on 8
+cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml).
+Its lane benches simulate the extraction of the drawn dq_rx and the
+schematics of the other blocks ("extracted dq_rx"). The rows marked "all
+schematics" come from `signoff sim signoff/abidqs.toml lane --schematic`,
+run once outside CI on commit 859c42b, whose circuits are those of this tree.
+The transistor lane carried 16 words of PRBS7 (256 burst bits plus the
+preamble word) once at each corner, which proves no error rate. Model
 figures are estimates from the link model with 10 ps rms jitter and 5 mV rms
 noise.
 
@@ -56,15 +56,16 @@ noise.
 | Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 262 | 0, at least 254 | lane, extracted dq_rx |
 | Eye width at the sampler input (UI) | 0.765 | 0.707 | 0.751 | 0.55 at ss | lane, extracted dq_rx |
 | Eye width at the sampler input (UI) | 0.841 | 0.816 | 0.833 | | lane, all schematics |
-| Model against transistors, eye width (%) | 4.9 | 0.5 | 6.7 | 20 | lane, model and extracted dq_rx |
+| Model against transistors, eye width (%) | 5.0 | 0.6 | 6.8 | 20 | lane, model and extracted dq_rx |
 | Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 2.36 | 2.27 | 2.56 | 7 at tt | lane, extracted dq_rx |
 | Energy per bit (pJ/bit) | 2.31 | 2.24 | 2.49 | | lane, all schematics |
-| Sampling offset of clk / clkb from the eye centre (ps) | -10.1 / -10.0 | 5.3 / -0.1 | -6.0 / 0.3 | | lane, extracted dq_rx |
-| Byte training from reset at a latency of 24 / 8 (us) | 35.25 / 35.27 | 36.33 / 36.35 | 35.85 / 36.59 | 40 | model |
-| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 22, 14 / 21 / 6, 7 / 2 | 16, 20 / 16 / 3, 4 / 2 | 25, 13 / 24 / 10, 2 / 2 | | model |
-| Timing margin at 1e-12, smallest of 8 lanes (UI, stretch) | 0.512 | 0.433 | 0.541 | 0.2 | model estimate |
-| Bit errors at 200 mV, bits compared | | 0 of 262 | | 0 at ss | rx200, extracted dq_rx |
-| Bit errors at 0.8 Gb/s in half-speed mode, bits compared | | 0 of 262 | | 0 at ss | half, extracted dq_rx |
+| Sampling offset of clk / clkb from the eye centre (ps) | -10.1 / -10.0 | -35.6 / -41.0 | -1.1 / 5.2 | | lane, extracted dq_rx |
+| Byte training from reset at a latency of 24 / 8 (us) | 35.74 / 35.76 | 35.86 / 35.88 | 36.34 / 37.08 | 40 | model |
+| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 22, 14 / 21 / 6, 7 / 2 | 16, 20 / 19 / 3, 3 / 2 | 25, 13 / 25 / 10, 3 / 2 | | model |
+| Timing margin at 1e-12, smallest of 8 lanes, latency 24 / 8 (UI, stretch) | 0.512 / 0.512 | 0.434 / 0.433 | 0.542 / 0 | 0.2 | model estimate |
+| Bit errors at 200 mV, bits compared, eye (UI) | | 0 of 262, 0.691 | | 0 at ss | rx200, extracted dq_rx |
+| Bit errors at 0.8 Gb/s in half-speed mode, bits compared, eye (UI) | | 0 of 262, 0.890 | | 0 at ss | half, extracted dq_rx |
+| Half-speed sampling offset of clk / clkb from the eye centre (ps) | | -22.9 / -29.3 | | | half, extracted dq_rx |
 | First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
 | Residual offset after trim, worst of 20 mismatch samples (mV) | 6.51 | | | 12 | trim, extracted dq_rx |
 | Deskew range (ps) / largest step (ps) | | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
@@ -79,6 +80,17 @@ rx_step --schematic` on this tree. The layout is in
 doc/plots/dq_rx_layout.png, and the dq_rx note gives its floorplan and what
 extraction changed. What is not met or not built is listed at the end and
 in signoff/pending.
+
+Two figures moved against the run of commit 859c42b. The logic benches'
+harness used to lose its first register write, so every earlier training
+ran with the reset weight of coarse bit 0 (12 fine steps) instead of the
+corner's table (13 at ss, 11 at ff). With the weight now written, lane 0's
+codes at ss and ff changed and the ss lane samples 36 to 41 ps early of its
+eye's centre (5 ps late to 0 before), with the same 0.707 UI eye and no
+error; rx200 samples 34 to 45 ps early. At ff and a read latency of 8 the
+model's timing margin of the trained byte is 0 UI (0.542 at a latency of
+24), a stretch figure that signoff judges at latency 24 only. Neither cause
+has been traced yet.
 
 ## Commands
 
@@ -105,47 +117,45 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 ## Benches
 
 Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
-minutes of each bench at each corner it runs, from the same CI run.
+minutes of each bench at each corner it runs, from the clean-clone CI run of
+commit 3f5ceec, next to those of the CI run of commit 859c42b.
 
-| Bench | What it runs | Corners | CPU minutes |
-| --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 18.9, 19.7, 20.1 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 4.8, 4.6, 5.2 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 16.8 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 31.5 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 11.5, 11.2, 11.9 |
-| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 15.5 in all |
-| deskew | dq_deskew over its 32 codes | ff, ss | 1.0, 0.9 |
-| logic | Icarus reset test and the logic bench on the model | none | 0.1 |
-| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.2, 0.2, 0.2 |
-| faults | four patched copies of abidqs.toml's benches (the deskew bench at ff and ss, the model bench at tt, ss and ff after the layout is drawn again, the logic bench twice) and one of the layout | | about 17 (estimate from the benches they run; the fault runs print no sum) |
-| Sum | | | 174.3 of the benches, about 191 with the faults, within the plan's 200 in this run |
+| Bench | What it runs | Corners | CPU minutes, 3f5ceec | CPU minutes, 859c42b |
+| --- | --- | --- | --- | --- |
+| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 31.7, 36.7, 36.7 | 18.9, 19.7, 20.1 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 7.6, 7.5, 8.8 | 4.8, 4.6, 5.2 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 28.5 | 16.8 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 58.5 | 31.5 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 16.9, 17.4, 18.9 | 11.5, 11.2, 11.9 |
+| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 30.6 in all | 15.5 in all |
+| deskew | dq_deskew over its 32 codes | ff, ss | 1.4, 1.4 | 1.0, 0.9 |
+| logic | Icarus reset test and the logic bench on the model | none | 0.3 | 0.1 |
+| flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI | not built |
+| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | under 1 | 0.2 each |
+| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (1,113 s wall) | about 17 (estimate) |
+| Sum of the benches | | | 303.0 | 174.3 |
 
-The sum is within the plan's 200 CPU minutes in this run but not in the two
-before it on the same host, with the same figures (188.1 and 189.4 minutes of
-benches, about 206 and 212 with the faults), so the budget is not held with
-margin. Magic extracts every finger of dq_rx as an instance, 186 against the
-schematic's 88 lines, and the extraction costs a lane run about 2.5 CPU
-minutes and every block measurement about a minute over the schematic (the
-lane at tt took 17.1 minutes with every block as schematic). The trip deck now
-stops each sweep at the fold, and the trim bench searches only the edges of
-the trim windows: on the extraction the former bench took 100 to 159 CPU
-seconds a sample, the present one 38 to 61.
+The run of commit 3f5ceec does not show the CPU budget met: its benches sum
+to 303.0 CPU minutes against the plan's 200 for benches and faults. The same
+decks cost 1.6 to 1.9 times their figures of the run of commit 859c42b,
+trim included, whose decks did not change. The host was loaded
+beyond its 8 cores during the run (a run of the stock flow on two threads
+and a fault check on one ran beside it), and in two runs on this host on the same
+day the unchanged idle transistor part took 473 and 633 CPU seconds 30
+minutes apart, so these figures measure the host as much as the benches.
+The block measurements were shortened (lane note, section 4): in paired deck
+runs on one host the four changed decks took 273 CPU seconds against 448 at
+tt, an estimated 17 CPU minutes a CI run, which no quiet CI run has measured
+yet. Magic extracts every finger of dq_rx as an instance, 186 against the
+schematic's 88 lines, so the extraction costs a lane run about 2.5 CPU
+minutes over the schematic.
 
-In the CI run of commit 859c42b the lane sampled 177 to 192 ps late of the
-eye's centre at half speed, because the half-speed strobe table was moved by
-an arrival read at the full-rate unit interval. On the present tree the half
-bench at ss samples 22.9 ps (clk) and 29.3 ps (clkb) early of the centre of
-a 0.890 UI eye, with 0 errors in 262 bits (`signoff sim signoff/abidqs.toml
-half --corner ss` on commit d24125d, extracted dq_rx); the lane note gives
-the cause (problem 12).
-
-The clean-clone CI run of commit 859c42b took 2,701 s (45 minutes) on 8
-cores: 1,898 s for the abidqs benches (set by the half bench), 690 s for
-their faults and under a minute for dq_rx.toml. It ended `SIGNOFF OPEN` for
-signoff/abidqs.toml, with only the flow rows open, and `SIGNOFF PASS` for
-signoff/dq_rx.toml. The runs of commits 77a2b80 and 5f29c33 took 2,790 and
-2,859 s; the CPU minutes of a bench move by up to a fifth between runs.
+The clean-clone CI run of commit 3f5ceec took 5,280 s (88 minutes) on the
+loaded 8-core host: 3,956 s for the abidqs benches (set by the half bench),
+1,113 s for their faults and under a minute for dq_rx.toml. It ended
+`SIGNOFF OPEN` for signoff/abidqs.toml, with only the five flow rows open,
+four of four faults caught, and `SIGNOFF PASS` for signoff/dq_rx.toml. The
+run of commit 859c42b took 2,701 s.
 
 ## Tree
 
@@ -168,19 +178,18 @@ signoff/dq_rx.toml. The runs of commits 77a2b80 and 5f29c33 took 2,790 and
 
 - The byte logic does not close the stock flow yet. Its analyses now fold
   their results as they arrive (Yosys generic synthesis in about one CPU
-  minute), but it maps to 23,082 sky130hd cells against the plan's 15,000,
-  the flow took 22.9 CPU minutes to the clock tree on an earlier commit, and
-  the slow corner missed setup there by 6.2 ns. The flow bench therefore
-  stays out of CI (`make flow`), and its five rows stay in signoff/pending
-  (byte logic note, section 9).
+  minute), but it maps to 23,082 sky130hd cells against the plan's 15,000.
+  On commit d480a37 the slow corner missed setup by 2.2 ns after global
+  routing, and detailed routing had not finished after about 92 CPU minutes
+  (over 140 for the run). The flow bench therefore stays out of CI
+  (`make flow`), and its five rows stay in signoff/pending (byte logic
+  note, section 9).
 - Training takes 49 cycles (0.49 us) longer on the folded logic than before,
   with the same codes and no read added (review R19).
-- The CPU budget is not held with margin: the benches and faults summed
-  about 191 CPU minutes in the last CI run and 206 and 212 in the two before
-  it, against the plan's 200 (section Benches). The block measurements of
-  the lane benches have since been shortened, by about 17 CPU minutes a CI
-  run by an estimate from paired deck runs (lane note, section 4); no CI run
-  has measured the present tree yet.
+- The CPU budget is not shown met: the benches of the CI run of commit
+  3f5ceec summed 303.0 CPU minutes on a loaded host, against 174.3 on the
+  same decks' predecessors in the run of commit 859c42b and the plan's 200
+  with the faults (section Benches).
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
   duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
   present dq_rx was not run at the crossings.
