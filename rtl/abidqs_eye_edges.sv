@@ -2,7 +2,9 @@
 // abidqs_eye_edges.sv : fine edges of the chosen eyes
 // ============================================================================
 
-module abidqs_eye_edges #(
+module abidqs_eye_edges
+    import abidqs_compare_pkg::*;
+#(
     parameter int LANES = 8
 ) (
     input  logic                   clk,
@@ -30,22 +32,6 @@ module abidqs_eye_edges #(
     output logic [8:0]             centre_spread
 );
 
-    // a >= b, written as logic in a tree so that synthesis maps no carry
-    // chain
-    function automatic logic at_least(input logic [8:0] a, input logic [8:0] b);
-        logic [8:0] above;
-        logic [8:0] same;
-
-        above = a & ~b;
-        same  = ~(a ^ b);
-        for (int step = 1; step < 9; step = step * 2)
-            for (int i = 0; i < 9; i++)
-                if (i % (2 * step) == 0 && i + step < 9) begin
-                    above[i] = above[i + step] || (same[i + step] && above[i]);
-                    same[i]  = same[i + step] && same[i];
-                end
-        return above[0] || same[0];
-    endfunction
 
     // ========================================================================
     // Lane round

@@ -2,7 +2,9 @@
 // abidqs_lane_extreme.sv : largest or smallest value over the lanes
 // ============================================================================
 
-module abidqs_lane_extreme #(
+module abidqs_lane_extreme
+    import abidqs_compare_pkg::*;
+#(
     parameter int LANES   = 8,
     parameter int WIDTH   = 8,
     parameter bit LARGEST = 1'b1
@@ -21,22 +23,13 @@ module abidqs_lane_extreme #(
     logic [LANES*LANES-1:0]      order;
     logic [LANES-1:0]            wins;
 
-    // a > b, written as logic in a tree so that synthesis maps no carry
-    // chain
     function automatic logic greater(input logic [WIDTH-1:0] a, input logic [WIDTH-1:0] b);
-        logic [WIDTH-1:0] above;
-        logic [WIDTH-1:0] same;
-
-        above = a & ~b;
-        same  = ~(a ^ b);
-        for (int step = 1; step < WIDTH; step = step * 2)
-            for (int i = 0; i < WIDTH; i++)
-                if (i % (2 * step) == 0 && i + step < WIDTH) begin
-                    above[i] = above[i + step] || (same[i + step] && above[i]);
-                    same[i]  = same[i + step] && same[i];
-                end
-        return above[0];
+        return !at_least(COMPARE_WIDTH'(b), COMPARE_WIDTH'(a));
     endfunction
+
+    if (WIDTH > COMPARE_WIDTH) begin : width_check
+        $error("abidqs_lane_extreme: WIDTH %0d exceeds the compare's %0d bits", WIDTH, COMPARE_WIDTH);
+    end
 
     always_comb begin
         for (int i = 0; i < LANES; i++)

@@ -2,7 +2,9 @@
 // abidqs_position_scale.sv : strobe delay scale in fine steps
 // ============================================================================
 
-module abidqs_position_scale (
+module abidqs_position_scale
+    import abidqs_compare_pkg::*;
+ (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              half,
@@ -18,37 +20,7 @@ module abidqs_position_scale (
     output logic [3:0]        fine
 );
 
-    // a >= b, written as logic in a tree so that synthesis maps no carry
-    // chain
-    function automatic logic at_least(input logic [7:0] a, input logic [7:0] b);
-        logic [7:0] above;
-        logic [7:0] same;
 
-        above = a & ~b;
-        same  = ~(a ^ b);
-        for (int step = 1; step < 8; step = step * 2)
-            for (int i = 0; i < 8; i++)
-                if (i % (2 * step) == 0 && i + step < 8) begin
-                    above[i] = above[i + step] || (same[i + step] && above[i]);
-                    same[i]  = same[i + step] && same[i];
-                end
-        return above[0] || same[0];
-    endfunction
-
-    function automatic logic at_least9(input logic [8:0] a, input logic [8:0] b);
-        logic [8:0] above;
-        logic [8:0] same;
-
-        above = a & ~b;
-        same  = ~(a ^ b);
-        for (int step = 1; step < 9; step = step * 2)
-            for (int i = 0; i < 9; i++)
-                if (i % (2 * step) == 0 && i + step < 9) begin
-                    above[i] = above[i + step] || (same[i + step] && above[i]);
-                    same[i]  = same[i + step] && same[i];
-                end
-        return above[0] || same[0];
-    endfunction
 
     function automatic int top_bit(input int c);
         int top;
@@ -147,8 +119,8 @@ module abidqs_position_scale (
             tap            = (c == 0) ? 8'd0 : tap_position[c];
             tap_far        = 9'(tap) + 9'd16;
             rest           = position[3:0] - tap[3:0];
-            at_or_below[c] = (c == 0) || at_least(position, tap);
-            tap_fine[c]    = at_least9({1'b0, position}, tap_far) ? 4'd15 : rest;
+            at_or_below[c] = (c == 0) || at_least({1'b0, position}, {1'b0, tap});
+            tap_fine[c]    = at_least({1'b0, position}, tap_far) ? 4'd15 : rest;
         end
 
         for (int c = 0; c < 16; c++)

@@ -2,7 +2,9 @@
 // abidqs_set_choice.sv : set of eyes, one candidate anchor a cycle
 // ============================================================================
 
-module abidqs_set_choice #(
+module abidqs_set_choice
+    import abidqs_compare_pkg::*;
+#(
     parameter int LANES = 8
 ) (
     input  logic                   clk,
@@ -27,22 +29,6 @@ module abidqs_set_choice #(
 
     localparam int ANCHORS = 4 * LANES;
 
-    // a >= b, written as logic in a tree so that synthesis maps no carry
-    // chain
-    function automatic logic at_least(input logic [6:0] a, input logic [6:0] b);
-        logic [6:0] above;
-        logic [6:0] same;
-
-        above = a & ~b;
-        same  = ~(a ^ b);
-        for (int step = 1; step < 7; step = step * 2)
-            for (int i = 0; i < 7; i++)
-                if (i % (2 * step) == 0 && i + step < 7) begin
-                    above[i] = above[i + step] || (same[i + step] && above[i]);
-                    same[i]  = same[i + step] && same[i];
-                end
-        return above[0] || same[0];
-    endfunction
 
     // Largest and smallest over the lanes. Every pair of lanes is compared
     // at once, and each extreme is picked by a one-hot select, so that only
@@ -59,7 +45,7 @@ module abidqs_set_choice #(
         order = '0;
         for (int i = 0; i < LANES; i++)
             for (int j = 0; j < LANES; j++)
-                if (j > i) order[i*LANES+j] = at_least(value[i], value[j]);
+                if (j > i) order[i*LANES+j] = at_least({2'b0, value[i]}, {2'b0, value[j]});
 
         for (int i = 0; i < LANES; i++) begin
             top[i]    = 1'b1;
@@ -191,7 +177,7 @@ module abidqs_set_choice #(
             logic [2:0] closer;
 
             for (int k = 0; k < 3; k++)
-                closer[k] = (3'(k + 1) < eyes_count[l]) && !at_least(midpoint[l][k], target);
+                closer[k] = (3'(k + 1) < eyes_count[l]) && !at_least({2'b0, midpoint[l][k]}, {2'b0, target});
             nearest_next[l] = {closer[1], closer[0] ^ closer[1] ^ closer[2]};
         end
     end
@@ -392,8 +378,8 @@ module abidqs_set_choice #(
             extent_first <= (write_lane == 3'd0);
             extent_end   <= lane_end;
             if (extent_run) begin
-                if (extent_first || !at_least(7'(extent_end), 7'(end_earliest))) end_earliest <= extent_end;
-                if (extent_first || !at_least(7'(end_latest), 7'(extent_end)))   end_latest   <= extent_end;
+                if (extent_first || !at_least(9'(extent_end), 9'(end_earliest))) end_earliest <= extent_end;
+                if (extent_first || !at_least(9'(end_latest), 9'(extent_end)))   end_latest   <= extent_end;
             end
         end
     end

@@ -547,6 +547,7 @@ The source files are listed below.
 File                      Content
 ========================= =========================================================
 abidqs_byte.sv            top level
+abidqs_compare_pkg.sv     carry-free compare shared by the analyses
 abidqs_sync.sv            two-flop synchroniser
 abidqs_reset_sync.sv      reset synchroniser
 abidqs_read_fifo.sv       Gray-pointer FIFO from wclk to clk, 8 entries
