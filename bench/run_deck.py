@@ -5,17 +5,30 @@
 """usage: run_deck.py DECK [NAME=VALUE ...]
 
 Runs bench/DECK under signoff's header and cell netlist with the given
-.param values, and prints the deck's figures and cpu_s."""
+.param values, and prints the deck's figures and cpu_s. A parameter that a
+row sets with `at` reaches the bench as SIGNOFF_<NAME> and is given to the
+deck's .param line of that name, as a value on the command line is."""
 
+import os
 import sys
 
 from spicerun import BenchError, Corner, figures, report
+
+# What signoff sets for every run; any other SIGNOFF_ name is a parameter
+CORNER_KEYS = {"corner", "process", "vdd", "temp", "seed", "dir", "header", "netlist", "res", "cap", "hbt"}
 
 
 def main(argv):
     if len(argv) < 2:
         raise BenchError("usage: run_deck.py DECK [NAME=VALUE ...]")
     params = {}
+    for key, value in os.environ.items():
+        name = key[len("SIGNOFF_"):].lower()
+        if key.startswith("SIGNOFF_") and name not in CORNER_KEYS:
+            try:
+                params[name] = float(value)
+            except ValueError:
+                raise BenchError(f"bad parameter {key}={value}")
     for item in argv[2:]:
         name, _, value = item.partition("=")
         try:
