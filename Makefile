@@ -5,8 +5,9 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
+JOBS    ?= 8
 
-.PHONY: all tools model rtl layout check test lane stress flow signoff crossed plots clean
+.PHONY: all tools model rtl layout check test lane stress exit flow signoff crossed plots clean
 
 PYTHON_EXE ?= python3
 
@@ -32,6 +33,7 @@ check: tools model
 	$(MAKE) -C rtl lint test
 	python3 tests/test_trim.py
 	python3 tests/test_flow.py
+	python3 tests/test_exit.py
 	bash tests/test_channel.sh
 
 # Everything that CI runs
@@ -47,6 +49,16 @@ lane: all
 # Each corner has its own folder, so two corners can run at once.
 stress: all
 	signoff sim bench/stress.toml stress --corner $(CORNER) --out build/signoff/stress-$(CORNER)
+
+# Idle exit of the DQ path at every crossing of supply (1.71, 1.89 V) and
+# temperature (0, 105 C) with tt, ss and ff devices, on the extracted dq_rx,
+# outside CI: the hold through rst at every falling and every rising code,
+# and the first burst at held codes. Each device corner has its own folder.
+exit: all
+	@status=0; for corner in tt ss ff; do \
+	  signoff sim bench/exit.toml hold_fall hold_rise rx_exit --corner $$corner \
+	    --at vdd=1.71,1.89 --at temp=0,105 -j $(JOBS) --out build/signoff/exit-$$corner || status=1; \
+	done; exit $$status
 
 # Stock OpenROAD flow of the byte logic with its five figures, outside CI
 # until its cell count and CPU time fit the budget

@@ -65,8 +65,7 @@ XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 .control
 set noaskquit
 tran 1p 12n
-* out is only timed after rst falls, because it may leave the operating
-* point high and settle low while rst parks o
+* out is timed only after rst falls; rst holds it low until then
 meas tran t_rise trig v(pad) val=$&vmid rise=1 targ v(out) val=$&vhalf td=3n rise=1
 meas tran t_fall trig v(pad) val=$&vmid fall=1 targ v(out) val=$&vhalf td=7n fall=1
 let delay_rise_ps = t_rise*1e12

@@ -77,7 +77,11 @@ logic levels from the byte logic.
      - high for operation, low cuts the receiver bias (idle)
    * - rst
      - in
-     - high holds the dq_rx output low while the gate is closed
+     - high holds the dq_rx state and output low at every trip code, with en
+       high or low; the byte logic raises it while the gate is closed. From
+       the rise of en to the release, out stayed below 1.3 mV at every
+       crossing of 1.71 to 1.89 V and 0 to 105 C (make exit, extracted
+       dq_rx), so it shows no pulse after en rises
    * - half
      - in
      - high doubles the RC time constant and the strobe delay steps
@@ -119,7 +123,12 @@ Magic's extraction of the drawn receiver and the schematics of the other
 blocks. The rows marked "all schematics" come from ``signoff sim
 signoff/abidqs.toml lane --schematic`` on the same circuits, run once
 outside CI, and the schematic row of dq_rx from ``signoff sim
-signoff/dq_rx.toml rx_step --schematic``. The transistor runs carry the
+signoff/dq_rx.toml rx_step --schematic``. The extracted rx_step row comes
+from ``signoff run signoff/dq_rx.toml`` on this tree, and the row of the
+idle exit at held codes from ``signoff sim signoff/abidqs.toml rx_exit
+--corner ff`` on this tree, which runs ff devices at 1.89 V and 105 C. The
+other rows were run before dq_rx's hold node (dq_rx note, section 1.2)
+was added. The transistor runs carry the
 neighbours switching and the codes that the byte logic found on the link
 model. One such run proves no error rate. Model figures are estimates with
 10 ps rms jitter and 5 mV rms noise.
@@ -206,6 +215,12 @@ model. One such run proves no error rate. Model figures are estimates with
      - 71.1, 0 of 38
      - 100, 0
      - idle, extracted dq_rx
+   * - errors in 20 bits after idle exit at held codes 25 / 20, 105 C
+     -
+     -
+     - 0 of 20
+     - 0 (own row)
+     - rx_exit, extracted dq_rx
    * - byte training from reset, latency 24 (us)
      - 35.25
      - 36.33
@@ -219,9 +234,9 @@ model. One such run proves no error rate. Model figures are estimates with
      - 0.2 (stretch)
      - model estimate
    * - dq_rx delay, 400 mV step, code 32, rising / falling (ps)
-     - 171 / 237
+     - 173 / 237
      - 221 / 279
-     - 129 / 212
+     - 131 / 212
      - 300
      - rx_step, extracted
    * - dq_rx delay, same deck (ps)
@@ -308,19 +323,19 @@ signoff/dq_rx.toml, extracted by Magic.
      -
      - 0, match
    * - area (um2), wiring (fF), device instances
-     - 10,797, 854, 186
+     - 10,738, 880, 190
      -
      -
      -
    * - delay, 400 mV step from 40 ohm, code 32, rising / falling (ps)
-     - 171 / 237
+     - 173 / 237
      - 221 / 279
-     - 129 / 212
+     - 131 / 212
      - <= 300 (rx_delay)
    * - RC lag, pad at half the step to dly at 63% (ps), schematic / extracted
-     - 243 / 296
-     - 349 / 414
-     - 179 / 224
+     - 243 / 298
+     - 349 / 417
+     - 179 / 226
      -
 
 The extraction adds 60 to 100 ps to the step delay. It meets rx_delay with

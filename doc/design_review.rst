@@ -311,3 +311,10 @@ model with the corner tables of tests/cases/tables.
        byte logic note, section 9.3). The block measurements were
        shortened (lane note, section 4), but the CI run of commit 3f5ceec,
        on a loaded host, summed 303 CPU minutes of benches.
+   * - R22
+     - At ff, 1.89 V, 105 C the falling trip current held out high through
+       rst; a burst's first zeros read as ones.
+     - serious
+     - rst holds st low through the decision header.
+     - rx_exit row, make exit
+     - Met at every crossing.

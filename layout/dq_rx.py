@@ -463,11 +463,11 @@ def read_devices(path):
 ROWS = [
     ("row", False, ["XMN_RI0", "XMN_RI1", "XMN_RI2", "XMN_RI3", "XMN_RI4", "XMN_RI5",
                     "XMN_FI0", "XMN_FI1", "XMN_FI2", "XMN_FI3", "XMN_FI4", "XMN_FI5",
-                    "XMN_ENI", "XMN_RSTI", "XMN_HALFI",
+                    "XMN_ENI", "XMN_RSTI", "XMN_HOLDE", "XMN_HOLDR", "XMN_HALFI",
                     "XMN_BEN", "XMN_BCLAMP"]),
     ("row", False, ["XMP_RI0", "XMP_RI1", "XMP_RI2", "XMP_RI3", "XMP_RI4", "XMP_RI5",
                     "XMP_FI0", "XMP_FI1", "XMP_FI2", "XMP_FI3", "XMP_FI4", "XMP_FI5",
-                    "XMP_ENI", "XMP_RSTI", "XMP_HALFI", "XMP_BOFF",
+                    "XMP_ENI", "XMP_RSTI", "XMP_HOLDE", "XMP_HOLDR", "XMP_HALFI", "XMP_BOFF",
                     "XMP_ORST"]),
     ("row", False, ["XMP_RU0A", "XMP_RU1", "XMP_RU2", "XMP_RU3", "XMP_RU4", "XMP_RU5", "XMP_BIAS",
                     "XMP_FU0A", "XMP_FU1", "XMP_FU2", "XMP_FU3", "XMP_FU4", "XMP_FU5"]),

@@ -52,21 +52,29 @@ XC_NEUT      pad   d2    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, th
 * Decision and output
 * ----------------------------------------------------------------------------
 * st is the comparator state, an inverter on o whose threshold sits near
-* the middle of the o swing.  Both holds act on st, so out stays low with
-* no gate of its own: while rst is high, XMP_ORST and XMP_OEN park o high,
-* but only with en high, because a pull-up on o with the bias off drives
-* XMP_INP backwards into the load diode.  With en low the header opens and
-* st is held low.  A NAND with a hold input in place of XMP_SB and XMN_SB
-* cost 30 ps at ss behind the wiring of sb.
+* the middle of the o swing.  hold, high while en is low or rst is high,
+* opens the header XMP_DECEN and holds st low through XMN_DECEN, so out is
+* low with no gate of its own.  With st low, sb steers the falling DAC to
+* vss and the rising DAC into o, so no trip current holds o low against
+* the hold, at any code.  While rst is high with en high, XMP_ORST and
+* XMP_OEN also park o high, so st stays low when hold falls.  A pull-up on
+* o with the bias off drives XMP_INP backwards into the load diode, so it
+* acts only with en high.  A NAND with a hold input in place of XMP_SB and
+* XMN_SB cost 30 ps at ss behind the wiring of sb; hold reaches only the
+* header and XMN_DECEN, which carry no edge of the data.
 XMP_RSTI     rstb  rst   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; not timing critical
 XMN_RSTI     rstb  rst   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; not timing critical
+XMP_HOLDE    hold  en    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; raises hold while en is low, static
+XMP_HOLDR    hold  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1               ad=0.244 as=0.244 pd=2.26  ps=2.26  ; raises hold while rst is high, static
+XMN_HOLDE    hold  en    holdm vss   sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; series pair lowers the 64 um header gate within 1 ns of rst falling
+XMN_HOLDR    holdm rstb  vss   vss   sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1               ad=0.58  as=0.58  pd=4.58  ps=4.58  ; and holds it against the kick of sp
 XMN_OFF      o     enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; parks o while off
-XMP_ORST     orst  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; outpulls the falling DAC at code 63
-XMP_OEN      o     enb   orst  vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; outpulls the falling DAC at code 63
-XMP_DECEN    sp    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=64   L=0.15 nf=8               ad=9.28  as=11.6  pd=66.32 ps=82.9  ; four times XMP_DEC, costs 9 ps at ss
+XMP_ORST     orst  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; parks o high against the mirror offset
+XMP_OEN      o     enb   orst  vdd   sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1               ad=0.29  as=0.29  pd=2.58  ps=2.58  ; parks o high against the mirror offset
+XMP_DECEN    sp    hold  vdd   vdd   sky130_fd_pr__pfet_01v8 W=64   L=0.15 nf=8               ad=9.28  as=11.6  pd=66.32 ps=82.9  ; four times XMP_DEC, costs 9 ps at ss
 XMP_DEC      st    o     sp    vdd   sky130_fd_pr__pfet_01v8 W=16   L=0.15 nf=2               ad=2.32  as=4.64  pd=16.58 ps=33.16 ; threshold near the middle of the o swing, drives st through its wiring
 XMN_DEC      st    o     vss   vss   sky130_fd_pr__nfet_01v8 W=4    L=0.15 nf=1               ad=1.16  as=1.16  pd=8.58  ps=8.58  ; threshold near the middle of the o swing
-XMN_DECEN    st    enb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; holds st low while off, no speed need
+XMN_DECEN    st    hold  vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1               ad=0.122 as=0.122 pd=1.42  ps=1.42  ; holds st low while the header is open, no speed need
 XMP_SB       sb    st    vdd   vdd   sky130_fd_pr__pfet_01v8 W=7    L=0.15 nf=1               ad=2.03  as=2.03  pd=14.58 ps=14.58 ; drives DRV and two steering gates
 XMN_SB       sb    st    vss   vss   sky130_fd_pr__nfet_01v8 W=5    L=0.15 nf=1               ad=1.45  as=1.45  pd=10.58 ps=10.58 ; drives DRV and two steering gates
 XMP_DRV      out   sb    vdd   vdd   sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=1               ad=2.32  as=2.32  pd=16.58 ps=16.58 ; dq_deskew input and wire

@@ -53,11 +53,14 @@ and the drawn receiver did not answer a falling step at code 32
 o swings between about 0.25 and 1.2 V. An inverter (XMP_DEC, XMN_DEC) with
 its threshold near the middle of that swing turns o into the state st. An
 inverter (XMP_SB, XMN_SB) gives sb, and XMP_DRV and XMN_DRV give out. Both
-holds act on st: while rst is high XMP_ORST and XMP_OEN park o high, and
-while en is low the header XMP_DECEN opens and XMN_DECEN holds st low, so
-out is low in either case without a gate of its own. The state st drives
-only two steering gates and the sb inverter, so the gate load on o is
-20 um of width. The header costs about 9 ps at ss.
+holds act on st through one node, hold, the NAND of en and the inverted rst
+(XMP_HOLDE, XMP_HOLDR, XMN_HOLDE, XMN_HOLDR): while en is low or rst is
+high, hold turns the header XMP_DECEN off and XMN_DECEN holds st low, so
+out is low in either case without a gate of its own. With st low, sb
+steers the falling DAC to vss, so no trip current acts against the hold
+(section 1.4). The state st drives only two steering gates and the sb
+inverter, so the gate load on o is 20 um of width. The header costs about
+9 ps at ss; hold carries no data edge.
 
 1.3 Trip DACs
 -------------
@@ -102,17 +105,60 @@ diode of three units and 50-unit tails, on the same scratch bench. The
 limit is 30 ns. The present line was not measured on that bench; the idle
 bench of the lane times the whole exit.
 
-While rst is high and en is high, XMP_ORST and XMP_OEN in series pull o
-high, which sets st low. They overcome the falling DAC at code 63 within
-about 2 ns at ss. The pull-up is cut while en is low, because a pull-up
-on o with the bias off drives XMP_INP backwards through XR_DEG into the
-load diode (see section 6, failure 6). With en low and the pad low, the
-block drew 163 nA from vdd at ss and 41 nA at ff with every code at 1, st
-stayed below 4 mV and out below 0.1 mV. While rst was high after en rose,
-out stayed below 1.5 mV and st stayed low through a pad pulse. These runs
-were made with the former NAND on sb. With the inverter, out follows st,
-and in ``rx_step.sp`` out left the operating point high at ff and fell
-within 1.1 ns while rst parked o, which the deck does not time.
+While rst is high, hold turns the header off and XMN_DECEN holds st low,
+so sb steers the falling DAC to vss and the rising DAC into o, whatever
+the codes. With en high, XMP_ORST and XMP_OEN in series also pull o high,
+against no more than the mirror's offset. When rst falls, rstb rises, hold
+falls through XMN_HOLDE and XMN_HOLDR, the header conducts and st follows
+o, which is high. The pull-up on o is cut while en is low, because a
+pull-up on o with the bias off drives XMP_INP backwards through XR_DEG
+into the load diode (see section 6, failure 6). With en low and the pad
+low, the block drew 163 nA from vdd at ss and 41 nA at ff with every code
+at 1, st stayed below 4 mV and out below 0.1 mV; these runs were made with
+the former NAND on sb.
+
+``make exit`` (bench/exit.toml, outside CI) runs the idle exit on the
+extraction at the twelve crossings of 1.71 and 1.89 V, 0 and 105 C and tt,
+ss and ff devices (resistors and capacitors at the devices' corner), and
+took 109 CPU minutes in all. ``rx_hold.sp`` drives the pad cell from
+40 ohm with the dq_deskew load on out: en rises with rst high and the pad
+low, rst falls 60 ns later, and a 400 mV pulse of 2 ns follows 3 ns after
+that. It was run at every falling code with the rising code at 25 and at
+every rising code with the falling code at 20. While rst was high, from
+the rise of en to 0.2 ns after the fall of rst, out never reached vdd/2
+at any code or crossing, so no pulse on out follows the rise of en. Its
+highest level there was 0.78 to 1.22 mV, the most at ss, 1.89 V and 105 C.
+Every code then answered the rising edge of the pulse. Out did not follow
+the pad in two cases, neither of them while rst was high:
+
+* It rose 0.9 to 2.7 ns after the release, with the pad still low, at
+  the lowest rising codes: 0 to 3 (tt, 1.89 V, 0 C), 0 to 5 (tt, 1.89 V,
+  105 C), 0 to 7 (ff, 1.89 V, 0 C), 0 to 2 (ff, 1.71 V, 105 C) and 0 to
+  15 (ff, 1.89 V, 105 C), and at ff, 1.89 V and 105 C it rose again after
+  the pulse at rising codes 0 to 13. The rising trip falls with the
+  common mode: at ff, 1.89 V and 105 C the trip deck on the extraction
+  puts code 15 at 21.3 mV about 0.2 V, and at -7.0 mV (code 18 at 9.5 mV)
+  in a sweep about 0 V (cm = 0), which drives dly below ground and found
+  no trip below code 8. The design before this hold rose after the release
+  at rising codes 0 to 7 at ff, 1.89 V and 0 C as well.
+* It stayed high after the pulse where the falling trip lies above the
+  pulse's falling first peak: falling codes 48 to 63 (tt, 1.89 V, 105 C),
+  60 to 63 (ff, 1.89 V, 0 C), 57 to 63 (ff, 1.71 V, 105 C) and 34 to 63
+  (ff, 1.89 V, 105 C, where code 34 trips at 219.3 mV on the extraction).
+
+``rx_exit.sp`` runs the DQ path of the lane (pad, coupled trace with both
+neighbours switching, the extracted dq_rx, dq_deskew at code 25 and
+dq_sampler) through the same exit at codes 25 and 20, with a burst that
+leaves the driver 70 ns after en and starts with two zeros. At every
+crossing out stayed below vdd/2 from en to the release (at most 0.13 mV at
+the release, ff, 1.89 V, 105 C) and sd read all twenty bits right, four
+static zeros and the sixteen of the burst, the first of them 71.2 to
+71.5 ns after en. The row idle_exit_hot_errors of signoff/abidqs.toml runs
+this deck at ff, 1.89 V and 105 C (0 errors, 32 CPU seconds). In
+``rx_step.sp`` on the extraction out stayed below 1.4 uV at every corner
+while rst was high, and the same deck with the pad cell and the dq_deskew
+load (a scratch copy, not in the tree) kept out below 0.7 uV at ff through
+4 ns of rst and gave 133 / 212 ps.
 
 The time constants above, the settling time and the figures with en low
 come from short scratch benches that are not in the tree. No deck of the
@@ -129,7 +175,7 @@ Port        Direction Description
 pad         in        pad voltage, 0 to 0.4 V (0.2 V at the low-swing test)
 out         out       CMOS, high when the pad has most recently risen
 en          in        high enables, low cuts every bias current and holds out low
-rst         in        high holds the state and out low
+rst         in        high holds the state and out low at every code; while en is also high it parks o high
 half        in        high doubles the RC time constant
 tr0 .. tr5  in        rising trip code, tr0 the LSB
 tf0 .. tf5  in        falling trip code, tf0 the LSB
@@ -139,8 +185,7 @@ vdd, vss    supply    1.8 V and ground
 
 The internal node dly can be probed as ``v(x<inst>.dly)``. Estimated wire
 loads are 8 fF on out (50 um) and 20 fF on each code line (150 um). They
-are removed when the block is drawn. The subcircuit holds 96 kit device
-instances and 13 wire-load capacitors.
+are removed when the block is drawn. The subcircuit holds 92 kit devices.
 
 3 Figures
 =========
@@ -160,7 +205,7 @@ Falling trip, code 32 (mV)      149.3      132.2      151.2
 Trips at code 0, r / f (mV)     -6.5/6.5   3.5/-3.5   -15.3/15.3
 Largest step (mV)               4.75       4.86       4.44
 Smallest step (mV)              2.30       1.72       2.20
-Sweep CPU time (s)              14.7       13.8       28.3
+Sweep CPU time (s)              19.2       16.9       32.7
 Delay, code 21, rise (ps)       93         127        63
 Delay, code 21, fall (ps)       133        159        119
 First peak, stand-in (mV)       293        311        262
@@ -671,36 +716,37 @@ sits in its own well tied to its own source, and its two sources differ,
 so the fingers of the two devices cannot share diffusion or a well.
 
 The layout is DRC clean in the kit's KLayout deck and in Magic's full
-rules, and LVS matches (88 schematic devices, 20 ports), from
-``signoff run signoff/dq_rx.toml`` on this tree. Its area is 10,797 um2,
-and Magic's extraction gives 854 fF of wiring and 186 device instances,
-because every finger is an instance. The figures below are from
-``signoff sim signoff/dq_rx.toml rx_step``, on the schematic
-(``--schematic``) and on the extraction. The RC lag is the time from the
+rules, and LVS matches (92 schematic devices, 20 ports), from
+``signoff run signoff/dq_rx.toml`` on this tree. Its area is 10,738 um2,
+and Magic's extraction gives 880 fF of wiring and 190 device instances,
+because every finger is an instance. The rx_step figures below are from
+that run on the extraction and from ``signoff sim signoff/dq_rx.toml
+rx_step --schematic`` on this tree. The RC lag is the time from the
 pad crossing half the step to dly crossing 63% of it.
 
 ======================================== ========= ========= =========
 Figure                                   tt        ss        ff
 ======================================== ========= ========= =========
 rx_step rise / fall, schematic (ps)      108 / 149 141 / 178 81 / 131
-rx_step rise / fall, extracted (ps)      171 / 237 221 / 279 129 / 212
+rx_step rise / fall, extracted (ps)      173 / 237 221 / 279 131 / 212
 RC lag, schematic (ps)                   243       349       179
-RC lag, extracted (ps)                   296       414       224
-rx_step CPU time, schematic (s)          7.8       7.4       7.5
-rx_step CPU time, extracted (s)          21.0      17.7      17.1
+RC lag, extracted (ps)                   298       417       226
+rx_step CPU time, schematic (s)          9.5       8.9       9.9
+rx_step CPU time, extracted (s)          26.7      27.4      26.8
 First peak on the trace r / f, sch. (mV) 160 / 162 164 / 170 150 / 150
 First peak on the trace r / f, ext. (mV) 159 / 165 161 / 171 155 / 158
 Hold excursion r / f, extracted (mV)     7 / 30    5 / 22    7 / 31
 ======================================== ========= ========= =========
 
 The first peaks and hold excursions are the lane bench's (``signoff sim
-signoff/abidqs.toml lane``, with and without ``--schematic``, on this tree),
+signoff/abidqs.toml lane``, with and without ``--schematic``, on the layout
+before the hold node of section 1.2 was added),
 taken from the training burst through the trace with both neighbours
 switching and the receiver at the scan code.
 
-The extraction adds about 60 to 100 ps to the step delay. The wiring at
-tt is 18.5 fF on o, 18.1 fF on st, 17.9 fF on sb and 31.5 fF on d2 (of
-which 9.9 fF is to pad, beside XC_NEUT), and 28.7 fF on dly, which
+The extraction adds about 60 to 100 ps to the step delay. The wiring is
+18.7 fF on o, 18.2 fF on st, 18.2 fF on sb and 31.7 fF on d2 (of which
+9.9 fF is to pad, beside XC_NEUT), and 28.9 fF on dly, which
 lengthens the RC lag by a fifth, while the first peaks on the trace move
 by less than 5%.
 
@@ -776,4 +822,8 @@ section 6, failures 24 to 28.
   the lane benches, which carry both neighbours.
 * The systematic offset at ff is -15.3 mV at code 0.
 * The input pair is not interleaved (section 7), and the crossed corners
-  were not run on the present design.
+  were not run on the present design, but for the idle exit (section 1.4).
+* The rising trip falls with the common mode at the bottom of its range: at
+  ff, 1.89 V and 105 C the rising codes up to 15 read a static low pad as
+  high after the release (section 1.4). The trim takes its codes from the
+  burst, and no bench trains the byte at that crossing.

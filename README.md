@@ -71,12 +71,21 @@ noise.
 | Deskew range (ps) / largest step (ps) | | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
 | Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
 | Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 | | | 0, at least 1, 0 | logic |
-| dq_rx delay, 400 mV step, code 32, rising / falling (ps) | 171 / 237 | 221 / 279 | 129 / 212 | 300 | rx_step, extracted |
+| Bit errors in 20 bits after idle exit at held codes 25 / 20, at 105 C | | | 0 of 20 | 0 (own row) | rx_exit, extracted dq_rx |
+| dq_rx delay, 400 mV step, code 32, rising / falling (ps) | 173 / 237 | 221 / 279 | 131 / 212 | 300 | rx_step, extracted |
 | dq_rx delay, same deck (ps) | 108 / 149 | 141 / 178 | 81 / 131 | | rx_step, schematic |
-| dq_rx DRC errors, LVS, area (um2), extracted instances | 0, match, 10,797, 186 | | | 0, match | dq_rx.toml, drawn |
+| dq_rx DRC errors, LVS, area (um2), extracted instances | 0, match, 10,738, 190 | | | 0, match | dq_rx.toml, drawn |
 
-The schematic rows of dq_rx come from `signoff sim signoff/dq_rx.toml
-rx_step --schematic` on this tree. The layout is in
+The rows of dq_rx and the idle exit at held codes come from this tree,
+which adds dq_rx's hold node (dq_rx note, section 1.2) to the circuits of
+the CI runs above: the extracted rx_step row and the drawn row from
+`signoff run signoff/dq_rx.toml`, the schematic row from `signoff sim
+signoff/dq_rx.toml rx_step --schematic`, and the idle exit at held codes
+from `signoff sim signoff/abidqs.toml rx_exit --corner ff`, which runs ff
+devices at 1.89 V and 105 C. `make exit` ran that exit and a hold at every
+trip code at all twelve crossings of 1.71 and 1.89 V, 0 and 105 C and tt,
+ss and ff devices, on the extraction, with no bit error and out below
+1.3 mV while rst was high (dq_rx note, section 1.4). The layout is in
 doc/plots/dq_rx_layout.png, and the dq_rx note gives its floorplan and what
 extraction changed. What is not met or not built is listed at the end and
 in signoff/pending.
@@ -105,9 +114,10 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 | --- | --- |
 | `make lane` | runs the lane bench at tt (`CORNER=ss` or `ff` for the others) |
 | `make test` | builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending (this is what CI runs) |
-| `make check` | the unit tests alone: measurement programs, link model, byte logic lint, sequencer and reset tests, trim rule, channel |
+| `make check` | the unit tests alone: measurement programs, link model, byte logic lint, sequencer and reset tests, trim rule, channel, and the measurements of the idle exit decks |
 | `make layout` | draws dq_rx into build/layout/dq_rx.gds |
 | `make crossed` | each block's own deck at the crossings of the ranges, outside CI |
+| `make exit` | the idle exit of the DQ path and dq_rx's hold at every trip code, at the twelve crossings of supply, temperature and devices, on the extraction, outside CI |
 | `make stress CORNER=ss` | the lane bench on the stress frame (long runs, isolated bits, neighbours in phase during a hold, neighbours against every edge, 1010), outside CI |
 | `make flow` | the stock OpenROAD flow of the byte logic on sky130hd (flow/run.sh) with its routed figures, outside CI for now |
 | `make -C rtl synth` | Yosys generic synthesis of the byte logic |
@@ -129,6 +139,7 @@ commit 3f5ceec, next to those of the CI run of commit 859c42b.
 | idle | idle, exit and a two-word burst | tt, ss, ff | 16.9, 17.4, 18.9 | 11.5, 11.2, 11.9 |
 | trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 30.6 in all | 15.5 in all |
 | deskew | dq_deskew over its 32 codes | ff, ss | 1.4, 1.4 | 1.0, 0.9 |
+| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | not run (0.54 in `signoff sim`) | not built |
 | logic | Icarus reset test and the logic bench on the model | none | 0.3 | 0.1 |
 | flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI | not built |
 | rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | under 1 | 0.2 each |
@@ -147,7 +158,7 @@ The block measurements were shortened (lane note, section 4): in paired deck
 runs on one host the four changed decks took 273 CPU seconds against 448 at
 tt, an estimated 17 CPU minutes a CI run, which no quiet CI run has measured
 yet. Magic extracts every finger of dq_rx as an instance, 186 against the
-schematic's 88 lines, so the extraction costs a lane run about 2.5 CPU
+schematic's 88 lines in those runs (190 and 92 now), so the extraction costs a lane run about 2.5 CPU
 minutes over the schematic.
 
 The clean-clone CI run of commit 3f5ceec took 5,280 s (88 minutes) on the
@@ -180,7 +191,7 @@ for that commit, and no full CI run of it either.
 | --- | --- |
 | spice/ | one subcircuit a block, and the lane top dq_lane.spice |
 | channel/ | the interposer trace model |
-| bench/ | ngspice decks, the lane script (lane.py) with its six modes (stress outside CI), the trim, logic and flow benches |
+| bench/ | ngspice decks, the lane script (lane.py) with its six modes (stress outside CI), the trim, logic and flow benches, and the configurations of the sweeps outside CI (stress.toml, exit.toml) |
 | rtl/ | the byte logic abidqs_byte |
 | tb/ | the Icarus reset test, the sequencer bench, and the harness that closes the logic around the model (byte_train, logic_bench) |
 | model/ | the link model with its tests |
@@ -189,7 +200,7 @@ for that commit, and no full CI run of it either.
 | flow/ | config.mk, the SDC and run.sh for the stock OpenROAD flow of the byte logic |
 | signoff/ | the signoff configurations (abidqs.toml for the lane and the byte, dq_rx.toml for the drawn receiver), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
-| tests/ | test inputs (tests/cases), fault patches (tests/faults), the trim rule and channel tests |
+| tests/ | test inputs (tests/cases), fault patches (tests/faults), the trim rule, channel and idle exit tests |
 
 ## Not met
 
@@ -212,7 +223,7 @@ for that commit, and no full CI run of it either.
   with the faults (section Benches).
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
   duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
-  present dq_rx was not run at the crossings.
+  present dq_rx was run at the crossings for its idle exit only.
 - Budgets of the plan missed by blocks: the sampler window is 62.2 ps at ss
   (60), the fine range of dqs_delay is 1.14 coarse steps at ss (1.2), and its
   duty-cycle error is 31.2 ps at ss at half speed (25). dq_rx's untrimmed
