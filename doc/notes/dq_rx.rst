@@ -139,8 +139,7 @@ the pad in two cases, neither of them while rst was high:
   common mode: at ff, 1.89 V and 105 C the trip deck on the extraction
   puts code 15 at 21.3 mV about 0.2 V, and at -7.0 mV (code 18 at 9.5 mV)
   in a sweep about 0 V (cm = 0), which drives dly below ground and found
-  no trip below code 8. The design before this hold rose after the release
-  at rising codes 0 to 7 at ff, 1.89 V and 0 C as well.
+  no trip below code 8.
 * It stayed high after the pulse where the falling trip lies above the
   pulse's falling first peak: falling codes 48 to 63 (tt, 1.89 V, 105 C),
   60 to 63 (ff, 1.89 V, 0 C), 57 to 63 (ff, 1.71 V, 105 C) and 34 to 63
@@ -154,11 +153,11 @@ crossing out stayed below vdd/2 from en to the release (at most 0.13 mV at
 the release, ff, 1.89 V, 105 C) and sd read all twenty bits right, four
 static zeros and the sixteen of the burst, the first of them 71.2 to
 71.5 ns after en. The row idle_exit_hot_errors of signoff/abidqs.toml runs
-this deck at ff, 1.89 V and 105 C (0 errors, 32 CPU seconds). In
-``rx_step.sp`` on the extraction out stayed below 1.4 uV at every corner
-while rst was high, and the same deck with the pad cell and the dq_deskew
-load (a scratch copy, not in the tree) kept out below 0.7 uV at ff through
-4 ns of rst and gave 133 / 212 ps.
+this deck at ff, 1.89 V and 105 C (0 errors, 32 CPU seconds). Two
+scratch copies of ``rx_step.sp``, not in the tree, ran the extraction: one
+that also measures out while rst is high kept it below 1.4 uV at tt, ss
+and ff, and one with the pad cell and the dq_deskew load kept it below
+0.7 uV at ff through 4 ns of rst and gave 133 / 212 ps.
 
 The time constants above, the settling time and the figures with en low
 come from short scratch benches that are not in the tree. No deck of the

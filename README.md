@@ -139,7 +139,7 @@ commit 3f5ceec, next to those of the CI run of commit 859c42b.
 | idle | idle, exit and a two-word burst | tt, ss, ff | 16.9, 17.4, 18.9 | 11.5, 11.2, 11.9 |
 | trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 30.6 in all | 15.5 in all |
 | deskew | dq_deskew over its 32 codes | ff, ss | 1.4, 1.4 | 1.0, 0.9 |
-| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | not run (0.54 in `signoff sim`) | not built |
+| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 1.0 (CI run of 6c18685) | not built |
 | logic | Icarus reset test and the logic bench on the model | none | 0.3 | 0.1 |
 | flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI | not built |
 | rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | under 1 | 0.2 each |
@@ -167,6 +167,21 @@ loaded 8-core host: 3,956 s for the abidqs benches (set by the half bench),
 `SIGNOFF OPEN` for signoff/abidqs.toml, with only the five flow rows open,
 four of four faults caught, and `SIGNOFF PASS` for signoff/dq_rx.toml. The
 run of commit 859c42b took 2,701 s.
+
+The clean-clone CI run of commit 6c18685 (dq_rx's hold node and the
+rx_exit row) took 4,354 s (73 minutes) on 8 cores, and the whole `.ci/run`
+used 367 CPU minutes with its builds. Its benches summed 345.9 CPU minutes
+(lane 35.5, 38.7, 41.1; model 9.5, 8.5, 9.5; rx200 31.8; half 58.4; idle
+20.9, 22.9, 24.3; trim 39.5 in all; deskew 2.4, 1.8; logic 0.2; rx_exit
+1.0), with every bench running beside the others on the 8 cores. It ended
+`SIGNOFF OPEN` for signoff/abidqs.toml, 20 of 25 rows met with only the
+five flow rows open and four of four faults caught, and `SIGNOFF PASS` for
+signoff/dq_rx.toml. Its lane gave 0 errors at every corner, eyes of 0.764,
+0.706 and 0.751 UI, 2.36, 2.27 and 2.56 pJ/bit, and its idle bench the first
+bit 71.24, 71.39 and 71.14 ns after en with 0 errors; rx200 gave 0 errors
+and a 0.692 UI eye, and half 0 errors and a 0.885 UI eye. That clone lay
+outside the folder that holds the lock, so its lock check was not
+applicable; the run of the next commit was made beside it.
 
 The clean-clone CI run of commit 163df4e (the lane-serial byte logic) took
 4,965 s (83 minutes), and the whole `.ci/run` used 348 CPU minutes with its
