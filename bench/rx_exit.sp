@@ -26,7 +26,7 @@ abidqs idle exit of one DQ path at held codes: pad, dq_rx, dq_deskew, dq_sampler
 .param swing=0.4 ui=625p ramp=133.3p
 .param t_en=2n t_hold=60n t_launch=70n
 .param t_b={t_en+t_launch}
-.param t_stop={t_en+t_launch+20*ui+2n}
+.param t_stop={t_b+20*ui+2n}
 .csparam vhalf={vdd/2}
 .csparam vmid={swing/2}
 .csparam ui={ui}

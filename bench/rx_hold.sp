@@ -33,7 +33,6 @@ abidqs dq_rx hold through an idle exit, every trip code of one side
 .csparam t_rst={t_en+t_hold+0.2n}
 .csparam t_stop={t_pulse+4.5n}
 .csparam side={side}
-.csparam other={other}
 .csparam code_from={code_from}
 .csparam code_to={code_to}
 .option method=gear
