@@ -40,12 +40,13 @@ transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit 3f5ceec on 8
+The table below is taken from the clean-clone CI run of commit 4c62108 on 8
 cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml).
 Its lane benches simulate the extraction of the drawn dq_rx and the
 schematics of the other blocks ("extracted dq_rx"). The rows marked "all
 schematics" come from `signoff sim signoff/abidqs.toml lane --schematic`,
-run once outside CI on commit 859c42b, whose circuits are those of this tree.
+run once outside CI on commit 859c42b, whose circuits are those of this tree
+but for dq_rx's hold node (dq_rx note, section 1.2).
 The transistor lane carried 16 words of PRBS7 (256 burst bits plus the
 preamble word) once at each corner, which proves no error rate. Model
 figures are estimates from the link model with 10 ps rms jitter and 5 mV rms
@@ -54,34 +55,31 @@ noise.
 | Figure | tt | ss | ff | Limit | Bench, view |
 | --- | --- | --- | --- | --- | --- |
 | Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 262 | 0, at least 254 | lane, extracted dq_rx |
-| Eye width at the sampler input (UI) | 0.765 | 0.707 | 0.751 | 0.55 at ss | lane, extracted dq_rx |
+| Eye width at the sampler input (UI) | 0.764 | 0.706 | 0.751 | 0.55 at ss | lane, extracted dq_rx |
 | Eye width at the sampler input (UI) | 0.841 | 0.816 | 0.833 | | lane, all schematics |
 | Model against transistors, eye width (%) | 5.0 | 0.6 | 6.8 | 20 | lane, model and extracted dq_rx |
 | Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 2.36 | 2.27 | 2.56 | 7 at tt | lane, extracted dq_rx |
 | Energy per bit (pJ/bit) | 2.31 | 2.24 | 2.49 | | lane, all schematics |
-| Sampling offset of clk / clkb from the eye centre (ps) | -10.1 / -10.0 | -35.6 / -41.0 | -1.1 / 5.2 | | lane, extracted dq_rx |
-| Byte training from reset at a latency of 24 / 8 (us) | 35.74 / 35.76 | 35.86 / 35.88 | 36.34 / 37.08 | 40 | model |
-| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 22, 14 / 21 / 6, 7 / 2 | 16, 20 / 19 / 3, 3 / 2 | 25, 13 / 25 / 10, 3 / 2 | | model |
-| Timing margin at 1e-12, smallest of 8 lanes, latency 24 / 8 (UI, stretch) | 0.512 / 0.512 | 0.434 / 0.433 | 0.542 / 0 | 0.2 | model estimate |
-| Bit errors at 200 mV, bits compared, eye (UI) | | 0 of 262, 0.691 | | 0 at ss | rx200, extracted dq_rx |
-| Bit errors at 0.8 Gb/s in half-speed mode, bits compared, eye (UI) | | 0 of 262, 0.890 | | 0 at ss | half, extracted dq_rx |
-| Half-speed sampling offset of clk / clkb from the eye centre (ps) | | -22.9 / -29.3 | | | half, extracted dq_rx |
+| Sampling offset of clk / clkb from the eye centre (ps) | -11.1 / -11.0 | -28.4 / -33.7 | -7.7 / -1.4 |  | lane, extracted dq_rx |
+| Byte training from reset at a latency of 24 / 8 (us) | 35.86 / 35.88 | 35.98 / 36.00 | 37.18 / 37.20 | 40 | model |
+| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 22, 14 / 21 / 6, 7 / 2 | 16, 20 / 18 / 3, 3 / 2 | 25, 13 / 26 / 10, 3 / 2 |  | model |
+| Timing margin at 1e-12, smallest of 8 lanes, latency 24 / 8 (UI, stretch) | 0.511 / 0.511 | 0.423 / 0.432 | 0.540 / 0.000 | 0.2 | model estimate |
+| Bit errors at 200 mV, bits compared, eye (UI) |  | 0 of 262, 0.692 |  | 0 at ss | rx200, extracted dq_rx |
+| Bit errors at 0.8 Gb/s in half-speed mode, bits compared, eye (UI) |  | 0 of 262, 0.885 |  | 0 at ss | half, extracted dq_rx |
+| Half-speed sampling offset of clk / clkb from the eye centre (ps) |  | -21.7 / -28.1 |  |  | half, extracted dq_rx |
 | First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
-| Residual offset after trim, worst of 20 mismatch samples (mV) | 6.51 | | | 12 | trim, extracted dq_rx |
-| Deskew range (ps) / largest step (ps) | | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
+| Residual offset after trim, worst of 20 mismatch samples (mV) | 5.05 |  |  | 12 | trim, extracted dq_rx |
+| Deskew range (ps) / largest step (ps) |  | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
 | Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
-| Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 | | | 0, at least 1, 0 | logic |
-| Bit errors in 20 bits after idle exit at held codes 25 / 20, at 105 C | | | 0 of 20 | 0 (own row) | rx_exit, extracted dq_rx |
+| Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 |  |  | 0, at least 1, 0 | logic |
+| Bit errors in 20 bits after idle exit at held codes 25 / 20, at 105 C |  |  | 0 of 20 | 0 (own row) | rx_exit, extracted dq_rx |
 | dq_rx delay, 400 mV step, code 32, rising / falling (ps) | 173 / 237 | 221 / 279 | 131 / 212 | 300 | rx_step, extracted |
 | dq_rx delay, same deck (ps) | 108 / 149 | 141 / 178 | 81 / 131 | | rx_step, schematic |
 | dq_rx DRC errors, LVS, area (um2), extracted instances | 0, match, 10,738, 190 | | | 0, match | dq_rx.toml, drawn |
 
-The rows of dq_rx and the idle exit at held codes come from this tree,
-which adds dq_rx's hold node (dq_rx note, section 1.2) to the circuits of
-the CI runs above: the extracted rx_step row and the drawn row from
-`signoff run signoff/dq_rx.toml`, the schematic row from `signoff sim
-signoff/dq_rx.toml rx_step --schematic`, and the idle exit at held codes
-from `signoff sim signoff/abidqs.toml rx_exit --corner ff`, which runs ff
+The drawn row and the schematic row of dq_rx come from `signoff run
+signoff/dq_rx.toml` and `signoff sim signoff/dq_rx.toml rx_step
+--schematic` on this tree. The idle exit at held codes (rx_exit) runs ff
 devices at 1.89 V and 105 C. `make exit` ran that exit and a hold at every
 trip code at all twelve crossings of 1.71 and 1.89 V, 0 and 105 C and tt,
 ss and ff devices, on the extraction, with no bit error and out below
@@ -128,23 +126,23 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 
 Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
 minutes of each bench at each corner it runs, from the clean-clone CI run of
-commit 3f5ceec, next to those of the CI run of commit 859c42b.
+commit 4c62108, next to those of the CI runs of commits 3f5ceec and 859c42b.
 
-| Bench | What it runs | Corners | CPU minutes, 3f5ceec | CPU minutes, 859c42b |
-| --- | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 31.7, 36.7, 36.7 | 18.9, 19.7, 20.1 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 7.6, 7.5, 8.8 | 4.8, 4.6, 5.2 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 28.5 | 16.8 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 58.5 | 31.5 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 16.9, 17.4, 18.9 | 11.5, 11.2, 11.9 |
-| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 30.6 in all | 15.5 in all |
-| deskew | dq_deskew over its 32 codes | ff, ss | 1.4, 1.4 | 1.0, 0.9 |
-| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 1.0 (CI run of 6c18685) | not built |
-| logic | Icarus reset test and the logic bench on the model | none | 0.3 | 0.1 |
-| flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI | not built |
-| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | under 1 | 0.2 each |
-| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (1,113 s wall) | about 17 (estimate) |
-| Sum of the benches | | | 303.0 | 174.3 |
+| Bench | What it runs | Corners | CPU minutes, 4c62108 | CPU minutes, 3f5ceec | CPU minutes, 859c42b |
+| --- | --- | --- | --- | --- | --- |
+| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 37.7, 40.2, 41.9 | 31.7, 36.7, 36.7 | 18.9, 19.7, 20.1 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 8.2, 8.5, 7.4 | 7.6, 7.5, 8.8 | 4.8, 4.6, 5.2 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 34.3 | 28.5 | 16.8 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 56.7 | 58.5 | 31.5 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 20.4, 23.3, 24.5 | 16.9, 17.4, 18.9 | 11.5, 11.2, 11.9 |
+| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 40.2 in all | 30.6 in all | 15.5 in all |
+| deskew | dq_deskew over its 32 codes | ff, ss | 2.1, 2.1 | 1.4, 1.4 | 1.0, 0.9 |
+| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.9 | 1.0 (CI run of 6c18685) | not built |
+| logic | Icarus reset test and the logic bench on the model | none | 0.2 | 0.3 | 0.1 |
+| flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI | not in CI | not built |
+| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.5, 0.5, 0.5 | under 1 | 0.2 each |
+| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (734 s wall) | not summed (1,113 s wall) | about 17 (estimate) |
+| Sum of the benches | | | 348.5 | 303.0 | 174.3 |
 
 The run of commit 3f5ceec does not show the CPU budget met: its benches sum
 to 303.0 CPU minutes against the plan's 200 for benches and faults. The same
@@ -167,6 +165,15 @@ loaded 8-core host: 3,956 s for the abidqs benches (set by the half bench),
 `SIGNOFF OPEN` for signoff/abidqs.toml, with only the five flow rows open,
 four of four faults caught, and `SIGNOFF PASS` for signoff/dq_rx.toml. The
 run of commit 859c42b took 2,701 s.
+
+The clean-clone CI run of commit 4c62108, made beside the lock, took
+4,310 s (72 minutes) on 8 cores, and the whole `.ci/run` used 371 CPU
+minutes with its builds. Its abidqs benches summed 348.5 CPU minutes (1.5
+more for rx_step) against the plan's 200 for benches and faults (plan
+section 9), so the CPU budget is not met. It ended `SIGNOFF OPEN` for
+signoff/abidqs.toml, 20 of 25 rows met with only the five flow rows open,
+the lock compared and four of four faults caught in 734 s, and `SIGNOFF
+PASS` for signoff/dq_rx.toml.
 
 The clean-clone CI run of commit 6c18685 (dq_rx's hold node and the
 rx_exit row) took 4,354 s (73 minutes) on 8 cores, and the whole `.ci/run`
@@ -232,7 +239,8 @@ for that commit, and no full CI run of it either.
   logic note, section 9).
 - Training takes 61 cycles (0.61 us) longer than before the analyses were
   folded, with the same codes and no read added (review R19).
-- The CPU budget is not shown met: the benches of the CI run of commit
+- The CPU budget is not met: the benches of the CI run of commit 4c62108
+  summed 348.5 CPU minutes, and those of commit
   3f5ceec summed 303.0 CPU minutes on a loaded host, against 174.3 on the
   same decks' predecessors in the run of commit 859c42b and the plan's 200
   with the faults (section Benches).
