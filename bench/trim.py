@@ -4,154 +4,200 @@
 # ============================================================================
 """Runs as the signoff command bench `trim`, once for each mismatch sample.
 
-The difference signal of the training pattern is taken through pads and
-channel with the receiver at the scan code, and the trip deck finds the edges
-of each side's passing window, the codes whose trips lie between the hold
-excursion and the first peak. The trim rule of the byte logic is applied to
-the window of each side: both trips the same number of codes below the tops
-of their windows, the narrower window less the logic's reset TRIM_MARGIN of
-22 sixty-fourths of it (about two thirds of the window down). The trips at
-the two trimmed codes are measured last, and the residual offset is the
-midpoint of the two trips.
+Each trip code is judged the way the byte logic judges it: the training
+burst runs through the drivers, the coupled trace and the pad into dq_rx
+and dq_deskew, which the sampler's data input loads, and the read passes
+when sd, sampled at the centre of the eye that the scan code leaves, holds
+a PRBS7 run and enough transitions. A code above the scan code also passes
+when the read one coarse strobe step later does. The other trip stays at
+the scan code. Each edge of a side's passing window is searched from a
+guess taken from the DC trip table, which assumes one run of passing codes
+a side. The logic's trim rule is applied to the two windows, and the
+residual offset is the midpoint of the DC trips at the trimmed codes."""
 
-The search relies on one property of the binary DACs: setting one more bit
-never lowers a trip, although a carry that clears lower bits can. Every
-code outside a window is measured or lies in an aligned block whose start
-(all of whose bits it holds) is at or above the peak, or whose end (which
-holds all of its bits) is at or below the hold excursion. The property is
-checked on every pair of measured codes, and a sample that breaks it is
-measured in full."""
-
-import math
-import re
 import sys
 
 import lane
-from spicerun import BenchError, Corner, need, progress, report
+from spicerun import BenchError, Corner, need, progress, report, tool
 
 # Reset value of the byte logic's TRIM_MARGIN register, in 1/64 of the window
 TRIM_MARGIN = 22
 
-# The training frame runs without the lane's static cycles: rst is released
-# at RELEASE_S, the burst follows the frame's four strobe cycles (5 ns at
-# 1.6 Gb/s), and the run stops TAIL_S after the last bit
+# The read runs without the lane's static cycles: rst is released at
+# RELEASE_S, the burst follows the frame's four strobe cycles, and the run
+# stops STOP_S after bit READ_BITS, past the later read of its last bit. The
+# read at the scan code runs to the end of the burst for the difference
+# signal.
 RELEASE_S = 0.5e-9
-TAIL_S = 1e-9
+STOP_S = 2.0e-9
+DESKEW_CODE = 16
+
+# The logic seeds its checker from stream bits 24 to 30 and compares 31 to
+# 119; at the reset slip with the burst at stream bit 8 these are burst bits
+# 16 to 22 and 23 to 111. The transitions are counted over the bits read.
+READ_BITS = 112
+SEED_FROM, CHECK_FROM, CHECK_TO = 16, 23, 111
+MIN_TRANSITIONS = 48
+
+# Bit 0 is read at the first eye centre at least this long after the burst
+# leaves the driver. The check seeds itself, so an error of a bit or two in
+# this alignment only moves its window within the burst.
+PATH_DELAY_S = 1.0e-9
+
+# Starting guesses of the window edges as DC trips (lower, upper) in mV,
+# near the edges that the extracted receiver reads at tt with no mismatch. A
+# wrong guess costs reads and not accuracy.
+EDGE_GUESS_MV = {"r": (8.0, 300.0), "f": (10.0, 210.0)}
+
+# One coarse strobe step (FINE_PER_COARSE fine steps) of dqs_delay, the
+# largest at the corner
+COARSE_STEP_PS = {"tt": 138.9}
 
 CODES = lane.TRIP_CODES
-
-# A failed measure marks a sweep that the trip deck repeats
-SEARCH_MAY_FAIL = ("trip_v", "at_v")
-
-# Two sweeps on different grids may differ by 0.1 mV each way
-ORDER_TOLERANCE_MV = 0.2
-
-
-class OrderError(BenchError):
-    pass
-
-
-def passing_window(table, hold_mv, peak_mv):
-    """Lowest and highest code whose trip lies above the hold excursion and
-    below the first peak, or None."""
-    passing = [code for code, trip in enumerate(table) if hold_mv < trip < peak_mv]
-    if not passing:
-        return None
-    return passing[0], passing[-1]
-
-
-def measured_trips(found, side):
-    """Trips of one side (r or f) that the search printed, by code."""
-    trips = {}
-    for name, value in found.items():
-        match = re.fullmatch(rf"trip_{side}_mv_(\d+)", name)
-        if match:
-            code = int(match.group(1))
-            if code >= CODES or not math.isfinite(value):
-                raise BenchError(f"trip search: garbled figure {name} = {value}")
-            trips[code] = value
-    return trips
-
-
-def holds_bits(code, other):
-    """True when other has every bit of code set."""
-    return other & code == code
-
-
-def check_order(trips):
-    """Raises OrderError where setting a DAC bit lowered a trip by more than
-    the grid of two sweeps."""
-    for code, trip in trips.items():
-        for other, above in trips.items():
-            if other != code and holds_bits(code, other) and above < trip - ORDER_TOLERANCE_MV:
-                raise OrderError(f"trip search: code {other} trips at {above:.2f} mV, below code {code} "
-                                 f"at {trip:.2f} mV, whose bits it holds")
-
-
-def window_from_ends(trips, hold_mv, peak_mv):
-    """The passing window of a side from the trips of the search, or None.
-    A code that was not measured must fail through a measured code: one
-    that holds all of its bits and trips at or below the hold excursion, or
-    one whose bits it holds and that trips at or above the peak."""
-    check_order(trips)
-
-    def fails(code):
-        if code in trips:
-            return not hold_mv < trips[code] < peak_mv
-        return (any(trip <= hold_mv for other, trip in trips.items() if holds_bits(code, other))
-                or any(trip >= peak_mv for other, trip in trips.items() if holds_bits(other, code)))
-
-    passing = sorted(code for code, trip in trips.items() if hold_mv < trip < peak_mv)
-    if not passing:
-        unknown = [code for code in range(CODES) if not fails(code)]
-        if unknown:
-            raise BenchError(f"trip search: no passing code, and codes {unknown} are unknown")
-        return None
-    low, high = passing[0], passing[-1]
-    unknown = [code for code in list(range(low)) + list(range(high + 1, CODES)) if not fails(code)]
-    if unknown:
-        raise BenchError(f"trip search: codes {unknown} outside the window {low}..{high} are unknown")
-    return low, high
-
-
-def start_below(trips, code):
-    """Where the extra sweep of a code starts, in mV: 1 mV under the trip of
-    the nearest measured code below it."""
-    below = [other for other in trips if other < code]
-    if not below:
-        raise BenchError(f"trip search: no measured code below {code}")
-    return trips[max(below)] - 1.0
 
 
 def trim_codes(window_r, window_f):
     """Both trips the same number of codes below the tops of their windows,
     the narrower window less TRIM_MARGIN sixty-fourths of it in whole codes
-    as the byte logic rounds it, so the narrower side keeps its lower edge
-    plus about a third and the comparator's offset cancels in the midpoint."""
+    as the byte logic rounds it."""
     narrower = min(window_r[1] - window_r[0], window_f[1] - window_f[0])
     down = narrower - ((narrower * TRIM_MARGIN + 32) >> 6)
     return window_r[1] - down, window_f[1] - down
 
 
+def edge(passes, inside, guess, step):
+    """The last passing code from inside (a passing code) towards the end
+    that step (+1 or -1) points to. The search starts at guess, gallops
+    until it brackets the edge and then bisects, so a good guess costs two
+    reads. It assumes that the codes pass in one run."""
+    end = CODES - 1 if step > 0 else 0
+    guess = min(max(guess, min(inside, end)), max(inside, end))
+    if passes(guess):
+        good, reach = guess, 1
+        while good != end:
+            probe = good + step * reach
+            probe = min(probe, end) if step > 0 else max(probe, end)
+            if not passes(probe):
+                bad = probe
+                break
+            good, reach = probe, reach * 2
+        else:
+            return end
+    else:
+        bad, reach = guess, 1
+        while True:
+            probe = bad - step * reach
+            probe = max(probe, inside) if step > 0 else min(probe, inside)
+            if passes(probe):
+                good = probe
+                break
+            bad, reach = probe, reach * 2
+    while abs(bad - good) > 1:
+        middle = (good + bad) // 2
+        good, bad = (middle, bad) if passes(middle) else (good, middle)
+    return good
+
+
+def window_by_reads(passes, scan, guess_low=None, guess_high=None):
+    """Lowest and highest passing code of one side, or None. passes(code)
+    reads a code. The scan code, or else the first code of the logic's
+    coarse sweep that passes, lies in the window."""
+    inside = scan if passes(scan) else next((code for code in range(0, CODES, 4) if passes(code)), None)
+    if inside is None:
+        return None
+    low = edge(passes, inside, inside - 1 if guess_low is None else guess_low, -1)
+    high = edge(passes, inside, inside + 1 if guess_high is None else guess_high, +1)
+    return low, high
+
+
+def guesses(table, low_mv, high_mv):
+    """Where a side's edges are expected: the first code whose trip exceeds
+    low_mv and the last whose trip lies under high_mv."""
+    low = next((code for code, trip in enumerate(table) if trip > low_mv), CODES - 1)
+    high = max((code for code, trip in enumerate(table) if trip < high_mv), default=0)
+    return low, high
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def difference_signal(corner, link):
-    """The training burst through pads and channel into dq_rx at the scan
-    code; returns the frame, the waveform file and the run folder."""
-    train = lane.frame(link, corner.dir / "train", lane.TRAIN_SEEDS, lane.TRAIN_WORDS, static=0, start_ps=0)
-    burst_end = train["burst_start_s"] + train["bits"] * link.ui_ps * 1e-12
-    params = link.params(t_burst=train["burst_start_s"], t_open=RELEASE_S, t_stop=burst_end + TAIL_S,
-                         tr_code=link.scan_code, tf_code=link.scan_code)
-    folder = corner.dir / "dq"
-    corner.ngspice(corner.deck("trim_rx.sp", folder, params, keep=train["files"]))
-    return train, folder / "rx.txt", folder
+class Reader:
+    """Training reads of one sample: the burst, its eye at the scan code
+    and the pass or fail of each code."""
 
+    def __init__(self, corner, link):
+        if corner.name not in COARSE_STEP_PS:
+            raise BenchError(f"no coarse strobe step for corner {corner.name}")
+        self.corner = corner
+        self.link = link
+        self.later_ps = COARSE_STEP_PS[corner.name]
+        self.train = lane.frame(link, corner.dir / "train", lane.TRAIN_SEEDS, lane.TRAIN_WORDS, static=0, start_ps=0)
+        self.burst_s = self.train["burst_start_s"]
+        self.ui_s = link.ui_ps * 1e-12
+        self.first_s = None
+        self.held = link.scan_code
+        self.reads = {}
+        self.count = 0
+        self.retries = 0
 
-def search_trips(corner, folder, **params):
-    deck = corner.deck("dq_rx_trip.sp", corner.dir / folder, dict(params, sweep=2))
-    found = corner.ngspice(deck, may_fail=SEARCH_MAY_FAIL)
-    return measured_trips(found, "r"), measured_trips(found, "f")
+    def run(self, tr_code, tf_code, name, bits=READ_BITS):
+        params = self.link.params(t_burst=self.burst_s, t_open=RELEASE_S, t_stop=self.burst_s + bits * self.ui_s + STOP_S,
+                                  tr_code=tr_code, tf_code=tf_code, dsk_code=DESKEW_CODE)
+        folder = self.corner.dir / name
+        deck = self.corner.deck("trim_rx.sp", folder, params, keep=self.train["files"])
+        try:
+            self.corner.ngspice(deck)
+        except BenchError as error:
+            # KLU has stopped a read at its first time point ("timestep too
+            # small" at a pad diode); the default solver is tried once
+            if "Timestep too small" not in str(error) and "timestep too small" not in str(error):
+                raise
+            progress(f"{name}: repeated with the default solver")
+            deck.write_text(deck.read_text().replace(".option method=gear klu", ".option method=gear"))
+            self.corner.ngspice(deck)
+            self.retries += 1
+        self.count += 1
+        return folder
+
+    def scan(self):
+        """Reads at the scan code on both sides and, as the logic's coarse
+        scan retries, at half and one and a half times it, until one passes.
+        That code is held on the other side while each side is searched, and
+        its eye centre is the lane's centre. The difference signal of the
+        read at the scan code gives the first peaks and hold excursions."""
+        scan = self.link.scan_code
+        for code in (scan, scan // 2, scan + scan // 2):
+            folder = self.run(code, code, f"scan_{code}", bits=self.train["bits"])
+            wave = folder / "rx.txt"
+            start = self.burst_s + PATH_DELAY_S
+            eye = tool("eye_width", "--wave", wave, "--signal", "v(sd)", "--ui-ps", self.link.ui_ps,
+                       "--vth", self.corner.vdd / 2, "--from-s", start, "--to-s", self.burst_s + READ_BITS * self.ui_s)
+            first_s = start + need(eye, "eye_centre_ps", "eye_width") * 1e-12
+            passed = self.judge(wave, later=False, first_s=first_s)
+            if code == scan:
+                window = lane.difference(self.link, self.train, wave, folder)
+                self.held, self.first_s, eye_ui = code, first_s, need(eye, "eye_width_ui", "eye_width")
+            if passed:
+                self.held, self.first_s, eye_ui = code, first_s, need(eye, "eye_width_ui", "eye_width")
+                break
+        self.reads[("r", self.held)] = self.reads[("f", self.held)] = passed
+        return window, eye_ui
+
+    def judge(self, wave, later, first_s=None):
+        found = tool("burst_read", "--wave", wave, "--signal", "v(sd)", "--vth", self.corner.vdd / 2,
+                     "--ui-ps", self.link.ui_ps, "--first-s", self.first_s if first_s is None else first_s,
+                     "--bits", READ_BITS,
+                     "--offsets-ps", f"0,{self.later_ps}", "--seed-from", SEED_FROM, "--check-from", CHECK_FROM,
+                     "--check-to", CHECK_TO, "--min-transitions", MIN_TRANSITIONS)
+        centre, late = need(found, "pass_0", "burst_read"), need(found, "pass_1", "burst_read")
+        return bool(centre) or (later and bool(late))
+
+    def passes(self, side, code):
+        if (side, code) not in self.reads:
+            tr_code, tf_code = (code, self.held) if side == "r" else (self.held, code)
+            folder = self.run(tr_code, tf_code, f"read_{side}{code}")
+            self.reads[(side, code)] = self.judge(folder / "rx.txt", later=code > self.held)
+        return self.reads[(side, code)]
 
 
 def main():
@@ -159,50 +205,35 @@ def main():
     link = lane.Link()
     out = {}
     try:
-        progress("difference signal")
-        train, wave, folder = difference_signal(corner, link)
-        window = lane.difference(link, train, wave, folder)
-        peak_r, peak_f = need(window, "first_peak_r_mv", "diff_window"), need(window, "first_peak_f_mv", "diff_window")
-        hold_r, hold_f = need(window, "hold_r_mv", "diff_window"), need(window, "hold_f_mv", "diff_window")
-        out.update(first_peak_r_mv=peak_r, first_peak_f_mv=peak_f, hold_r_mv=hold_r, hold_f_mv=hold_f)
+        progress("trip tables")
+        rising, falling = lane.trip_tables(corner)
+        out["untrimmed_offset_mv"] = (rising[0] - falling[0]) / 2
+
+        reader = Reader(corner, link)
+        progress("read at the scan code")
+        window, eye_ui = reader.scan()
+        out.update(first_peak_r_mv=need(window, "first_peak_r_mv", "diff_window"),
+                   first_peak_f_mv=need(window, "first_peak_f_mv", "diff_window"),
+                   hold_r_mv=need(window, "hold_r_mv", "diff_window"),
+                   hold_f_mv=need(window, "hold_f_mv", "diff_window"), scan_code=reader.held, scan_eye_ui=eye_ui)
 
         progress("window edges")
-        rising, falling = search_trips(corner, "edges", hold_r=hold_r, peak_r=peak_r, hold_f=hold_f, peak_f=peak_f)
-        try:
-            window_r = window_from_ends(rising, hold_r, peak_r)
-            window_f = window_from_ends(falling, hold_f, peak_f)
-        except OrderError as error:
-            progress(f"{error}; measuring every code")
-            full_r, full_f = lane.trip_tables(corner)
-            rising, falling = dict(enumerate(full_r)), dict(enumerate(full_f))
-            window_r = passing_window(full_r, hold_r, peak_r)
-            window_f = passing_window(full_f, hold_f, peak_f)
-        if 0 not in rising or 0 not in falling:
-            raise BenchError("trip search: code 0 was not measured")
-        out["untrimmed_offset_mv"] = (rising[0] - falling[0]) / 2
+        window_r = window_by_reads(lambda code: reader.passes("r", code), reader.held,
+                                   *guesses(rising, *EDGE_GUESS_MV["r"]))
+        window_f = window_by_reads(lambda code: reader.passes("f", code), reader.held,
+                                   *guesses(falling, *EDGE_GUESS_MV["f"]))
+        out.update(reads=reader.count, solver_retries=reader.retries)
         if window_r is None or window_f is None:
             out["trim_failed"] = 1
-            raise BenchError("a side has no code between its hold excursion and its first peak")
+            raise BenchError("a side has no code that reads the burst")
         tr_code, tf_code = trim_codes(window_r, window_f)
-
-        # Trips at the trimmed codes
-        extra = {}
-        if tr_code not in rising:
-            extra.update(extra_r=tr_code, open_r=start_below(rising, tr_code))
-        if tf_code not in falling:
-            extra.update(extra_f=tf_code, open_f=start_below(falling, tf_code))
-        if extra:
-            progress(f"trip points at codes {tr_code} and {tf_code}")
-            more_r, more_f = search_trips(corner, "trimmed", **extra)
-            rising.update(more_r)
-            falling.update(more_f)
-        if tr_code not in rising or tf_code not in falling:
-            raise BenchError(f"trip search: no trip at the trimmed codes {tr_code} and {tf_code}")
         midpoint = (rising[tr_code] - falling[tf_code]) / 2
         out.update(tr_window_low=window_r[0], tr_window_high=window_r[1], tf_window_low=window_f[0],
-                   tf_window_high=window_f[1], tr_code=tr_code, tf_code=tf_code, trip_r_mv=rising[tr_code],
-                   trip_f_mv=falling[tf_code], midpoint_mv=midpoint, offset_mv=abs(midpoint),
-                   trip_codes_measured=len(rising) + len(falling))
+                   tf_window_high=window_f[1], trip_r_low_mv=rising[window_r[0]], trip_r_high_mv=rising[window_r[1]],
+                   trip_f_low_mv=falling[window_f[0]], trip_f_high_mv=falling[window_f[1]],
+                   tr_code=tr_code, tf_code=tf_code,
+                   trip_r_mv=rising[tr_code], trip_f_mv=falling[tf_code], midpoint_mv=midpoint,
+                   offset_mv=abs(midpoint))
     finally:
         out["cpu_s"] = corner.cpu_s
         report(out)

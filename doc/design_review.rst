@@ -318,3 +318,10 @@ model with the corner tables of tests/cases/tables.
      - rst holds st low through the decision header.
      - rx_exit row, make exit
      - Met at every crossing.
+   * - R23
+     - Trim windows came from DC trips; read on the receiver, they do not
+       follow the offset, so the logic's rule leaves it.
+     - serious
+     - Trim bench reads each code on the receiver.
+     - offset_trimmed
+     - Not met: 47.80 mV; three mends failed.

@@ -1,153 +1,84 @@
 #!/usr/bin/env python3
 # ============================================================================
-# test_trim.py : trim rule and trip search of the trim bench
+# test_trim.py : trim rule and window search of the trim bench
 # ============================================================================
-import math
 import sys
 import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-from spicerun import BenchError  # noqa: E402
-from trim import OrderError, measured_trips, passing_window, start_below, trim_codes, window_from_ends  # noqa: E402
+from trim import CODES, edge, guesses, trim_codes, window_by_reads  # noqa: E402
 
 
-def search(table, hold_mv, peak_mv):
-    """The codes that the trip deck's search measures. From the bottom: code
-    0, then block ends until one lies above hold, then that block upward
-    until a code passes. From the top: block starts until one lies below
-    peak, then that block downward until a code passes."""
-    trips = {}
+class Reads:
+    """A side whose codes pass from low to high, counting the reads."""
 
-    def passes(code):
-        trips[code] = table[code]
-        return hold_mv < table[code] < peak_mv
+    def __init__(self, low, high):
+        self.low, self.high = low, high
+        self.read = []
 
-    if passes(0):
-        low = 0
-    else:
-        end = 7
-        while end < 64 and table[end] <= hold_mv:
-            trips[end] = table[end]
-            end += 8
-        if end > 63:
-            return trips
-        trips[end] = table[end]
-        low = next((code for code in range(max(end - 7, 1), 64) if passes(code)), None)
-        if low is None:
-            return trips
-    start = 56
-    while start > low and table[start] >= peak_mv:
-        trips[start] = table[start]
-        start -= 8
-    if start > low:
-        trips[start] = table[start]
-    top = start + 7 if start > low else start + 7
-    for code in range(min(top, 63), low, -1):
-        if passes(code):
-            break
-    return trips
+    def __call__(self, code):
+        if not 0 <= code < CODES:
+            raise AssertionError(f"code {code} read")
+        self.read.append(code)
+        return self.low <= code <= self.high
 
 
-def binary(weights_mv, offset_mv=0.0):
-    """A table of a binary DAC whose bits weigh weights_mv, LSB first."""
-    return [offset_mv + sum(weight for bit, weight in enumerate(weights_mv) if code >> bit & 1)
-            for code in range(64)]
+class WindowByReads(unittest.TestCase):
+    def test_known_window(self):
+        for low, high in ((5, 43), (1, 62), (16, 16), (3, 17), (15, 40)):
+            self.assertEqual(window_by_reads(Reads(low, high), 16), (low, high))
+
+    def test_window_at_both_ends(self):
+        reads = Reads(0, CODES - 1)
+        self.assertEqual(window_by_reads(reads, 16, 0, CODES - 1), (0, CODES - 1))
+        self.assertEqual(sorted(set(reads.read)), [0, 16, CODES - 1])
+        self.assertEqual(window_by_reads(Reads(0, CODES - 1), 16), (0, CODES - 1))
+
+    def test_good_guesses_cost_two_reads_an_edge(self):
+        reads = Reads(5, 43)
+        self.assertEqual(window_by_reads(reads, 16, 5, 43), (5, 43))
+        self.assertEqual(sorted(set(reads.read)), [4, 5, 16, 43, 44])
+
+    def test_wrong_guesses_in_both_directions(self):
+        for low, high in ((5, 43), (0, 50), (12, 20)):
+            for guess_low, guess_high in ((0, 63), (15, 17), (3, 60), (10, 30)):
+                reads = Reads(low, high)
+                self.assertEqual(window_by_reads(reads, 16, guess_low, guess_high), (low, high))
+                self.assertLessEqual(len(set(reads.read)), 1 + 2 * 10)
 
 
-class PassingWindow(unittest.TestCase):
-    table = [3.0 * code for code in range(64)]
+class Edge(unittest.TestCase):
+    def test_gallops_then_bisects(self):
+        reads = Reads(0, 37)
+        self.assertEqual(edge(reads, 16, 17, +1), 37)
+        self.assertEqual(reads.read[:5], [17, 18, 20, 24, 32])
 
-    def test_codes_between_hold_and_peak(self):
-        self.assertEqual(passing_window(self.table, 10.0, 100.0), (4, 33))
-
-    def test_bounds_are_exclusive(self):
-        self.assertEqual(passing_window(self.table, 12.0, 99.0), (5, 32))
-
-    def test_no_code_fits(self):
-        self.assertIsNone(passing_window(self.table, 100.0, 101.0))
-
-    def test_peak_below_hold(self):
-        self.assertIsNone(passing_window(self.table, 60.0, 30.0))
-
-    def test_garbled_table(self):
-        with self.assertRaises(TypeError):
-            passing_window(["a"] * 64, 10.0, 100.0)
+    def test_guess_outside_the_codes(self):
+        self.assertEqual(edge(Reads(3, 40), 16, -5, -1), 3)
+        self.assertEqual(edge(Reads(3, 40), 16, 99, +1), 40)
 
 
-class WindowFromEnds(unittest.TestCase):
-    table = [3.0 * code for code in range(64)]
+class Guesses(unittest.TestCase):
+    def test_known_table(self):
+        table = [4.0 * code - 6.0 for code in range(CODES)]
+        self.assertEqual(guesses(table, 10.0, 160.0), (5, 41))
 
-    def test_known_answer(self):
-        trips = search(self.table, 10.0, 100.0)
-        self.assertEqual(sorted(trips), [0, 1, 2, 3, 4, 7] + list(range(32, 41)) + [48, 56])
-        self.assertEqual(window_from_ends(trips, 10.0, 100.0), (4, 33))
+    def test_nothing_above_or_below(self):
+        table = [4.0 * code for code in range(CODES)]
+        self.assertEqual(guesses(table, 1000.0, -1.0), (CODES - 1, 0))
 
-    def test_dip_at_a_major_carry(self):
-        # bit 5 weighs less than bits 0 to 4 together, so code 32 trips below
-        # code 31: 31 lies above the peak while 32 and 33 pass again
-        table = binary([1.7, 3.5, 7.0, 14.0, 28.0, 50.0], offset_mv=-2.0)
-        self.assertGreater(table[31], 50.0)
-        trips = search(table, 7.0, 50.0)
-        self.assertEqual(window_from_ends(trips, 7.0, 50.0), passing_window(table, 7.0, 50.0))
-        self.assertEqual(window_from_ends(trips, 7.0, 50.0)[1], 33)
+    def test_scan_code_fails(self):
+        # the first coarse code that passes starts the search
+        self.assertEqual(window_by_reads(Reads(20, 30), 16), (20, 30))
+        self.assertEqual(window_by_reads(Reads(2, 10), 16), (2, 10))
 
-    def test_offset_table(self):
-        table = binary([1.8, 3.5, 7.1, 13.9, 28.2, 55.0], offset_mv=-25.0)
-        for hold, peak in ((7.0, 165.0), (32.0, 176.0), (-30.0, 300.0), (5.0, 6.0)):
-            trips = search(table, hold, peak)
-            self.assertEqual(window_from_ends(trips, hold, peak), passing_window(table, hold, peak))
+    def test_no_code_passes(self):
+        self.assertIsNone(window_by_reads(Reads(40, 39), 16))
 
-    def test_no_code_fits(self):
-        trips = search(self.table, 200.0, 201.0)
-        self.assertIsNone(window_from_ends(trips, 200.0, 201.0))
-
-    def test_missing_code_below_the_window(self):
-        trips = search(self.table, 10.0, 100.0)
-        del trips[3]
-        with self.assertRaises(BenchError):
-            window_from_ends(trips, 10.0, 100.0)
-
-    def test_missing_block_start_above_the_window(self):
-        trips = search(self.table, 10.0, 100.0)
-        del trips[48]
-        with self.assertRaises(BenchError):
-            window_from_ends(trips, 10.0, 100.0)
-
-    def test_bit_that_lowers_a_trip(self):
-        trips = search(self.table, 10.0, 100.0)
-        trips[40] = trips[32] - 1.0
-        with self.assertRaises(OrderError):
-            window_from_ends(trips, 10.0, 100.0)
-
-    def test_no_passing_code_and_codes_unknown(self):
-        with self.assertRaises(BenchError):
-            window_from_ends({0: 1.0, 63: 200.0}, 100.0, 101.0)
-
-
-class MeasuredTrips(unittest.TestCase):
-    def test_sides_apart(self):
-        found = {"trip_r_mv_0": -2.2, "trip_f_mv_0": 2.2, "trip_r_mv_63": 219.8, "retries": 0.0}
-        self.assertEqual(measured_trips(found, "r"), {0: -2.2, 63: 219.8})
-        self.assertEqual(measured_trips(found, "f"), {0: 2.2})
-
-    def test_code_out_of_range(self):
-        with self.assertRaises(BenchError):
-            measured_trips({"trip_r_mv_64": 230.0}, "r")
-
-    def test_not_a_number(self):
-        with self.assertRaises(BenchError):
-            measured_trips({"trip_f_mv_5": math.nan}, "f")
-
-
-class StartBelow(unittest.TestCase):
-    def test_nearest_code_below(self):
-        self.assertEqual(start_below({0: -2.0, 4: 12.0, 40: 160.0}, 20), 11.0)
-
-    def test_nothing_below(self):
-        with self.assertRaises(BenchError):
-            start_below({40: 160.0}, 20)
+    def test_other_scan_code(self):
+        self.assertEqual(window_by_reads(Reads(3, 25), 8), (3, 25))
 
 
 class TrimCodes(unittest.TestCase):

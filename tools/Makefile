@@ -9,7 +9,7 @@ BIN      = $(TOP)/build/bin
 OBJ      = $(TOP)/build/tools
 CASES    = $(TOP)/tests/cases/tools
 
-PROGRAMS = prbs_frame word_check eye_width energy diff_window sample_distance
+PROGRAMS = prbs_frame word_check eye_width energy diff_window sample_distance burst_read
 LIBRARY  = $(OBJ)/options.o $(OBJ)/wave.o $(OBJ)/prbs.o
 HEADERS  = $(wildcard *.hpp)
 

@@ -211,8 +211,9 @@ codes on each side of it find the exact lowest and highest passing codes.
 Every code is read twice, so a side takes 44 reads. The two reads judge the
 two edges of the window differently:
 
-* The upper edge is set by the first peak and by the receiver's delay,
-  which grows as the overdrive falls and moves the eye later. A code above
+* The upper edge is where the receiver's delay, which grows as the trip
+  rises, moves the eye later than the later read, or where an edge is
+  missed. A code above
   the scan code, and the three codes above the coarse window, are read at
   the trim position and one coarse step (FINE_PER_COARSE fine steps) later,
   and pass if either read passes.
@@ -233,6 +234,16 @@ codes::
     distance = w - ((w * TRIM_MARGIN + 32) >> 6)
     tr       = rise_high - distance
     tf       = fall_high - distance
+
+The rule cancels the comparator's offset only if both tops sit at the
+first peak, so that an offset moves them by the same number of codes in
+opposite directions. The drawn receiver does not give such windows. Read
+by the trim bench at tt on its extraction at 400 mV, the rising window
+reaches code 63 and the falling window starts at code 0 on every mismatch
+sample read, because the comparator answers the pad's edges well above its
+DC trip, and the other two edges move by a few codes only (rising lower
+edge codes 0 to 9, falling top codes 42 to 52). The rule leaves a residual offset
+of up to 47.80 mV against 12 mV (dq_rx note, section 5). This is open.
 
 A side with no code that passed in either read sets its lane's bit in
 TRIM_FAIL and ends training with the trim flag, after both sides of every

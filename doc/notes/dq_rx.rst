@@ -390,75 +390,103 @@ slowed the falling edge at ss to 287 ps. Mismatch at ss and ff was not
 run.
 
 The trim bench (``signoff sim signoff/abidqs.toml trim``, row
-offset_trimmed) applies the byte logic's trim rule to each mismatch sample
-and prints the residual offset. ``trim_rx.sp`` takes the difference signal
-of the training burst (128 bits of PRBS7, both neighbours on their own
-seeds) through the 40 ohm drivers, the coupled trace and the pads into
-dq_rx with both codes at 16. The burst starts 4.5 ns after rst is released
-and the run ends 1 ns after its last bit, without the static cycles of the
-lane's frame, and the transient is solved with KLU. The first peaks and
-hold excursions are taken from it by ``diff_window``.
+offset_trimmed) reads every trip code the way the byte logic reads it,
+applies the logic's trim rule to the windows that it finds and prints the
+residual offset of each mismatch sample. ``trim_rx.sp`` runs one read: the
+training burst (PRBS7, both neighbours on their own seeds) through the
+40 ohm drivers, the coupled trace and the pads into dq_rx and dq_deskew at
+code 16, with the sampler's data input as load and its strobe held. rst is
+released 4.5 ns before the burst, the run stops 2 ns after bit 112, and it
+is solved with KLU and a largest step of 10 ps. At codes 45 and 46 of the
+falling side the 10 ps step moved the eye at sd by 1.9 ps against 5 ps, in
+0.57 of the CPU time, and both codes read alike.
 
-The trip deck then finds the edges of both passing windows (sweep=2).
-Setting one more DAC bit never lowers a trip, so the start of an aligned
-block of eight codes has the lowest trip of the block and its end the
-highest, although a carry that clears lower bits can lower it (code 32 can
-trip below code 31). The search measures code 0, then block ends upward
-until one lies above the hold excursion and block starts downward until
-one lies below the first peak, and each of those two blocks from the
-outside in until its first passing code. Every code outside a window is
-therefore measured or fails through a measured code of its block. The
-bench checks the bit order on every pair of measured codes and measures
-the whole table where it fails. A second run of the deck measures the two
-trimmed codes. A breakpoint on out ends every sweep at the fold, because
-the jump to the other state takes more Newton iterations than all the
-points before it.
+The read at the scan code (16 on both sides) gives the centre of the eye at
+sd, and the first peaks and hold excursions of the difference signal through
+``diff_window``. Where it fails, the codes 8 and then 24 are read, as the
+logic's coarse scan retries, and the first that passes is held on the other
+side. ``burst_read`` samples sd at that centre, and for a code
+above the held code also one coarse strobe step (138.9 ps at tt) later. A
+read passes when burst bits 23 to 111 follow the PRBS7 run seeded from
+bits 16 to 22 (the logic's stream bits 31 to 119 and 24 to 30 with the
+burst at stream bit 8) and show at least 48 transitions, and a code above
+the held code passes when either read does.
+Each edge of a window is searched from the code at which the sample's DC
+trip table (sweep=1) crosses the edge's DC level on the nominal extraction
+(8 and 300 mV rising, 10 and 210 mV falling), by galloping outward and
+bisecting, which assumes one run of passing codes a side. KLU stopped a
+few reads at their first time point ("timestep too small" at a pad diode),
+and the bench repeats such a read once with the default solver. The
+residual offset is the midpoint of the DC trips at the two trimmed codes.
 
-The figures below come from the bench at tt (``signoff sim
-signoff/abidqs.toml trim --corner tt --samples 4``) on samples 1 to 4 of
-Magic's extraction of the layout, as it stood during the receiver's
-present revision. The CPU time is the bench's cpu_s on a machine shared
-with other runs.
+The samples below were run at tt on Magic's extraction of the layout,
+through ``signoff sim signoff/abidqs.toml trim --corner tt --samples 20``
+or, for samples 2, 3, 4, 5, 6, 7, through bench/trim.py on the netlists and headers
+that signoff wrote for them, after that run had stopped them at its time
+limit. The CPU time is the bench's cpu_s on a host that ran up to 14
+simulations beside it.
 
-====== ============= ========== ====== ====== ======= =========== ====== ===
-Sample First peak    Hold       Window Window Trimmed Trips       Offset CPU
-       r / f (mV)    r / f (mV) r      f      r / f   r / f (mV)  (mV)   (s)
-====== ============= ========== ====== ====== ======= =========== ====== ===
-1      166.2 / 177.7 7.0 / 33.1 2-39   8-40   18 / 19 75.6 / 81.9 3.17   52
-2      167.4 / 179.7 6.9 / 32.3 6-43   5-37   22 / 16 76.9 / 87.4 5.27   56
-3      166.8 / 177.4 7.0 / 33.2 7-44   4-35   24 / 15 84.3 / 87.7 1.68   57
-4      166.3 / 178.9 6.9 / 32.7 0-36   10-43  14 / 21 72.0 / 80.7 4.33   54
-====== ============= ========== ====== ====== ======= =========== ====== ===
+====== ========= ====== ====== ======= ============= ====== ===== =====
+Sample Untrimmed Window Window Trimmed Trips         Offset Reads CPU
+       (mV)      r      f      r / f   r / f (mV)    (mV)         (s)
+====== ========= ====== ====== ======= ============= ====== ===== =====
+1      -27.5     8-63   0-42   35 / 14 113.5 / 87.7  12.92  9     944
+2      -21.6     0-63   0-48   32 / 17 114.3 / 99.8  7.22   14    1503
+3      -35.2     0-63   0-50   30 / 17 90.2 / 113.1  11.42  16    1546
+4      -18.5     0-63   0-49   31 / 17 114.1 / 99.1  7.49   15    1566
+5      16.0      0-63   0-47   32 / 16 155.8 / 60.2  47.80  13    1298
+6      -14.1     0-63   0-48   32 / 17 124.1 / 95.8  14.12  13    1531
+7      7.2       7-63   0-44   34 / 15 151.5 / 62.0  44.75  18    1912
+14     -14.2     8-63   0-43   35 / 15 131.8 / 85.3  23.28  9     1031
+17     -11.1     8-63   0-43   35 / 15 137.4 / 82.8  27.34  9     967
+18     -5.0      0-63   0-52   29 / 18 114.9 / 86.3  14.30  15    1402
+19     -17.2     3-63   0-47   32 / 16 114.9 / 86.2  14.38  13    1411
+20     -18.7     9-63   0-42   35 / 14 130.0 / 84.7  22.63  11    1156
+====== ========= ====== ====== ======= ============= ====== ===== =====
 
-The former bench swept all 64 codes of each side and ran the lane's whole
-training frame (121 ns) with the default solver. It was run on the same
-netlists, samples 1 to 4 of that extraction and samples 1 to 5 of the
-extraction before the revision. Every window and code agreed. Its first
-peaks were 0.08 to 0.15 mV lower, its hold excursions within 0.07 mV and
-its trimmed trips within 0.07 mV, so the offsets agree within 0.06 mV. The
-first peaks move with the solver, because KLU and the default solver give
-waveforms up to 0.27 mV apart near a peak, within the simulator's relative
-tolerance. On sample 1 the shorter frame alone, with the burst 2.5 or 5.5
-ns after the release of rst, moved no figure by more than 0.02 mV. The
-search measured 19 to 32 of the 128 codes.
+The windows barely follow the offset. On every sample the rising window
+reaches code 63, whose DC trip is 201 to 260 mV against a first peak of
+160 mV, because the comparator answers the pad's edges well above its DC
+trip (section 1.2), and the falling window starts at code 0, which trips
+at -16.0 to 35.2 mV. Only the rising lower edge (codes 0 to 9) and the falling
+top (codes 42 to 52) move, by a few codes, while the untrimmed offsets span
+-35.2 to 16.0 mV. The byte logic's rule, both trips the same number of
+codes below the tops of their windows, needs tops that follow the offset.
+Here it trims to rising codes 29 to 35 and falling codes 14 to 18, and
+the residual offset
+reaches 47.80 mV (sample 5) against the specification's
+12 mV. The row stands open in signoff/pending. The former bench took the
+windows from DC trips against the first peak and the hold excursion,
+which is where the link model's comparator flips, and gave at most
+6.51 mV on the 20 samples of the CI run of commit 77a2b80.
 
-The former bench took 100 to 159 CPU seconds a sample at tt in these runs
-(41 to 65 s for the trip tables and 55 to 72 s for the transient where they
-were timed apart). The present one took 43 to 66 s, of which the transient
-took 33 to 55 s, the search 6 to 9 s and the trimmed codes 1.5 to 2.8 s. On
-sample 5, run side by side, they took 100 and 44 s. The 80 ns burst on the
-extracted receiver and the trace alone costs more than the 0.5 CPU minute a
-sample budgeted for the bench, so the bench does not meet its budget. A
-later layout of the same revision gave offsets of 0.09 to 5.78 mV on
-samples 1 to 4 in 52 to 69 CPU seconds a sample, and the former bench was
-not run on it. Samples 5 to 20 and the other corners were not run.
+Three mends were tried, and none was kept.
 
-On the present design the trim bench of the clean-clone CI run of commit
-77a2b80 (20 samples at tt on the extraction) gave a residual offset of at
-most 6.51 mV (sample 10, mean 2.79 mV) against the specification's 12 mV,
-and an untrimmed offset of -7.06 mV mean with a sigma of 11.98 mV (-28.2
-to 10.5 mV), in 38 to 61 CPU seconds a sample. On the extraction every
-finger draws its own mismatch.
+1. Each trip TRIM_MARGIN sixty-fourths of its own window above the
+   window's lower edge, in the byte logic, its benches and this bench.
+   The logic bench passed, and the lane at tt and ss and rx200 at ss kept
+   0 errors on the codes that the model trained with it. On the windows
+   above it gives -28.36 to 27.52 mV. Windows held at code 0 or 63 carry no
+   offset, so no rule on them cancels it, and the rule was withdrawn.
+2. On the same windows, both trips the same number of codes above the
+   lower edges gives up to 39.46 mV, and the lower edges alone up to
+   35.25 mV.
+3. XC_NEUT at 120, 80 and 50 fF in place of 200 fF, on the schematic at
+   tt without mismatch, with the bench's first form (reads at out with a
+   10 fF load and a 5 ps step). The rising window's top came down from 63
+   to 63, 49 and 41, where the DC trip meets the first peak of 160 mV. The
+   falling top came down from 63 to 44 at 120 fF and to between 27 and 32
+   at 50 fF (the run at 80 fF stopped before it was found). At 50 fF the
+   lower edges were codes 1 and 0. The comparator then answers the rising
+   edge near its DC trip, but the falling top sits 13 to 33 mV below the
+   first peak, and by the table of failure 28 the extraction's falling
+   step at code 32 misses 300 ps at ss below about 165 fF and is not
+   answered at ff below 100 fF. The change was not drawn, and its delay,
+   mismatch and lane rows were not run.
+
+The bench took 944 to 1912 CPU seconds a sample in these runs, in 9 to
+18 reads of about 100 CPU seconds each on that host, against the
+0.5 CPU minute a sample of the plan.
 
 6 Design failures and fixes
 ===========================
@@ -668,6 +696,13 @@ of the extracted netlist with the sizes edited (the same deck and header).
     at which out, high at the operating point, fell while rst parked o
     (1.1 ns into the run at ff on the schematic) and printed -6927 ps.
     ``rx_step.sp`` now times out only after rst has fallen.
+30. Read on the receiver as the byte logic reads it, the trim windows
+    barely follow the offset: the rising window reaches code 63 and the
+    falling window starts at code 0 on every sample, and the residual
+    offset after the logic's trim reaches 47.80 mV (section 5). The
+    cause is XC_NEUT's kick, which makes the comparator answer the pad's
+    edges far above its DC trip, and which failure 28 needs for speed. It
+    is not fixed.
 
 7 Layout
 ========

@@ -23,7 +23,7 @@ picoseconds when it ends in ``-ps``.
 2 Programs
 ==========
 
-The five programs are listed below with their options (defaults in
+The six programs are listed below with their options (defaults in
 parentheses) and their results.
 
 .. list-table::
@@ -63,6 +63,12 @@ parentheses) and their results.
      - ``to_last_crossing_ps``, ``to_next_crossing_ps``, and for each clock
        ``to_last_crossing_<index>_ps``, ``to_next_crossing_<index>_ps``,
        ``edges_<index>``
+   * - burst_read
+     - ``--wave``, ``--signal``, ``--vth`` (0.9), ``--ui-ps``, ``--first-s``,
+       ``--bits``, ``--offsets-ps`` (with commas), ``--seed-from``,
+       ``--check-from``, ``--check-to``, ``--min-transitions``
+     - for each offset ``errors_<index>``, ``transitions_<index>``,
+       ``pass_<index>``
 
 3 Waveform files
 ================
@@ -223,6 +229,16 @@ width, nothing is folded, so a long run keeps its edges far from any
 crossing. The program fails when a clock has fewer than 4 edges in the
 window, or when no edge of a clock has a crossing on each side.
 
+burst_read reads one training burst as the byte logic's checker does. For
+each offset it samples the signal at first-s plus the offset plus k unit
+intervals for bits 0 to bits - 1, with linear interpolation, and reads a
+bit as 1 above vth. A PRBS7 generator (x^7 + x^6 + 1) is loaded with the
+seven bits from seed-from and runs on its own, and every bit from
+check-from to check-to that differs from it is an error, so one wrong bit
+is one error and a whole-bit shift of the stream is none. A read passes
+with no error and at least min-transitions changes between neighbouring
+bits. A sample outside the waveform is refused.
+
 energy integrates each supply current by the trapezoid rule between from-s
 and to-s, with the ends interpolated. ngspice reports the current of a
 source that delivers power as negative, so the delivered power of a supply
@@ -277,6 +293,13 @@ frame.spice. The run takes about 6 s. The checks are summarised below.
        worst taken in both orders of the clocks, a clock whose falling edges
        sit 25 ps before a crossing, crossings every other UI giving 950 and
        975 ps, eight refused inputs
+   * - burst_read
+     - a burst read 300 ps into each bit (0 errors, its 64 transitions), one
+       wrong checked bit giving 1 error, a wrong seed bit giving more than
+       20, wrong bits outside the check ignored, a whole-bit shift passing,
+       two late edges failing the early read and passing one 200 ps later
+       with the offsets in both orders, a static line failing on
+       transitions, five refused inputs
    * - All readers
      - garbled field, short row, single row, time stepping back, missing
        header, missing file, file cut inside a number; a repeated time and

@@ -901,6 +901,91 @@ void test_sample_distance()
     expect_failure("sample_distance needs --clock", run("sample_distance", wave));
 }
 
+
+// ============================================================================
+// burst_read
+// ============================================================================
+
+// 128 bits of PRBS7 at 625 ps from 10 ns, each bit's level reached 150 ps
+// after its start (the late bits' 300 ps later), with the given bits inverted
+std::string write_burst(const std::string& tag, const std::vector<int>& flipped, double delay = 150e-12,
+                        const std::vector<int>& late = {})
+{
+    const double ui = 625e-12;
+    auto bits = prbs7_bits(0x5a, 128);
+    for (int k : flipped)
+        bits[static_cast<std::size_t>(k)] ^= 1;
+    Signal data{"v(sd)", 0, {}};
+    double level = 0;
+    for (std::size_t k = 0; k < bits.size(); ++k) {
+        double next = bits[k] ? 1.8 : 0.0;
+        bool slow = std::find(late.begin(), late.end(), static_cast<int>(k)) != late.end();
+        if (next != level)
+            data.steps.push_back({10e-9 + delay + (slow ? 300e-12 : 0.0) + static_cast<double>(k) * ui, next});
+        level = next;
+    }
+    std::string path = scratch + "/burst_" + tag + ".txt";
+    write_wave(path, {data}, 0, 100e-9, 20e-12);
+    return path;
+}
+
+void test_burst_read()
+{
+    auto bits = prbs7_bits(0x5a, 128);
+    long transitions = 0;
+    for (std::size_t k = 1; k < bits.size(); ++k)
+        transitions += bits[k] != bits[k - 1];
+    const std::string window = " --signal 'v(sd)' --vth 0.9 --ui-ps 625 --bits 128 --seed-from 16 --check-from 23"
+                               " --check-to 111 --min-transitions 48";
+
+    // Sampled 300 ps into each bit
+    std::string clean = "--wave " + write_burst("clean", {}) + window + " --first-s 10.3e-9";
+    expect("burst_read known answer", run("burst_read", clean + " --offsets-ps 0"),
+           {{"errors_0", 0}, {"transitions_0", static_cast<double>(transitions)}, {"pass_0", 1}}, 0);
+
+    // Bits 47 and 71 change 450 ps into their bits (each a transition of the
+    // burst): read at 300 ps both are wrong, 200 ps later both are right
+    std::string slow = "--wave " + write_burst("late", {}, 150e-12, {47, 71}) + window + " --first-s 10.3e-9";
+    Run late = run("burst_read", slow + " --offsets-ps 0,200");
+    check("burst_read late edges: early read fails, later read passes", late.status == 0 &&
+          late.figure("errors_0") == 2 && late.figure("pass_0") == 0 && late.figure("errors_1") == 0 &&
+          late.figure("pass_1") == 1, late.error + std::to_string(late.figure("errors_0")));
+    Run swapped = run("burst_read", slow + " --offsets-ps 200,0");
+    check("burst_read offsets in the other order", swapped.status == 0 && swapped.figure("pass_0") == 1 &&
+          swapped.figure("pass_1") == 0, swapped.error);
+
+    // A whole bit later the stream is still PRBS7, and the checker seeds on it
+    expect("burst_read follows a whole-bit shift", run("burst_read", clean.substr(0, clean.size() - 7) + "10.925e-9 --offsets-ps 0"),
+           {{"errors_0", 0}, {"pass_0", 1}}, 0);
+
+    // One wrong bit in the checked part is one error; a wrong seed bit spoils the rest
+    expect("burst_read one wrong bit", run("burst_read", "--wave " + write_burst("one", {60}) + window +
+                                           " --first-s 10.3e-9 --offsets-ps 0"),
+           {{"errors_0", 1}, {"pass_0", 0}}, 0);
+    Run seed = run("burst_read", "--wave " + write_burst("seed", {18}) + window + " --first-s 10.3e-9 --offsets-ps 0");
+    check("burst_read wrong seed bit", seed.status == 0 && seed.figure("errors_0") > 20, seed.error);
+    expect("burst_read ignores bits outside the check", run("burst_read", "--wave " + write_burst("outside", {5, 120}) +
+                                                            window + " --first-s 10.3e-9 --offsets-ps 0"),
+           {{"errors_0", 0}, {"pass_0", 1}}, 0);
+
+    // Too few transitions: a static low line
+    Run flat = run("burst_read", "--wave " + write_burst("flat", {}, 1e-6) + window + " --first-s 10.3e-9 --offsets-ps 0");
+    check("burst_read static line fails on transitions", flat.status == 0 && flat.figure("transitions_0") == 0 &&
+          flat.figure("pass_0") == 0, flat.error);
+
+    expect_failure("burst_read missing column", run("burst_read", "--wave " + scratch + "/burst_clean.txt --signal 'v(x)'"
+                   " --ui-ps 625 --bits 128 --seed-from 16 --check-from 23 --check-to 111 --min-transitions 48"
+                   " --first-s 10.3e-9 --offsets-ps 0"));
+    expect_failure("burst_read sample beyond the waveform", run("burst_read", clean.substr(0, clean.size() - 7) +
+                   "30e-9 --offsets-ps 0"));
+    expect_failure("burst_read garbled offsets", run("burst_read", clean + " --offsets-ps 0,1x"));
+    expect_failure("burst_read check window past the bits", run("burst_read", "--wave " + scratch +
+                   "/burst_clean.txt --signal 'v(sd)' --ui-ps 625 --bits 128 --seed-from 16 --check-from 23"
+                   " --check-to 128 --min-transitions 48 --first-s 10.3e-9 --offsets-ps 0"));
+    expect_failure("burst_read missing file", run("burst_read", "--wave " + scratch + "/none.txt" + window +
+                   " --first-s 10.3e-9 --offsets-ps 0"));
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 4) {
@@ -920,6 +1005,7 @@ int main(int argc, char** argv)
     test_energy();
     test_difference();
     test_sample_distance();
+    test_burst_read();
     test_broken_files();
 
     std::printf("%d passed, %d failed\n", passed, failed);

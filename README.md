@@ -68,7 +68,7 @@ noise.
 | Bit errors at 0.8 Gb/s in half-speed mode, bits compared, eye (UI) |  | 0 of 262, 0.885 |  | 0 at ss | half, extracted dq_rx |
 | Half-speed sampling offset of clk / clkb from the eye centre (ps) |  | -21.7 / -28.1 |  |  | half, extracted dq_rx |
 | First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
-| Residual offset after trim, worst of 20 mismatch samples (mV) | 5.05 |  |  | 12 | trim, extracted dq_rx |
+| Residual offset after trim, worst of the mismatch samples read (mV), not met | 47.80 (12 samples) |  |  | 12 | trim, extracted dq_rx |
 | Deskew range (ps) / largest step (ps) |  | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
 | Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
 | Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 |  |  | 0, at least 1, 0 | logic |
@@ -135,7 +135,7 @@ commit 4c62108, next to those of the CI runs of commits 3f5ceec and 859c42b.
 | rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 34.3 | 28.5 | 16.8 |
 | half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 56.7 | 58.5 | 31.5 |
 | idle | idle, exit and a two-word burst | tt, ss, ff | 20.4, 23.3, 24.5 | 16.9, 17.4, 18.9 | 11.5, 11.2, 11.9 |
-| trim | window search on the trip deck and the difference signal of one mismatch sample, trim rule | tt, 20 samples | 40.2 in all | 30.6 in all | 15.5 in all |
+| trim | reads of the training burst at the trip codes near each window edge (trace, pads, extracted dq_rx, dq_deskew), the logic's trim rule, the trip table, for one mismatch sample | tt, 20 samples | 40.2 in all | 30.6 in all | 15.5 in all |
 | deskew | dq_deskew over its 32 codes | ff, ss | 2.1, 2.1 | 1.4, 1.4 | 1.0, 0.9 |
 | rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.9 | 1.0 (CI run of 6c18685) | not built |
 | logic | Icarus reset test and the logic bench on the model | none | 0.2 | 0.3 | 0.1 |
