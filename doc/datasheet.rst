@@ -197,7 +197,7 @@ model. One such run proves no error rate. Model figures are estimates with
      -
      - 0 at ss
      - half, extracted dq_rx
-   * - residual offset after trim, worst of the samples read (mV)
+   * - residual offset after trim, worst of 20 samples (mV)
      - 47.80 (not met)
      -
      -
@@ -545,8 +545,8 @@ note with its best figure.
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).
 * The untrimmed offset of dq_rx on its extraction: sigma 11.98 mV on 20
   samples at tt against a budget of 12 mV, with a mean of -7.1 mV.
-* The residual offset after trim: up to 47.80 mV on the 12
-  mismatch samples that the trim bench has read, against 12 mV. Read on
+* The residual offset after trim: up to 47.80 mV on the 20
+  mismatch samples of the CI run of commit 9424151, against 12 mV. Read on
   the receiver, the trim windows do not follow the offset (dq_rx note,
   section 5).
 * The crossed corners were not run on the present receiver.

@@ -239,11 +239,12 @@ The rule cancels the comparator's offset only if both tops sit at the
 first peak, so that an offset moves them by the same number of codes in
 opposite directions. The drawn receiver does not give such windows. Read
 by the trim bench at tt on its extraction at 400 mV, the rising window
-reaches code 63 and the falling window starts at code 0 on every mismatch
-sample read, because the comparator answers the pad's edges well above its
+reaches code 63 and the falling window starts at code 0 on 19 of the 20
+mismatch samples, because the comparator answers the pad's edges well above its
 DC trip, and the other two edges move by a few codes only (rising lower
-edge codes 0 to 9, falling top codes 42 to 52). The rule leaves a residual offset
-of up to 47.80 mV against 12 mV (dq_rx note, section 5). This is open.
+edge codes 0 to 9, falling top codes 42 to 55). The rule leaves a
+residual offset of up to 47.80 mV against 12 mV (dq_rx note, section 5).
+This is open.
 
 A side with no code that passed in either read sets its lane's bit in
 TRIM_FAIL and ends training with the trim flag, after both sides of every

@@ -419,40 +419,45 @@ few reads at their first time point ("timestep too small" at a pad diode),
 and the bench repeats such a read once with the default solver. The
 residual offset is the midpoint of the DC trips at the two trimmed codes.
 
-The samples below were run at tt on Magic's extraction of the layout,
-through ``signoff sim signoff/abidqs.toml trim --corner tt --samples 20``
-or, for samples 2, 3, 4, 5, 6, 7, through bench/trim.py on the netlists and headers
-that signoff wrote for them, after that run had stopped them at its time
-limit. The CPU time is the bench's cpu_s on a host that ran up to 14
-simulations beside it.
+The samples below come from the clean-clone CI run of commit 9424151, at
+tt on Magic's extraction of the layout. The CPU time is the bench's cpu_s
+in that run.
 
 ====== ========= ====== ====== ======= ============= ====== ===== =====
 Sample Untrimmed Window Window Trimmed Trips         Offset Reads CPU
        (mV)      r      f      r / f   r / f (mV)    (mV)         (s)
 ====== ========= ====== ====== ======= ============= ====== ===== =====
-1      -27.5     8-63   0-42   35 / 14 113.5 / 87.7  12.92  9     944
-2      -21.6     0-63   0-48   32 / 17 114.3 / 99.8  7.22   14    1503
-3      -35.2     0-63   0-50   30 / 17 90.2 / 113.1  11.42  16    1546
-4      -18.5     0-63   0-49   31 / 17 114.1 / 99.1  7.49   15    1566
-5      16.0      0-63   0-47   32 / 16 155.8 / 60.2  47.80  13    1298
-6      -14.1     0-63   0-48   32 / 17 124.1 / 95.8  14.12  13    1531
-7      7.2       7-63   0-44   34 / 15 151.5 / 62.0  44.75  18    1912
-14     -14.2     8-63   0-43   35 / 15 131.8 / 85.3  23.28  9     1031
-17     -11.1     8-63   0-43   35 / 15 137.4 / 82.8  27.34  9     967
-18     -5.0      0-63   0-52   29 / 18 114.9 / 86.3  14.30  15    1402
-19     -17.2     3-63   0-47   32 / 16 114.9 / 86.2  14.38  13    1411
-20     -18.7     9-63   0-42   35 / 14 130.0 / 84.7  22.63  11    1156
+1      -27.5     8-63   0-42   35 / 14 113.5 / 87.7  12.92  9     1020
+2      -21.6     0-63   0-48   32 / 17 114.3 / 99.8  7.22   14    1686
+3      -35.2     0-63   0-50   30 / 17 90.2 / 113.1  11.42  16    1524
+4      -18.5     0-63   0-49   31 / 17 114.1 / 99.1  7.49   15    1583
+5      16.0      0-63   0-47   32 / 16 155.8 / 60.2  47.80  13    1121
+6      -14.1     0-63   0-48   32 / 17 124.1 / 95.8  14.12  13    1536
+7      7.2       7-63   0-44   34 / 15 151.5 / 62.0  44.75  18    2020
+8      -1.3      7-63   0-43   35 / 15 143.7 / 67.7  38.00  17    1643
+9      -33.2     8-63   0-42   35 / 14 113.7 / 97.0  8.36   13    1458
+10     -8.8      0-63   0-49   31 / 17 122.8 / 84.6  19.13  12    1197
+11     -2.8      0-63   0-51   30 / 18 121.8 / 86.2  17.81  15    1357
+12     -23.3     0-63   1-51   30 / 18 101.2 / 105.4 2.12   17    1641
+13     -4.2      0-63   1-52   30 / 19 121.6 / 92.3  14.62  15    1849
+14     -14.2     8-63   0-43   35 / 15 131.8 / 85.3  23.28  9     885
+15     -3.7      0-62   3-55   28 / 21 114.9 / 96.4  9.22   17    1331
+16     0.8       5-63   0-46   33 / 16 134.3 / 68.3  33.01  15    1290
+17     -11.1     8-63   0-43   35 / 15 137.4 / 82.8  27.34  9     1078
+18     -5.0      0-63   0-52   29 / 18 114.9 / 86.3  14.30  15    1370
+19     -17.2     3-63   0-47   32 / 16 114.9 / 86.2  14.38  13    1427
+20     -18.7     9-63   0-42   35 / 14 130.0 / 84.7  22.63  11    1179
 ====== ========= ====== ====== ======= ============= ====== ===== =====
 
-The windows barely follow the offset. On every sample the rising window
+The windows barely follow the offset. On 19 of the 20 samples the rising window
 reaches code 63, whose DC trip is 201 to 260 mV against a first peak of
 160 mV, because the comparator answers the pad's edges well above its DC
 trip (section 1.2), and the falling window starts at code 0, which trips
-at -16.0 to 35.2 mV. Only the rising lower edge (codes 0 to 9) and the falling
-top (codes 42 to 52) move, by a few codes, while the untrimmed offsets span
+at -16.0 to 35.2 mV (sample 15 reads 0 to 62 and 3 to 55). Only the
+rising lower edge (codes 0 to 9) and the falling top (codes 42 to 55) move, by a few codes, while the untrimmed offsets span
 -35.2 to 16.0 mV. The byte logic's rule, both trips the same number of
 codes below the tops of their windows, needs tops that follow the offset.
-Here it trims to rising codes 29 to 35 and falling codes 14 to 18, and
+Here it trims to rising codes 28 to 35 and falling codes 14 to 21, and
 the residual offset
 reaches 47.80 mV (sample 5) against the specification's
 12 mV. The row stands open in signoff/pending. The former bench took the
@@ -484,8 +489,8 @@ Three mends were tried, and none was kept.
    answered at ff below 100 fF. The change was not drawn, and its delay,
    mismatch and lane rows were not run.
 
-The bench took 944 to 1912 CPU seconds a sample in these runs, in 9 to
-18 reads of about 100 CPU seconds each on that host, against the
+The bench took 885 to 2020 CPU seconds a sample in that run, in 9 to
+18 reads of about 110 CPU seconds each, against the
 0.5 CPU minute a sample of the plan.
 
 6 Design failures and fixes
@@ -698,7 +703,7 @@ of the extracted netlist with the sizes edited (the same deck and header).
     ``rx_step.sp`` now times out only after rst has fallen.
 30. Read on the receiver as the byte logic reads it, the trim windows
     barely follow the offset: the rising window reaches code 63 and the
-    falling window starts at code 0 on every sample, and the residual
+    falling window starts at code 0 on 19 of 20 samples, and the residual
     offset after the logic's trim reaches 47.80 mV (section 5). The
     cause is XC_NEUT's kick, which makes the comparator answer the pad's
     edges far above its DC trip, and which failure 28 needs for speed. It

@@ -290,10 +290,11 @@ The following are not represented:
   comparator flips only where the difference crosses the DC trip, so its
   trim windows end near the codes whose DC trip reaches the first peak,
   and move with the offset. The drawn receiver reads rising codes up to
-  63 and falling codes up to 42 to 52 at tt, where the DC trips are
-  201 to 260 mV and 185 to 246 mV on the mismatch samples read, against
-  first peaks of 160 and 166 mV (dq_rx note, section 5). The lane runs the codes that the logic trained on the
-  model, 22 and 14 at tt, which lie inside the receiver's windows.
+  63 and falling codes up to 42 to 55 at tt, where the DC trips are
+  201 to 260 mV and 185 to 246 mV on the 20 mismatch samples, against
+  first peaks of 160 and 166 mV (dq_rx note, section 5). The lane runs
+  the codes that the logic trained on the model, 22 and 14 at tt, which
+  lie inside the receiver's windows.
 * skew of the neighbours against the victim, since a lane's skew shifts its
   crosstalk with it
 * supply noise and drift within a read

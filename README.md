@@ -68,7 +68,7 @@ noise.
 | Bit errors at 0.8 Gb/s in half-speed mode, bits compared, eye (UI) |  | 0 of 262, 0.885 |  | 0 at ss | half, extracted dq_rx |
 | Half-speed sampling offset of clk / clkb from the eye centre (ps) |  | -21.7 / -28.1 |  |  | half, extracted dq_rx |
 | First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
-| Residual offset after trim, worst of the mismatch samples read (mV), not met | 47.80 (12 samples) |  |  | 12 | trim, extracted dq_rx |
+| Residual offset after trim, worst of 20 mismatch samples (mV), not met, CI run of 9424151 | 47.80 |  |  | 12 | trim, extracted dq_rx |
 | Deskew range (ps) / largest step (ps) |  | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
 | Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
 | Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 |  |  | 0, at least 1, 0 | logic |
