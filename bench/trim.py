@@ -150,10 +150,13 @@ class Reader:
         except BenchError as error:
             # KLU has stopped a read at its first time point ("timestep too
             # small" at a pad diode); the default solver is tried once
-            if "Timestep too small" not in str(error) and "timestep too small" not in str(error):
+            if "timestep too small" not in str(error).lower():
                 raise
+            text = deck.read_text()
+            if ".option method=gear klu" not in text:
+                raise BenchError(f"{name}: trim_rx.sp has no KLU option line to drop for the repeat") from error
             progress(f"{name}: repeated with the default solver")
-            deck.write_text(deck.read_text().replace(".option method=gear klu", ".option method=gear"))
+            deck.write_text(text.replace(".option method=gear klu", ".option method=gear"))
             self.corner.ngspice(deck)
             self.retries += 1
         self.count += 1
@@ -176,9 +179,9 @@ class Reader:
             passed = self.judge(wave, later=False, first_s=first_s)
             if code == scan:
                 window = lane.difference(self.link, self.train, wave, folder)
+            if code == scan or passed:
                 self.held, self.first_s, eye_ui = code, first_s, need(eye, "eye_width_ui", "eye_width")
             if passed:
-                self.held, self.first_s, eye_ui = code, first_s, need(eye, "eye_width_ui", "eye_width")
                 break
         self.reads[("r", self.held)] = self.reads[("f", self.held)] = passed
         return window, eye_ui
