@@ -455,7 +455,11 @@ reaches code 63, whose DC trip is 201 to 260 mV against a first peak of
 trip (section 1.2), and the falling window starts at code 0, which trips
 at -16.0 to 35.2 mV (sample 15 reads 0 to 62 and 3 to 55). Only the
 rising lower edge (codes 0 to 9) and the falling top (codes 42 to 55) move, by a few codes, while the untrimmed offsets span
--35.2 to 16.0 mV. The byte logic's rule, both trips the same number of
+-35.2 to 16.0 mV. Over the 20 samples of the table, the correlation
+coefficient of the untrimmed offset is -0.13 with the rising lower edge
+and 0.15 with the falling top, and that of the two edges with each other
+is -0.90: the two edges move together with something other than the
+offset, and no rule on these windows can take the offset out. The byte logic's rule, both trips the same number of
 codes below the tops of their windows, needs tops that follow the offset.
 Here it trims to rising codes 28 to 35 and falling codes 14 to 21, and
 the residual offset
