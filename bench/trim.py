@@ -10,10 +10,11 @@ and dq_deskew, which the sampler's data input loads, and the read passes
 when sd, sampled at the centre of the eye that the scan code leaves, holds
 a PRBS7 run and enough transitions. A code above the scan code also passes
 when the read one coarse strobe step later does. The other trip stays at
-the scan code. Each edge of a side's passing window is searched from a
-guess taken from the DC trip table, which assumes one run of passing codes
-a side. The logic's trim rule is applied to the two windows, and the
-residual offset is the midpoint of the DC trips at the trimmed codes."""
+the scan code. The two tops of the passing windows, and the lower edges as
+far as the rule needs them, are searched from guesses taken from the DC
+trip table, which assumes one run of passing codes a side. The logic's
+trim rule is applied to the two windows, and the residual offset is the
+midpoint of the DC trips at the trimmed codes."""
 
 import sys
 
@@ -56,13 +57,12 @@ COARSE_STEP_PS = {"tt": 138.9}
 CODES = lane.TRIP_CODES
 
 
-def trim_codes(window_r, window_f):
+def trim_codes(top_r, top_f, narrower):
     """Both trips the same number of codes below the tops of their windows,
-    the narrower window less TRIM_MARGIN sixty-fourths of it in whole codes
-    as the byte logic rounds it."""
-    narrower = min(window_r[1] - window_r[0], window_f[1] - window_f[0])
+    the width of the narrower window less TRIM_MARGIN sixty-fourths of it in
+    whole codes as the byte logic rounds it."""
     down = narrower - ((narrower * TRIM_MARGIN + 32) >> 6)
-    return window_r[1] - down, window_f[1] - down
+    return top_r - down, top_f - down
 
 
 def edge(passes, inside, guess, step):
@@ -98,16 +98,48 @@ def edge(passes, inside, guess, step):
     return good
 
 
-def window_by_reads(passes, scan, guess_low=None, guess_high=None):
-    """Lowest and highest passing code of one side, or None. passes(code)
-    reads a code. The scan code, or else the first code of the logic's
-    coarse sweep that passes, lies in the window."""
-    inside = scan if passes(scan) else next((code for code in range(0, CODES, 4) if passes(code)), None)
-    if inside is None:
-        return None
-    low = edge(passes, inside, inside - 1 if guess_low is None else guess_low, -1)
-    high = edge(passes, inside, inside + 1 if guess_high is None else guess_high, +1)
-    return low, high
+def rule_windows(passes_r, passes_f, scan, guesses_r, guesses_f):
+    """What the trim rule needs of the two windows, in as few reads as it
+    takes: both tops, and the width of the narrower window. passes_r and
+    passes_f read a code of each side; guesses_r and guesses_f are the
+    (lower, upper) edge guesses. Each top is searched from its guess. A
+    lower edge is code 0 when that code passes. Where one lower
+    edge is known and the other window reaches at least as far below its
+    own top, the other lower edge is left as a bound (low_at_most), which
+    one read at most shows; otherwise it is searched. Returns None when a
+    side has no passing code, else a dict of top, low, low_at_most (each by
+    side "r" and "f") and narrower. It assumes one run of passing codes a
+    side, as edge() does."""
+    passes = {"r": passes_r, "f": passes_f}
+    guess = {"r": guesses_r, "f": guesses_f}
+    inside = {}
+    for side in "rf":
+        read = passes[side]
+        inside[side] = scan if read(scan) else next((code for code in range(0, CODES, 4) if read(code)), None)
+        if inside[side] is None:
+            return None
+    top = {side: edge(passes[side], inside[side], guess[side][1], +1) for side in "rf"}
+    low = {side: 0 for side in "rf" if passes[side](0)}
+    at_most = {}
+    if len(low) == 1:
+        known = next(iter(low))
+        other = "f" if known == "r" else "r"
+        # the other window is at least as wide when its lower edge lies at
+        # or below cut
+        cut = top[other] - (top[known] - low[known])
+        if cut >= inside[other]:
+            at_most[other] = inside[other]
+        elif cut > 0 and passes[other](cut):
+            at_most[other] = cut
+    for side in "rf":
+        if side not in low and side not in at_most:
+            low[side] = edge(passes[side], inside[side], guess[side][0], -1)
+    if at_most:
+        known = next(side for side in "rf" if side not in at_most)
+        narrower = top[known] - low[known]
+    else:
+        narrower = min(top["r"] - low["r"], top["f"] - low["f"])
+    return {"top": top, "low": low, "low_at_most": at_most, "narrower": narrower}
 
 
 def guesses(table, low_mv, high_mv):
@@ -221,20 +253,24 @@ def main():
                    hold_f_mv=need(window, "hold_f_mv", "diff_window"), scan_code=reader.held, scan_eye_ui=eye_ui)
 
         progress("window edges")
-        window_r = window_by_reads(lambda code: reader.passes("r", code), reader.held,
-                                   *guesses(rising, *EDGE_GUESS_MV["r"]))
-        window_f = window_by_reads(lambda code: reader.passes("f", code), reader.held,
-                                   *guesses(falling, *EDGE_GUESS_MV["f"]))
+        found = rule_windows(lambda code: reader.passes("r", code), lambda code: reader.passes("f", code),
+                             reader.held, guesses(rising, *EDGE_GUESS_MV["r"]), guesses(falling, *EDGE_GUESS_MV["f"]))
         out.update(reads=reader.count, solver_retries=reader.retries)
-        if window_r is None or window_f is None:
+        if found is None:
             out["trim_failed"] = 1
             raise BenchError("a side has no code that reads the burst")
-        tr_code, tf_code = trim_codes(window_r, window_f)
+        top, low = found["top"], found["low"]
+        tr_code, tf_code = trim_codes(top["r"], top["f"], found["narrower"])
         midpoint = (rising[tr_code] - falling[tf_code]) / 2
-        out.update(tr_window_low=window_r[0], tr_window_high=window_r[1], tf_window_low=window_f[0],
-                   tf_window_high=window_f[1], trip_r_low_mv=rising[window_r[0]], trip_r_high_mv=rising[window_r[1]],
-                   trip_f_low_mv=falling[window_f[0]], trip_f_high_mv=falling[window_f[1]],
-                   tr_code=tr_code, tf_code=tf_code,
+        for side, table in (("r", rising), ("f", falling)):
+            out[f"t{side}_window_high"] = top[side]
+            out[f"trip_{side}_high_mv"] = table[top[side]]
+            if side in low:
+                out[f"t{side}_window_low"] = low[side]
+                out[f"trip_{side}_low_mv"] = table[low[side]]
+            else:
+                out[f"t{side}_window_low_at_most"] = found["low_at_most"][side]
+        out.update(narrower=found["narrower"], tr_code=tr_code, tf_code=tf_code,
                    trip_r_mv=rising[tr_code], trip_f_mv=falling[tf_code], midpoint_mv=midpoint,
                    offset_mv=abs(midpoint))
     finally:

@@ -324,4 +324,4 @@ model with the corner tables of tests/cases/tables.
      - serious
      - Trim bench reads each code on the receiver.
      - offset_trimmed
-     - Not met: 47.80 mV; three mends failed.
+     - Not met: 47.80 mV; four mends failed.

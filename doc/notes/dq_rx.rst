@@ -411,65 +411,79 @@ read passes when burst bits 23 to 111 follow the PRBS7 run seeded from
 bits 16 to 22 (the logic's stream bits 31 to 119 and 24 to 30 with the
 burst at stream bit 8) and show at least 48 transitions, and a code above
 the held code passes when either read does.
-Each edge of a window is searched from the code at which the sample's DC
-trip table (sweep=1) crosses the edge's DC level on the nominal extraction
-(8 and 300 mV rising, 10 and 210 mV falling), by galloping outward and
-bisecting, which assumes one run of passing codes a side. KLU stopped a
-few reads at their first time point ("timestep too small" at a pad diode),
-and the bench repeats such a read once with the default solver. The
-residual offset is the midpoint of the DC trips at the two trimmed codes.
+The bench reads what the rule needs: both tops, and the width of the
+narrower window. A lower edge is code 0 where that code passes. Where one
+lower edge is known and the other window reaches at least as far below its
+own top (shown by the held code or by one read), the other lower edge is
+left as a bound. Any other edge is searched from the code at which the
+sample's DC trip table (sweep=1) crosses the edge's DC level on the
+nominal extraction (8 and 300 mV rising, 10 and 210 mV falling), by
+galloping outward and bisecting. The search assumes one run of passing
+codes a side. KLU stopped a few reads at their first time point
+("timestep too small" at a pad diode), and the bench repeats such a read
+once with the default solver. The residual offset is the midpoint of the
+DC trips at the two trimmed codes.
 
-The samples below come from the clean-clone CI run of commit 9424151, at
-tt on Magic's extraction of the layout. The CPU time is the bench's cpu_s
-in that run.
+The samples below come from the clean-clone CI run of commit ec3c2ff, at
+tt on Magic's extraction of the layout, which read the same windows and
+codes on every sample as the CI run of commit 9424151. The CPU time is the
+bench's cpu_s in the run of ec3c2ff.
 
 ====== ========= ====== ====== ======= ============= ====== ===== =====
 Sample Untrimmed Window Window Trimmed Trips         Offset Reads CPU
        (mV)      r      f      r / f   r / f (mV)    (mV)         (s)
 ====== ========= ====== ====== ======= ============= ====== ===== =====
-1      -27.5     8-63   0-42   35 / 14 113.5 / 87.7  12.92  9     1020
-2      -21.6     0-63   0-48   32 / 17 114.3 / 99.8  7.22   14    1686
-3      -35.2     0-63   0-50   30 / 17 90.2 / 113.1  11.42  16    1524
-4      -18.5     0-63   0-49   31 / 17 114.1 / 99.1  7.49   15    1583
-5      16.0      0-63   0-47   32 / 16 155.8 / 60.2  47.80  13    1121
-6      -14.1     0-63   0-48   32 / 17 124.1 / 95.8  14.12  13    1536
-7      7.2       7-63   0-44   34 / 15 151.5 / 62.0  44.75  18    2020
-8      -1.3      7-63   0-43   35 / 15 143.7 / 67.7  38.00  17    1643
-9      -33.2     8-63   0-42   35 / 14 113.7 / 97.0  8.36   13    1458
-10     -8.8      0-63   0-49   31 / 17 122.8 / 84.6  19.13  12    1197
-11     -2.8      0-63   0-51   30 / 18 121.8 / 86.2  17.81  15    1357
-12     -23.3     0-63   1-51   30 / 18 101.2 / 105.4 2.12   17    1641
-13     -4.2      0-63   1-52   30 / 19 121.6 / 92.3  14.62  15    1849
-14     -14.2     8-63   0-43   35 / 15 131.8 / 85.3  23.28  9     885
-15     -3.7      0-62   3-55   28 / 21 114.9 / 96.4  9.22   17    1331
-16     0.8       5-63   0-46   33 / 16 134.3 / 68.3  33.01  15    1290
-17     -11.1     8-63   0-43   35 / 15 137.4 / 82.8  27.34  9     1078
-18     -5.0      0-63   0-52   29 / 18 114.9 / 86.3  14.30  15    1370
-19     -17.2     3-63   0-47   32 / 16 114.9 / 86.2  14.38  13    1427
-20     -18.7     9-63   0-42   35 / 14 130.0 / 84.7  22.63  11    1179
+1      -27.5     8-63   0-42   35 / 14 113.5 / 87.7  12.92  9     264
+2      -21.6     0-63   0-48   32 / 17 114.3 / 99.8  7.22   14    429
+3      -35.2     0-63   0-50   30 / 17 90.2 / 113.1  11.42  16    437
+4      -18.5     0-63   0-49   31 / 17 114.1 / 99.1  7.49   15    457
+5      16.0      0-63   0-47   32 / 16 155.8 / 60.2  47.80  13    352
+6      -14.1     0-63   0-48   32 / 17 124.1 / 95.8  14.12  13    421
+7      7.2       7-63   0-44   34 / 15 151.5 / 62.0  44.75  18    609
+8      -1.3      7-63   0-43   35 / 15 143.7 / 67.7  38.00  17    518
+9      -33.2     8-63   0-42   35 / 14 113.7 / 97.0  8.36   13    406
+10     -8.8      0-63   0-49   31 / 17 122.8 / 84.6  19.13  12    371
+11     -2.8      0-63   0-51   30 / 18 121.8 / 86.2  17.81  15    425
+12     -23.3     0-63   1-51   30 / 18 101.2 / 105.4 2.12   17    538
+13     -4.2      0-63   1-52   30 / 19 121.6 / 92.3  14.62  15    501
+14     -14.2     8-63   0-43   35 / 15 131.8 / 85.3  23.28  9     318
+15     -3.7      0-62   3-55   28 / 21 114.9 / 96.4  9.22   17    469
+16     0.8       5-63   0-46   33 / 16 134.3 / 68.3  33.01  15    433
+17     -11.1     8-63   0-43   35 / 15 137.4 / 82.8  27.34  9     317
+18     -5.0      0-63   0-52   29 / 18 114.9 / 86.3  14.30  15    409
+19     -17.2     3-63   0-47   32 / 16 114.9 / 86.2  14.38  13    417
+20     -18.7     9-63   0-42   35 / 14 130.0 / 84.7  22.63  11    346
 ====== ========= ====== ====== ======= ============= ====== ===== =====
 
-The windows barely follow the offset. On 19 of the 20 samples the rising window
-reaches code 63, whose DC trip is 201 to 260 mV against a first peak of
-160 mV, because the comparator answers the pad's edges well above its DC
-trip (section 1.2), and the falling window starts at code 0, which trips
-at -16.0 to 35.2 mV (sample 15 reads 0 to 62 and 3 to 55). Only the
-rising lower edge (codes 0 to 9) and the falling top (codes 42 to 55) move, by a few codes, while the untrimmed offsets span
--35.2 to 16.0 mV. Over the 20 samples of the table, the correlation
-coefficient of the untrimmed offset is -0.13 with the rising lower edge
-and 0.15 with the falling top, and that of the two edges with each other
-is -0.90: the two edges move together with something other than the
-offset, and no rule on these windows can take the offset out. The byte logic's rule, both trips the same number of
-codes below the tops of their windows, needs tops that follow the offset.
-Here it trims to rising codes 28 to 35 and falling codes 14 to 21, and
-the residual offset
-reaches 47.80 mV (sample 5) against the specification's
-12 mV. The row stands open in signoff/pending. The former bench took the
-windows from DC trips against the first peak and the hold excursion,
-which is where the link model's comparator flips, and gave at most
-6.51 mV on the 20 samples of the CI run of commit 77a2b80.
+The windows barely follow the offset. On 19 of the 20 samples the rising
+window reaches code 63, whose DC trip is 201 to 260 mV against a first
+peak of 160 mV, because the comparator answers the pad's edges well above
+its DC trip (section 1.2), and the falling window starts at code 0, which
+trips at -16.0 to 35.2 mV (sample 15 reads 0 to 62 and 3 to 55). Only the
+rising lower edge (codes 0 to 9) and the falling top (codes 42 to 55)
+move, while the untrimmed offsets span -35.2 to 16.0 mV. Over the 20
+samples, the correlation coefficient of the untrimmed offset is -0.13
+with the rising lower edge and 0.15 with the falling top, and that of the
+two edges with each other is -0.90: the two edges move with something
+other than the offset, and no rule on these windows takes the offset out.
+The byte logic's rule, both trips the same number of codes below the tops
+of their windows, trims to rising codes 28 to 35 and falling codes 14 to
+21, and the residual offset reaches 47.80 mV (sample 5) against the
+specification's 12 mV. The row stands open in signoff/pending. The former
+bench took the windows from DC trips against the first peak and the hold
+excursion, which is where the link model's comparator flips, and gave at
+most 6.51 mV on the 20 samples of the CI run of commit 77a2b80.
 
-Three mends were tried, and none was kept.
+The two edges fail in different ways (sample 1, whose reads were run
+again outside CI with the same windows). At the falling top the read
+loses an isolated zero: at code 42 its pulse at sd is 229 ps wide, and at
+code 43 the falling decision comes after the next rising edge and the
+pulse is gone, so the top is set by the comparator's delay against the
+next edge. Below the rising lower edge (code 7) sd rises during a run of
+zeros while the difference stays under 4.8 mV, at a code whose DC trip
+is -2.7 mV at the trip deck's common mode of 0.2 V and 4.7 mV at 0 V.
+
+Four mends were tried, and none was kept.
 
 1. Each trip TRIM_MARGIN sixty-fourths of its own window above the
    window's lower edge, in the byte logic, its benches and this bench.
@@ -492,10 +506,37 @@ Three mends were tried, and none was kept.
    step at code 32 misses 300 ps at ss below about 165 fF and is not
    answered at ff below 100 fF. The change was not drawn, and its delay,
    mismatch and lane rows were not run.
+4. Both lower edges brought inside the DAC: eight more mirror units a
+   side, steered into o while st is high and into d2 while st is low,
+   lower both trips by 16 codes at every code, with the scan code at 32.
+   On the schematic at tt, samples 1 to 8 (``signoff sim
+   signoff/abidqs.toml trim --schematic`` on a copy of the tree), every
+   lower edge fell inside the DAC (rising 17 to 21, falling 18 to 23) and
+   both tops reached 63. Both trips the same number of codes above their
+   lower edges leaves -33.8 to 8.0 mV at 6 codes, and more than 27 mV at
+   every margin from 0 to 24 codes; the logic's rule leaves 25.0 mV. The
+   lower edges moved by 1.5 codes (sigma) against an offset of 3.5 codes,
+   and the DC trip at a lower edge spread from -9.0 to 27.5 mV (rising)
+   and 1.9 to 45.8 mV (falling). The units were not drawn, and the change
+   was not kept.
 
-The bench took 885 to 2020 CPU seconds a sample in that run, in 9 to
-18 reads of about 110 CPU seconds each, against the
-0.5 CPU minute a sample of the plan.
+On the other samples a lower edge is not set at a fixed DC trip at the
+pad's level in a run either. The trip deck, rerun on the 20 samples of the table at common modes of 0
+and 0.4 V in place of 0.2 V, gives untrimmed offsets that follow those at
+0.2 V (correlation 1.00 and 0.99, moved by 4.3 to 16.4 and -8.6 to
+11.1 mV), but at 0 V the rising trip at the lower edge spreads from 1.8
+to 50.8 mV over the nine samples whose edge lies above code 0. The
+receiver therefore needs window edges that are answered at its DC trip
+before any rule on the read windows can meet 12 mV.
+
+The bench took 264 to 609 CPU seconds a sample in that run (140.6 CPU
+minutes for the 20), in 9 to 18 reads of about 25 CPU seconds each,
+against the 0.5 CPU minute a sample of the plan. The same reads took 885
+to 2020 CPU seconds a sample in the CI run of commit 9424151, so these
+figures depend on the host and its load. Replayed on these windows, a
+search that reads the end of the DAC before galloping from the guess
+makes 256 reads in place of 276, so the reads themselves, not their
+search, set the cost.
 
 6 Design failures and fixes
 ===========================

@@ -40,8 +40,10 @@ transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit 4c62108 on 8
-cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml).
+The table below is taken from the clean-clone CI run of commit ec3c2ff on 8
+cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml),
+whose figures are those of the run of commit 4c62108 in every row that both
+ran.
 Its lane benches simulate the extraction of the drawn dq_rx and the
 schematics of the other blocks ("extracted dq_rx"). The rows marked "all
 schematics" come from `signoff sim signoff/abidqs.toml lane --schematic`,
@@ -68,7 +70,7 @@ noise.
 | Bit errors at 0.8 Gb/s in half-speed mode, bits compared, eye (UI) |  | 0 of 262, 0.885 |  | 0 at ss | half, extracted dq_rx |
 | Half-speed sampling offset of clk / clkb from the eye centre (ps) |  | -21.7 / -28.1 |  |  | half, extracted dq_rx |
 | First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
-| Residual offset after trim, worst of 20 mismatch samples (mV), not met, CI run of 9424151 | 47.80 |  |  | 12 | trim, extracted dq_rx |
+| Residual offset after trim, worst of 20 mismatch samples (mV), not met | 47.80 |  |  | 12 | trim, extracted dq_rx |
 | Deskew range (ps) / largest step (ps) |  | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
 | Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
 | Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 |  |  | 0, at least 1, 0 | logic |
@@ -126,86 +128,42 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 
 Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
 minutes of each bench at each corner it runs, from the clean-clone CI run of
-commit 4c62108, next to those of the CI runs of commits 3f5ceec and 859c42b.
+commit ec3c2ff, in which signoff ran the benches side by side on the 8
+cores, while other ngspice runs (two processes, for under a minute twelve)
+shared the host during its first 28 minutes.
 
-| Bench | What it runs | Corners | CPU minutes, 4c62108 | CPU minutes, 3f5ceec | CPU minutes, 859c42b |
-| --- | --- | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 37.7, 40.2, 41.9 | 31.7, 36.7, 36.7 | 18.9, 19.7, 20.1 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 8.2, 8.5, 7.4 | 7.6, 7.5, 8.8 | 4.8, 4.6, 5.2 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 34.3 | 28.5 | 16.8 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 56.7 | 58.5 | 31.5 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 20.4, 23.3, 24.5 | 16.9, 17.4, 18.9 | 11.5, 11.2, 11.9 |
-| trim | reads of the training burst at the trip codes near each window edge (trace, pads, extracted dq_rx, dq_deskew), the logic's trim rule, the trip table, for one mismatch sample | tt, 20 samples | 40.2 in all | 30.6 in all | 15.5 in all |
-| deskew | dq_deskew over its 32 codes | ff, ss | 2.1, 2.1 | 1.4, 1.4 | 1.0, 0.9 |
-| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.9 | 1.0 (CI run of 6c18685) | not built |
-| logic | Icarus reset test and the logic bench on the model | none | 0.2 | 0.3 | 0.1 |
-| flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI | not in CI | not built |
-| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.5, 0.5, 0.5 | under 1 | 0.2 each |
-| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (734 s wall) | not summed (1,113 s wall) | about 17 (estimate) |
-| Sum of the benches | | | 348.5 | 303.0 | 174.3 |
+| Bench | What it runs | Corners | CPU minutes |
+| --- | --- | --- | --- |
+| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 11.6, 12.3, 13.4 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 2.9, 3.0, 3.6 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 10.5 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 21.2 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 6.2, 6.5, 7.1 |
+| trim | the trip table and 9 to 18 reads of the training burst (trace, pads, extracted dq_rx, dq_deskew) near each window edge, for each of 20 mismatch samples | tt | 140.6 in all (4.4 to 10.2 a sample) |
+| deskew | dq_deskew over its 32 codes | ff, ss | 0.8, 0.8 |
+| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.2 |
+| logic | Icarus reset test and the logic bench on the model | none | 0.1 |
+| flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI |
+| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.2, 0.2, 0.2 |
+| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (388 s wall) |
+| Sum of the benches | | | 241.3 |
 
-The run of commit 3f5ceec does not show the CPU budget met: its benches sum
-to 303.0 CPU minutes against the plan's 200 for benches and faults. The same
-decks cost 1.6 to 1.9 times their figures of the run of commit 859c42b,
-trim included, whose decks did not change. The host was loaded
-beyond its 8 cores during the run (a run of the stock flow on two threads
-and a fault check on one ran beside it), and in two runs on this host on the same
-day the unchanged idle transistor part took 473 and 633 CPU seconds 30
-minutes apart, so these figures measure the host as much as the benches.
-The block measurements were shortened (lane note, section 4): in paired deck
-runs on one host the four changed decks took 273 CPU seconds against 448 at
-tt, an estimated 17 CPU minutes a CI run, which no quiet CI run has measured
-yet. Magic extracts every finger of dq_rx as an instance, 186 against the
-schematic's 88 lines in those runs (190 and 92 now), so the extraction costs a lane run about 2.5 CPU
-minutes over the schematic.
+The benches sum to 241.3 CPU minutes, against the plan's 200 for benches
+and faults (plan section 9), so the CPU budget is not met. The trim bench
+alone takes 140.6 against the plan's 10: each of its reads is a transient
+of the training burst through the extracted receiver, about 25 CPU
+seconds, and a sample needs 9 to 18 of them (dq_rx note, section 5). The
+other benches sum to 100.7. On a two-core machine the benches alone would
+take about two hours, which is CI's limit. CPU seconds depend on the host
+and its load: the same lane, half and idle decks took 2.7 to 3.6 times
+these figures in the CI run of commit 4c62108.
 
-The clean-clone CI run of commit 3f5ceec took 5,280 s (88 minutes) on the
-loaded 8-core host: 3,956 s for the abidqs benches (set by the half bench),
-1,113 s for their faults and under a minute for dq_rx.toml. It ended
-`SIGNOFF OPEN` for signoff/abidqs.toml, with only the five flow rows open,
-four of four faults caught, and `SIGNOFF PASS` for signoff/dq_rx.toml. The
-run of commit 859c42b took 2,701 s.
-
-The clean-clone CI run of commit 4c62108, made beside the lock, took
-4,310 s (72 minutes) on 8 cores, and the whole `.ci/run` used 371 CPU
-minutes with its builds. Its abidqs benches summed 348.5 CPU minutes (1.5
-more for rx_step) against the plan's 200 for benches and faults (plan
-section 9), so the CPU budget is not met. It ended `SIGNOFF OPEN` for
-signoff/abidqs.toml, 20 of 25 rows met with only the five flow rows open,
-the lock compared and four of four faults caught in 734 s, and `SIGNOFF
-PASS` for signoff/dq_rx.toml.
-
-The clean-clone CI run of commit 6c18685 (dq_rx's hold node and the
-rx_exit row) took 4,354 s (73 minutes) on 8 cores, and the whole `.ci/run`
-used 367 CPU minutes with its builds. Its benches summed 345.9 CPU minutes
-(lane 35.5, 38.7, 41.1; model 9.5, 8.5, 9.5; rx200 31.8; half 58.4; idle
-20.9, 22.9, 24.3; trim 39.5 in all; deskew 2.4, 1.8; logic 0.2; rx_exit
-1.0), with every bench running beside the others on the 8 cores. It ended
-`SIGNOFF OPEN` for signoff/abidqs.toml, 20 of 25 rows met with only the
-five flow rows open and four of four faults caught, and `SIGNOFF PASS` for
-signoff/dq_rx.toml. Its lane gave 0 errors at every corner, eyes of 0.764,
-0.706 and 0.751 UI, 2.36, 2.27 and 2.56 pJ/bit, and its idle bench the first
-bit 71.24, 71.39 and 71.14 ns after en with 0 errors; rx200 gave 0 errors
-and a 0.692 UI eye, and half 0 errors and a 0.885 UI eye. That clone lay
-outside the folder that holds the lock, so its lock check was not
-applicable; the run of the next commit was made beside it.
-
-The clean-clone CI run of commit 163df4e (the lane-serial byte logic) took
-4,965 s (83 minutes), and the whole `.ci/run` used 348 CPU minutes with its
-builds, on a host that ran nothing else but a stock-flow run on two threads
-during the faults. Its spec check ended with 19 of 24 rows met and only the
-five flow rows open, and `SIGNOFF PASS` for signoff/dq_rx.toml, but its
-faults check stopped with an error, because the re-based patch of the
-trim's wider-window fault had lost its deliberate-test-bug header, so the
-run failed. The header was restored in the next commit. The per-bench CPU
-minutes of that run were lost when a faults-only run emptied the report
-folder, so the table above still gives those of commit 3f5ceec.
-On the same clone, updated to that commit, `signoff run
-signoff/abidqs.toml --only faults` was started: each of the four patched
-copies failed its row (the wider-window fault with logic_bench 5 against
-at most 0), but the check's clean reference run of the whole spec had not
-finished when this was written, so no verdict of the faults check exists
-for that commit, and no full CI run of it either.
+The run took 2,749 s (46 minutes) on 8 cores: 2,274 s for the abidqs
+benches (most of their CPU time in the trim bench), 388 s for their faults and
+under a minute for dq_rx.toml. It ended `SIGNOFF OPEN` for
+signoff/abidqs.toml, 19 of 25 rows met, with offset_trimmed and the five
+flow rows open (all in signoff/pending), the lock compared and four of four
+faults caught, and `SIGNOFF PASS` for signoff/dq_rx.toml.
 
 ## Tree
 
@@ -239,11 +197,14 @@ for that commit, and no full CI run of it either.
   logic note, section 9).
 - Training takes 61 cycles (0.61 us) longer than before the analyses were
   folded, with the same codes and no read added (review R19).
-- The CPU budget is not met: the benches of the CI run of commit 4c62108
-  summed 348.5 CPU minutes, and those of commit
-  3f5ceec summed 303.0 CPU minutes on a loaded host, against 174.3 on the
-  same decks' predecessors in the run of commit 859c42b and the plan's 200
-  with the faults (section Benches).
+- The residual offset after trim is up to 47.80 mV on 20 mismatch samples
+  at tt, against 12 mV. Read on the receiver, the trim windows do not
+  follow the offset, because the comparator answers the pad's edges far
+  above its DC trip. Four mends were tried
+  and none was kept (dq_rx note, section 5).
+- The CPU budget is not met: the benches of the CI run of commit ec3c2ff
+  summed 241.3 CPU minutes, 140.6 of them in the trim bench, against the
+  plan's 200 with the faults (section Benches).
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
   duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
   present dq_rx was run at the crossings for its idle exit only.
