@@ -425,9 +425,13 @@ once with the default solver. The residual offset is the midpoint of the
 DC trips at the two trimmed codes.
 
 The samples below come from the clean-clone CI run of commit ec3c2ff, at
-tt on Magic's extraction of the layout, which read the same windows and
-codes on every sample as the CI run of commit 9424151. The CPU time is the
-bench's cpu_s in the run of ec3c2ff.
+tt on Magic's extraction of the layout, whose bench searched every edge of
+both windows and read the same windows and codes on every sample as the CI
+run of commit 9424151. The reads and CPU time are those of that run. The
+present bench, in the CI run of commit 4a716d4, trimmed every sample to the
+same codes and residual offsets in 196 reads (6 to 15 a sample), and left
+the rising lower edge as a bound (at most code 16) on the nine samples
+whose rising window does not start at code 0.
 
 ====== ========= ====== ====== ======= ============= ====== ===== =====
 Sample Untrimmed Window Window Trimmed Trips         Offset Reads CPU
@@ -529,13 +533,13 @@ to 50.8 mV over the nine samples whose edge lies above code 0. The
 receiver therefore needs window edges that are answered at its DC trip
 before any rule on the read windows can meet 12 mV.
 
-The bench took 264 to 609 CPU seconds a sample in that run (140.6 CPU
-minutes for the 20), in 9 to 18 reads of about 25 CPU seconds each,
-against the 0.5 CPU minute a sample of the plan. The same reads took 885
-to 2020 CPU seconds a sample in the CI run of commit 9424151, so these
-figures depend on the host and its load. Replayed on these windows, a
-search that reads the end of the DAC before galloping from the guess
-makes 256 reads in place of 276, so the reads themselves, not their
+The present bench took 190 to 543 CPU seconds a sample (117.1 CPU
+minutes for the 20) in the CI run of commit 4a716d4, and the former search
+264 to 609 (140.6 minutes) in the run of commit ec3c2ff, against the
+0.5 CPU minute a sample of the plan. A read costs 25 to 35 CPU seconds by
+the host's load, and the former search's reads took 885 to 2020 CPU
+seconds a sample in the CI run of commit 9424151, so these figures depend
+on the host as much as on the bench. The reads themselves, not their
 search, set the cost.
 
 6 Design failures and fixes
