@@ -470,6 +470,9 @@ samples, the correlation coefficient of the untrimmed offset is -0.13
 with the rising lower edge and 0.15 with the falling top, and that of the
 two edges with each other is -0.90: the two edges move with something
 other than the offset, and no rule on these windows takes the offset out.
+They follow the width of the eye that the read at the scan code leaves at
+sd (0.69 to 0.79 UI in the CI run of commit 4a716d4), with a correlation
+of 0.93 for the falling top and -0.87 for the rising lower edge.
 The byte logic's rule, both trips the same number of codes below the tops
 of their windows, trims to rising codes 28 to 35 and falling codes 14 to
 21, and the residual offset reaches 47.80 mV (sample 5) against the
