@@ -134,11 +134,8 @@ def rule_windows(passes_r, passes_f, scan, guesses_r, guesses_f):
     for side in "rf":
         if side not in low and side not in at_most:
             low[side] = edge(passes[side], inside[side], guess[side][0], -1)
-    if at_most:
-        known = next(side for side in "rf" if side not in at_most)
-        narrower = top[known] - low[known]
-    else:
-        narrower = min(top["r"] - low["r"], top["f"] - low["f"])
+    # a side left as a bound is at least as wide as the other
+    narrower = min(top[side] - low[side] for side in low)
     return {"top": top, "low": low, "low_at_most": at_most, "narrower": narrower}
 
 
