@@ -202,7 +202,7 @@ model. One such run proves no error rate. Model figures are estimates with
      -
      -
      - 12
-     - trim, extracted dq_rx, CI run of 4a716d4
+     - trim, extracted dq_rx, CI run of c190e38
    * - deskew range (ps), largest step (ps)
      - 207.7, 6.9
      - 256.8, 8.5
@@ -536,15 +536,15 @@ The following are open. Each stands in signoff/pending or in its block
 note with its best figure.
 
 * The stock OpenROAD flow of the byte logic.
-* The CPU budget of the benches: 235.2 CPU minutes of benches in the CI
-  run of commit 4a716d4, 117.1 of them in the trim bench's 20 samples,
+* The CPU budget of the benches: 214.3 CPU minutes of benches in the CI
+  run of commit c190e38, 103.7 of them in the trim bench's 20 samples,
   against 200 with the faults.
 * The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
   (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).
 * The untrimmed offset of dq_rx on its extraction: sigma 11.98 mV on 20
   samples at tt against a budget of 12 mV, with a mean of -7.1 mV.
 * The residual offset after trim: up to 47.80 mV on the 20
-  mismatch samples of the CI run of commit 4a716d4, against 12 mV. Read on
+  mismatch samples of the CI run of commit c190e38, against 12 mV. Read on
   the receiver, the trim windows do not follow the offset, and four mends
   failed (dq_rx note, section 5).
 * The crossed corners were not run on the present receiver.

@@ -428,8 +428,9 @@ The samples below come from the clean-clone CI run of commit ec3c2ff, at
 tt on Magic's extraction of the layout, whose bench searched every edge of
 both windows and read the same windows and codes on every sample as the CI
 run of commit 9424151. The reads and CPU time are those of that run. The
-present bench, in the CI run of commit 4a716d4, trimmed every sample to the
-same codes and residual offsets in 196 reads (6 to 15 a sample), and left
+present bench, in the CI runs of commits 4a716d4 and c190e38, trimmed
+every sample to the same codes and residual offsets in 196 reads (6 to 15
+a sample), and left
 the rising lower edge as a bound (at most code 16) on the nine samples
 whose rising window does not start at code 0.
 
@@ -536,8 +537,9 @@ to 50.8 mV over the nine samples whose edge lies above code 0. The
 receiver therefore needs window edges that are answered at its DC trip
 before any rule on the read windows can meet 12 mV.
 
-The present bench took 190 to 543 CPU seconds a sample (117.1 CPU
-minutes for the 20) in the CI run of commit 4a716d4, and the former search
+The present bench took 179 to 465 CPU seconds a sample (103.7 CPU
+minutes for the 20) in the CI run of commit c190e38, and 190 to 543
+(117.1) in that of commit 4a716d4, and the former search
 264 to 609 (140.6 minutes) in the run of commit ec3c2ff, against the
 0.5 CPU minute a sample of the plan. A read costs 25 to 35 CPU seconds by
 the host's load, and the former search's reads took 885 to 2020 CPU

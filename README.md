@@ -40,7 +40,7 @@ transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit 4a716d4 on 8
+The table below is taken from the clean-clone CI run of commit c190e38 on 8
 cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml),
 whose figures are those of the run of commit 4c62108 in every row that both
 ran.
@@ -128,39 +128,40 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 
 Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
 minutes of each bench at each corner it runs, from the clean-clone CI run of
-commit 4a716d4, in which signoff ran the benches side by side on the 8
+commit c190e38, in which signoff ran the benches side by side on the 8
 cores and nothing else ran on the host.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 11.7, 12.6, 13.8 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 3.9, 4.1, 5.2 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 10.3 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 25.5 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 9.3, 9.0, 9.7 |
-| trim | the trip table and 6 to 15 reads of the training burst (trace, pads, extracted dq_rx, dq_deskew) near the window edges that the trim rule needs, for each of 20 mismatch samples | tt | 117.1 in all (3.2 to 9.1 a sample) |
-| deskew | dq_deskew over its 32 codes | ff, ss | 0.9, 0.9 |
+| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 12.3, 13.4, 14.8 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 3.2, 3.4, 3.8 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 10.9 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 23.8 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 6.8, 7.4, 7.8 |
+| trim | the trip table and 6 to 15 reads of the training burst (trace, pads, extracted dq_rx, dq_deskew) near the window edges that the trim rule needs, for each of 20 mismatch samples | tt | 103.7 in all (3.0 to 7.8 a sample) |
+| deskew | dq_deskew over its 32 codes | ff, ss | 1.0, 0.9 |
 | rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.3 |
 | logic | Icarus reset test and the logic bench on the model | none | 0.1 |
 | flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI |
-| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.3, 0.2, 0.3 |
-| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (455 s wall) |
-| Sum of the benches | | | 235.2 |
+| rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.2, 0.2, 0.2 |
+| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (389 s wall) |
+| Sum of the benches | | | 214.3 |
 
-The benches sum to 235.2 CPU minutes, against the plan's 200 for benches
+The benches sum to 214.3 CPU minutes, against the plan's 200 for benches
 and faults (plan section 9), so the CPU budget is not met. The trim bench
-alone takes 117.1 against the plan's 10: each of its reads is a transient
+alone takes 103.7 against the plan's 10: each of its reads is a transient
 of the training burst through the extracted receiver, 25 to 35 CPU
 seconds by the host's load, and a sample needs 6 to 15 of them (dq_rx
-note, section 5). The other benches sum to 118.1. On a two-core machine
-the benches alone would take about two hours, which is CI's limit. CPU
-seconds depend on the host and its load: the decks other than trim, none
-of them changed, took 0.99 to 1.51 times their CPU time in the CI run of
-commit ec3c2ff (idle the most), and the lane, half and idle decks took 2.2
-to 3.2 times these figures in the CI run of commit 4c62108.
+note, section 5). The other benches sum to 110.5. On a two-core machine
+the benches alone would take about 107 minutes, near CI's limit of 120. CPU
+seconds depend on the host and its load: in the three CI runs of commits
+ec3c2ff, 4a716d4 and c190e38 the decks other than trim, none of them
+changed, summed 100.7, 118.1 and 110.5 CPU minutes, and the lane, half and
+idle decks took 2.4 to 3.2 times these figures in the CI run of commit
+4c62108.
 
-The run took 2,525 s (42 minutes) on 8 cores: 1,970 s for the abidqs
-benches, 455 s for their faults and under a minute for dq_rx.toml. It
+The run took 2,299 s (38 minutes) on 8 cores: 1,795 s for the abidqs
+benches, 389 s for their faults and under a minute for dq_rx.toml. It
 ended `SIGNOFF OPEN` for signoff/abidqs.toml, 19 of 25 rows met, with
 offset_trimmed and the five flow rows open (all in signoff/pending), the
 lock compared and four of four faults caught, and `SIGNOFF PASS` for
@@ -203,8 +204,8 @@ signoff/dq_rx.toml.
   follow the offset, because the comparator answers the pad's edges far
   above its DC trip. Four mends were tried
   and none was kept (dq_rx note, section 5).
-- The CPU budget is not met: the benches of the CI run of commit 4a716d4
-  summed 235.2 CPU minutes, 117.1 of them in the trim bench, against the
+- The CPU budget is not met: the benches of the CI run of commit c190e38
+  summed 214.3 CPU minutes, 103.7 of them in the trim bench, against the
   plan's 200 with the faults (section Benches).
 - At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
   duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
