@@ -34,6 +34,7 @@ check: tools model
 	python3 tests/test_trim.py
 	python3 tests/test_flow.py
 	python3 tests/test_exit.py
+	python3 tests/test_run_deck.py
 	bash tests/test_channel.sh
 
 # Everything that CI runs
@@ -72,9 +73,10 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Each block's deck at the crossings of the ranges, outside CI
-crossed:
-	bash bench/crossed.sh 4
+# Each block's deck at the four crossings of the ranges (dq_rx extracted),
+# then the lane at ss_cold and ff_hot, outside CI
+crossed: all
+	bash bench/crossed.sh 2
 
 plots: layout
 	python3 tools/plots/plot_channel.py

@@ -1,46 +1,48 @@
 #!/usr/bin/env bash
 # ============================================================================
-# crossed.sh : block decks at the crossings of the ranges
+# crossed.sh : block decks and the lane at the crossings
 # ============================================================================
-# usage: bench/crossed.sh [JOBS]
-# Runs each block's own deck at ss_cold, ff_hot, tt_rchigh and tt_rclow
-# (see bench/sim), JOBS at a time, and prints the figures that the block
-# budgets name, one line a deck and corner, into build/crossed/summary.txt.
+# usage: bench/crossed.sh [JOBS_PER_CORNER] [CORNER ...]
 set -euo pipefail
 top=$(cd "$(dirname "$0")/.." && pwd)
-jobs=${1:-4}
-out=$top/build/crossed
-mkdir -p "$out"
+cd "$top"
+jobs=${1:-2}
+shift || true
+corners=${*:-ss_cold ff_hot tt_rchigh tt_rclow}
+blocks="rx_step rx_trip rx_delay deskew sampler deser dqs_rx dqs_delay"
+status=0
 
-decks="dq_rx_trip dq_rx_delay dq_deskew dq_sampler dq_deser dqs_rx dqs_delay"
-corners="ss_cold ff_hot tt_rchigh tt_rclow"
-
-# Deck variants with their cheaper settings, one folder a run
-for deck in $decks; do
-  src=$top/bench/$deck.sp
-  case $deck in
-    dq_rx_trip) sed 's/^\.param code_r=20 code_f=20 sweep=0/.param code_r=20 code_f=20 sweep=1/' "$src" ;;
-    dq_sampler) sed 's/^\.param full=1/.param full=0/' "$src" ;;
-    dq_deskew)  sed 's/^\.param energy=1/.param energy=0/' "$src" ;;
-    *)          cat "$src" ;;
-  esac > "$out/$deck.sp"
+# Block decks at every crossing and the lane at the two crossings of devices
+# and temperature, all side by side, one folder a run
+pids=""
+for corner in $corners; do
+  signoff sim bench/crossed.toml $blocks --corner "$corner" -j "$jobs" \
+    --out "build/signoff/crossed-$corner" > "build/signoff/crossed-$corner.log" 2>&1 &
+  pids="$pids $!"
+  case $corner in ss_cold|ff_hot) ;; *) continue ;; esac
+  signoff sim bench/crossed.toml lane --corner "$corner" \
+    --out "build/signoff/crossed-lane-$corner" > "build/signoff/crossed-lane-$corner.log" 2>&1 &
+  pids="$pids $!"
 done
+for pid in $pids; do wait "$pid" || status=1; done
 
-for deck in $decks; do
-  for corner in $corners; do
-    echo "$deck $corner"
-  done
-done | xargs -P "$jobs" -n 2 sh -c \
-  'start=$(date +%s); "$0/bench/sim" "$1/$2.sp" "$3" "$1/$2_$3" > "$1/$2_$3.log" 2>&1 || echo "run failed" >> "$1/$2_$3.log"' \
-  "$top" "$out"
-
-# Figures
-keys='^(trip_r_mv_63|trip_f_mv_63|step_max_mv|delay_rise_ps|delay_fall_ps|range_ps|step_ps|monotonic|window_ps|setup_ps|hold_ps|word_errors|setup_chain_ps|hold_chain_ps|setup_word_ps|hold_word_ps|q_setup_fall_ps|q_hold_fall_ps|span_ps|fine_step_max_ps|fine_range_coarse_steps|dcd_ps|lost_pulses|span_ps_half|fine_step_max_ps_half|dcd_ps_half|lost_pulses_half|delay_ps|dcd_ps_200mv|delay_ps_200mv|run failed)'
+# Figures that the block budgets and the lane rows name
+keys='trip_r_mv_0|trip_f_mv_0|trip_r_mv_63|trip_f_mv_63|step_max_mv|delay_rise_ps|delay_fall_ps|delay_ps|first_peak_mv|range_ps|step_ps|monotonic|window_ps|word_errors|setup_chain_ps|hold_chain_ps|setup_word_ps|hold_word_ps|dcd_ps|delay_ps_200mv|dcd_ps_200mv|runts|span_ps|coarse_step_max_ps|fine_step_max_ps|fine_range_coarse_steps|lost_pulses|span_ps_half|coarse_step_max_ps_half|fine_step_max_ps_half|fine_range_coarse_steps_half|dcd_ps_half|lost_pulses_half|errors|bits|eye_width_ui|eye_error_pct|energy_pj_per_bit|sample_offset_ps|sample_offset_clk_ps|sample_offset_clkb_ps|margin_ui|training_us|cpu_s'
 {
-  for deck in $decks; do
-    for corner in $corners; do
-      figures=$(grep -E "$keys" "$out/${deck}_$corner.log" | sed -E 's/[[:space:]]*=[[:space:]]*/=/' | tr '\n' ' ')
-      echo "$deck $corner $figures"
+  for corner in $corners; do
+    benches=$blocks
+    case $corner in ss_cold|ff_hot) benches="$blocks lane" ;; esac
+    for bench in $benches; do
+      folder=build/signoff/crossed-$corner
+      [ "$bench" = lane ] && folder=build/signoff/crossed-lane-$corner
+      log=$folder/spec/$bench/$corner/command.log
+      if [ ! -f "$log" ] || grep -q "^$bench $corner: the command of bench" "$folder.log"; then
+        echo "$bench $corner FAILED, see $folder.log"
+        continue
+      fi
+      echo "$bench $corner $(grep -E "^($keys) = " "$log" | sed -E 's/ = /=/' | tr '\n' ' ')"
     done
   done
-} | tee "$out/summary.txt"
+} | tee build/signoff/crossed-summary.txt
+if grep -q ' FAILED, ' build/signoff/crossed-summary.txt; then status=1; fi
+exit $status

@@ -2,10 +2,12 @@
 # ============================================================================
 # run_deck.py : one block deck at one corner, with its CPU time
 # ============================================================================
-"""usage: run_deck.py DECK [NAME=VALUE ...]
+"""usage: run_deck.py [--may-fail=MEASURE,...] DECK [NAME=VALUE ...]
 
 Runs bench/DECK under signoff's header and cell netlist with the given
-.param values, and prints the deck's figures and cpu_s. A parameter that a
+.param values, and prints the deck's figures and cpu_s. Any ngspice error
+voids the run, except a failed measure named in --may-fail, which the
+deck's own search expects. A parameter that a
 row sets with `at` reaches the bench as SIGNOFF_<NAME> and is given to the
 deck's .param line of that name, as a value on the command line is."""
 
@@ -19,8 +21,14 @@ CORNER_KEYS = {"corner", "process", "vdd", "temp", "seed", "dir", "header", "net
 
 
 def main(argv):
+    may_fail = ()
+    if len(argv) > 1 and argv[1].startswith("--may-fail="):
+        may_fail = tuple(name for name in argv[1].partition("=")[2].split(",") if name)
+        if not may_fail:
+            raise BenchError("--may-fail names no measure")
+        argv = argv[:1] + argv[2:]
     if len(argv) < 2:
-        raise BenchError("usage: run_deck.py DECK [NAME=VALUE ...]")
+        raise BenchError("usage: run_deck.py [--may-fail=MEASURE,...] DECK [NAME=VALUE ...]")
     params = {}
     for key, value in os.environ.items():
         name = key[len("SIGNOFF_"):].lower()
@@ -37,7 +45,7 @@ def main(argv):
             raise BenchError(f"bad parameter {item}")
     corner = Corner()
     deck = corner.deck(argv[1], corner.dir / "deck", params)
-    corner.ngspice(deck)
+    corner.ngspice(deck, may_fail=may_fail)
     found = figures((corner.dir / "deck" / "run.log").read_text(errors="replace"))
     if not found:
         raise BenchError(f"{argv[1]} printed no figure")
