@@ -429,7 +429,7 @@ The window at ss misses its budget by 2.2 ps after three recorded attempts.
 Through the strobe trace in place of the 40 ohm source (a copy of the deck
 run by hand), the delay at 200 mV and ss is 300.1 / 300.6 ps.
 
-.. list-table:: dqs_delay, deck dqs_delay.sp, 248 instances
+.. list-table:: dqs_delay, deck dqs_delay.sp, 276 instances
    :header-rows: 1
 
    * - Figure
@@ -438,33 +438,34 @@ run by hand), the delay at 200 mV and ss is 300.1 / 300.6 ps.
      - ff
      - Budget
    * - span, full rate / half speed (ps)
-     - 2077 / 4042
-     - 2786 / 5468
-     - 1671 / 3298
+     - 2004 / 3974
+     - 2678 / 5369
+     - 1611 / 3236
      - >= 1460 / 2800 at ff
    * - largest fine step, full rate / half speed (ps)
-     - 12.9 / 26.0
-     - 16.8 / 33.8
-     - 10.8 / 21.9
+     - 12.7 / 27.0
+     - 17.0 / 35.1
+     - 10.2 / 22.0
      - <= 20 / 40 at ss
    * - fine range in coarse steps, full rate / half speed
-     - 1.31 / 1.44
-     - 1.14 / 1.24
-     - 1.37 / 1.52
+     - 1.50 / 1.59
+     - 1.33 / 1.39
+     - 1.53 / 1.62
      - >= 1.2
    * - duty-cycle error, full rate / half speed (ps)
-     - 10.4 / 13.1
-     - -16.4 / 31.2
-     - 9.5 / 16.7
+     - 11.5 / 12.2
+     - -16.2 / -11.7
+     - 4.4 / 4.2
      - <= 25
    * - power, full rate (mW)
+     - 2.43
+     - 2.07
      - 2.68
-     - 2.42
-     - 3.07
      -
 
-The fine range at ss and the duty-cycle error at ss at half speed miss their
-budgets after the attempts recorded in the block note.
+The line meets these budgets at the four crossings as well (crossed-corners
+note). With its buffered multiplexers the line holds 28 more instances than
+before, so the lane holds 925 against the plan's 900.
 
 6 Byte logic and link model
 ===========================
@@ -539,12 +540,16 @@ note with its best figure.
 * The CPU budget of the benches: 214.3 CPU minutes of benches in the CI
   run of commit c190e38, 103.7 of them in the trim bench's 20 samples,
   against 200 with the faults.
-* The sampler window at ss (62.2 ps), the fine range of dqs_delay at ss
-  (1.14 coarse steps) and its duty-cycle error at ss at half speed (31.2 ps).
+* The sampler window at ss (62.2 ps) and at ss_cold (62.3 ps), against
+  60 ps.
+* dq_rx's trip at code 63 at ss_cold (165.6 / 161.8 mV against about
+  210 mV) and its largest trip step at tt_rchigh (5.16 mV against 5 mV),
+  from the crossed-corners note.
+* The lane's instance count, 925 with the extracted dq_rx against the
+  plan's 900, since dqs_delay's multiplexers were buffered.
 * The untrimmed offset of dq_rx on its extraction: sigma 11.98 mV on 20
   samples at tt against a budget of 12 mV, with a mean of -7.1 mV.
 * The residual offset after trim: up to 47.80 mV on the 20
   mismatch samples of the CI run of commit c190e38, against 12 mV. Read on
   the receiver, the trim windows do not follow the offset, and four mends
   failed (dq_rx note, section 5).
-* The crossed corners were not run on the present receiver.

@@ -92,7 +92,7 @@ yet is open in signoff/pending.
        both modes (1.46 and 2.8 ns) with 16 coarse and 16 fine codes.
      - dqs_delay deck at tt, ss and ff, both rates. lane prints the strobe
        path span (``dqs_delay_span_ps``).
-     - dqs_delay deck: 1671 ps at ff at full rate, 3298 ps at half speed.
+     - dqs_delay deck: 1611 ps at ff at full rate, 3236 ps at half speed.
    * - R7
      - Four settling cycles were shorter than the 52 ns checking pipeline, so
        each eye edge was found one setting late.
@@ -163,8 +163,9 @@ yet is open in signoff/pending.
        at most 300, dq_deser redrawn, block measurements within 5 CPU
        minutes, no waiting time simulated.
      - Every bench prints cpu_s, the README sums them.
-     - 897 instances with the extracted dq_rx (dqs_delay 248, dq_deser
-       187, dq_rx 186, every finger an instance). lane: 18.9 to 20.1 CPU
+     - 925 instances with the extracted dq_rx, over the 900 (dqs_delay 276
+       with its buffered multiplexers, dq_deser 187, dq_rx 186, every finger
+       an instance). lane: 18.9 to 20.1 CPU
        minutes a corner in the CI run of commit 859c42b, and the benches
        sum to 174.3 CPU minutes, about 191 with the faults, but about 206
        and 212 in the two runs before it, against the plan's 200 (README).
@@ -211,7 +212,7 @@ Each is listed with the outcome in the present tree.
      - The strobe delay span was budgeted on the smallest eye.
      - Span of two unit intervals plus the lane skew and a step in both
        modes at ff.
-     - dqs_delay spans 1671 ps at ff at full rate and 3298 ps at half speed.
+     - dqs_delay spans 1611 ps at ff at full rate and 3236 ps at half speed.
    * - S3
      - Word alignment ran before per-bit deskew.
      - Word alignment after deskew and a final marker check on all eight

@@ -914,8 +914,13 @@ section 6, failures 24 to 28.
   the difference. Its effect on the hold through crosstalk is seen only in
   the lane benches, which carry both neighbours.
 * The systematic offset at ff is -15.3 mV at code 0.
-* The input pair is not interleaved (section 7), and the crossed corners
-  were not run on the present design, but for the idle exit (section 1.4).
+* The input pair is not interleaved (section 7).
+* At ss_cold (ss devices, 1.71 V, 0 C) code 63 trips at 165.6 mV rising
+  and 161.8 mV falling on the extraction, against about 210 mV, because
+  the range falls as the pad's common mode takes the tails' headroom
+  (147.8 to 257.9 mV rising for a common mode of 0.3 to 0 V). The largest
+  step is 5.16 mV at tt with the resistors high. The lane at ss_cold was
+  error-free (crossed-corners note).
 * The rising trip falls with the common mode at the bottom of its range: at
   ff, 1.89 V and 105 C the rising codes up to 15 read a static low pad as
   high after the release (section 1.4). The trim takes its codes from the

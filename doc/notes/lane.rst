@@ -10,7 +10,7 @@ One script, ``bench/lane.py``, serves five signoff command benches. Each run
 measures the blocks at its corner, writes the link model's tables from those
 measurements, trains a byte on the model with the Verilated byte logic, and
 then runs one transistor lane (one DQ path and the strobe path of
-``spice/dq_lane.spice``, 801 kit device instances) with the codes and the
+``spice/dq_lane.spice``) with the codes and the
 alignment that the logic found for its lane 0. The benches differ in rate,
 swing and start state, as listed below.
 

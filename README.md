@@ -116,7 +116,7 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 | `make test` | builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending (this is what CI runs) |
 | `make check` | the unit tests alone: measurement programs, link model, byte logic lint, sequencer and reset tests, trim rule, channel, and the measurements of the idle exit decks |
 | `make layout` | draws dq_rx into build/layout/dq_rx.gds |
-| `make crossed` | each block's own deck at the crossings of the ranges, outside CI |
+| `make crossed` | each block's own deck at the four crossings of the ranges (dq_rx extracted), and the lane at ss_cold and ff_hot, outside CI |
 | `make exit` | the idle exit of the DQ path and dq_rx's hold at every trip code, at the twelve crossings of supply, temperature and devices, on the extraction, outside CI |
 | `make stress CORNER=ss` | the lane bench on the stress frame (long runs, isolated bits, neighbours in phase during a hold, neighbours against every edge, 1010), outside CI |
 | `make flow` | the stock OpenROAD flow of the byte logic on sky130hd (flow/run.sh) with its routed figures, outside CI for now |
@@ -207,13 +207,14 @@ signoff/dq_rx.toml.
 - The CPU budget is not met: the benches of the CI run of commit c190e38
   summed 214.3 CPU minutes, 103.7 of them in the trim bench, against the
   plan's 200 with the faults (section Benches).
-- At the crossings of the ranges (doc/notes/crossed.rst) dqs_delay's
-  duty-cycle error reaches 29.4 ps and its fine range 1.09 coarse steps; the
-  present dq_rx was run at the crossings for its idle exit only.
 - Budgets of the plan missed by blocks: the sampler window is 62.2 ps at ss
-  (60), the fine range of dqs_delay is 1.14 coarse steps at ss (1.2), and its
-  duty-cycle error is 31.2 ps at ss at half speed (25). dq_rx's untrimmed
-  offset on its extraction has a sigma of 11.98 mV on 20 samples at tt (12)
-  and a mean of -7.1 mV. Each block note records the attempts.
+  and 62.3 ps at ss_cold (60). At ss_cold dq_rx's code 63 trips at 165.6 /
+  161.8 mV (about 210), because the tails lose headroom at the pad's common
+  mode, and its largest trip step is 5.16 mV at tt with the resistors high
+  (5). dq_rx's untrimmed offset on its extraction has a sigma of 11.98 mV
+  on 20 samples at tt (12) and a mean of -7.1 mV. The lane holds 925
+  instances (900), since dqs_delay's multiplexers were buffered to meet its
+  fine range and duty-cycle budgets. Each block note and the crossed-corners
+  note record the figures.
 - dq_rx's input pair is not interleaved, because each device sits in a well
   tied to its own source (dq_rx note, section 7).
