@@ -118,20 +118,16 @@ logic levels from the byte logic.
 
 The rows of the specification are listed below with their figures. The
 rows marked "extracted dq_rx" come from the clean-clone CI run of commit
-859c42b (signoff run of signoff/abidqs.toml), whose lane benches simulate
-Magic's extraction of the drawn receiver and the schematics of the other
-blocks. The rows marked "all schematics" come from ``signoff sim
-signoff/abidqs.toml lane --schematic`` on the same circuits, run once
-outside CI, and the schematic row of dq_rx from ``signoff sim
-signoff/dq_rx.toml rx_step --schematic``. The extracted rx_step row comes
-from ``signoff run signoff/dq_rx.toml`` on this tree, and the row of the
-idle exit at held codes from ``signoff sim signoff/abidqs.toml rx_exit
---corner ff`` on this tree, which runs ff devices at 1.89 V and 105 C. The
-other rows were run before dq_rx's hold node (dq_rx note, section 1.2)
-was added. The transistor runs carry the
-neighbours switching and the codes that the byte logic found on the link
-model. One such run proves no error rate. Model figures are estimates with
-10 ps rms jitter and 5 mV rms noise.
+1352571 (signoff run of signoff/abidqs.toml and signoff/dq_rx.toml), whose
+lane benches simulate Magic's extraction of the drawn receiver and the
+schematics of the other blocks. The rows marked "all schematics" come from
+``signoff sim signoff/abidqs.toml lane --schematic``, run once outside CI
+on commit 859c42b, before dq_rx's hold node (dq_rx note, section 1.2) and
+dqs_delay's buffered multiplexers, and the schematic row of dq_rx from
+``signoff sim signoff/dq_rx.toml rx_step --schematic``. The transistor runs
+carry the neighbours switching and the codes that the byte logic found on
+the link model. One such run proves no error rate. Model figures are
+estimates with 10 ps rms jitter and 5 mV rms noise.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -144,15 +140,15 @@ model. One such run proves no error rate. Model figures are estimates with
      - Limit
      - Bench, view
    * - PRBS7 bit errors in the lane, bits compared
-     - 0 of 262
-     - 0 of 262
+     - 0 of 261
+     - 0 of 261
      - 0 of 262
      - 0, at least 254
      - lane, extracted dq_rx
    * - eye width at the sampler data input (UI)
      - 0.765
      - 0.707
-     - 0.751
+     - 0.755
      - 0.55 at ss
      - lane, extracted dq_rx
    * - eye width at the sampler data input (UI)
@@ -164,7 +160,7 @@ model. One such run proves no error rate. Model figures are estimates with
    * - energy, DQ and one eighth of the strobe path (pJ/bit)
      - 2.36
      - 2.27
-     - 2.56
+     - 2.54
      - 7 at tt
      - lane, extracted dq_rx
    * - energy, DQ and one eighth of the strobe path (pJ/bit)
@@ -174,9 +170,9 @@ model. One such run proves no error rate. Model figures are estimates with
      -
      - lane, all schematics
    * - model against transistors, sampler-input eye width (%)
-     - 4.9
-     - 0.5
-     - 6.7
+     - 5.0
+     - 0.6
+     - 7.8
      - 20
      - lane, model and extracted dq_rx
    * - model against transistors, sampler-input eye width (%)
@@ -187,7 +183,7 @@ model. One such run proves no error rate. Model figures are estimates with
      - lane, model and all schematics
    * - PRBS7 at 200 mV, errors and bits compared
      -
-     - 0 of 262
+     - 0 of 261
      -
      - 0 at ss
      - rx200, extracted dq_rx
@@ -202,7 +198,7 @@ model. One such run proves no error rate. Model figures are estimates with
      -
      -
      - 12
-     - trim, extracted dq_rx, CI run of c190e38
+     - trim, extracted dq_rx
    * - deskew range (ps), largest step (ps)
      - 207.7, 6.9
      - 256.8, 8.5
@@ -210,8 +206,8 @@ model. One such run proves no error rate. Model figures are estimates with
      - 150 at ff, 10 at ss (stretch)
      - deskew, schematic
    * - first bit after idle exit (ns), errors in the first burst
-     - 71.2, 0 of 38
-     - 71.4, 0 of 38
+     - 71.3, 0 of 37
+     - 71.4, 0 of 37
      - 71.1, 0 of 38
      - 100, 0
      - idle, extracted dq_rx
@@ -222,15 +218,15 @@ model. One such run proves no error rate. Model figures are estimates with
      - 0 (own row)
      - rx_exit, extracted dq_rx
    * - byte training from reset, latency 24 (us)
-     - 35.25
-     - 36.33
-     - 35.85
+     - 36.46
+     - 35.38
+     - 37.06
      - 40
      - model
    * - timing margin at 1e-12, smallest lane (UI)
      - 0.512
-     - 0.433
-     - 0.541
+     - 0.425
+     - 0.534
      - 0.2 (stretch)
      - model estimate
    * - dq_rx delay, 400 mV step, code 32, rising / falling (ps)
@@ -246,15 +242,12 @@ model. One such run proves no error rate. Model figures are estimates with
      -
      - rx_step, schematic
 
-The lane samples 10 ps early of the eye centre at tt, 0 to 5 ps late at ss
-and 0 to 6 ps early at ff (clk and clkb). At 200 mV it samples 26 to 36 ps
-early at ss, and at half speed 177 to 192 ps late of the centre of a
-0.89 UI eye. That half-speed offset came from a strobe table moved by an
-arrival read at the full-rate unit interval. With the arrival read at the
-half-speed unit interval the half bench at ss samples 22.9 and 29.3 ps early
-(clk and clkb) of the centre of a 0.890 UI eye with 0 errors in 262 bits
-(half bench on commit d24125d, not a CI run). The first bit after idle exit is 71.1 to 71.4 ns after the
-rise of en at every corner.
+The lane samples 15 and 14 ps early of the eye centre at tt (clk and clkb),
+33 and 41 ps early at ss and 7 and 5 ps early at ff. At 200 mV it samples
+35 and 45 ps early at ss, and at half speed 82 and 90 ps early of the
+centre of a 0.885 UI eye (22 and 28 ps before dqs_delay's multiplexers
+were buffered, not traced yet). The first bit after idle exit is 71.1 to
+71.4 ns after the rise of en at every corner.
 
 5 Block results
 ===============
@@ -537,8 +530,8 @@ The following are open. Each stands in signoff/pending or in its block
 note with its best figure.
 
 * The stock OpenROAD flow of the byte logic.
-* The CPU budget of the benches: 214.3 CPU minutes of benches in the CI
-  run of commit c190e38, 103.7 of them in the trim bench's 20 samples,
+* The CPU budget of the benches: 225.5 CPU minutes of benches in the CI
+  run of commit 1352571, 107.6 of them in the trim bench's 20 samples,
   against 200 with the faults.
 * The sampler window at ss (62.2 ps) and at ss_cold (62.3 ps), against
   60 ps.
@@ -550,6 +543,6 @@ note with its best figure.
 * The untrimmed offset of dq_rx on its extraction: sigma 11.98 mV on 20
   samples at tt against a budget of 12 mV, with a mean of -7.1 mV.
 * The residual offset after trim: up to 47.80 mV on the 20
-  mismatch samples of the CI run of commit c190e38, against 12 mV. Read on
+  mismatch samples of the CI run of commit 1352571, against 12 mV. Read on
   the receiver, the trim windows do not follow the offset, and four mends
   failed (dq_rx note, section 5).

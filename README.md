@@ -40,10 +40,11 @@ transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit c190e38 on 8
-cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml),
-whose figures are those of the run of commit 4c62108 in every row that both
-ran.
+The table below is taken from the clean-clone CI run of commit 1352571 on 8
+cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml).
+The lane and strobe rows moved with dqs_delay's buffered multiplexers in
+that commit, and the trim, deskew, logic and dq_rx rows equal those of the
+run of commit c190e38.
 Its lane benches simulate the extraction of the drawn dq_rx and the
 schematics of the other blocks ("extracted dq_rx"). The rows marked "all
 schematics" come from `signoff sim signoff/abidqs.toml lane --schematic`,
@@ -56,23 +57,23 @@ noise.
 
 | Figure | tt | ss | ff | Limit | Bench, view |
 | --- | --- | --- | --- | --- | --- |
-| Bit errors in the lane, bits compared | 0 of 262 | 0 of 262 | 0 of 262 | 0, at least 254 | lane, extracted dq_rx |
-| Eye width at the sampler input (UI) | 0.764 | 0.706 | 0.751 | 0.55 at ss | lane, extracted dq_rx |
+| Bit errors in the lane, bits compared | 0 of 261 | 0 of 261 | 0 of 262 | 0, at least 254 | lane, extracted dq_rx |
+| Eye width at the sampler input (UI) | 0.765 | 0.707 | 0.755 | 0.55 at ss | lane, extracted dq_rx |
 | Eye width at the sampler input (UI) | 0.841 | 0.816 | 0.833 | | lane, all schematics |
-| Model against transistors, eye width (%) | 5.0 | 0.6 | 6.8 | 20 | lane, model and extracted dq_rx |
-| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 2.36 | 2.27 | 2.56 | 7 at tt | lane, extracted dq_rx |
+| Model against transistors, eye width (%) | 5.0 | 0.6 | 7.8 | 20 | lane, model and extracted dq_rx |
+| Energy per bit, DQ plus one eighth of the strobe path (pJ/bit) | 2.36 | 2.27 | 2.54 | 7 at tt | lane, extracted dq_rx |
 | Energy per bit (pJ/bit) | 2.31 | 2.24 | 2.49 | | lane, all schematics |
-| Sampling offset of clk / clkb from the eye centre (ps) | -11.1 / -11.0 | -28.4 / -33.7 | -7.7 / -1.4 |  | lane, extracted dq_rx |
-| Byte training from reset at a latency of 24 / 8 (us) | 35.86 / 35.88 | 35.98 / 36.00 | 37.18 / 37.20 | 40 | model |
-| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 22, 14 / 21 / 6, 7 / 2 | 16, 20 / 18 / 3, 3 / 2 | 25, 13 / 26 / 10, 3 / 2 |  | model |
-| Timing margin at 1e-12, smallest of 8 lanes, latency 24 / 8 (UI, stretch) | 0.511 / 0.511 | 0.423 / 0.432 | 0.540 / 0.000 | 0.2 | model estimate |
-| Bit errors at 200 mV, bits compared, eye (UI) |  | 0 of 262, 0.692 |  | 0 at ss | rx200, extracted dq_rx |
+| Sampling offset of clk / clkb from the eye centre (ps) | -15.4 / -13.6 | -33.4 / -40.6 | -6.6 / -5.0 |  | lane, extracted dq_rx |
+| Byte training from reset at a latency of 24 / 8 (us) | 36.46 / 36.48 | 35.38 / 35.40 | 37.06 / 37.08 | 40 | model |
+| Codes of lane 0: trips / deskew / coarse, fine / bit slip | 22, 14 / 24 / 8, 5 / 3 | 16, 20 / 18 / 3, 3 / 3 | 25, 12 / 28 / 7, 0 / 2 |  | model |
+| Timing margin at 1e-12, smallest of 8 lanes, latency 24 / 8 (UI, stretch) | 0.512 / 0.439 | 0.425 / 0.425 | 0.534 / 0.000 | 0.2 | model estimate |
+| Bit errors at 200 mV, bits compared, eye (UI) |  | 0 of 261, 0.678 |  | 0 at ss | rx200, extracted dq_rx |
 | Bit errors at 0.8 Gb/s in half-speed mode, bits compared, eye (UI) |  | 0 of 262, 0.885 |  | 0 at ss | half, extracted dq_rx |
-| Half-speed sampling offset of clk / clkb from the eye centre (ps) |  | -21.7 / -28.1 |  |  | half, extracted dq_rx |
-| First bit after idle exit (ns), errors in the first burst | 71.2, 0 of 38 | 71.4, 0 of 38 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
+| Half-speed sampling offset of clk / clkb from the eye centre (ps) |  | -81.7 / -89.6 |  |  | half, extracted dq_rx |
+| First bit after idle exit (ns), errors in the first burst | 71.3, 0 of 37 | 71.4, 0 of 37 | 71.1, 0 of 38 | 100, 0 | idle, extracted dq_rx |
 | Residual offset after trim, worst of 20 mismatch samples (mV), not met | 47.80 |  |  | 12 | trim, extracted dq_rx |
 | Deskew range (ps) / largest step (ps) |  | 256.8 / 8.53 | 175.8 / 5.80 | 150 at ff / 10 at ss | deskew, schematic |
-| Strobe delay span, full rate (ps) | 2079 | 2785 | 1673 | 1460 at ff | lane, schematic |
+| Strobe delay span, full rate (ps) | 2006 | 2681 | 1614 | 1460 at ff | lane, schematic |
 | Logic bench failures, trim failures reported, reset unknowns | 0, 2, 0 |  |  | 0, at least 1, 0 | logic |
 | Bit errors in 20 bits after idle exit at held codes 25 / 20, at 105 C |  |  | 0 of 20 | 0 (own row) | rx_exit, extracted dq_rx |
 | dq_rx delay, 400 mV step, code 32, rising / falling (ps) | 173 / 237 | 221 / 279 | 131 / 212 | 300 | rx_step, extracted |
@@ -85,7 +86,12 @@ signoff/dq_rx.toml` and `signoff sim signoff/dq_rx.toml rx_step
 devices at 1.89 V and 105 C. `make exit` ran that exit and a hold at every
 trip code at all twelve crossings of 1.71 and 1.89 V, 0 and 105 C and tt,
 ss and ff devices, on the extraction, with no bit error and out below
-1.3 mV while rst was high (dq_rx note, section 1.4). The layout is in
+1.3 mV while rst was high (dq_rx note, section 1.4). `make crossed` ran each
+block's own deck at the four crossings of the ranges (ss devices cold, ff
+devices hot at 1.71 V, and tt with the kit's resistors and capacitors high
+or low), dq_rx on its extraction, and the lane bench at ss_cold and ff_hot
+on the circuits of commit 1352571: 0 errors in 261 and 262 bits, eyes of
+0.742 and 0.759 UI, and every lane row met (doc/notes/crossed.rst). The layout is in
 doc/plots/dq_rx_layout.png, and the dq_rx note gives its floorplan and what
 extraction changed. What is not met or not built is listed at the end and
 in signoff/pending.
@@ -100,6 +106,13 @@ error; rx200 samples 34 to 45 ps early. At ff and a read latency of 8 the
 model's timing margin of the trained byte is 0 UI (0.542 at a latency of
 24), a stretch figure that signoff judges at latency 24 only. Neither cause
 has been traced yet.
+
+With dqs_delay's buffered multiplexers (commit 1352571) the half-speed lane
+samples 82 and 90 ps early of its eye's centre (22 and 28 ps before), with
+the same 0.885 UI eye and no error, and the model agrees with the
+transistors on that eye within 0.6%. The line's delay at code 0 rose by
+about 460 ps at tt and 670 ps at ss. The cause of the larger offset has not
+been traced.
 
 ## Commands
 
@@ -128,40 +141,41 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 
 Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
 minutes of each bench at each corner it runs, from the clean-clone CI run of
-commit c190e38, in which signoff ran the benches side by side on the 8
+commit 1352571, in which signoff ran the benches side by side on the 8
 cores and nothing else ran on the host.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (897 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 12.3, 13.4, 14.8 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 3.2, 3.4, 3.8 |
-| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 10.9 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 23.8 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 6.8, 7.4, 7.8 |
-| trim | the trip table and 6 to 15 reads of the training burst (trace, pads, extracted dq_rx, dq_deskew) near the window edges that the trim rule needs, for each of 20 mismatch samples | tt | 103.7 in all (3.0 to 7.8 a sample) |
-| deskew | dq_deskew over its 32 codes | ff, ss | 1.0, 0.9 |
-| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.3 |
+| lane | block measurements, tables, training on the model, transistor lane (925 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 14.2, 15.2, 16.3 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 3.2, 3.2, 3.7 |
+| rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 12.3 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 26.5 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 6.7, 7.1, 7.7 |
+| trim | the trip table and 6 to 15 reads of the training burst (trace, pads, extracted dq_rx, dq_deskew) near the window edges that the trim rule needs, for each of 20 mismatch samples | tt | 107.6 in all (3.1 to 7.7 a sample) |
+| deskew | dq_deskew over its 32 codes | ff, ss | 0.8, 0.8 |
+| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.2 |
 | logic | Icarus reset test and the logic bench on the model | none | 0.1 |
 | flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI |
 | rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.2, 0.2, 0.2 |
-| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (389 s wall) |
-| Sum of the benches | | | 214.3 |
+| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (430 s wall) |
+| Sum of the benches | | | 225.5 |
 
-The benches sum to 214.3 CPU minutes, against the plan's 200 for benches
+The benches sum to 225.5 CPU minutes, against the plan's 200 for benches
 and faults (plan section 9), so the CPU budget is not met. The trim bench
-alone takes 103.7 against the plan's 10: each of its reads is a transient
+alone takes 107.6 against the plan's 10: each of its reads is a transient
 of the training burst through the extracted receiver, 25 to 35 CPU
 seconds by the host's load, and a sample needs 6 to 15 of them (dq_rx
-note, section 5). The other benches sum to 110.5. On a two-core machine
-the benches alone would take about 107 minutes, near CI's limit of 120. CPU
-seconds depend on the host and its load: in the three CI runs of commits
-ec3c2ff, 4a716d4 and c190e38 the decks other than trim, none of them
-changed, summed 100.7, 118.1 and 110.5 CPU minutes, and the lane, half and
-idle decks took 2.4 to 3.2 times these figures in the CI run of commit
-4c62108.
+note, section 5). The other benches sum to 117.9 (110.5 in the run of
+commit c190e38): the lane now holds 28 more instances in dqs_delay, and the
+host adds its own spread. On a two-core machine the benches alone would
+take about 113 minutes, near CI's limit of 120. CPU seconds depend on the
+host and its load: in the three CI runs of commits ec3c2ff, 4a716d4 and
+c190e38 the decks other than trim, none of them changed, summed 100.7,
+118.1 and 110.5 CPU minutes, and the lane, half and idle decks took 2.4 to
+3.2 times these figures in the CI run of commit 4c62108.
 
-The run took 2,299 s (38 minutes) on 8 cores: 1,795 s for the abidqs
-benches, 389 s for their faults and under a minute for dq_rx.toml. It
+The run took 2,393 s (40 minutes) on 8 cores: 1,862 s for the abidqs
+benches, 430 s for their faults and under a minute for dq_rx.toml. It
 ended `SIGNOFF OPEN` for signoff/abidqs.toml, 19 of 25 rows met, with
 offset_trimmed and the five flow rows open (all in signoff/pending), the
 lock compared and four of four faults caught, and `SIGNOFF PASS` for
@@ -204,8 +218,8 @@ signoff/dq_rx.toml.
   follow the offset, because the comparator answers the pad's edges far
   above its DC trip. Four mends were tried
   and none was kept (dq_rx note, section 5).
-- The CPU budget is not met: the benches of the CI run of commit c190e38
-  summed 214.3 CPU minutes, 103.7 of them in the trim bench, against the
+- The CPU budget is not met: the benches of the CI run of commit 1352571
+  summed 225.5 CPU minutes, 107.6 of them in the trim bench, against the
   plan's 200 with the faults (section Benches).
 - Budgets of the plan missed by blocks: the sampler window is 62.2 ps at ss
   and 62.3 ps at ss_cold (60). At ss_cold dq_rx's code 63 trips at 165.6 /
