@@ -530,8 +530,8 @@ The following are open. Each stands in signoff/pending or in its block
 note with its best figure.
 
 * The stock OpenROAD flow of the byte logic.
-* The CPU budget of the benches: 225.5 CPU minutes of benches in the CI
-  run of commit 1352571, 107.6 of them in the trim bench's 20 samples,
+* The CPU budget of the benches: 219.1 CPU minutes of benches in the CI
+  run of commit 079b4ac, 99.0 of them in the trim bench's 20 samples,
   against 200 with the faults.
 * The sampler window at ss (62.2 ps) and at ss_cold (62.3 ps), against
   60 ps.

@@ -40,11 +40,11 @@ transistor lane with the codes that the logic found.
 
 ## Results
 
-The table below is taken from the clean-clone CI run of commit 1352571 on 8
+The table below is taken from the clean-clone CI run of commit 079b4ac on 8
 cores (`.ci/run`, signoff run of signoff/abidqs.toml and signoff/dq_rx.toml).
-The lane and strobe rows moved with dqs_delay's buffered multiplexers in
-that commit, and the trim, deskew, logic and dq_rx rows equal those of the
-run of commit c190e38.
+Every figure equals that of the CI run of commit 1352571, where the lane and
+strobe rows moved with dqs_delay's buffered multiplexers; the trim, deskew,
+logic and dq_rx rows equal those of the run of commit c190e38.
 Its lane benches simulate the extraction of the drawn dq_rx and the
 schematics of the other blocks ("extracted dq_rx"). The rows marked "all
 schematics" come from `signoff sim signoff/abidqs.toml lane --schematic`,
@@ -141,41 +141,42 @@ Icarus Verilog, Magic, netgen, a Python with the klayout module named by
 
 Every bench prints its own CPU seconds (`cpu_s`). The table gives the CPU
 minutes of each bench at each corner it runs, from the clean-clone CI run of
-commit 1352571, in which signoff ran the benches side by side on the 8
+commit 079b4ac, in which signoff ran the benches side by side on the 8
 cores and nothing else ran on the host.
 
 | Bench | What it runs | Corners | CPU minutes |
 | --- | --- | --- | --- |
-| lane | block measurements, tables, training on the model, transistor lane (925 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 14.2, 15.2, 16.3 |
-| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 3.2, 3.2, 3.7 |
+| lane | block measurements, tables, training on the model, transistor lane (925 instances with the extracted dq_rx, 203 ns) | tt, ss, ff | 13.2, 14.2, 15.4 |
+| model | block measurements, tables, training at latencies 24 and 8 | tt, ss, ff | 3.1, 3.6, 4.0 |
 | rx200 | the lane at 200 mV, trained on 200 mV tables | ss | 12.3 |
-| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 26.5 |
-| idle | idle, exit and a two-word burst | tt, ss, ff | 6.7, 7.1, 7.7 |
-| trim | the trip table and 6 to 15 reads of the training burst (trace, pads, extracted dq_rx, dq_deskew) near the window edges that the trim rule needs, for each of 20 mismatch samples | tt | 107.6 in all (3.1 to 7.7 a sample) |
-| deskew | dq_deskew over its 32 codes | ff, ss | 0.8, 0.8 |
-| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.2 |
+| half | the lane at 0.8 Gb/s in half-speed mode (400 ns), trained in that mode | ss | 26.0 |
+| idle | idle, exit and a two-word burst | tt, ss, ff | 7.7, 8.5, 9.3 |
+| trim | the trip table and 6 to 15 reads of the training burst (trace, pads, extracted dq_rx, dq_deskew) near the window edges that the trim rule needs, for each of 20 mismatch samples | tt | 99.0 in all (3.1 to 7.0 a sample) |
+| deskew | dq_deskew over its 32 codes | ff, ss | 0.8, 0.9 |
+| rx_exit | idle exit of the DQ path at held codes (pad, trace, extracted dq_rx, dq_deskew, dq_sampler, 84 ns) | ff at 105 C | 0.3 |
 | logic | Icarus reset test and the logic bench on the model | none | 0.1 |
 | flow | stock OpenROAD flow of the byte logic (`make flow`) | none | not in CI |
 | rx_step | dq_rx alone, extracted, after DRC, LVS and extraction (dq_rx.toml) | tt, ss, ff | 0.2, 0.2, 0.2 |
-| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (430 s wall) |
-| Sum of the benches | | | 225.5 |
+| faults | four patched copies of abidqs.toml's benches and one of the layout | | not summed (434 s wall) |
+| Sum of the benches | | | 219.1 |
 
-The benches sum to 225.5 CPU minutes, against the plan's 200 for benches
+The benches sum to 219.1 CPU minutes, against the plan's 200 for benches
 and faults (plan section 9), so the CPU budget is not met. The trim bench
-alone takes 107.6 against the plan's 10: each of its reads is a transient
+alone takes 99.0 against the plan's 10: each of its reads is a transient
 of the training burst through the extracted receiver, 25 to 35 CPU
 seconds by the host's load, and a sample needs 6 to 15 of them (dq_rx
-note, section 5). The other benches sum to 117.9 (110.5 in the run of
-commit c190e38): the lane now holds 28 more instances in dqs_delay, and the
-host adds its own spread. On a two-core machine the benches alone would
-take about 113 minutes, near CI's limit of 120. CPU seconds depend on the
+note, section 5). The other benches sum to 120.1 (117.9 without rx_step in the CI run of
+commit 1352571 and 110.5 in that of c190e38): the lane now holds 28 more
+instances in dqs_delay, and the host adds its own spread. On a two-core
+machine the benches alone would take about 110 minutes, near CI's limit of
+120. CPU seconds depend on the
 host and its load: in the three CI runs of commits ec3c2ff, 4a716d4 and
 c190e38 the decks other than trim, none of them changed, summed 100.7,
 118.1 and 110.5 CPU minutes, and the lane, half and idle decks took 2.4 to
 3.2 times these figures in the CI run of commit 4c62108.
 
-The run took 2,393 s (40 minutes) on 8 cores: 1,862 s for the abidqs
-benches, 430 s for their faults and under a minute for dq_rx.toml. It
+The run took 2,381 s (40 minutes) on 8 cores: 1,849 s for the abidqs
+benches, 434 s for their faults and under a minute for dq_rx.toml. It
 ended `SIGNOFF OPEN` for signoff/abidqs.toml, 19 of 25 rows met, with
 offset_trimmed and the five flow rows open (all in signoff/pending), the
 lock compared and four of four faults caught, and `SIGNOFF PASS` for
@@ -218,8 +219,8 @@ signoff/dq_rx.toml.
   follow the offset, because the comparator answers the pad's edges far
   above its DC trip. Four mends were tried
   and none was kept (dq_rx note, section 5).
-- The CPU budget is not met: the benches of the CI run of commit 1352571
-  summed 225.5 CPU minutes, 107.6 of them in the trim bench, against the
+- The CPU budget is not met: the benches of the CI run of commit 079b4ac
+  summed 219.1 CPU minutes, 99.0 of them in the trim bench, against the
   plan's 200 with the faults (section Benches).
 - Budgets of the plan missed by blocks: the sampler window is 62.2 ps at ss
   and 62.3 ps at ss_cold (60). At ss_cold dq_rx's code 63 trips at 165.6 /
